@@ -1,0 +1,41 @@
+# Avert
+
+PYTHON ?= python3
+CONFIG := signoff/avert.toml
+
+.PHONY: all logic test check loop loop-whole bench clean
+
+all: logic
+
+# Logic: d_cosim library, lint, gate-level netlist
+logic:
+	$(MAKE) -C logic cosim lint synth
+
+# Measurement code and logic smoke bench
+test: logic
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -C logic test
+
+# Tests, then sign-off of every configuration
+check: test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Closed loop at tt, with the lock transient drawn into doc/
+loop: logic
+	signoff sim $(CONFIG) loop --corner tt
+	cp build/signoff/avert.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
+
+# Whole transistor loop at tt for 1.5 us (hours; outside CI)
+loop-whole: logic
+	signoff sim $(CONFIG) loop_whole --corner tt
+
+# One block bench at one corner: make bench NAME=divider CORNER=slow
+bench:
+	signoff sim $(CONFIG) $(NAME) --corner $(or $(CORNER),tt)
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A binary bank search from the bridge keeps its wrong first decisions and ends several bank codes off within the 30 µs acquisition limit.
+     - breaks acquisition
+     - The setpoint is stored with its bank and fine codes. The FLL verifies the stored bank once per 64-bit window and steps it by one until the error is within half a step, then tunes the fine code. The fine range is three bank steps or more.
+     - Open: the ``acquire`` row with the model's cases one bank code off and at a bank edge. The FLL run of the ``loop`` bench (start 1.5 % off) exercises the bank steps at tt.
+   * - 2
+     - A 150 MHz reference sampled by the 150 MHz divided clock folds to the beat, so it can't be qualified.
+     - breaks phase lock
+     - A divide-by-16 prescaler of four flops on the reference, its MSB synchronised into clk_div; qualification counts clk_div cycles over 16 prescaler periods.
+     - Built in ``prescaler`` and ``reference_monitor``; the logic smoke bench qualifies a 150 MHz reference, accepts one 5 % off and rejects one 10 % off. Open: the glitching-reference case of the logic bench, and the ``phase_lock`` row.
+   * - 3
+     - The divider held in reset by the clk_div logic stops the logic's only clock, and a restart straight from the reference gives the logic a cycle as short as 0.5 ns.
+     - hangs the block
+     - The restart lives in ``tspc_divider``: armed by ``align``, it holds clk_div low after a falling edge and restarts on the next reference edge, retimed at 2.4 GHz, so it only stretches a low phase.
+     - The ``divider`` bench restarts at reference phases across a whole reference cycle and prints the shortest clk_div pulse, held to 3 ns by the project's ``restart_pulse`` row.
+   * - 4
+     - At the hand-over from Acquire the phase is anywhere in 6.67 ns, beyond the converter's range in most starts, and a saturated word froze the filter.
+     - breaks phase lock
+     - Every entry to Pull-in restarts the divider on a reference edge; saturated words drive the slew-limited P path and the I path until lock; freeze and loss act only in Lock.
+     - Built in ``sequencer`` and ``loop_filter``; the smoke bench relocks after a 2 ns phase jump. Open: the ``phase_lock`` row over random initial phases.
+   * - 5
+     - A part with no setpoint aims the FLL at 4.0 or 5.9 GHz over the passives' corners and never locks.
+     - breaks first lock
+     - Bank search by counting clk_div against 16 prescaler periods when there is no valid setpoint.
+     - Open: ``coarse_tune`` and the model's new-part cases at slow and fast.
+   * - 6
+     - A search can leave the target near one end of the fine range, and temperature drift then runs the fine code out in Lock.
+     - breaks lock
+     - In Lock the bank steps by one when the fine code comes within 32 codes of an end, and the fine code moves by the bank step's equivalent.
+     - Built in ``dco_code``; the smoke bench checks the re-centring step. Open: the model's −40 to 125 °C ramp.
+   * - 7
+     - Decode, products, integrator, clamp and multiplexers in half a 150 MHz cycle fail setup at the slow corner.
+     - breaks setup slack
+     - Capture on the rising edge; the filter is pipelined, the proportional step reaches the code at edge n+3 and the integral step at n+5.
+     - The logic's pre-layout timing run (``make -C logic timing``) and the smoke bench's latency case. Open: the ``setup_slack`` row of the flow.
+   * - 8
+     - A 13 ps nominal step at slow leaves 2 ps for mismatch, and the widest of 960 bins reaches 18 to 23 ps.
+     - breaks TDC step
+     - About 7 ps at typical and at most 10 ps at slow, 64 codes per sign, arbiters with low offset.
+     - The ``tdc_step`` row, from the ``tdc`` bench at the slow corner with 10 mismatch samples.
+   * - 9
+     - The late last reference edge passes a full proportional step, and the freeze then holds a code 0.2 to 0.33 % off.
+     - breaks holdover
+     - The P path is limited to 0.1 % per update in every mode; on loss the codes return to an integral-path snapshot 16 to 31 updates old, stored with its bank.
+     - Built in ``loop_filter`` and ``dco_code``; the smoke bench checks the P limit. Open: the model's holdover cases.
+   * - 10
+     - LV MOS capacitors and switches on the tank see up to 3.3 V against the card's 1.6 V.
+     - device stress
+     - Every bank and fine cell sits behind series cap_cmim and is biased from vdd; the core's cascode bases follow a third of the tank swing so no npn13G2 exceeds 1.6 V Vce.
+     - The ``stress`` row: the smallest margin of any device voltage to its card limit over the ten-cycle transistor run, at every corner.
+   * - 11
+     - The whole transistor loop of about 3,000 devices takes hours per corner.
+     - breaks the CI time
+     - CPU time per time point was measured on the TDC deck and on a 20 ns slice of the loop, and the settling run and the ten-cycle transistor run stand in for the whole loop in CI.
+     - ``doc/cpu_time.rst`` and the ``loop`` bench's recorded CPU times; the whole loop stays a make target.
+   * - 12
+     - Presets from the ``dco`` bench start the loop about 1200 ppm off, because the trapezoidal rule at a 4 ps step slows the tank.
+     - breaks agreement
+     - The preset codes and the fine gain come from free-running runs of the closed loop's own deck, with its integration options.
+     - The ``loop`` bench (``preset_fine``, ``free_running_ghz``, ``fine_gain_khz``).
+   * - 13
+     - A setpoint written over SPI lands after enable, because the SPI slave runs from clk_div.
+     - breaks acquisition
+     - SPI and register file on sclk, reset only by the power-on reset.
+     - Open: ``registers`` and the logic bench's write-before-enable case.
+   * - 14
+     - A 4-bit gain mantissa trims in 12.5 % steps.
+     - degrades bandwidth
+     - Gains are a 5-bit mantissa and a shift, so every step is at most 6.25 %.
+     - Built in ``loop_filter``; the smoke bench checks the proportional term and integral slope. Open: the ``bandwidth`` row after gain trim.
+   * - 15
+     - The co-simulated logic draws no current, so the power figure leaves it out.
+     - understates power
+     - ``loop.power_mw`` adds OpenSTA's power of the synthesised logic, driven by the run's own port activity, to the supply currents.
+     - The ``power`` row.
+   * - R1
+     - A reference that qualifies and then stops again during Pull-in leaves the loop on saturated words with no FLL, up to 5000 ppm off.
+     - breaks holdover
+     - Loss detection acts in Pull-in too; the sequencer returns to Acquire on the codes held at entry, slewed by the P limit.
+     - Built in ``sequencer``. Open: a model loss case in each mode.
+   * - R2
+     - A missing reference edge gives no stop edge, so a converter that needs one gives no saturated word and the filter keeps integrating the last word.
+     - breaks holdover
+     - The converter's arbiters are clocked by the start line, so a missing stop still decides every stage and ``done`` rises with a saturated word; the decoder also treats a PFD output still high at mid-cycle as saturated with that output's sign.
+     - The smoke bench's still-high cases. Open: a short transistor run of PFD, converter and decoder in which the reference stops.
+   * - R3
+     - A qualification window of 256 ± 2 counts rejects a good reference whenever the DCO is more than 0.78 % off, as after a trim at another temperature or on a new part.
+     - breaks phase lock
+     - The window is 256 ± 16 counts (6.25 %) and the monitor keeps the count's offset for a bank correction before Pull-in.
+     - Built in ``reference_monitor``; the smoke bench accepts 5 % off. Open: the bank correction by count (``coarse_tune``).
+   * - R4
+     - The reference stops while the divider is armed, the divider holds clk_div low, and the logic, which runs on clk_div, can never disarm it.
+     - hangs the block
+     - The divider restarts on its own after 64 cycles of its 2.4 GHz input with no reference edge and raises ``timeout``; the sequencer returns to Acquire.
+     - The ``divider`` bench's restart with no reference; the smoke bench's timeout case.
+   * - R5
+     - Inside the zero bin the quantizer is not white; a limit cycle of one bin peak to peak gives about 2 ps rms against 1.5 ps.
+     - breaks jitter
+     - None yet: a known dither over one step, subtracted digitally, and a time-domain model run with both quantizers.
+     - Open: the ``jitter`` row of the model.
+   * - R6
+     - A loss just after bank re-centring restores an old fine code with the new bank, a 0.35 % jump.
+     - breaks holdover step
+     - The integral-path snapshots store the bank beside the fine code, so a restore returns to a consistent pair, slewed by the P limit.
+     - Built in ``dco_code``. Open: a model case with a loss 1 to 16 cycles after re-centring.
