@@ -1,7 +1,8 @@
-* DCO bench hookup
+* DCO with its loads
 
 .include adc_load.spice
 
+* derive the pin levels from the codes
 .param bank=0 fine=0
 .param bank5_level={vdd*(floor(bank/32)-2*floor(bank/64))}
 .param bank4_level={vdd*(floor(bank/16)-2*floor(bank/32))}
@@ -19,19 +20,21 @@
 .param fine1_level={vdd*(floor(fine/2)-2*floor(fine/4))}
 .param fine0_level={vdd*(floor(fine/1)-2*floor(fine/2))}
 
-* supplies
+* power the core and its coil from their own sources
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
+Vccdco vcc_dco 0 {vcc}
+Vdddco vdd_dco 0 {vdd}
 
-* bias current, 200 uA into the core's reference diode at tt
+* feed about 200 uA into the core's reference diode
 XRbias vcc ibias 0 rppd w=1u l=26u
 
-* tank
-Xcoil tank_p tank_n vcc 0 coil q=12
+* place the coil and the core
+Xcoil tank_p tank_n vcc_dco 0 coil q=12
 Xdco tank_p tank_n bank5 bank4 bank3 bank2 bank1 bank0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias vcc vdd 0 dco_core
++ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias vcc_dco vdd_dco 0 dco_core
 
-* static code levels through 1 k of source resistance
+* hold the code pins through 1 k of source resistance
 Vbank5 bank5_source 0 {bank5_level}
 XRbank5 bank5_source bank5 0 rppd w=1u l=3.6u
 Vbank4 bank4_source 0 {bank4_level}
@@ -63,19 +66,19 @@ XRfine1 fine1_source fine1 0 rppd w=1u l=3.6u
 Vfine0 fine0_source 0 {fine0_level}
 XRfine0 fine0_source fine0 0 rppd w=1u l=3.6u
 
-* divider on the tank, with its converter and an inverter and wire for the TSPC clock input
+* load the tank with the divider, its converter, and an inverter and wire for the TSPC clock input
 XRdividerbias vcc divider_bias 0 rppd w=0.5u l=12.7u
 Xdivider tank_p tank_n divider_p divider_n divider_bias vcc 0 cml_divider
 Xconverter divider_p divider_n divided vdd 0 cml_to_cmos
 Xtspc tspc_clock divided vdd 0 sg13g2_inv_2
 Xclockwire divided 0 cparasitic c=5f
 
-* buffer on the tank, into the ADC sampling network
+* load the tank with the buffer and the ADC sampling network
 XRbufferbias vcc buffer_bias 0 rppd w=0.5u l=14.4u
 Xbuffer tank_p tank_n clock_p clock_n buffer_bias vcc 0 clock_buffer
 Xadc clock_p clock_n 0 adc_load
 
-* routes from the tank to the divider and the buffer
+* add the routes from the tank to the divider and the buffer
 XWiredividerp tank_p 0 cparasitic c=10f
 XWiredividern tank_n 0 cparasitic c=10f
 XWirebufferp tank_p 0 cparasitic c=10f
@@ -83,4 +86,3 @@ XWirebuffern tank_n 0 cparasitic c=10f
 
 * Start with 60 mV across the tank so the coil already carries a circulating current at t=0
 .ic v(tank_p)={vcc+0.03} v(tank_n)={vcc-0.03}
-

@@ -4,7 +4,7 @@ import argparse
 import os
 import pathlib
 import re
-import resource
+from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
 import sys
@@ -29,11 +29,14 @@ KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/l
 # Logic defaults, as the register block will hold them
 CONFIGURATION = {
     "stored_valid": 1, "gain_p_mant": 26, "gain_p_shift": 4, "gain_i_mant": 18, "gain_i_shift": 11,
-    "fll_mant": 29, "fll_shift": 8, "p_limit": 47, "bank_step_fine": 168, "bank_half_step": 46,
+    "fll_mant": 16, "fll_shift": 5, "p_limit": 47, "bank_step_fine": 168, "bank_half_step": 46,
 }
 
 # Logic output delay, clock to pin, from the kit's typical flop and an output buffer
 LOGIC_DELAY_S = 300e-12
+
+# Length of the settling run: the step settles and the lock window of 64 cycles follows
+SETTLING_S = 0.8e-6
 
 
 def say(text):
@@ -102,21 +105,22 @@ def ngspice(setting, name, body):
     log = folder / f"{name}.log"
     deck.write_text(f"* {name} at {setting.corner}\n.include \"{setting.header}\"\n.include \"{setting.netlist}\"\n"
                     f".include \"{ROOT / 'benches/integration.spice'}\"\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
     say(f"running {name}")
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        # this child's own CPU time, as runs go on side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
     setting.cpu[name] = (cpu, int(points[1]) if points else None)
     say(f"{name} took {cpu:.0f} s of CPU ({time.monotonic() - started:.0f} s)")
     problems = [line for line in text.split("\n") if re.match(
         r"\s*(Error|ERROR|Fatal)|.*(Timestep too small|simulation\(s\) aborted|no such vector|cannot open|Unable to open)", line)]
-    if done.returncode != 0 or problems:
-        raise Failure(f"ngspice {name} failed (exit {done.returncode}): {problems[:2]}; see {log}")
+    if process.returncode != 0 or problems:
+        raise Failure(f"ngspice {name} failed (exit {process.returncode}): {problems[:2]}; see {log}")
     return text
 
 
@@ -353,9 +357,13 @@ def reset_release():
 
 
 def converter(supply="vdd"):
-    """PFD and TDC, with the wire load of each converter output into the logic"""
+    """PFD and TDC, with the wire load of each converter output into the logic
+
+    The TDC's samplers hold their decisions on dynamic nodes, which have no operating point with the
+    supply at zero, so the TDC is on vdd from the start even where the PFD powers up from its own ramp.
+    """
     lines = ["* phase detector and converter", f"Xpfd ref clk_div up down {supply} 0 pfd",
-             "Xtdc up down " + " ".join(reversed(THERM)) + f" sign done {supply} 0 vernier_tdc"]
+             "Xtdc up down " + " ".join(reversed(THERM)) + " sign done vdd 0 vernier_tdc"]
     lines += [f"Xwire_{name} {name} 0 cparasitic c=5f" for name in THERM + ["sign", "done"]]
     return lines
 
@@ -594,7 +602,8 @@ def fll_run(setting, table, start_bank, start_fine):
     deck, files = fll_deck(setting, flat, start_bank, start_fine, 0, 24e-6, "fll_setpoint")
     ngspice(setting, "fll_setpoint", deck)
     found = readings(read_record(setting, files))
-    if len(found) < 3:
+    # The first window after reset is dropped, so a 24 us run gives two readings
+    if len(found) < 2:
         raise Failure(f"only {len(found)} bridge readings in the setpoint run")
     setpoint = int(round(np.mean([value for _, value in found[-2:]])))
     say(f"setpoint {setpoint} from readings {[value for _, value in found]}")
@@ -646,7 +655,7 @@ def report(name, value, unit=""):
     say(f"{name} {value:.6g} {unit}".rstrip())
 
 
-def plot(settling, path):
+def plot(settling, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -660,7 +669,8 @@ def plot(settling, path):
     axes[1].set_ylabel("TDC word (codes)")
     axes[1].set_xlabel("time (us)")
     axes[1].grid(True)
-    figure.suptitle("100 ps phase step, behavioural DCO and dividers, transistor PFD and TDC")
+    figure.suptitle(f"Settling run at {corner}: reference edge 100 ps early; behavioural DCO and dividers,\n"
+                    "transistor PFD and TDC, logic under d_cosim", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -675,36 +685,50 @@ def main():
         table, banks = fit(setting)
         bank, fine = nearest_code(table, TARGET_HZ, banks)
         say(f"fitted preset bank {bank} fine {fine}")
+        with ThreadPoolExecutor(3) as pool:
+            # The settling run and the FLL run need only the fitted table, so they run beside the chip runs
+            if not arguments.whole:
+                settling_job = pool.submit(settling_run, setting, table, bank, fine, step, SETTLING_S)
+                fll_job = pool.submit(fll_run, setting, table, *nearest_code(table, TARGET_HZ * 0.985, banks)) \
+                    if setting.corner == "tt" else None
 
-        # presets from free-running runs of the chip deck
-        chip_fine, free_hz, gain, clock = presets(setting, bank, fine)
-        report("preset_bank", bank)
-        report("preset_fine", chip_fine)
-        report("free_running_ghz", free_hz / 1e9, "GHz")
-        report("fine_gain_khz", gain / 1e3, "kHz per code")
-        if arguments.whole:
-            whole = whole_run(setting, bank, chip_fine, clock, step, 1.5e-6)
-            say(f"whole-loop words {whole['words']}")
-            report("locked", stays_within(whole["words"], LOCK_CODES, LOCK_CYCLES))
-            return 0
+            # presets from free-running runs of the chip deck
+            chip_fine, free_hz, gain, clock = presets(setting, bank, fine)
+            report("preset_bank", bank)
+            report("preset_fine", chip_fine)
+            report("preset_ghz", free_hz / 1e9, "GHz")
+            report("fine_gain_khz", gain / 1e3, "kHz per code")
+            if arguments.whole:
+                whole = whole_run(setting, bank, chip_fine, clock, step, 1.5e-6)
+                say(f"whole-loop words {whole['words']}")
+                report("locked", stays_within(whole["words"], LOCK_CODES, LOCK_CYCLES))
+                return 0
 
-        # settling run
-        settling = settling_run(setting, table, bank, fine, step, 1.5e-6)
+            # ten reference cycles on transistors alone
+            ten = ten_cycle_run(setting, bank, chip_fine, clock, step)
+            settling = settling_job.result()
+            fll = fll_job.result() if fll_job else None
+
         settled = stays_within(settling["words"], LOCK_CODES, LOCK_CYCLES)
+        say(f"settling words {settling['words']}")
+        report("settling_cycles", len(settling["words"]))
         report("settling_first_error_ps", settling["error_s"][0] * 1e12, "ps")
         report("settling_last_error_ps", settling["error_s"][-1] * 1e12, "ps")
         report("settling_worst_word_late", max(abs(word) for word in settling["words"][-LOCK_CYCLES:]), "codes")
-        plot(settling, setting.folder / "lock_transient.png")
+        report("settling_locked", int(settled))
+        plot(settling, setting.folder / "lock_transient.png", setting.corner)
 
-        # ten reference cycles on transistors alone
-        ten = ten_cycle_run(setting, bank, chip_fine, clock, step)
         counted = int(len(ten["counts"]) >= 10 and all(count == DIVIDE for count in ten["counts"]))
         moved = ten["fines"][-1] - chip_fine
-        sign_right = int(ten["words"][0] > 0 and moved > 0)
+        # The first words after reset are zero while the logic's capture pipeline fills; every word after
+        # that must show the late clock (positive), and the fine code must have risen
+        converted = [word for word in ten["words"] if word != 0]
+        sign_right = int(bool(converted) and all(word > 0 for word in converted) and moved > 0)
         say(f"ten-cycle counts {ten['counts']}, words {ten['words']}, fine codes {ten['fines']}")
         report("ten_cycle_count_ok", counted)
-        report("ten_cycle_first_word", ten["words"][0], "codes")
+        report("ten_cycle_first_word", converted[0] if converted else 0, "codes")
         report("ten_cycle_fine_move", moved, "codes")
+        report("ten_cycle_sign_ok", sign_right)
         report("locked", int(settled and counted and sign_right))
 
         # power of the locked run with the logic's own activity
@@ -719,8 +743,7 @@ def main():
         report("stress_devices", ten["devices"])
         report("stress_margin_v", margin, "V")
 
-        if setting.corner == "tt":
-            fll = fll_run(setting, table, *nearest_code(table, TARGET_HZ * 0.985, banks))
+        if fll:
             report("fll_start_error_pct", fll["start"] * 100, "%")
             report("fll_error_ppm", fll["error"] * 1e6, "ppm")
             report("fll_settle_us", fll["settle_s"] * 1e6, "us")

@@ -1,24 +1,74 @@
-Vernier TDC code bins
+Vernier TDC bins
+* Nineteen conversions sweep the width of the up pulse from 1 ps to 37 ps in 2 ps steps, which
+* places the boundaries near zero, where the first and second edges of the front end are closest;
+* a twentieth conversion of 700 ps runs both lines to the end and gives the arrival times at
+* every stage, from which every other bin is predicted. The bins are symmetric in sign by
+* construction (the same lines measure both signs), so only positive widths are swept.
+* Writes tdc_taps.txt (stage, start arrival, stop arrival) and tdc_bounds.txt (stage, measured
+* boundary); benches/tdc_post.py prints step_ps, the widest bin.
 
 .include integration.spice
-
-.param skew=0.9n
-.param first_edge=100p
+.option klu
 
 * power
 Vdd vdd 0 {vdd}
 
-* reference and divided clock, one rising edge each through the kit drivers
-Vref ref_source 0 pulse({vdd} 0 {first_edge} 50p 50p 40n 80n)
-Vdiv div_source 0 pulse({vdd} 0 {first_edge+skew} 50p 50p 40n 80n)
+* reference and divided clock: a rising edge every 5 ns (8 ns before the long conversion, so the
+* lines are idle when it starts), the divided clock later by the swept width,
+* both through 6 um of poly resistor and a kit buffer, so the detector sees real edges
+Vref ref_source 0 pwl(
++ 0 0
++ 1.0000n 0 1.0500n {vdd} 3.5000n {vdd} 3.5500n 0
++ 6.0000n 0 6.0500n {vdd} 8.5000n {vdd} 8.5500n 0
++ 11.0000n 0 11.0500n {vdd} 13.5000n {vdd} 13.5500n 0
++ 16.0000n 0 16.0500n {vdd} 18.5000n {vdd} 18.5500n 0
++ 21.0000n 0 21.0500n {vdd} 23.5000n {vdd} 23.5500n 0
++ 26.0000n 0 26.0500n {vdd} 28.5000n {vdd} 28.5500n 0
++ 31.0000n 0 31.0500n {vdd} 33.5000n {vdd} 33.5500n 0
++ 36.0000n 0 36.0500n {vdd} 38.5000n {vdd} 38.5500n 0
++ 41.0000n 0 41.0500n {vdd} 43.5000n {vdd} 43.5500n 0
++ 46.0000n 0 46.0500n {vdd} 48.5000n {vdd} 48.5500n 0
++ 51.0000n 0 51.0500n {vdd} 53.5000n {vdd} 53.5500n 0
++ 56.0000n 0 56.0500n {vdd} 58.5000n {vdd} 58.5500n 0
++ 61.0000n 0 61.0500n {vdd} 63.5000n {vdd} 63.5500n 0
++ 66.0000n 0 66.0500n {vdd} 68.5000n {vdd} 68.5500n 0
++ 71.0000n 0 71.0500n {vdd} 73.5000n {vdd} 73.5500n 0
++ 76.0000n 0 76.0500n {vdd} 78.5000n {vdd} 78.5500n 0
++ 81.0000n 0 81.0500n {vdd} 83.5000n {vdd} 83.5500n 0
++ 86.0000n 0 86.0500n {vdd} 88.5000n {vdd} 88.5500n 0
++ 91.0000n 0 91.0500n {vdd} 93.5000n {vdd} 93.5500n 0
++ 99.0000n 0 99.0500n {vdd} 101.5000n {vdd} 101.5500n 0)
+Vdiv div_source 0 pwl(
++ 0 0
++ 1.0010n 0 1.0510n {vdd} 3.5000n {vdd} 3.5500n 0
++ 6.0030n 0 6.0530n {vdd} 8.5000n {vdd} 8.5500n 0
++ 11.0050n 0 11.0550n {vdd} 13.5000n {vdd} 13.5500n 0
++ 16.0070n 0 16.0570n {vdd} 18.5000n {vdd} 18.5500n 0
++ 21.0090n 0 21.0590n {vdd} 23.5000n {vdd} 23.5500n 0
++ 26.0110n 0 26.0610n {vdd} 28.5000n {vdd} 28.5500n 0
++ 31.0130n 0 31.0630n {vdd} 33.5000n {vdd} 33.5500n 0
++ 36.0150n 0 36.0650n {vdd} 38.5000n {vdd} 38.5500n 0
++ 41.0170n 0 41.0670n {vdd} 43.5000n {vdd} 43.5500n 0
++ 46.0190n 0 46.0690n {vdd} 48.5000n {vdd} 48.5500n 0
++ 51.0210n 0 51.0710n {vdd} 53.5000n {vdd} 53.5500n 0
++ 56.0230n 0 56.0730n {vdd} 58.5000n {vdd} 58.5500n 0
++ 61.0250n 0 61.0750n {vdd} 63.5000n {vdd} 63.5500n 0
++ 66.0270n 0 66.0770n {vdd} 68.5000n {vdd} 68.5500n 0
++ 71.0290n 0 71.0790n {vdd} 73.5000n {vdd} 73.5500n 0
++ 76.0310n 0 76.0810n {vdd} 78.5000n {vdd} 78.5500n 0
++ 81.0330n 0 81.0830n {vdd} 83.5000n {vdd} 83.5500n 0
++ 86.0350n 0 86.0850n {vdd} 88.5000n {vdd} 88.5500n 0
++ 91.0370n 0 91.0870n {vdd} 93.5000n {vdd} 93.5500n 0
++ 99.7000n 0 99.7500n {vdd} 101.5000n {vdd} 101.5500n 0)
 Xref_series ref_source ref_series 0 rsil w=1u l=6u
 Xdiv_series div_source div_series 0 rsil w=1u l=6u
-Xref_drive ref ref_series vdd 0 sg13g2_inv_1
-Xdiv_drive div div_series vdd 0 sg13g2_inv_1
+Xref_drive ref ref_series vdd 0 sg13g2_buf_1
+Xdiv_drive div div_series vdd 0 sg13g2_buf_1
 
 * detector and converter
 Xpfd ref div up down vdd 0 pfd
-Xdut up down therm63 therm62 therm61 therm60 therm59 therm58 therm57 therm56
+Xdut up down
++ therm63 therm62 therm61 therm60 therm59 therm58 therm57 therm56
 + therm55 therm54 therm53 therm52 therm51 therm50 therm49 therm48
 + therm47 therm46 therm45 therm44 therm43 therm42 therm41 therm40
 + therm39 therm38 therm37 therm36 therm35 therm34 therm33 therm32
@@ -29,311 +79,162 @@ Xdut up down therm63 therm62 therm61 therm60 therm59 therm58 therm57 therm56
 + sign done vdd 0 vernier_tdc
 
 * logic inputs: a flip-flop D pin (1.55 fF in the kit's typical Liberty) and 20 um of wire
-Xload63 therm63 0 cparasitic c=3.5f
-Xload62 therm62 0 cparasitic c=3.5f
-Xload61 therm61 0 cparasitic c=3.5f
-Xload60 therm60 0 cparasitic c=3.5f
-Xload59 therm59 0 cparasitic c=3.5f
-Xload58 therm58 0 cparasitic c=3.5f
-Xload57 therm57 0 cparasitic c=3.5f
-Xload56 therm56 0 cparasitic c=3.5f
-Xload55 therm55 0 cparasitic c=3.5f
-Xload54 therm54 0 cparasitic c=3.5f
-Xload53 therm53 0 cparasitic c=3.5f
-Xload52 therm52 0 cparasitic c=3.5f
-Xload51 therm51 0 cparasitic c=3.5f
-Xload50 therm50 0 cparasitic c=3.5f
-Xload49 therm49 0 cparasitic c=3.5f
-Xload48 therm48 0 cparasitic c=3.5f
-Xload47 therm47 0 cparasitic c=3.5f
-Xload46 therm46 0 cparasitic c=3.5f
-Xload45 therm45 0 cparasitic c=3.5f
-Xload44 therm44 0 cparasitic c=3.5f
-Xload43 therm43 0 cparasitic c=3.5f
-Xload42 therm42 0 cparasitic c=3.5f
-Xload41 therm41 0 cparasitic c=3.5f
-Xload40 therm40 0 cparasitic c=3.5f
-Xload39 therm39 0 cparasitic c=3.5f
-Xload38 therm38 0 cparasitic c=3.5f
-Xload37 therm37 0 cparasitic c=3.5f
-Xload36 therm36 0 cparasitic c=3.5f
-Xload35 therm35 0 cparasitic c=3.5f
-Xload34 therm34 0 cparasitic c=3.5f
-Xload33 therm33 0 cparasitic c=3.5f
-Xload32 therm32 0 cparasitic c=3.5f
-Xload31 therm31 0 cparasitic c=3.5f
-Xload30 therm30 0 cparasitic c=3.5f
-Xload29 therm29 0 cparasitic c=3.5f
-Xload28 therm28 0 cparasitic c=3.5f
-Xload27 therm27 0 cparasitic c=3.5f
-Xload26 therm26 0 cparasitic c=3.5f
-Xload25 therm25 0 cparasitic c=3.5f
-Xload24 therm24 0 cparasitic c=3.5f
-Xload23 therm23 0 cparasitic c=3.5f
-Xload22 therm22 0 cparasitic c=3.5f
-Xload21 therm21 0 cparasitic c=3.5f
-Xload20 therm20 0 cparasitic c=3.5f
-Xload19 therm19 0 cparasitic c=3.5f
-Xload18 therm18 0 cparasitic c=3.5f
-Xload17 therm17 0 cparasitic c=3.5f
-Xload16 therm16 0 cparasitic c=3.5f
-Xload15 therm15 0 cparasitic c=3.5f
-Xload14 therm14 0 cparasitic c=3.5f
-Xload13 therm13 0 cparasitic c=3.5f
-Xload12 therm12 0 cparasitic c=3.5f
-Xload11 therm11 0 cparasitic c=3.5f
-Xload10 therm10 0 cparasitic c=3.5f
-Xload9 therm9 0 cparasitic c=3.5f
-Xload8 therm8 0 cparasitic c=3.5f
-Xload7 therm7 0 cparasitic c=3.5f
-Xload6 therm6 0 cparasitic c=3.5f
-Xload5 therm5 0 cparasitic c=3.5f
-Xload4 therm4 0 cparasitic c=3.5f
-Xload3 therm3 0 cparasitic c=3.5f
-Xload2 therm2 0 cparasitic c=3.5f
-Xload1 therm1 0 cparasitic c=3.5f
 Xload0 therm0 0 cparasitic c=3.5f
+Xload1 therm1 0 cparasitic c=3.5f
+Xload2 therm2 0 cparasitic c=3.5f
+Xload3 therm3 0 cparasitic c=3.5f
+Xload4 therm4 0 cparasitic c=3.5f
+Xload5 therm5 0 cparasitic c=3.5f
+Xload6 therm6 0 cparasitic c=3.5f
+Xload7 therm7 0 cparasitic c=3.5f
+Xload8 therm8 0 cparasitic c=3.5f
+Xload9 therm9 0 cparasitic c=3.5f
+Xload10 therm10 0 cparasitic c=3.5f
+Xload11 therm11 0 cparasitic c=3.5f
+Xload12 therm12 0 cparasitic c=3.5f
+Xload13 therm13 0 cparasitic c=3.5f
+Xload14 therm14 0 cparasitic c=3.5f
+Xload15 therm15 0 cparasitic c=3.5f
+Xload16 therm16 0 cparasitic c=3.5f
+Xload17 therm17 0 cparasitic c=3.5f
+Xload18 therm18 0 cparasitic c=3.5f
+Xload19 therm19 0 cparasitic c=3.5f
+Xload20 therm20 0 cparasitic c=3.5f
+Xload21 therm21 0 cparasitic c=3.5f
+Xload22 therm22 0 cparasitic c=3.5f
+Xload23 therm23 0 cparasitic c=3.5f
+Xload24 therm24 0 cparasitic c=3.5f
+Xload25 therm25 0 cparasitic c=3.5f
+Xload26 therm26 0 cparasitic c=3.5f
+Xload27 therm27 0 cparasitic c=3.5f
+Xload28 therm28 0 cparasitic c=3.5f
+Xload29 therm29 0 cparasitic c=3.5f
+Xload30 therm30 0 cparasitic c=3.5f
+Xload31 therm31 0 cparasitic c=3.5f
+Xload32 therm32 0 cparasitic c=3.5f
+Xload33 therm33 0 cparasitic c=3.5f
+Xload34 therm34 0 cparasitic c=3.5f
+Xload35 therm35 0 cparasitic c=3.5f
+Xload36 therm36 0 cparasitic c=3.5f
+Xload37 therm37 0 cparasitic c=3.5f
+Xload38 therm38 0 cparasitic c=3.5f
+Xload39 therm39 0 cparasitic c=3.5f
+Xload40 therm40 0 cparasitic c=3.5f
+Xload41 therm41 0 cparasitic c=3.5f
+Xload42 therm42 0 cparasitic c=3.5f
+Xload43 therm43 0 cparasitic c=3.5f
+Xload44 therm44 0 cparasitic c=3.5f
+Xload45 therm45 0 cparasitic c=3.5f
+Xload46 therm46 0 cparasitic c=3.5f
+Xload47 therm47 0 cparasitic c=3.5f
+Xload48 therm48 0 cparasitic c=3.5f
+Xload49 therm49 0 cparasitic c=3.5f
+Xload50 therm50 0 cparasitic c=3.5f
+Xload51 therm51 0 cparasitic c=3.5f
+Xload52 therm52 0 cparasitic c=3.5f
+Xload53 therm53 0 cparasitic c=3.5f
+Xload54 therm54 0 cparasitic c=3.5f
+Xload55 therm55 0 cparasitic c=3.5f
+Xload56 therm56 0 cparasitic c=3.5f
+Xload57 therm57 0 cparasitic c=3.5f
+Xload58 therm58 0 cparasitic c=3.5f
+Xload59 therm59 0 cparasitic c=3.5f
+Xload60 therm60 0 cparasitic c=3.5f
+Xload61 therm61 0 cparasitic c=3.5f
+Xload62 therm62 0 cparasitic c=3.5f
+Xload63 therm63 0 cparasitic c=3.5f
 Xload_sign sign 0 cparasitic c=3.5f
-Xload_done done 0 cparasitic c=3.5f
-
-* The detector and the converter's input latches hold state, so start the operating point from idle.
-.nodeset v(up)=0 v(down)=0 v(xdut.upl)=0 v(xdut.downl)=0
-
+* done clocks 65 flip-flops of the logic through a buffer tree, about 10 fF at its root
+Xload_done done 0 cparasitic c=10f
 
 .control
 set num_threads=1
-setplot const
-
-* search settings, by count
-let stages = 64
-let spread = 1.5e-12
-let first_window = 40e-12
-let window = 2e-12
-let first_steps = 10
-let steps = 5
-let budget = 2
-let settle = 250e-12
-let sampling_guess = 0
-
-let start_times = vector(stages) * 0
-let stop_times = vector(stages) * 0
-let offsets = vector(stages) * 0
-let predicted = vector(stages - 1) * 0
-let boundaries = vector(stages) * 0
-let measured = vector(stages) * 0
-let wanted = vector(stages) * 0
-let k = 0
-let t = 0
-let half = 0
-let up_time = 0
-let down_time = 0
-let path = 0
-let low = 0
-let high = 0
-let middle = 0
-let decision = 0
-let stop_time = 0
-let end_time = 0
-let count = 0
-let skipped = 0
-let pass = 0
-let runs = 0
-let sampling = 0
-let sampling_known = 0
-let widest = 0
-let widest_bin = 0
-let value = 0
-let guess = 0
-let iteration = 0
-let low_width = 0
-let high_width = 0
-let width_now = 0
-let edge_hit = 0
-let attempt = 0
-let narrow = 0
-let low_start = 0
-let high_start = 0
-
-* run one long pulse so both edges cross every stage
-echo tdc: long pulse through both lines
-alterparam skew = 0.9n
-reset
-tran 4p 5.4n
+tran 1p 107n 0 10p
 let half = v(vdd)[0] / 2
-meas tran up_time when v(up)=$&half rise=1
-meas tran down_time when v(down)=$&half rise=1
-let path = down_time - up_time - 0.9e-9
+let conversions = 19
+let stages = 64
+let widths = vector(conversions) * 0
+let counts = vector(conversions) * 0
+let i = 0
+let k = 0
+let n = 0
+let t = 0
+let w = 0
+let q = 0
+let c = 0
+
+* the swept conversions: width at the detector's outputs and the count of ones when done rises
+while i < conversions
+  let n = i + 1
+  meas tran tu when v(up)=$&half rise=$&n
+  meas tran td when v(down)=$&half rise=$&n
+  meas tran tdone when v(done)=$&half rise=$&n
+  let widths[i] = td - tu
+  let t = tdone + 100e-12
+  let c = 0
+  let k = 0
+  while k < stages
+    meas tran q find v(therm$&k) at=$&t
+    if q > half
+      let c = c + 1
+    end
+    let k = k + 1
+  end
+  meas tran q find v(sign) at=$&t
+  if q < half
+    echo tdc: conversion $&n came out negative for a positive width
+    let c = -c
+  end
+  let counts[i] = c
+  let w = widths[i] * 1e12
+  echo tdc: width $&w ps count $&c
+  let i = i + 1
+end
+
+* measured boundaries: where the count steps up between two neighbouring widths. A boundary below
+* the first width (the count there is already above zero) is not measured.
+echo > tdc_bounds.txt
+let i = 1
+let bins = 0
+while i < conversions
+  let c = counts[i - 1]
+  while c < counts[i]
+    let t = (widths[i - 1] + widths[i]) / 2
+    echo $&c $&t >> tdc_bounds.txt
+    let bins = bins + 1
+    let c = c + 1
+  end
+  let i = i + 1
+end
+echo bounds_measured = $&bins
+
+* the long conversion: arrival at each sampler's inputs (stage k reads start node k+3 and stop
+* node k+2: two lead stages, and the start line one node later)
+meas tran tu when v(up)=$&half rise=20
+meas tran td when v(down)=$&half rise=20
+let w = (td - tu) * 1e12
+echo long_width_ps = $&w
+echo > tdc_taps.txt
+* times from the long conversion's reference edge, so that the six digits that echo prints
+* resolve 10 fs rather than 1 ps
 let k = 0
 while k < stages
-  meas tran t_start when v(xdut.sa$&k)=v(xdut.sb$&k) cross=1
-  meas tran t_stop when v(xdut.fa$&k)=v(xdut.fb$&k) cross=1
-  let start_times[k] = t_start
-  let stop_times[k] = t_stop
-  let offsets[k] = (t_start - up_time) - (t_stop - down_time)
+  let n = k + 3
+  let m = k + 2
+  meas tran ts when v(xdut.start$&n)=$&half cross=1 td=98.9n
+  meas tran tf when v(xdut.stop$&m)=$&half cross=1 td=98.9n
+  let ts = ts - 99e-9
+  let tf = tf - 99e-9
+  echo $&k $&ts $&tf >> tdc_taps.txt
   let k = k + 1
 end
-
-* write the taps
-echo "# k t_start_s t_stop_s (from the up and down pins)" > tdc_taps.txt
-let k = 0
-while k < stages
-  let t = start_times[k] - up_time
-  let value = stop_times[k] - down_time
-  echo $&k $&t $&value >> tdc_taps.txt
-  let k = k + 1
-end
-
-* predict every bin from the taps
-let k = 0
-let widest = 0
-while k < stages - 1
-  let predicted[k] = offsets[k + 1] - offsets[k]
-  if predicted[k] > widest
-    let widest = predicted[k]
-  end
-  let k = k + 1
-end
-let value = (offsets[stages - 1] - offsets[0]) / (stages - 1) * 1e12
-echo line_step_ps = $&value
-let value = value * stages
-echo range_ps = $&value
-let value = widest * 1e12
-echo predicted_step_ps = $&value
-
-* pick the boundaries of every bin within the spread of the widest, the widest bin first
-let k = 0
-while k < stages - 1
-  if predicted[k] >= widest - spread
-    if wanted[k] < 0.5
-      let wanted[k] = 1
-    end
-    if wanted[k + 1] < 0.5
-      let wanted[k + 1] = 1
-    end
-  end
-  if predicted[k] = widest
-    let wanted[k] = 2
-    let wanted[k + 1] = 2
-  end
-  let k = k + 1
-end
-
-* bisect each wanted boundary on the pulse width seen at the converter's pins
-echo "# k boundary_s (pulse width at the up and down pins)" > tdc_bounds.txt
-let count = 0
-let pass = 2
-while pass > 0.5
-let k = 0
-while k < stages
-  if wanted[k] = pass
-    if count >= budget
-      let skipped = skipped + 1
-    else
-      let count = count + 1
-      let attempt = 0
-      let edge_hit = 1
-      while edge_hit > 0.5
-        let narrow = 0
-        if sampling_known > 0.5
-          if attempt < 0.5
-            let narrow = 1
-          end
-        end
-        if narrow > 0.5
-          let guess = offsets[k] + sampling
-          let low = guess - window
-          let high = guess + window
-          let iteration = steps
-        else
-          let guess = offsets[k] + sampling_guess
-          let low = guess - first_window
-          let high = guess + first_window
-          let iteration = first_steps
-        end
-        let low_start = low
-        let high_start = high
-        let stop_time = start_times[k] + settle
-        let end_time = stop_time + 20e-12
-        let low_width = low
-        let high_width = high
-        while iteration > 0
-          let middle = (low + high) / 2
-          let value = middle - path
-          alterparam skew = $&value
-          reset
-          tran 5p $&end_time
-          echo tdc: boundary $&k run $&runs
-          let runs = runs + 1
-          meas tran up_time when v(up)=$&half rise=1
-          meas tran down_time when v(down)=$&half rise=1
-          let width_now = down_time - up_time
-          meas tran decision find v(xdut.ra$&k) at=$&stop_time
-          if decision > half
-            let high = middle
-            let high_width = width_now
-          else
-            let low = middle
-            let low_width = width_now
-          end
-          let iteration = iteration - 1
-        end
-        let edge_hit = 0
-        if high = high_start
-          let edge_hit = 1
-        end
-        if low = low_start
-          let edge_hit = 1
-        end
-        let attempt = attempt + 1
-        if narrow < 0.5
-          let edge_hit = 0
-        end
-      end
-      let edge_hit = 0
-      if high = high_start
-        let edge_hit = 1
-      end
-      if low = low_start
-        let edge_hit = 1
-      end
-      let boundaries[k] = (low_width + high_width) / 2
-      let measured[k] = 1 - edge_hit
-      if sampling_known < 0.5
-        let sampling = boundaries[k] - offsets[k]
-        let sampling_known = 1
-      end
-      let value = boundaries[k]
-      echo $&k $&value >> tdc_bounds.txt
-      let value = (boundaries[k] - offsets[k]) * 1e12
-      echo tdc: boundary $&k is $&value ps after its tap
-    end
-  end
-  let k = k + 1
-end
-let pass = pass - 1
-end
-echo tdc: $&runs short conversions, $&skipped boundaries left out by the budget
-
-* report the widest measured bin
-let widest_bin = 0
-let k = 0
-while k < stages - 1
-  if measured[k] > 0.5
-    if measured[k + 1] > 0.5
-      let value = boundaries[k + 1] - boundaries[k]
-      if value > widest_bin
-        let widest_bin = value
-      end
-    end
-  end
-  let k = k + 1
-end
-if widest_bin > 0
-  let value = widest_bin * 1e12
-  echo step_ps = $&value
-else
-  echo tdc: no bin has both boundaries measured
-end
+meas tran ts when v(xdut.start3)=$&half cross=1 td=98.9n
+meas tran tf when v(xdut.start66)=$&half cross=1 td=98.9n
+let t = (tf - ts) / 63 * 1e12
+echo start_stage_ps = $&t
+meas tran tdone when v(done)=$&half rise=20
+let t = (tdone - td) * 1e9
+echo conversion_ns = $&t
+rusage all
 .endc
-
 .end

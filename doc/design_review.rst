@@ -50,8 +50,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 8
      - A 13 ps nominal step at slow leaves 2 ps for mismatch, and the widest of 960 bins reaches 18 to 23 ps.
      - breaks TDC step
-     - About 7 ps at typical and at most 10 ps at slow, 64 codes per sign, arbiters with low offset.
-     - The ``tdc_step`` row, from the ``tdc`` bench at the slow corner with 10 mismatch samples.
+     - Lines of single inverters, about 6.4 ps a step at typical and 9.5 ps at slow (nominal, schematic, ``tdc`` bench), 64 codes per sign, samplers of equal set-up time for both edge directions, and a front end that steers each edge to its line so small widths are not compressed. The widest nominal bin at slow is 11.0 ps, 1 ps over the plan's 10 ps, which leaves 4 ps of the 15 ps limit for mismatch.
+     - The ``tdc_step`` row, from the ``tdc`` bench at the slow corner with 10 mismatch samples. Not met yet: 14.2 to 16.0 ps under mismatch outside CI; on ``signoff/pending``.
    * - 9
      - The late last reference edge passes a full proportional step, and the freeze then holds a code 0.2 to 0.33 % off.
      - breaks holdover
@@ -95,7 +95,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R2
      - A missing reference edge gives no stop edge, so a converter that needs one gives no saturated word and the filter keeps integrating the last word.
      - breaks holdover
-     - The converter's arbiters are clocked by the start line, so a missing stop still decides every stage and ``done`` rises with a saturated word; the decoder also treats a PFD output still high at mid-cycle as saturated with that output's sign.
+     - Inside the converter a start pulse that lasts longer than about 1.5 ns (beyond the 64-step range) launches the stop line in place of the missing edge, so every sampler still decides and ``done`` rises with a saturated word; the decoder also treats a PFD output still high at mid-cycle as saturated with that output's sign.
      - The smoke bench's still-high cases. Open: a short transistor run of PFD, converter and decoder in which the reference stops.
    * - R3
      - A qualification window of 256 ± 2 counts rejects a good reference whenever the DCO is more than 0.78 % off, as after a trim at another temperature or on a new part.

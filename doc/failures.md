@@ -37,3 +37,55 @@ Each entry is a failure met while building the first closed loop, with its cause
 **Two Verilator libraries in one run crashed ngspice.** The behavioural DCO and dividers of the settling run were first a second d_cosim library beside the logic's, and ngspice stopped with a segmentation fault. The bench now builds the logic and the behavioural clock into one library for those runs.
 
 **Zero delay stalled the behavioural clock.** When a wait of the behavioural divider rounded to zero femtoseconds, Verilator ran a zero delay, which it was built to refuse, and ngspice hung. The model now toggles at once when less than one time step remains.
+
+## DCO
+
+**First cut far above the target.** The first core oscillated near 6.1 GHz, because the tank's capacitance had been under-estimated. The tank was re-sized to centre the range on 4.8 GHz.
+
+**Fine step too large.** Each fine varactor step came through a series MIM capacitor 2.4 times too large for the planned step. The series capacitor was made smaller.
+
+**Cascode and tail stress; bootstrap too strong.** The cascode and tail devices exceeded the card's limits, and a first fix that drove the cascode bases with too much of the tank swing cost headroom. The cascode bases now take about a third of the swing; the ``stress`` row holds the result.
+
+**Bank bias loaded the tank.** The bias network of the bank cells pulled the loaded Q down to about 14. It was re-sized.
+
+**Fine range short at slow.** At the slow corner the fine range covered 2.9 bank steps against the three that re-centring needs; the fine cells were widened.
+
+**Bench: slow start and doubled run time.** A start-up kick through the pair's bases took several nanoseconds to build up the swing; the benches now start the tank from an initial condition. ``reltol=1e-4`` pulled the step of a running tank to about 2 ps and doubled the run time, so the default tolerances stay (``benches/integration.spice``). ``alterparam`` without ``reset`` kept the old operating point.
+
+## TSPC divider and PFD
+
+**Restart retiming late at slow.** Retiming the restart from a ripple stage came too late at the slow corner, and a gated clock in the retiming could make a runt pulse; both were redesigned in the retiming path, which the ``divider`` bench checks over restarts across a whole reference cycle.
+
+**Weak clock buffer and slow release.** The divider's input clock buffer was too weak for its load, and the release after a restart was slow at the slow corner; both were re-sized.
+
+**Bench pitfalls.** Reference phases in 417 ps steps could miss the worst restart phase, so the bench steps finer across a whole reference cycle; ``.ic`` on flop outputs fought the flops' own state; the operating point needed gmin stepping until the flops powered up from their own supply ramp.
+
+## Wien bridge, modulator and bandgap
+
+Eight failures were met and fixed while sizing these blocks: the modulator's flop sampling on the edge that moved its input; the bandgap amplifier's offset; a bandgap start-up node that could rest at zero; cascodes that left too little headroom; an npn cascode on which the operating point did not converge; leakage of the bandgap when off; wrong mirror ratios; and the bridge's balance away from its drive frequency. The fixes are in the current circuits, whose comments give the reason for each size.
+
+## Vernier TDC
+
+**First design too large and off zero.** The first converter had 2260 transistors (dual-rail lines and an output register per bit), a zero point about 6 codes off, and its bench at the slow corner did not finish within 20 minutes, so CI had no ``tdc_step`` figure. It was replaced.
+
+**Two inverters a stage too slow.** Non-inverting stages of two inverters took about 65 ps a stage at tt, 4.2 ns for 64 stages, too long for the slow corner within a 6.67 ns cycle. The lines are now single inverters (about 39 ps a stage at tt), with rising-edge samplers at even stages and falling-edge samplers at odd stages.
+
+**Time-out fired on every conversion.** The time-out stop (the start edge delayed about 1.5 ns) gave a second stop pulse after every conversion, which clocked the samplers again and wiped the word. The time-out now fires only when the start pulse lasts longer than the delay.
+
+**Sampler set-up time.** The samplers need the start edge about 47 ps before the stop edge. The stop path has two more inverters than the start path to make up for it, and the falling-edge sampler's input NMOS is widened to 0.38 um so both sampler kinds have the same set-up time.
+
+**First and second edge from a NAND and a NOR compressed small widths.** Gates that pick the first and the second of up and down respond to both inputs when they switch within about 20 ps, and the bench at the slow corner showed a 21.6 ps bin near zero. The edges are now steered by the sign latch, through delays that let it decide first.
+
+**Sign sampled after the detector's reset.** Once the steering delays were in, the sign sampler's clock from the stop line came after the detector had reset the latch. The sampler is now clocked from both inputs being high.
+
+**First bin under 1 ps.** The lines' first stages, driven by the front end's gates, were faster than the rest. Two lead stages now come before the first sampler.
+
+**Widest bin over 15 ps under mismatch (open).** With the fixed-seed mismatch samples of the ``tdc`` bench at slow, the widest bin reaches 14.2 to 16.0 ps against 15 ps. The rising and falling stages of the single-inverter lines differ (about 8.7 and 10 ps nominal at slow), so the widest nominal bin is already 11.0 ps before mismatch. Not fixed yet: equal rising and falling steps and wider line devices are the next step; the row stands on ``signoff/pending``.
+
+**No operating point at zero supply.** The samplers hold their decisions on dynamic nodes, so in the chip deck, where the logic's neighbours power up from their own ramp, the operating point failed with the converter on that ramp. The converter now runs from vdd from the start.
+
+## Closed-loop bench
+
+**The ten-cycle check read a word that is always zero.** The first words after reset are zero while the logic's capture pipeline fills, so the check of the correction's sign on the first word would have failed a correct run. The check now takes every word after the pipeline has filled, and requires each to show the late clock and the fine code to rise.
+
+**Runs one after another did not fit CI.** Run in sequence, the DCO fit, the settling run, the chip runs and the FLL runs took well over the bench's time limit at tt. The settling and FLL runs need only the fitted table, so they now run beside the chip runs, each ngspice run on one thread, and the bench records each run's own CPU time.
