@@ -27,29 +27,29 @@ shared them with other runs, which stretches wall time, not CPU time.
      - ``chip()`` deck of ``benches/loop.py``, run by hand for 20 ns from the preset codes
    * - Settling run, behavioural DCO and dividers, transistor PFD and TDC, logic under d_cosim
      - tt
-     - 2999 s for 1.0 µs (150 cycles, 20 s a cycle)
-     - 63391 (47 ms a point)
-     - ``make loop`` (``signoff sim signoff/avert.toml loop --corner tt``); the bench now runs 0.8 µs, about 2400 s
+     - 2450 s for 0.8 µs (120 cycles, 20 s a cycle); 2336 s at slow, 2735 s at fast
+     - 50572 (48 ms a point)
+     - ``.ci/run`` (``signoff run``, ``loop`` bench); ``make loop`` with a 1.0 µs run took 2999 s for 63391 points
    * - Ten-cycle run, every block as transistors
      - tt
-     - 1607 s for 74 ns
-     - 27659 (58 ms a point)
-     - the ten-cycle deck of the same run, rerun by hand with ngspice after the bench's own run was stopped by mistake
+     - 1739 s for 74 ns; 1365 s at slow, 2110 s at fast
+     - 27659 (63 ms a point)
+     - ``.ci/run``
    * - Free-running runs for the presets, two of 10 ns each
      - tt
-     - 240 s and 237 s
+     - 253 s and 250 s
      - 3993 and 4030
-     - ``make loop``
+     - ``.ci/run``
    * - FLL run, bridge and modulator as transistors, 24 µs setpoint read and 80 µs from 1.5 % off
      - tt
-     - 292 s and 1032 s
+     - 331 s and 1071 s
      - 116858 and 388189
-     - ``make loop``
+     - ``.ci/run``
    * - Whole ``loop`` bench at tt: the DCO fit (106 s), then the settling run, the FLL runs and the chip runs side by side
      - tt
-     - about 5000 s of CPU; about 50 minutes of wall time, the settling run being the longest
+     - about 6200 s of CPU; about 49 minutes of wall time (the DCO fit, 109 s, then the settling run, 2789 s, the longest of the runs side by side)
      -
-     - ``make loop`` with the ten-cycle run above in place of the bench's own
+     - ``.ci/run``
 
 The whole transistor loop
 -------------------------
@@ -64,3 +64,10 @@ been run to its end; its result is not recorded yet and it stays on ``signoff/pe
 Before the converter was redesigned, the same 20 ns slice with the first converter (2260
 transistors) took 711 s for 7816 points (91 ms a point), and the settling run took about 17 s of
 CPU per nanosecond; the second figure made a 1.5 µs settling run about seven hours long.
+
+CI as a whole
+-------------
+
+``.ci/run`` on a clean clone with an empty HOME took 67.5 minutes of wall time and 417 minutes of
+CPU on 8 cores. The ``loop`` bench ran at the three corners side by side with the other benches;
+the fast corner finished last.

@@ -26,28 +26,28 @@ First figures of the first closed loop. Every figure is from the schematic (no b
 | DCO bank overlap | 282 % (tt), 223 % (slow), 345 % (fast) | all | the same three runs |
 | TDC bins, nominal | widest 7.68 ps; boundaries measured at 4.3, 10.5, 18.2, 23.8, 29.6 and 35.7 ps; mean line step 6.4 ps | tt | `signoff sim signoff/avert.toml tdc --corner tt --samples 0` |
 | TDC bins, nominal | widest 11.0 ps (bin 37, predicted from the line taps); boundaries measured at 4.3, 14.3, 24.0 and 33.7 ps | slow | `signoff sim signoff/avert.toml tdc --corner slow --samples 0` |
-| TDC step under mismatch (`tdc_step`), widest bin of each sample | 14.2 to 16.0 ps over the samples finished (limit 15 ps: not met) | slow | `signoff sim signoff/avert.toml tdc --corner slow` (its 10 fixed-seed samples), outside CI |
+| TDC step under mismatch (`tdc_step`), widest bin of each sample | 14.2 to 16.0 ps in nine samples; sample 2 gave no figure (a stuck conversion, see `doc/failures.md`); limit 15 ps: not met | slow | `.ci/run` (`signoff run`, its 10 fixed-seed samples) |
 | TDC conversion, second edge to done, 700 ps width | 2.79 ns (tt), 3.91 ns (slow) | tt, slow | the same two runs |
 | PFD reset pulse | 304.5 ps, no dead zone | fast | `make bench NAME=pfd CORNER=fast` |
 | Divider: shortest clk_div pulse over restarts | 3.397 ns | tt | `make bench NAME=divider CORNER=tt` |
 | Divider: highest input clock | 5.25 GHz | tt | the same run |
 | Bandgap: power, settling | 1.67 mW, 0.124 us | tt | `make bench NAME=bandgap CORNER=tt` |
-| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 290, 4.80005 GHz, 122.5 kHz a code | tt | `make loop` (the `loop` bench at tt): two free-running runs of the chip deck |
-| Settling run: phase error at the first edge, then words within ±4 codes from | 135 ps; from cycle 37 (0.25 us) on | tt | `make loop`, settling run of 1.0 us (the bench now runs 0.8 us) |
-| Settling run: words over the last 64 cycles; `settling_locked` | −2 to −3 codes (about −11 ps); 1 | tt | the same run |
-| Ten-cycle transistor run: DCO cycles per reference cycle | 32 in each of 10 cycles | tt | the `loop` bench's ten-cycle deck from `make loop`, rerun by hand with ngspice after the bench's own run was stopped by mistake |
-| Ten-cycle run: words and fine code | words 0, 0, 0 (capture pipeline after reset), then +5 to +7; fine code 290 to 301 (right sign: the clock was late) | tt | the same run |
+| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 290, 4.80005 GHz, 122.5 kHz a code | tt | `.ci/run` (`signoff run`, `loop` bench): two free-running runs of the chip deck |
+| Settling run, 0.8 us: phase error at the first edge; words within ±4 codes from; words over the last 64 cycles; `settling_locked` | 135 ps; cycle 35 on; −1 to −3 codes (last error −11 ps); 1 | tt | the same run |
+| Ten-cycle transistor run: DCO cycles per reference cycle; words; fine code | 32 in each of 10 cycles; 0, 0, 0 while the capture pipeline fills after reset, then +5 to +7; 290 to 301 (right sign: the clock was late); `locked` = 1 | tt | the same run |
 | Power: supplies of the ten-cycle run (last 5 cycles) plus the synthesised logic with the run's activity | 55.75 mW + 4.50 mW = 60.25 mW | tt | the same run; logic power from OpenSTA on the run's port activity |
 | Stress: smallest margin of any device voltage to its card limit | 0.098 V (TDC sampler 20, NMOS Vds 1.502 V) over 1697 devices | tt | the same run |
-| Slow corner, `loop` bench: presets; settling run; ten-cycle run | bank 49; settling words within ±4 codes from cycle 43 on, last 64 cycles −1 to −2 codes; counts 32 in every cycle, words +2 to +3, fine code +5 | slow | `signoff sim signoff/avert.toml loop --corner slow` with a 1.0 us settling run; it printed `locked = 0` from the first-word check since corrected (see `doc/failures.md`), and the corrected check gives 1 on its printed words |
+| Slow corner: presets; settling run; ten-cycle run; `locked` | bank 49, fine 321; within ±4 codes from cycle 43 on, last 64 words −2 to +2; counts 32 in every cycle, words +2 to +3, fine code +5; 1 | slow | the same run |
 | Slow corner: power; stress margin | 47.40 mW + 4.40 mW = 51.80 mW; 0.180 V (TDC sampler 20, NMOS Vds 1.420 V) | slow | the same run |
-| Fast corner, `loop` bench: presets; settling run; ten-cycle run | bank 20; settling words within ±4 codes from cycle 27 on; counts 32 in every cycle, words +11 to +13, fine code +21 | fast | `signoff sim signoff/avert.toml loop --corner fast`, as for slow |
+| Fast corner: presets; settling run; ten-cycle run; `locked` | bank 20, fine 310; within ±4 codes from cycle 27 on, last 64 words −1 to −2; counts 32 in every cycle, words +11 to +13, fine code +21; 1 | fast | the same run |
 | Fast corner: power; stress margin | 59.72 mW + 4.65 mW = 64.37 mW; 0.017 V (DCO fine cell 7, NMOS Vdb 1.583 V) | fast | the same run |
-| FLL: error at start, time to within 0.5 %, final error | −1.50 %, 34.5 us, −665 ppm (mean of the last 10 us) | tt | `make loop`, FLL run: bridge and modulator as transistors, DCO and dividers behavioural |
+| FLL: error at start, time to within 0.5 %, final error | −1.50 %, 34.5 us, −665 ppm (mean of the last 10 us) | tt | the same run; FLL run with bridge and modulator as transistors, DCO and dividers behavioural |
 
 The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock with the reference 100 ps early. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows; the whole run stays a make target and has not been run to its end.
 
 ![Lock transient](doc/lock_transient.png)
+
+The plot is from the settling run of `make loop` at tt with a 1.0 us run, before the run was shortened to 0.8 us; its words over the first 119 cycles are the same as those of the CI run above.
 
 ## Getting started
 
@@ -75,7 +75,7 @@ Only the last line of `signoff run` counts: `SIGNOFF PASS` means signed off. `SI
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit per block |
+| `circuits/` | one SPICE subcircuit per block, written by hand; the TDC's file is written by `circuits/make_vernier_tdc.py`, which holds its cells and writes the 64 stages |
 | `logic/` | SystemVerilog, one module per file, top `avert_logic`, the d_cosim wrapper and its build |
 | `benches/` | ngspice decks of each block, the closed-loop bench `loop.py` and the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

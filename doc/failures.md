@@ -82,6 +82,8 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **Widest bin over 15 ps under mismatch (open).** With the fixed-seed mismatch samples of the ``tdc`` bench at slow, the widest bin reaches 14.2 to 16.0 ps against 15 ps. The rising and falling stages of the single-inverter lines differ (about 8.7 and 10 ps nominal at slow), so the widest nominal bin is already 11.0 ps before mismatch. Not fixed yet: equal rising and falling steps and wider line devices are the next step; the row stands on ``signoff/pending``.
 
+**A conversion stuck under mismatch (open).** In one of the ten mismatch samples at slow (sample 2 of the ``tdc`` bench in the first CI run of this design), the conversion at 33 ps gave a saturated word and ``done`` did not fall again, so the next conversion gave no ``done``. The cause is not found yet; a suspect is the stop pulse, which ends when the detector's reset clears the steering latch and is short at slow. It stands on ``signoff/pending``.
+
 **No operating point at zero supply.** The samplers hold their decisions on dynamic nodes, so in the chip deck, where the logic's neighbours power up from their own ramp, the operating point failed with the converter on that ramp. The converter now runs from vdd from the start.
 
 ## Closed-loop bench
