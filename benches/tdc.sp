@@ -1,9 +1,9 @@
 Vernier TDC bins
 * Nineteen conversions sweep the width of the up pulse from 1 ps to 37 ps in 2 ps steps, which
-* places the boundaries near zero, where the first and second edges of the front end are closest;
+* places the boundaries near zero, where the converter's two input edges are closest;
 * a twentieth conversion of 700 ps runs both lines to the end and gives the arrival times at
-* every stage, from which every other bin is predicted. The bins are symmetric in sign by
-* construction (the same lines measure both signs), so only positive widths are swept.
+* every stage, from which every other bin is predicted. The same lines measure both signs, but the
+* steering front end takes a different path for each; only positive widths are swept here.
 * Writes tdc_taps.txt (stage, start arrival, stop arrival) and tdc_bounds.txt (stage, measured
 * boundary); benches/tdc_post.py prints step_ps, the widest bin.
 
@@ -215,8 +215,8 @@ meas tran td when v(down)=$&half rise=20
 let w = (td - tu) * 1e12
 echo long_width_ps = $&w
 echo > tdc_taps.txt
-* times from the long conversion's reference edge, so that the six digits that echo prints
-* resolve 10 fs rather than 1 ps
+* times from the long conversion's reference edge, so that the digits that echo prints resolve
+* about 0.1 ps rather than 1 ps
 let k = 0
 while k < stages
   let n = k + 3
