@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/avert.toml
 
-.PHONY: all logic test check loop loop-whole bench clean
+.PHONY: all logic test check loop loop-whole fll bench clean
 
 all: logic
 
@@ -32,6 +32,10 @@ loop: logic
 # Whole transistor loop at tt for 1.5 us (hours; outside CI)
 loop-whole: logic
 	signoff sim $(CONFIG) loop_whole --corner tt
+
+# Transistor FLL at tt from 1.5 % off (about 25 minutes; outside CI)
+fll: logic
+	signoff sim $(CONFIG) fll --corner tt
 
 # One block bench at one corner: make bench NAME=divider CORNER=slow
 bench:

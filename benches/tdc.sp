@@ -1,7 +1,8 @@
 Vernier TDC bins
-* Nineteen conversions sweep the width of the up pulse from 1 ps to 37 ps in 2 ps steps, which
-* places the boundaries near zero, where the converter's two input edges are closest;
-* a twentieth conversion of 700 ps runs both lines to the end and gives the arrival times at
+* A first conversion with the two edges together checks that done still comes where the sign
+* latch cannot decide. Nineteen conversions then sweep the width of the up pulse from 1 ps to 37 ps
+* in 2 ps steps, which places the boundaries near zero, where the converter's two input edges are
+* closest; a last conversion of 700 ps runs both lines to the end and gives the arrival times at
 * every stage, from which every other bin is predicted. The same lines measure both signs, but the
 * steering front end takes a different path for each; only positive widths are swept here.
 * Writes tdc_taps.txt (stage, start arrival, stop arrival) and tdc_bounds.txt (stage, measured
@@ -37,29 +38,31 @@ Vref ref_source 0 pwl(
 + 81.0000n 0 81.0500n {vdd} 83.5000n {vdd} 83.5500n 0
 + 86.0000n 0 86.0500n {vdd} 88.5000n {vdd} 88.5500n 0
 + 91.0000n 0 91.0500n {vdd} 93.5000n {vdd} 93.5500n 0
-+ 99.0000n 0 99.0500n {vdd} 101.5000n {vdd} 101.5500n 0)
++ 96.0000n 0 96.0500n {vdd} 98.5000n {vdd} 98.5500n 0
++ 104.0000n 0 104.0500n {vdd} 106.5000n {vdd} 106.5500n 0)
 Vdiv div_source 0 pwl(
 + 0 0
-+ 1.0010n 0 1.0510n {vdd} 3.5000n {vdd} 3.5500n 0
-+ 6.0030n 0 6.0530n {vdd} 8.5000n {vdd} 8.5500n 0
-+ 11.0050n 0 11.0550n {vdd} 13.5000n {vdd} 13.5500n 0
-+ 16.0070n 0 16.0570n {vdd} 18.5000n {vdd} 18.5500n 0
-+ 21.0090n 0 21.0590n {vdd} 23.5000n {vdd} 23.5500n 0
-+ 26.0110n 0 26.0610n {vdd} 28.5000n {vdd} 28.5500n 0
-+ 31.0130n 0 31.0630n {vdd} 33.5000n {vdd} 33.5500n 0
-+ 36.0150n 0 36.0650n {vdd} 38.5000n {vdd} 38.5500n 0
-+ 41.0170n 0 41.0670n {vdd} 43.5000n {vdd} 43.5500n 0
-+ 46.0190n 0 46.0690n {vdd} 48.5000n {vdd} 48.5500n 0
-+ 51.0210n 0 51.0710n {vdd} 53.5000n {vdd} 53.5500n 0
-+ 56.0230n 0 56.0730n {vdd} 58.5000n {vdd} 58.5500n 0
-+ 61.0250n 0 61.0750n {vdd} 63.5000n {vdd} 63.5500n 0
-+ 66.0270n 0 66.0770n {vdd} 68.5000n {vdd} 68.5500n 0
-+ 71.0290n 0 71.0790n {vdd} 73.5000n {vdd} 73.5500n 0
-+ 76.0310n 0 76.0810n {vdd} 78.5000n {vdd} 78.5500n 0
-+ 81.0330n 0 81.0830n {vdd} 83.5000n {vdd} 83.5500n 0
-+ 86.0350n 0 86.0850n {vdd} 88.5000n {vdd} 88.5500n 0
-+ 91.0370n 0 91.0870n {vdd} 93.5000n {vdd} 93.5500n 0
-+ 99.7000n 0 99.7500n {vdd} 101.5000n {vdd} 101.5500n 0)
++ 1.0000n 0 1.0500n {vdd} 3.5000n {vdd} 3.5500n 0
++ 6.0010n 0 6.0510n {vdd} 8.5000n {vdd} 8.5500n 0
++ 11.0030n 0 11.0530n {vdd} 13.5000n {vdd} 13.5500n 0
++ 16.0050n 0 16.0550n {vdd} 18.5000n {vdd} 18.5500n 0
++ 21.0070n 0 21.0570n {vdd} 23.5000n {vdd} 23.5500n 0
++ 26.0090n 0 26.0590n {vdd} 28.5000n {vdd} 28.5500n 0
++ 31.0110n 0 31.0610n {vdd} 33.5000n {vdd} 33.5500n 0
++ 36.0130n 0 36.0630n {vdd} 38.5000n {vdd} 38.5500n 0
++ 41.0150n 0 41.0650n {vdd} 43.5000n {vdd} 43.5500n 0
++ 46.0170n 0 46.0670n {vdd} 48.5000n {vdd} 48.5500n 0
++ 51.0190n 0 51.0690n {vdd} 53.5000n {vdd} 53.5500n 0
++ 56.0210n 0 56.0710n {vdd} 58.5000n {vdd} 58.5500n 0
++ 61.0230n 0 61.0730n {vdd} 63.5000n {vdd} 63.5500n 0
++ 66.0250n 0 66.0750n {vdd} 68.5000n {vdd} 68.5500n 0
++ 71.0270n 0 71.0770n {vdd} 73.5000n {vdd} 73.5500n 0
++ 76.0290n 0 76.0790n {vdd} 78.5000n {vdd} 78.5500n 0
++ 81.0310n 0 81.0810n {vdd} 83.5000n {vdd} 83.5500n 0
++ 86.0330n 0 86.0830n {vdd} 88.5000n {vdd} 88.5500n 0
++ 91.0350n 0 91.0850n {vdd} 93.5000n {vdd} 93.5500n 0
++ 96.0370n 0 96.0870n {vdd} 98.5000n {vdd} 98.5500n 0
++ 104.7000n 0 104.7500n {vdd} 106.5000n {vdd} 106.5500n 0)
 Xref_series ref_source ref_series 0 rsil w=1u l=6u
 Xdiv_series div_source div_series 0 rsil w=1u l=6u
 Xref_drive ref ref_series vdd 0 sg13g2_buf_1
@@ -149,9 +152,9 @@ Xload_done done 0 cparasitic c=10f
 
 .control
 set num_threads=1
-tran 1p 107n 0 10p
+tran 1p 112n 0 10p
 let half = v(vdd)[0] / 2
-let conversions = 19
+let conversions = 20
 let stages = 64
 let widths = vector(conversions) * 0
 let counts = vector(conversions) * 0
@@ -159,16 +162,24 @@ let i = 0
 let k = 0
 let n = 0
 let t = 0
+let tdone = 0
 let w = 0
 let q = 0
 let c = 0
 
-* the swept conversions: width at the detector's outputs and the count of ones when done rises
+* the swept conversions: width at the detector's outputs and the count of ones when done rises.
+* done is looked for only within the conversion's own 5 ns, so a conversion without done fails the
+* run rather than shifting every later reading by one conversion.
 while i < conversions
   let n = i + 1
   meas tran tu when v(up)=$&half rise=$&n
   meas tran td when v(down)=$&half rise=$&n
-  meas tran tdone when v(done)=$&half rise=$&n
+  let t = tu + 4.5e-9
+  let tdone = 0
+  meas tran tdone when v(done)=$&half rise=1 from=$&tu to=$&t
+  if tdone < tu
+    echo tdc: conversion $&n gave no done
+  end
   let widths[i] = td - tu
   let t = tdone + 100e-12
   let c = 0
@@ -210,8 +221,8 @@ echo bounds_measured = $&bins
 
 * the long conversion: arrival at each sampler's inputs (stage k reads start node k+3 and stop
 * node k+2: two lead stages, and the start line one node later)
-meas tran tu when v(up)=$&half rise=20
-meas tran td when v(down)=$&half rise=20
+meas tran tu when v(up)=$&half rise=21
+meas tran td when v(down)=$&half rise=21
 let w = (td - tu) * 1e12
 echo long_width_ps = $&w
 echo > tdc_taps.txt
@@ -221,18 +232,19 @@ let k = 0
 while k < stages
   let n = k + 3
   let m = k + 2
-  meas tran ts when v(xdut.start$&n)=$&half cross=1 td=98.9n
-  meas tran tf when v(xdut.stop$&m)=$&half cross=1 td=98.9n
-  let ts = ts - 99e-9
-  let tf = tf - 99e-9
+  meas tran ts when v(xdut.start$&n)=$&half cross=1 td=103.9n
+  meas tran tf when v(xdut.stop$&m)=$&half cross=1 td=103.9n
+  let ts = ts - 104e-9
+  let tf = tf - 104e-9
   echo $&k $&ts $&tf >> tdc_taps.txt
   let k = k + 1
 end
-meas tran ts when v(xdut.start3)=$&half cross=1 td=98.9n
-meas tran tf when v(xdut.start66)=$&half cross=1 td=98.9n
+meas tran ts when v(xdut.start3)=$&half cross=1 td=103.9n
+meas tran tf when v(xdut.start66)=$&half cross=1 td=103.9n
 let t = (tf - ts) / 63 * 1e12
 echo start_stage_ps = $&t
-meas tran tdone when v(done)=$&half rise=20
+let t = td + 7e-9
+meas tran tdone when v(done)=$&half rise=1 from=$&td to=$&t
 let t = (tdone - td) * 1e9
 echo conversion_ns = $&t
 rusage all

@@ -107,6 +107,10 @@ XRbank0n bank0_bias bank0_n gnd rhigh w=0.5u l=93u m=1
 * fine bank
 * The varactors sit behind a series and a shunt capacitor, which scale the step of one minimum varactor
 * down to about 24 ppm. The varactor source and drain face the tank at 0.3 V and the code drives the gate.
+* The kit's NQS varactor (rfmode=1) starts a transient with its channel charge out of balance, which kicks an
+* on gate about 0.3 V above vdd in the first picosecond. Hold capacitors on the gates of bits 3 to 8 halve the
+* kick and keep the gates and their inverters 0.15 V inside 1.6 V. Raising the bias would do the same but weakens
+* inversion at ss and cold, where the fine range then falls below two bank steps.
 XCseriesp tank_p fine_p cap_cmim w=25.6u l=25.6u          ; 0.98 pF
 XCseriesn tank_n fine_n cap_cmim w=25.6u l=25.6u
 XCshuntp fine_p gnd cap_cmim w=25.8u l=25.8u              ; 1 pF
@@ -119,31 +123,37 @@ XMfine8n fine8_gate fine8 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMfine8p fine8_gate fine8 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMvaractor8p fine_p fine8_gate fine_p gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=256   ; minimum device a unit
 XMvaractor8n fine_n fine8_gate fine_n gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=256
+XCgate8 fine8_gate gnd cap_cmim w=10.3u l=10.3u            ; 160 fF, about the gate capacitance of its 512 units
 
 XMfine7n fine7_gate fine7 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMfine7p fine7_gate fine7 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMvaractor7p fine_p fine7_gate fine_p gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=128
 XMvaractor7n fine_n fine7_gate fine_n gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=128
+XCgate7 fine7_gate gnd cap_cmim w=7.25u l=7.25u            ; 80 fF, scaled with its varactors
 
 XMfine6n fine6_gate fine6 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMfine6p fine6_gate fine6 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMvaractor6p fine_p fine6_gate fine_p gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=64
 XMvaractor6n fine_n fine6_gate fine_n gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=64
+XCgate6 fine6_gate gnd cap_cmim w=5.1u l=5.1u              ; 40 fF, scaled with its varactors
 
 XMfine5n fine5_gate fine5 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMfine5p fine5_gate fine5 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMvaractor5p fine_p fine5_gate fine_p gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=32
 XMvaractor5n fine_n fine5_gate fine_n gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=32
+XCgate5 fine5_gate gnd cap_cmim w=3.6u l=3.6u              ; 20 fF, scaled with its varactors
 
 XMfine4n fine4_gate fine4 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMfine4p fine4_gate fine4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMvaractor4p fine_p fine4_gate fine_p gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=16
 XMvaractor4n fine_n fine4_gate fine_n gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=16
+XCgate4 fine4_gate gnd cap_cmim w=2.55u l=2.55u            ; 10 fF, scaled with its varactors
 
 XMfine3n fine3_gate fine3 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMfine3p fine3_gate fine3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMvaractor3p fine_p fine3_gate fine_p gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=8
 XMvaractor3n fine_n fine3_gate fine_n gnd sg13_lv_nmos w=0.15u l=0.13u rfmode=1 m=8
+XCgate3 fine3_gate gnd cap_cmim w=1.77u l=1.77u            ; 5 fF, bits 0 to 2 rely on their inverter drains
 
 XMfine2n fine2_gate fine2 gnd gnd sg13_lv_nmos w=1u l=0.13u
 XMfine2p fine2_gate fine2 vdd vdd sg13_lv_pmos w=2u l=0.13u

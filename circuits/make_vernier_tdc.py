@@ -1,4 +1,4 @@
-"""Writes circuits/vernier_tdc.spice: the cells below, then the 64 stage instances of the two lines.
+"""Vernier TDC netlist writer
 
 Run: python3 circuits/make_vernier_tdc.py > circuits/vernier_tdc.spice
 """
@@ -12,30 +12,30 @@ CELLS = """\
 *
 * A mutual-exclusion latch on up and down decides which came first and steers that edge to the
 * start line and the other to the stop line, after a delay that lets the latch decide. Both are
-* chains of single inverters, the start inverter about 6 ps slower at tt, so that the stop edge
-* gains one step a stage. At stage k a true-single-phase sampler, clocked by the stop edge at node
-* k, reads the start line one node further on, so both lines are read after the same number of
-* inverters: therm[k] = 1 while |up - down| > k steps. Edges rise at even nodes and fall at odd
-* nodes, so even stages use a rising-edge sampler and odd stages a falling-edge sampler with an
-* output inverter. Two inverters a stage would be matched in polarity but take about 65 ps a
-* stage at tt, 4.2 ns for 64 stages, too slow for the slow corner within a 6.67 ns cycle.
+* chains of single inverters, the start inverters with a longer channel, so that the stop edge
+* gains one step a stage (about 8 ps at slow, 6 ps at tt). At stage k a true-single-phase sampler,
+* clocked by the stop edge at node k, reads the start line one node further on, so both lines are
+* read after the same number of inverters: therm[k] = 1 while |up - down| > k steps. Edges rise at
+* even nodes and fall at odd nodes, so even stages use a rising-edge sampler and odd stages a
+* falling-edge sampler with an output inverter. A bin is the start inverter's delay for one edge
+* less the stop inverter's for the other, so the steps are equal when the rising delays of the two
+* lines add up to their falling delays; the start PMOS width sets that.
 * The same latch gives the sign (1 when up came first), sampled by its own sampler. When the stop
-* edge never comes, a start pulse that lasts about 1.5 ns at tt, beyond the range, launches the
-* stop line in its place, so every sampler still decides and the word saturates. done is the stop
-* edge at the end of the line: it rises after the last sampler decided and stays high about 450 ps
-* at tt. The samplers hold their decisions until the next stop edge; the logic registers them on
-* done. Every device but the time-out chain's has L = 0.13 um; the line devices are 0.5 um wide or
-* more for matching.
+* edge never comes, a start pulse that lasts about 1.9 ns at slow, beyond the range, launches the
+* stop line and clocks the sign sampler in its place, so every sampler still decides and the word
+* saturates with the sign of the edge that came. done is the stop edge at the end of the line: it
+* rises after the last sampler decided and falls after the detector's reset. The samplers hold
+* their decisions until the next stop edge; the logic registers them on done.
 
 * Inverter
-.subckt tdc_inv in out vdd gnd wn=0.5u wp=0.8u
-XMN out in gnd gnd sg13_lv_nmos w={wn} l=0.13u
-XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.subckt tdc_inv in out vdd gnd wn=0.5u wp=0.8u l=0.13u
+XMN out in gnd gnd sg13_lv_nmos w={wn} l={l}
+XMP out in vdd vdd sg13_lv_pmos w={wp} l={l}
 .ends
 
 * One stage of a line: an inverter and the wire of one stage pitch, about 4 um
-.subckt tdc_stage in out vdd gnd wn=0.5u wp=0.8u
-Xa in out vdd gnd tdc_inv wn={wn} wp={wp}
+.subckt tdc_stage in out vdd gnd wn=0.5u wp=0.8u l=0.13u
+Xa in out vdd gnd tdc_inv wn={wn} wp={wp} l={l}
 Xwire out gnd cparasitic c=0.3f
 .ends
 
@@ -86,7 +86,18 @@ XMP1 y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMP2 y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends
 
-* Two-input NOR, the same cell in the start and the stop path; b is the time-out input
+* Three-input NOR, the same cell in the start and the stop path; b and c are the time-out and
+* fallback inputs. 2.4 um PMOS in the stack of three end the pulse as fast as a NOR2's 1.6 um
+.subckt tdc_nor3 a b c y vdd gnd
+XMN1 y a gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMN2 y b gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMN3 y c gnd gnd sg13_lv_nmos w=0.8u l=0.13u
+XMP1 n1 c vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMP2 n2 b n1 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMP3 y a n2 vdd sg13_lv_pmos w=2.4u l=0.13u
+.ends
+
+* Two-input NOR of the time-out and the sign clock
 .subckt tdc_nor2 a b y vdd gnd
 XMN1 y a gnd gnd sg13_lv_nmos w=0.8u l=0.13u
 XMN2 y b gnd gnd sg13_lv_nmos w=0.8u l=0.13u
@@ -125,8 +136,13 @@ def main():
     stages = STAGES
     ports = " ".join(f"therm{bit}" for bit in reversed(range(stages)))
     lines = [CELLS, f".subckt vernier_tdc up down {ports} sign done vdd gnd",
-              "+ start_wn=0.5u start_wp=0.8u stop_wn=1.6u stop_wp=2.6u",
-              "+ trim_wn=0.22u trim_wp=0.35u drive_wn=1.25u drive_wp=2u", ""]
+             "+ start_wn=1.8u start_wp=4.4u start_l=0.155u stop_wn=2.4u stop_wp=3.9u stop_l=0.13u",
+             "+ trim_wn=0.22u trim_wp=0.35u trim_l=0.2u drive_wn=1.25u drive_wp=2u start_drive_wn=1.25u start_drive_wp=2u",
+             "* start_l: the longer channel makes the start stage one step slower than the stop stage",
+             "* start_wn, stop_wn: NMOS of 0.28 and 0.31 um2 keep the Vt spread near 7 mV, so a bin spreads about 1 ps",
+             "* start_wp: equalises the rising and falling steps; stop_wp: the stop line's rising edge as fast as its falling",
+             "* start_drive: the same inverter as the stop path's first driver; trim_l: puts the first boundary at half a step at slow",
+             ""]
     lines += [
         "* Inputs: equal inverters, so up and down see the same load",
         "Xup_in up up_b vdd gnd tdc_inv wn=1u wp=1.6u",
@@ -154,33 +170,44 @@ def main():
         "Xfirst first_b first vdd gnd tdc_inv wn=0.5u wp=0.8u",
         "Xsecond second_b second vdd gnd tdc_inv wn=0.5u wp=0.8u",
         "",
-        "* Start path: the same NOR cell as the stop path, its time-out input tied low",
-        "Xstart_nor first gnd start_b vdd gnd tdc_nor2",
-        "Xstart_drive start_b start0 vdd gnd tdc_inv wn=0.5u wp=0.8u",
+        "* Fallback stop edge: both delayed inputs high, five inverters after the steered stop edge.",
+        "* Within a picosecond of zero width the latch at slow can stay near mid-supply until the",
+        "* detector resets, and then neither edge is steered. This edge still launches the stop line,",
+        "* so done rises and the word is zero; it never leads a steered stop edge.",
+        "Xboth up_d down_d both_n vdd gnd tdc_nand2",
+    ]
+    lines += chain("both_n", "both_d", "both", 5, "tdc_inv wn=0.3u wp=0.5u")
+    lines += [
         "",
-        "* Stop path: the second edge or the time-out, through the same cells. The driver of stop0 is",
-        "* three inverters against the start path's one, which make up for the sampler reading the start",
-        "* line one inverter later and for its set-up time (47 ps at tt); the middle one's width puts the",
-        "* first boundary at zero.",
-        "Xstop_nor second late stop_a vdd gnd tdc_nor2",
+        "* Start path: the same NOR cell as the stop path, its other inputs tied low",
+        "Xstart_nor first gnd gnd start_b vdd gnd tdc_nor3",
+        "Xstart_drive start_b start0 vdd gnd tdc_inv wn={start_drive_wn} wp={start_drive_wp}",
+        "",
+        "* Stop path: the second edge, the fallback or the time-out, through the same cells. The driver",
+        "* of stop0 is three inverters against the start path's one, which make up for the sampler reading",
+        "* the start line one inverter later and for its set-up time; the middle one's width puts the",
+        "* first boundary at about half a step at slow.",
+        "Xstop_nor second late both stop_a vdd gnd tdc_nor3",
         "Xstop_drive1 stop_a stop_b vdd gnd tdc_inv wn={drive_wn} wp={drive_wp}",
-        "Xstop_drive2 stop_b stop_c vdd gnd tdc_inv wn={trim_wn} wp={trim_wp}",
+        "Xstop_drive2 stop_b stop_c vdd gnd tdc_inv wn={trim_wn} wp={trim_wp} l={trim_l}",
         "Xstop_drive3 stop_c stop0 vdd gnd tdc_inv wn=1.2u wp=2u",
         "",
         "* Time-out: late rises only when the start pulse has lasted seven slow inverters, about 1.5 ns",
-        "* at tt, beyond the 64-step range. A normal start pulse (the width and the detector's reset) is",
-        "* shorter, so late never fires when the stop edge came.",
+        "* at tt and 1.9 ns at slow, beyond the 64-step range. A normal start pulse (the width and the",
+        "* detector's reset) is shorter, so late never fires when the stop edge came.",
     ]
     lines += chain("start0", "late", "late_b", 7, "tdc_slow")
     lines.append("Xlate start_b late_b late vdd gnd tdc_nor2")
     lines += [
         "",
-        "* The sign sampler reads the latch when both inputs are high and four inverters later (about",
+        "* The sign sampler reads the latch when both inputs are high and four gates later (about",
         "* 100 ps at tt), after the latch has resolved and well before the detector resets it (300 ps",
-        "* or more); the steered stop edge comes too late for that",
+        "* or more); the steered stop edge comes too late for that. A time-out clocks it too, so a",
+        "* missing edge gives the sign of the edge that came.",
         "Xsign_both up_b down_b sign_ck0 vdd gnd tdc_nor2",
         "Xsign_clk1 sign_ck0 sign_ck1 vdd gnd tdc_inv wn=0.3u wp=0.5u",
-        "Xsign_clk2 sign_ck1 sign_ck2 vdd gnd tdc_inv wn=0.3u wp=0.5u",
+        "Xlate_n late late_n vdd gnd tdc_inv wn=0.3u wp=0.5u",
+        "Xsign_clk2 sign_ck1 late_n sign_ck2 vdd gnd tdc_nand2",
         "Xsign_clk3 sign_ck2 sign_ck3 vdd gnd tdc_inv wn=0.3u wp=0.5u",
         "Xsign_clk4 sign_ck3 sign_ck vdd gnd tdc_inv wn=0.5u wp=0.8u",
         "Xsign sign_n sign_ck sign vdd gnd tdc_sampler",
@@ -192,8 +219,10 @@ def main():
         "* first bins are as wide as the others (without them the first bin was under 1 ps wide)",
     ]
     for stage in range(stages + LEAD + 1):
-        lines.append(f"Xstart{stage} start{stage} start{stage + 1} vdd gnd tdc_stage wn={{start_wn}} wp={{start_wp}}")
-        lines.append(f"Xstop{stage} stop{stage} stop{stage + 1} vdd gnd tdc_stage wn={{stop_wn}} wp={{stop_wp}}")
+        lines.append(f"Xstart{stage} start{stage} start{stage + 1} vdd gnd tdc_stage "
+                     "wn={start_wn} wp={start_wp} l={start_l}")
+        lines.append(f"Xstop{stage} stop{stage} stop{stage + 1} vdd gnd tdc_stage "
+                     "wn={stop_wn} wp={stop_wp} l={stop_l}")
     for stage in range(stages):
         kind = "tdc_sampler" if stage % 2 == 0 else "tdc_sampler_fall"
         lines.append(f"Xsample{stage} start{stage + LEAD + 1} stop{stage + LEAD} therm{stage} vdd gnd {kind}")

@@ -2,9 +2,10 @@ CPU time of the closed-loop runs
 ================================
 
 All times are CPU seconds of one ngspice process on one thread (``set num_threads=1``), on the
-schematic, measured with the process's own resource usage (``benches/loop.py`` reads it for each
-ngspice run and prints it with the run's number of time points). The machine had 8 cores; runs
-shared them with other runs, which stretches wall time, not CPU time.
+schematic, measured with the process's own resource usage (``benches/spice.py`` reads it for each
+ngspice run of the loop bench and prints it with the run's number of time points; runs made by hand
+were timed with ``/usr/bin/time``). The machine had 8 cores; runs shared them with other runs, which
+stretches wall time and, when every core is busy, the CPU time too, by up to about 15 %.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +45,32 @@ shared them with other runs, which stretches wall time, not CPU time.
      - tt
      - 331 s and 1071 s
      - 116858 and 388189
-     - ``.ci/run``
+     - ``.ci/run``, when the ``loop`` bench still ran the FLL
+   * - The same two FLL runs, now the ``fll`` bench, outside CI, with the present logic
+     - tt
+     - 441 s and 1222 s, after the DCO fit (64 s and 132 s); 33 minutes of wall time
+     - 116858 and 387511
+     - ``make fll`` (``signoff sim signoff/avert.toml fll --corner tt``)
+   * - Settling run with ``.option klu`` and two saved nodes; the loop stayed in Acquire (see below)
+     - tt
+     - 2865 s for 0.8 µs
+     - 62129 (46 ms a point)
+     - ``signoff sim signoff/avert.toml loop --corner tt``
+   * - Ten-cycle run, every block as transistors
+     - tt
+     - 1786 s
+     - 27617 (65 ms a point)
+     - the same run
+   * - Free-running runs for the presets, two of 10 ns each
+     - tt
+     - 302 s and 297 s
+     - 4004 and 4052
+     - the same run
+   * - Whole ``loop`` bench at tt: the model stage (block fits 230 s of CPU, then the sampled model) beside the DCO fit (58 s and 103 s), then the settling run beside the chip runs
+     - tt
+     - 6025 s of CPU; 59.4 minutes of wall time with every core of the machine busy (the settling run, 3274 s of wall time, the longest)
+     -
+     - ``signoff sim signoff/avert.toml loop --corner tt``
    * - Whole ``loop`` bench at tt: the DCO fit (106 s), then the settling run, the FLL runs and the chip runs side by side
      - tt
      - about 6200 s of CPU; about 49 minutes of wall time (the DCO fit, 109 s, then the settling run, 2789 s, the longest of the runs side by side)
@@ -65,9 +91,144 @@ Before the converter was redesigned, the same 20 ns slice with the first convert
 transistors) took 711 s for 7816 points (91 ms a point), and the settling run took about 17 s of
 CPU per nanosecond; the second figure made a 1.5 µs settling run about seven hours long.
 
+The settling run
+----------------
+
+The settling run's CPU was measured on a 50 ns slice of its deck at tt (the first 7.5 reference
+cycles from reset, with the reference 100 ps early), run by hand four ways from the same cells and
+fitted table. Each slice took 3142 to 3147 time points, 2483 of them accepted, and about 4.2 Newton
+iterations a point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 14 16
+
+   * - Slice of the settling deck
+     - CPU
+     - Device evaluation
+     - Matrix solve
+     - Memory
+   * - As in CI before, default sparse solver
+     - 171 s and 154 s
+     - 151 s and 135 s
+     - 3.5 s and 3.1 s
+     - 185 MB
+   * - ``.option klu``, as in the chip deck
+     - 142 s
+     - 136 s
+     - 1.4 s
+     -
+   * - ``.option klu`` and ``.save`` of the two nodes the run writes
+     - 149 s and 155 s
+     - 131 s and 165 s
+     - 1.4 s and 1.8 s
+     - 106 MB
+   * - ``.option klu method=gear``
+     - 219 s
+     - 203 s
+     - 2.1 s
+     - 106 MB
+
+The PSP devices of the PFD and the TDC take about 90 % of the run, and the matrix solve about 2 %, so
+KLU halves the solve but leaves the run's CPU within the spread that the busy machine gives (the two
+runs of each deck differ by 10 %). Gear integration needs 35 % more iterations and is slower. The
+points are set by the converter itself: four fifths of them fall in the 3.5 ns after each
+reference edge, at a median step of 13 ps while the two lines run, so a longer maximum step would
+save only the 25 or so points a cycle spent between conversions.
+
+The settling deck now has ``.option klu`` like the chip deck, and saves only ``ref`` and
+``clk_div``, which halves its memory. Its length stays 0.8 µs, 120 reference cycles. The slow
+corner settles to within ±4 codes at cycle 43 and the lock window takes the 64 cycles after that,
+107 in all, and the 13 cycles left over cover the converter's and the DCO's redesign, which move
+the settling time. The levers left, a looser truncation tolerance or a longer step while the lines
+run, would loosen the edge timing that the words measure, so neither was taken.
+
+The transistor FLL
+------------------
+
+The FLL runs hold the bridge and the modulator as transistors for 104 µs in all and take about
+28 minutes of CPU, so they left the ``loop`` bench and CI. The ``fll`` bench runs them, with
+``make fll`` at tt. Its figures are from the schematic, with the DCO and dividers behavioural.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Run
+   * - Setpoint read with the DCO at the target
+     - 15420
+     - ``make fll``, tt
+   * - Error at the start
+     - −1.50 %
+     - the same run
+   * - Last time outside ±0.5 %
+     - 62.1 µs
+     - the same run
+   * - Error over the last 10 µs of the 80 µs run
+     - −450 ppm
+     - the same run
+
+The first ``make fll`` ran before the logic compiled again and stopped where the behavioural clock
+is built with the logic, after the setpoint run (361 s of CPU); it gave no figure.
+
+The settling run of ``signoff sim signoff/avert.toml loop --corner tt`` with these changes gave no
+lock: the logic stayed in Acquire (mode 1) with the fine code at its preset of 284, so the clock
+stayed 136 ps late and every word was +23 or +24. The ten-cycle run of the same bench entered Lock
+(mode 4) and moved the fine code from 290 to 301. The settling run's logic is built with the
+behavioural clock under ``--timing``, and in that build the logic did not take the
+``start_locked`` and gain fields that its wrapper forces from the input vector, although the
+recorded inputs held them. Its 62129 points are more than the
+50572 of a locked run, because every conversion ran 23 codes long.
+
 CI as a whole
 -------------
 
 ``.ci/run`` on a clean clone with an empty HOME took 67.5 minutes of wall time and 417 minutes of
 CPU on 8 cores. The ``loop`` bench ran at the three corners side by side with the other benches;
 the fast corner finished last.
+
+Since then the transistor FLL runs, about 28 minutes of CPU at tt, have left CI for ``make fll``.
+The ``loop`` bench at each corner now runs the model stage beside its DCO fit, and the ``model`` and
+``logic`` benches have joined CI.
+
+Block, model and logic benches
+------------------------------
+
+These are the benches that CI runs beside the ``loop`` bench, with the CPU time of their own runs on
+the schematic. Each ngspice run uses one thread. The machine was loaded to about 10 on 8 cores while
+they ran, which stretches the CPU time by up to about 15 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 24 18
+
+   * - Bench
+     - Corner
+     - CPU
+     - Run
+   * - ``dco``: 128 codes of the tuning table
+     - tt, slow, fast
+     - 816 s, 828 s, 951 to 1003 s
+     - ``make bench NAME=dco``; fast through ``benches/crossings.toml``
+   * - ``tdc``: one conversion sweep, per sample
+     - slow
+     - 471 to 558 s a sample, 10 samples
+     - ``signoff sim signoff/avert.toml tdc --corner slow --samples 10``
+   * - ``reference_loss``: PFD and TDC as transistors, the logic under d_cosim
+     - tt
+     - about 195 s
+     - ``make bench NAME=reference_loss CORNER=tt``
+   * - ``model``: block fits (DCO, TDC, update, bridge, modulator, noise), two at a time
+     - tt, slow, fast
+     - 254 s (and 227 s for the DCO's phase noise at tt), 286 s, 281 s
+     - ``signoff sim signoff/avert.toml model``
+   * - ``model``: the sampled loop with the RTL in Icarus, two sessions side by side
+     - tt
+     - about 510 s, about 64 µs of CPU a clk_div cycle
+     - ``model.evaluate`` on the hand parameters of ``tests/cases/model_tt_hand.json``, run outside signoff
+   * - ``logic``: cocotb cases around the model, then the reset test
+     - once
+     - 76 s
+     - ``signoff sim signoff/avert.toml logic --corner tt``

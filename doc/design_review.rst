@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). The first closed loop added F1 to F5, and the revised plan G1 to G5. This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A part with no setpoint aims the FLL at 4.0 or 5.9 GHz over the passives' corners and never locks.
      - breaks first lock
      - Bank search by counting clk_div against 16 prescaler periods when there is no valid setpoint.
-     - Open: ``coarse_tune`` and the model's new-part cases at slow and fast.
+     - Built in ``coarse_tune``; the smoke bench's new part 1.2 % fast locks through Coarse, and the model's ``new_part`` case runs at every corner.
    * - 6
      - A search can leave the target near one end of the fine range, and temperature drift then runs the fine code out in Lock.
      - breaks lock
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A setpoint written over SPI lands after enable, because the SPI slave runs from clk_div.
      - breaks acquisition
      - SPI and register file on sclk, reset only by the power-on reset.
-     - Open: ``registers`` and the logic bench's write-before-enable case.
+     - Built in ``registers``; the smoke bench writes the codes with enable low and checks that a write with enable high is ignored. The ``logic`` bench's write-before-enable case runs, and ``logic_bench`` is not met yet (``signoff/pending``).
    * - 14
      - A 4-bit gain mantissa trims in 12.5 % steps.
      - degrades bandwidth
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A reference that qualifies and then stops again during Pull-in leaves the loop on saturated words with no FLL, up to 5000 ppm off.
      - breaks holdover
      - Loss detection acts in Pull-in too; the sequencer returns to Acquire on the codes held at entry, slewed by the P limit.
-     - Built in ``sequencer``. Open: a model loss case in each mode.
+     - Built in ``sequencer``; the model's ``loss_in_coarse`` and ``loss_in_pull_in`` cases and the smoke bench's loss cases check the state entered.
    * - R2
      - A missing reference edge gives no stop edge, so a converter that needs one gives no saturated word and the filter keeps integrating the last word.
      - breaks holdover
@@ -110,10 +110,60 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R5
      - Inside the zero bin the quantizer is not white; a limit cycle of one bin peak to peak gives about 2 ps rms against 1.5 ps.
      - breaks jitter
-     - None yet: a known dither over one step, subtracted digitally, and a time-domain model run with both quantizers.
-     - Open: the ``jitter`` row of the model.
+     - A known dither of half a step, alternating every cycle through the fine code and subtracted from the word, built in ``loop_filter`` and reset to off. The model's locked run uses both quantizers, and its limit cycle is one source of the jitter estimate.
+     - The ``jitter`` row (model, tt); the smoke bench's dither case. The dither's 75 MHz sidebands are not measured yet, so it stays off (``signoff/pending``).
    * - R6
      - A loss just after bank re-centring restores an old fine code with the new bank, a 0.35 % jump.
      - breaks holdover step
      - The integral-path snapshots store the bank beside the fine code, so a restore returns to a consistent pair, slewed by the P limit.
      - Built in ``dco_code``. Open: a model case with a loss 1 to 16 cycles after re-centring.
+   * - F1
+     - A 64-bit sinc² reading is good to about 930 ppm rms, so the FLL itself pushes a holdover past ±1000 ppm.
+     - breaks holdover
+     - A third-order decimator (boxcars of N/4, N/2 and N/4 bits) with the window chosen by mode: 64 bits for the bank check, 128 in Acquire, 256 for learning and Holdover, and a lower FLL gain in Holdover.
+     - ``holdover`` and ``holdover_step`` from the ``model`` bench at every corner, with the modulator run bit by bit on the fitted transfer and noise; the smoke bench's Holdover case reads 256 bits with its own gain. Not met yet (``signoff/pending``).
+   * - F2
+     - The widest bin reaches 16 ps under mismatch at slow, and one conversion gave no ``done``.
+     - breaks TDC step
+     - Equal rising and falling steps, about 7.9 ps nominal at slow, lines sized for about 1 ps of bin spread. The lost conversion was a sign latch that could not decide on two near-equal edges; a fallback stop edge now ends every conversion, and a time-out also sets the sign.
+     - ``tdc_step`` (10 samples at slow: 9.3 to 10.6 ps); the ``tdc`` bench fails on a missing ``done``; ``reference_loss`` bench (tt: saturated word of the right sign after the reference stops).
+   * - F3
+     - The fine varactors' node comes within 17 mV of the card's limit at fast.
+     - breaks stress at a crossing
+     - See ``doc/crossings.rst`` and ``doc/failures.md`` for the fine cell's change.
+     - ``stress`` at every corner; the crossings in ``doc/crossings.rst``.
+   * - F4
+     - CI took 67.5 minutes before the model, the logic bench and the flow.
+     - breaks landing
+     - The transistor FLL runs left CI (``make fll``). The ``loop`` bench's model stage runs only the block fits and the phase step it needs for the agreement, and the model's rows come from the ``model`` bench.
+     - The wall time of ``.ci/run`` in ``doc/cpu_time.rst``.
+   * - F5
+     - Holdover and Coarse had no state of their own, so the host could not tell a holdover from a cold start.
+     - breaks the model's holdover cases
+     - Coarse (2) and Holdover (5) are modes of their own in the status register.
+     - The smoke bench's loss cases check the mode entered; the model's loss cases print the mode entered.
+   * - G1
+     - A restart after a dropout puts the P path at its 0.1 % limit, and the output peaks about 1270 ppm off.
+     - breaks holdover
+     - The first word after the restart is held as an offset and bled away one code every 32 updates; the P limit is 0.05 % of frequency with its change between updates limited as well, in codes of the measured fine gain.
+     - The model's dropout cases of 10, 50 and 150 µs with restart errors across ±417 ps; the smoke bench's hitless-return case. ``holdover`` is not met yet.
+   * - G2
+     - A second loss during Pull-in lets saturated words drive the DCO until the loss is confirmed.
+     - breaks holdover
+     - In Pull-in the freeze acts from the first unsaturated word; a loss in Pull-in after a holdover returns to Holdover on the entry codes.
+     - The smoke bench's freeze and return-to-Holdover cases; the model's second-loss case.
+   * - G3
+     - Outside Lock nothing re-centres the fine code, so a stored code near an end strands Pull-in after a temperature change.
+     - breaks phase lock
+     - Re-centring acts in Acquire, Pull-in and Lock; the learned codes are held within half a bank step of mid-range.
+     - The model's ``fine_low_end_cold``, ``fine_high_end_hot`` and ``reference_at_enable`` cases; ``phase_lock``.
+   * - G4
+     - A reference that returns 0.5 % off qualifies and is followed for the rest of the holdover.
+     - breaks holdover
+     - In Holdover the returning reference qualifies against the held DCO over 256 prescaler periods within the holdover band.
+     - The smoke bench (0.3 % off not qualified, 200 ppm qualified); the model's returning-reference cases.
+   * - G5
+     - The modulator's thermal noise had no source, so the holdover figures would rest on an assumption.
+     - breaks holdover
+     - The input-referred noise is estimated from .noise of the bridge and the first integrator in each chopper state, folded by the demodulation.
+     - The ``model`` bench prints ``fit_modulator_noise_estimate_urad`` (468 µrad a bit at tt, an estimate) and uses it in the holdover cases.

@@ -12,8 +12,8 @@ LIB_SLOW := $(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 LIB_FAST := $(STDCELL)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 CELLS_V  := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
-MODULES  := reset_synchronizer prescaler reference_monitor tdc_decoder weighted_count loop_filter \
-            lock_detector bridge_clocks bridge_decimator fll dco_code sequencer avert_logic
+MODULES  := registers reset_synchronizer prescaler reference_monitor coarse_tune tdc_decoder weighted_count loop_filter \
+            lock_detector gain_calibration bridge_clocks bridge_decimator setpoint_learning fll dco_code sequencer avert_logic
 SOURCES  := $(MODULES:%=$(LOGIC)/%.sv)
 NETLIST  := $(BUILD)/avert_logic.v
 
@@ -27,7 +27,7 @@ OUTPUT_NAMES ?=
 # abc hangs when TMPDIR is a long path.
 export TMPDIR := /tmp
 
-.PHONY: all cosim cosim-check lint synth timing power power-check test clean
+.PHONY: all cosim cosim-check lint synth timing power power-check test reset clean
 
 all: lint cosim synth test
 
@@ -49,9 +49,11 @@ $(BUILD)/avert_cosim.so: $(SOURCES) $(LOGIC)/avert_cosim.sv $(LOGIC)/cosim_ports
 cosim-check: cosim
 	$(PYTHON) $(TESTS)/cosim_check.py
 
-# Lint
+# Lint the logic alone, then the wrapper. Verilator reads the wrapper's force
+# of the register fields as a reset path, which cosim_waivers.vlt allows.
 lint:
-	verilator --lint-only -Wall --top-module avert_cosim $(SOURCES) $(LOGIC)/avert_cosim.sv
+	verilator --lint-only -Wall --top-module avert_logic $(SOURCES)
+	verilator --lint-only -Wall --top-module avert_cosim $(LOGIC)/cosim_waivers.vlt $(SOURCES) $(LOGIC)/avert_cosim.sv
 	@echo "lint clean"
 
 # Gate-level netlist on the typical Liberty
@@ -88,6 +90,13 @@ test:
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/smoke.vvp -s smoke_bench $(SOURCES) $(TESTS)/smoke_bench.sv
 	vvp -n $(BUILD)/smoke.vvp
+
+# Reset test: X or Z outputs after reset
+reset:
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/reset.vvp -s reset_test $(SOURCES) $(TESTS)/reset_test.sv
+	vvp -n $(BUILD)/reset.vvp | tee $(BUILD)/reset.log
+	@grep -q "^unknown_outputs = [0-9]" $(BUILD)/reset.log || { echo "reset test printed no figure"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

@@ -16,6 +16,11 @@ module avert_cosim (
     /* verilator lint_on UNUSEDSIGNAL */
     logic [63:0] dout;
 
+    // No host reads in the runs
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        miso;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     assign din = {{<<{din5}}, {<<{din4}}, {<<{din3}}, {<<{din2}}, {<<{din1}}, {<<{din0}}};
     assign dout0 = {<<{dout[31:0]}};
     assign dout1 = {<<{dout[63:32]}};
@@ -26,7 +31,9 @@ module avert_cosim (
         .ref_in          (din[1]),
         .resetb          (din[2]),
         .enable          (din[3]),
-        .start_locked    (din[4]),
+        .sclk            (1'b0),
+        .csb             (1'b1),
+        .mosi            (1'b0),
         .therm           (din[68:5]),
         .sign            (din[69]),
         .done            (din[70]),
@@ -34,19 +41,7 @@ module avert_cosim (
         .down            (din[72]),
         .mod_bit         (din[73]),
         .timeout         (din[74]),
-        .stored_valid    (din[75]),
-        .stored_bank     (din[81:76]),
-        .stored_fine     (din[90:82]),
-        .stored_setpoint (din[106:91]),
-        .gain_p_mant     (din[111:107]),
-        .gain_p_shift    (din[115:112]),
-        .gain_i_mant     (din[120:116]),
-        .gain_i_shift    (din[124:121]),
-        .fll_mant        (din[129:125]),
-        .fll_shift       (din[133:130]),
-        .p_limit         (din[141:134]),
-        .bank_step_fine  (din[150:142]),
-        .bank_half_step  (din[166:151]),
+        .miso            (miso),
         .bank            (dout[5:0]),
         .fine            (dout[14:6]),
         .align           (dout[15]),
@@ -62,5 +57,30 @@ module avert_cosim (
         .reading         (dout[49:34]),
         .reading_valid   (dout[50])
     );
+
+    // Preset the register file from the vector, as if the host had written it
+    // with enable low. The runs leave the SPI pins idle, so the force holds the
+    // fields for the whole run. Calibration and dither stay off, so a run that
+    // starts in lock is not disturbed, and the Holdover gain keeps its reset value.
+    // The force is repeated on every change of the vector, because a library built
+    // with --timing took the vector's value at time zero only.
+    always @(din) begin
+        force u_logic.u_registers.start_locked      = din[4];
+        force u_logic.u_registers.stored_valid      = din[75];
+        force u_logic.u_registers.stored_bank       = din[81:76];
+        force u_logic.u_registers.stored_fine       = din[90:82];
+        force u_logic.u_registers.stored_setpoint   = din[106:91];
+        force u_logic.u_registers.gain_p_mant       = din[111:107];
+        force u_logic.u_registers.gain_p_shift      = din[115:112];
+        force u_logic.u_registers.gain_i_mant       = din[120:116];
+        force u_logic.u_registers.gain_i_shift      = din[124:121];
+        force u_logic.u_registers.fll_acquire_mant  = din[129:125];
+        force u_logic.u_registers.fll_acquire_shift = din[133:130];
+        force u_logic.u_registers.p_limit           = din[141:134];
+        force u_logic.u_registers.bank_step_fine    = din[150:142];
+        force u_logic.u_registers.bank_half_step    = din[166:151];
+        force u_logic.u_registers.calibrate         = 1'b0;
+        force u_logic.u_registers.dither            = 1'b0;
+    end
 
 endmodule

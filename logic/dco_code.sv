@@ -11,15 +11,21 @@ module dco_code (
     input  logic              save_entry,
     input  logic              restore_entry,
     input  logic              restore_history,
+    input  logic              coarse_start,
+    input  logic              coarse_bank_up,
+    input  logic              coarse_bank_down,
     input  logic              fll_bank_up,
     input  logic              fll_bank_down,
     input  logic              fll_tracking,
     input  logic [8:0]        fll_fine,
     input  logic [8:0]        integral_code,
-    input  logic [12:0]       p_magnitude,
+    input  logic signed [9:0] p_value,
+    input  logic signed [9:0] p_upper,
+    input  logic signed [9:0] p_lower,
     input  logic              p_over,
-    input  logic              p_raise,
+    input  logic              p_under,
     input  logic              p_active,
+    input  logic signed [6:0] dither_code,
     input  logic              history_shift,
     input  logic [8:0]        bank_step_fine,
     input  logic [7:0]        p_limit,
@@ -31,6 +37,8 @@ module dco_code (
 );
 
     localparam logic [8:0] MARGIN = 9'd32;
+    localparam logic [8:0] MIDDLE = 9'd256;
+    localparam int         DEPTH  = 16;
 
     logic        [5:0]  bank_q;
     logic        [8:0]  fine_q;
@@ -38,16 +46,12 @@ module dco_code (
     logic        [8:0]  entry_fine;
     logic        [5:0]  target_bank;
     logic        [8:0]  target_fine;
-    logic        [3:0]  history_count;
-    logic        [5:0]  newer_bank;
-    logic        [8:0]  newer_code;
-    logic        [5:0]  older_bank;
-    logic        [8:0]  older_code;
-    logic signed [13:0] pi_base;
-    logic signed [13:0] pi_limited;
+    logic        [5:0]  history_bank [DEPTH];
+    logic        [8:0]  history_code [DEPTH];
+    logic signed [11:0] pi_base;
     logic        [8:0]  pi_full;
-    logic signed [13:0] pi_high;
-    logic signed [13:0] pi_low;
+    logic signed [11:0] pi_high;
+    logic signed [11:0] pi_low;
     logic               pi_clip_high;
     logic               pi_clip_low;
     logic        [8:0]  pi_fine;
@@ -58,6 +62,8 @@ module dco_code (
     logic        [8:0]  fine_distance;
     logic        [8:0]  fine_raised;
     logic        [8:0]  fine_lowered;
+    logic               step_up;
+    logic               step_down;
 
     assign pi_select = pi_run && !hold_stored && !restore_entry && !restore_history && !restoring;
 
@@ -81,45 +87,37 @@ module dco_code (
     assign recenter_up   = recenter_up_q && pi_select;
     assign recenter_down = recenter_down_q && pi_select;
 
-    // Add the proportional step last, since it arrives latest. The limit and
+    // Add the proportional step last, since it arrives latest. The limits and
     // the clamp are decided beside the adder from register values, so the sum
     // only passes a final select on its way to the flop.
-    function automatic logic [8:0] clamp_code(input logic signed [13:0] value);
+    function automatic logic [8:0] clamp_code(input logic signed [11:0] value);
         if (value < 0)
             return 9'd0;
-        else if (value > 14'sd511)
+        else if (value > 12'sd511)
             return 9'd511;
         else
             return value[8:0];
     endfunction
 
     always_comb begin
-        pi_base = $signed({5'd0, integral_code});
+        pi_base = $signed({3'd0, integral_code}) + 12'(dither_code);
         if (recenter_up)
-            pi_base = pi_base - $signed({5'd0, bank_step_fine});
+            pi_base = pi_base - $signed({3'd0, bank_step_fine});
         else if (recenter_down)
-            pi_base = pi_base + $signed({5'd0, bank_step_fine});
+            pi_base = pi_base + $signed({3'd0, bank_step_fine});
 
-        if (p_raise) begin
-            pi_full    = 9'(pi_base + $signed({1'b0, p_magnitude}));
-            pi_limited = pi_base + $signed({6'd0, p_limit});
-            pi_high    = 14'sd511 - pi_base;
-            pi_low     = -pi_base;
-            pi_clip_high = $signed({1'b0, p_magnitude}) > pi_high;
-            pi_clip_low  = $signed({1'b0, p_magnitude}) < pi_low;
-        end else begin
-            pi_full    = 9'(pi_base - $signed({1'b0, p_magnitude}));
-            pi_limited = pi_base - $signed({6'd0, p_limit});
-            pi_high    = pi_base - 14'sd511;
-            pi_low     = pi_base;
-            pi_clip_high = $signed({1'b0, p_magnitude}) < pi_high;
-            pi_clip_low  = $signed({1'b0, p_magnitude}) > pi_low;
-        end
+        pi_full      = 9'(pi_base + 12'(p_value));
+        pi_high      = 12'sd511 - pi_base;
+        pi_low       = -pi_base;
+        pi_clip_high = 12'(p_value) > pi_high;
+        pi_clip_low  = 12'(p_value) < pi_low;
 
         if (!p_active)
             pi_fine = clamp_code(pi_base);
         else if (p_over)
-            pi_fine = clamp_code(pi_limited);
+            pi_fine = clamp_code(pi_base + 12'(p_upper));
+        else if (p_under)
+            pi_fine = clamp_code(pi_base + 12'(p_lower));
         else if (pi_clip_high)
             pi_fine = 9'd511;
         else if (pi_clip_low)
@@ -134,6 +132,8 @@ module dco_code (
         fine_distance = (target_fine > fine_q) ? target_fine - fine_q : fine_q - target_fine;
         fine_raised   = (fine_q > 9'd511 - bank_step_fine) ? 9'd511 : fine_q + bank_step_fine;
         fine_lowered  = (fine_q < bank_step_fine) ? 9'd0 : fine_q - bank_step_fine;
+        step_up       = (coarse_bank_up || fll_bank_up) && bank_q != 6'd63;
+        step_down     = (coarse_bank_down || fll_bank_down) && bank_q != 6'd0;
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -155,8 +155,8 @@ module dco_code (
                 target_fine <= entry_fine;
                 restoring   <= 1'b1;
             end else if (restore_history) begin
-                target_bank <= older_bank;
-                target_fine <= older_code;
+                target_bank <= history_bank[DEPTH-1];
+                target_fine <= history_code[DEPTH-1];
                 restoring   <= 1'b1;
 
             // Step the bank with its fine equivalent, then slew the fine code
@@ -183,11 +183,13 @@ module dco_code (
                 else if (recenter_down)
                     bank_q <= bank_q - 6'd1;
 
-            // Frequency loop
+            // Bank search from mid-range, then the frequency loop
             end else begin
-                if (fll_bank_up)
+                if (coarse_start)
+                    fine_q <= MIDDLE;
+                if (step_up)
                     bank_q <= bank_q + 6'd1;
-                else if (fll_bank_down)
+                else if (step_down)
                     bank_q <= bank_q - 6'd1;
                 if (fll_tracking)
                     fine_q <= fll_fine;
@@ -211,29 +213,25 @@ module dco_code (
         end
     end
 
-    // Snapshot the integral path every 16 unfrozen updates. The older of the
-    // two snapshots is 16 to 31 updates old, which keeps the last edges before
-    // a loss out of it at a fraction of the cost of a 16-deep delay line.
+    // Keep the integral path of the last 16 unfrozen updates with its bank, so
+    // a loss returns to the code from 16 cycles before it, without the P term
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            history_count <= '0;
-            newer_bank    <= '0;
-            newer_code    <= '0;
-            older_bank    <= '0;
-            older_code    <= '0;
+            for (int i = 0; i < DEPTH; i++) begin
+                history_bank[i] <= '0;
+                history_code[i] <= '0;
+            end
         end else if (hold_stored || save_entry) begin
-            history_count <= '0;
-            newer_bank    <= bank;
-            newer_code    <= fine;
-            older_bank    <= bank;
-            older_code    <= fine;
+            for (int i = 0; i < DEPTH; i++) begin
+                history_bank[i] <= bank;
+                history_code[i] <= fine;
+            end
         end else if (history_shift) begin
-            history_count <= history_count + 4'd1;
-            if (history_count == 4'd15) begin
-                newer_bank <= bank_q;
-                newer_code <= integral_code;
-                older_bank <= newer_bank;
-                older_code <= newer_code;
+            history_bank[0] <= bank_q;
+            history_code[0] <= integral_code;
+            for (int i = 1; i < DEPTH; i++) begin
+                history_bank[i] <= history_bank[i-1];
+                history_code[i] <= history_code[i-1];
             end
         end
     end

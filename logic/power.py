@@ -8,12 +8,22 @@ import subprocess
 import sys
 
 TIME_UNITS = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
-STATIC_PORTS = (
-    "stored_valid", "stored_bank", "stored_fine", "stored_setpoint", "gain_p_mant", "gain_p_shift",
-    "gain_i_mant", "gain_i_shift", "fll_mant", "fll_shift", "p_limit", "bank_step_fine",
-    "bank_half_step", "start_locked", "resetb", "enable",
-)
+STATIC_PORTS = ("resetb", "enable", "sclk", "csb", "mosi")
 DEFAULT_ACTIVITY = 0.1
+
+# Register fields that the run's vector presets: (address, lsb). The replay
+# writes them over SPI when resetb first rises, with enable held low, as the
+# d_cosim wrapper presets them; calibration and dither stay off.
+PRESET_FIELDS = {
+    "start_locked": (0x00, 0), "stored_valid": (0x00, 1), "stored_setpoint": (0x01, 0),
+    "stored_fine": (0x02, 0), "stored_bank": (0x02, 9), "gain_p_mant": (0x03, 0), "gain_p_shift": (0x03, 8),
+    "gain_i_mant": (0x04, 0), "gain_i_shift": (0x04, 8), "fll_mant": (0x05, 0), "fll_shift": (0x05, 8),
+    "p_limit": (0x07, 0), "bank_step_fine": (0x08, 0), "bank_half_step": (0x09, 0),
+}
+HOLDOVER_GAIN_WORD = (0x06, (7 << 8) | 16)
+
+# Names of the vector that a bench records under the register field's name
+ALIASES = {"fll_mant": "fll_acquire_mant", "fll_shift": "fll_acquire_shift"}
 
 
 class ReplayError(Exception):
@@ -110,11 +120,15 @@ def bit_events(changes, sizes, name, width, pattern):
         candidates = [pattern.format(name=name, bit=bit)]
         if width == 1:
             candidates.append(name)
+        if name in ALIASES:
+            candidates.append(pattern.format(name=ALIASES[name], bit=bit))
         for reference in candidates:
             if reference in changes:
                 events += [(time, bit, value[-1]) for time, value, _ in changes[reference]]
                 break
         else:
+            if name not in changes and ALIASES.get(name) in changes:
+                name = ALIASES[name]
             if name not in changes:
                 raise ReplayError(f"port {name} bit {bit} is not in the VCD (looked for {candidates[0]})")
             if sizes[name] != width:
@@ -161,16 +175,32 @@ def write_stimulus(ports, vcds, scope, stimulus, pattern="{name}[{bit}]"):
 CHECKED_OUTPUTS = ("mode", "locked", "bank", "fine")
 
 
-def write_bench(ports, width, stimulus, dump, bench):
+def preset_words(ports, vector):
+    """Register words that hold the run's preset fields, from one input vector."""
+    words = {0x00: 0, HOLDOVER_GAIN_WORD[0]: HOLDOVER_GAIN_WORD[1]}
+    for direction, name, width, lsb in ports:
+        if direction == "in" and name in PRESET_FIELDS:
+            address, shift = PRESET_FIELDS[name]
+            value = (vector >> lsb) & ((1 << width) - 1)
+            words[address] = words.get(address, 0) | (value << shift)
+    return words
+
+
+def write_bench(ports, width, stimulus, dump, bench, words):
+    top = {"clk_div", "ref_in", "resetb", "enable", "therm", "sign", "done", "up", "down", "mod_bit", "timeout"}
+    lsbs = {name: lsb for direction, name, _, lsb in ports if direction == "in"}
     connections = []
     wires = []
     for direction, name, port_width, lsb in ports:
-        if direction == "in" and name != "spare":
+        if direction == "in" and name in top and name not in ("resetb", "enable"):
             select = f"din[{lsb}]" if port_width == 1 else f"din[{lsb + port_width - 1}:{lsb}]"
             connections.append(f"        .{name} ({select})")
-        elif name in CHECKED_OUTPUTS:
+        elif direction == "out" and name in CHECKED_OUTPUTS:
             wires.append(f"    wire [{port_width - 1}:0] {name};")
             connections.append(f"        .{name} ({name})")
+    connections += [f"        .resetb (din[{lsbs['resetb']}])", f"        .enable (din[{lsbs['enable']}] && !loading)",
+                    "        .sclk (sclk)", "        .csb (csb)", "        .mosi (mosi)", "        .miso ()"]
+    writes = "\n".join(f"                spi_write(24'h{(address << 16) | data:06x});" for address, data in sorted(words.items()))
     report = " ".join(f"{name}=%b" for name in CHECKED_OUTPUTS)
     joined = ",\n".join(connections)
     text = f"""`timescale 1ps / 1ps
@@ -179,25 +209,58 @@ module power_bench;
 
     reg [{width - 1}:0] din;
     reg [{width - 1}:0] value;
+    reg sclk;
+    reg csb;
+    reg mosi;
+    reg loading;
+    reg loaded;
 {chr(10).join(wires)}
     integer file;
     integer delay;
     integer count;
+    integer index;
 
     avert_logic dut (
 {joined}
     );
 
+    task spi_write(input [23:0] frame);
+        begin
+            csb = 0;
+            for (index = 23; index >= 0; index = index - 1) begin
+                mosi = frame[index];
+                #1 sclk = 1;
+                #1 sclk = 0;
+            end
+            #1 csb = 1;
+            #1;
+        end
+    endtask
+
     initial begin
         $dumpfile("{dump}");
-        $dumpvars(0, dut);
         din = 0;
+        sclk = 0;
+        csb = 1;
+        mosi = 0;
+        loading = 0;
+        loaded = 0;
         file = $fopen("{stimulus}", "r");
         while (!$feof(file)) begin
             count = $fscanf(file, "%d %h\\n", delay, value);
             if (count == 2) begin
                 #(delay);
                 din = value;
+                if (!loaded && din[{lsbs['resetb']}]) begin
+                    loading = 1;
+{writes}
+                    loading = 0;
+                    loaded = 1;
+
+                    // Dump from here on, because the preset is the host's write before the run
+                    // and its sclk bursts would count as the run's activity.
+                    $dumpvars(0, dut);
+                end
             end
         end
         #1000;
@@ -291,7 +354,8 @@ def main():
             print(f"{changes} input changes over {end_ps / 1e6:.3f} us, {unknown} unknown values held")
             bench = build / "power_bench.v"
             dump = build / "power_gates.vcd"
-            write_bench(ports, width, stimulus, dump, bench)
+            last = int(stimulus.read_text().split()[-1], 16)
+            write_bench(ports, width, stimulus, dump, bench, preset_words(ports, last))
             simulation = build / "power_bench.vvp"
             run(["iverilog", "-g2012", "-gno-specify", "-o", simulation, bench, args.netlist, *args.cells],
                 build / "power_iverilog.log")

@@ -6,8 +6,9 @@ set logic   $::env(LOGIC)
 set liberty $::env(LIBERTY)
 set netlist $::env(NETLIST)
 set period  6667
-set modules {reset_synchronizer prescaler reference_monitor tdc_decoder weighted_count loop_filter
-             lock_detector bridge_clocks bridge_decimator fll dco_code sequencer avert_logic}
+set modules {registers reset_synchronizer prescaler reference_monitor coarse_tune tdc_decoder weighted_count
+             loop_filter lock_detector gain_calibration bridge_clocks bridge_decimator setpoint_learning fll
+             dco_code sequencer avert_logic}
 
 # Read and elaborate
 set files {}

@@ -13,8 +13,6 @@ module tdc_decoder (
     output logic              captured_full,
     output logic              captured_empty,
     output logic signed [7:0] word,
-    output logic [6:0]        magnitude,
-    output logic              positive,
     output logic              saturated
 );
 
@@ -94,14 +92,10 @@ module tdc_decoder (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             word      <= '0;
-            magnitude <= '0;
-            positive  <= 1'b0;
             saturated <= 1'b0;
         end else begin
             word      <= captured_positive ? $signed({1'b0, magnitude_next})
                                            : -$signed({1'b0, magnitude_next});
-            magnitude <= magnitude_next;
-            positive  <= captured_positive;
             saturated <= up_q || down_q || count[6];
         end
     end

@@ -5,7 +5,7 @@ module weighted_count #(
     parameter int WIDTH = 12
 ) (
     input  logic [BITS-1:0]  select,
-    input  logic [4:0]       weight,
+    input  logic [WIDTH-1:0] weight,
     input  logic [WIDTH-1:0] offset,
     output logic [WIDTH-1:0] sum,
     output logic [WIDTH-1:0] carry
@@ -39,7 +39,7 @@ module weighted_count #(
 
         if (level == 0) begin : g_first
             for (genvar i = 0; i < BITS; i++) begin : g_row
-                assign rows[i] = select[i] ? {{(WIDTH-5){1'b0}}, weight} : '0;
+                assign rows[i] = select[i] ? weight : '0;
             end
             assign rows[BITS] = offset;
         end else begin : g_next

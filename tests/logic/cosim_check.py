@@ -13,8 +13,8 @@ PERIOD = 1e9 / 150e6
 
 CONFIG = {
     "stored_valid": 0,
-    "stored_bank": 32,
-    "stored_fine": 256,
+    "stored_bank": 33,
+    "stored_fine": 250,
     "stored_setpoint": 16384,
     "gain_p_mant": 26,
     "gain_p_shift": 4,
@@ -130,7 +130,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--library", default=str(ROOT / "build/logic/avert_cosim.so"))
     parser.add_argument("--ports", default=str(ROOT / "logic/cosim_ports.txt"))
-    parser.add_argument("--stop-us", type=float, default=15.0)
+    parser.add_argument("--stop-us", type=float, default=40.0)
     parser.add_argument("--vcd", default="", help="write the ports to VCDs named PREFIX_N.vcd")
     args = parser.parse_args()
 
@@ -153,15 +153,15 @@ def main():
     late = int((args.stop_us - 0.05) * 1000)
     cases = [
         ("mode Acquire after reset", word(values, "mode", 3, 500), 1),
-        ("stored bank on the outputs", word(values, "bank", 6, 500), 32),
-        ("stored fine on the outputs", word(values, "fine", 9, 500), 256),
+        ("stored bank from the preset", word(values, "bank", 6, 500), 33),
+        ("stored fine from the preset", word(values, "fine", 9, 500), 250),
         ("bandgap_enable follows enable", word(values, "bandgap_enable", 1, 500), 1),
         ("bridge_drive period in ns", round(values["drive_period"] * 1e9, 1), round(16 * PERIOD, 1)),
         ("align raised on Pull-in", int(values["align_max"] > VDD / 2), 1),
         ("mode Lock at the end", word(values, "mode", 3, late), 4),
         ("locked at the end", word(values, "locked", 1, late), 1),
-        ("bank held in Lock", word(values, "bank", 6, late), 32),
-        ("fine held in Lock", word(values, "fine", 9, late), 256),
+        ("bank held in Lock", word(values, "bank", 6, late), 33),
+        ("fine from mid-range after the bank search", word(values, "fine", 9, late), 256),
         ("reading_valid pulsed", int(values["reading_valid_max"] > VDD / 2), 1),
         ("reading of an all-ones bitstream", word(values, "reading", 16, late), 32768),
     ]

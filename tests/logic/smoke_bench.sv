@@ -5,7 +5,6 @@
 module smoke_bench;
 
     localparam real REF_PERIOD = 6666.667;
-    localparam real TDC_STEP   = 7.0;
     localparam real FINE_STEP  = 21.0e-6;
     localparam int  ONE_STEP   = 2880;
 
@@ -14,7 +13,9 @@ module smoke_bench;
     logic        ref_in = 1'b0;
     logic        resetb = 1'b0;
     logic        enable = 1'b0;
-    logic        start_locked = 1'b0;
+    logic        sclk = 1'b0;
+    logic        csb = 1'b1;
+    logic        mosi = 1'b0;
     logic [63:0] therm = '0;
     logic        sign = 1'b0;
     logic        done = 1'b0;
@@ -22,19 +23,7 @@ module smoke_bench;
     logic        down = 1'b0;
     logic        mod_bit = 1'b0;
     logic        timeout = 1'b0;
-    logic        stored_valid = 1'b0;
-    logic [5:0]  stored_bank = 6'd32;
-    logic [8:0]  stored_fine = 9'd256;
-    logic [15:0] stored_setpoint = 16'd16384;
-    logic [4:0]  gain_p_mant = 5'd26;
-    logic [3:0]  gain_p_shift = 4'd4;
-    logic [4:0]  gain_i_mant = 5'd18;
-    logic [3:0]  gain_i_shift = 4'd11;
-    logic [4:0]  fll_mant = 5'd29;
-    logic [3:0]  fll_shift = 4'd8;
-    logic [7:0]  p_limit = 8'd47;
-    logic [8:0]  bank_step_fine = 9'd168;
-    logic [15:0] bank_half_step = 16'd46;
+    logic        miso;
     logic [5:0]  bank;
     logic [8:0]  fine;
     logic        align;
@@ -49,6 +38,26 @@ module smoke_bench;
     logic        saturated;
     logic [15:0] reading;
     logic        reading_valid;
+
+    // Register contents written at each start
+    logic        start_locked = 1'b0;
+    logic        stored_valid = 1'b0;
+    logic        calibrate = 1'b0;
+    logic        dither = 1'b0;
+    logic [5:0]  stored_bank = 6'd32;
+    logic [8:0]  stored_fine = 9'd256;
+    logic [15:0] stored_setpoint = 16'd16384;
+    logic [4:0]  gain_p_mant = 5'd26;
+    logic [3:0]  gain_p_shift = 4'd4;
+    logic [4:0]  gain_i_mant = 5'd18;
+    logic [3:0]  gain_i_shift = 4'd11;
+    logic [4:0]  fll_mant = 5'd29;
+    logic [3:0]  fll_shift = 4'd8;
+    logic [4:0]  fll_holdover_mant = 5'd29;
+    logic [3:0]  fll_holdover_shift = 4'd10;
+    logic [7:0]  p_limit = 8'd47;
+    logic [8:0]  bank_step_fine = 9'd168;
+    logic [15:0] bank_half_step = 16'd46;
 
     avert_logic dut (.*);
 
@@ -68,6 +77,7 @@ module smoke_bench;
     int  timeouts = 0;
     string vcd_file = "";
     real reference_delay = 0.0;
+    real tdc_step = 7.0;
 
     task automatic check(input string label, input bit ok, input string detail);
         if (ok) begin
@@ -81,10 +91,13 @@ module smoke_bench;
 
     // Reference clock
     initial begin
+        real delay;
         forever begin
             if (reference_running) begin
-                #(reference_period / 2.0 + reference_delay) ref_in = 1'b1;
+                // Take the jump before the wait, so one set during it moves the next edge
+                delay = reference_delay;
                 reference_delay = 0.0;
+                #(reference_period / 2.0 + delay) ref_in = 1'b1;
                 last_reference = $realtime;
                 #(reference_period / 2.0) ref_in = 1'b0;
             end else begin
@@ -105,11 +118,14 @@ module smoke_bench;
         forever begin
             half = loop_model ? REF_PERIOD / 2.0 / dco_ratio() : REF_PERIOD / 2.0;
             #half clk_div = 1'b1;
-            half = loop_model ? REF_PERIOD / 2.0 / dco_ratio() : REF_PERIOD / 2.0;
-            #half clk_div = 1'b0;
 
-            // Hold the low phase while align is armed and restart on the
-            // reference, or after 50 ns with a timeout
+            // Read the code after the edge's update, as the DCO follows it at once
+            #0.001;
+            half = loop_model ? REF_PERIOD / 2.0 / dco_ratio() : REF_PERIOD / 2.0;
+            #(half - 0.001) clk_div = 1'b0;
+
+            // Hold the low phase while align is armed and restart with a
+            // rising edge 150 ps after the reference, or after 50 ns with a timeout
             if (loop_model && align) begin
                 fork : hold
                     begin
@@ -120,18 +136,21 @@ module smoke_bench;
                         #50000.0;
                         timeout = 1'b1;
                         timeouts++;
-                        fork
-                            begin
-                                repeat (3) @(posedge clk_div);
-                                timeout = 1'b0;
-                            end
-                        join_none
                     end
                 join_any
                 disable hold;
                 restart_count++;
+                clk_div = 1'b1;
+                half = REF_PERIOD / 2.0 / dco_ratio();
+                #half clk_div = 1'b0;
             end
         end
+    end
+
+    // End a divider timeout after three cycles
+    always @(posedge timeout) begin
+        repeat (3) @(posedge clk_div);
+        timeout = 1'b0;
     end
 
     // Phase detector and TDC model
@@ -146,13 +165,14 @@ module smoke_bench;
             lag  = last_reference + reference_period - now;
             #2000.0;
             if (lead <= lag) begin
-                codes = $rtoi(lead / TDC_STEP + 0.5);
+                codes = $rtoi(lead / tdc_step + 0.5);
                 sign  = 1'b1;
             end else begin
-                codes = $rtoi(lag / TDC_STEP + 0.5);
+                codes = $rtoi(lag / tdc_step + 0.5);
                 sign  = 1'b0;
             end
             therm = (codes >= 64) ? '1 : (64'd1 << codes) - 64'd1;
+            down  = 1'b0;
         end else if (loop_model) begin
             down = 1'b1;
         end
@@ -187,6 +207,48 @@ module smoke_bench;
               : (64'd1 << ((value < 0) ? -value : value)) - 64'd1;
     endtask
 
+    // One SPI frame, MSB first, data read on miso
+    task automatic spi_frame(input bit read, input logic [6:0] address, input logic [15:0] data,
+                             output logic [15:0] received);
+        logic [23:0] frame;
+        frame = {read, address, data};
+        received = '0;
+        csb = 1'b0;
+        for (int i = 23; i >= 0; i--) begin
+            mosi = frame[i];
+            #10000.0 sclk = 1'b1;
+            if (i < 16)
+                received = {received[14:0], miso};
+            #10000.0 sclk = 1'b0;
+        end
+        #10000.0 csb = 1'b1;
+        mosi = 1'b0;
+        #10000.0;
+    endtask
+
+    task automatic spi_write(input logic [6:0] address, input logic [15:0] data);
+        logic [15:0] ignored;
+        spi_frame(1'b0, address, data, ignored);
+    endtask
+
+    task automatic spi_read(input logic [6:0] address, output logic [15:0] data);
+        spi_frame(1'b1, address, 16'd0, data);
+    endtask
+
+    // Write every register with enable low
+    task automatic configure();
+        spi_write(7'h00, {12'd0, dither, calibrate, stored_valid, start_locked});
+        spi_write(7'h01, stored_setpoint);
+        spi_write(7'h02, {1'b0, stored_bank, stored_fine});
+        spi_write(7'h03, {4'd0, gain_p_shift, 3'd0, gain_p_mant});
+        spi_write(7'h04, {4'd0, gain_i_shift, 3'd0, gain_i_mant});
+        spi_write(7'h05, {4'd0, fll_shift, 3'd0, fll_mant});
+        spi_write(7'h06, {4'd0, fll_holdover_shift, 3'd0, fll_holdover_mant});
+        spi_write(7'h07, {8'd0, p_limit});
+        spi_write(7'h08, {7'd0, bank_step_fine});
+        spi_write(7'h09, bank_half_step);
+    endtask
+
     task automatic start(input bit locked_start);
         enable = 1'b0;
         resetb = 1'b0;
@@ -194,6 +256,8 @@ module smoke_bench;
         repeat (3) @(posedge clk_div);
         #100.0;
         resetb = 1'b1;
+        configure();
+        @(negedge clk_div);
         enable = 1'b1;
         repeat (4) @(posedge clk_div);
     endtask
@@ -201,6 +265,44 @@ module smoke_bench;
     function automatic int signed_word();
         return $signed(word);
     endfunction
+
+    // Register file over SPI
+    task automatic register_cases();
+        logic [15:0] value;
+        $display("-- registers");
+        loop_model = 1'b0;
+        reference_running = 1'b0;
+        enable = 1'b0;
+        resetb = 1'b1;
+        #1000.0 resetb = 1'b0;
+        #1000.0 resetb = 1'b1;
+
+        // Deselect once after power-up, as a host does
+        csb = 1'b0;
+        #1000.0 csb = 1'b1;
+        #1000.0;
+        spi_read(7'h02, value);
+        check("codes reset value", value == {1'b0, 6'd32, 9'd256}, $sformatf("read %0h", value));
+        spi_read(7'h07, value);
+        check("P limit reset value", value == 16'd24, $sformatf("read %0d", value));
+        spi_read(7'h00, value);
+        check("control resets with start-in-lock and dither off", value == 16'b0100, $sformatf("read %0b", value));
+        spi_write(7'h01, 16'hA5C3);
+        spi_read(7'h01, value);
+        check("setpoint written and read back", value == 16'hA5C3 && dut.stored_setpoint == 16'hA5C3,
+              $sformatf("read %0h", value));
+        spi_write(7'h02, {1'b0, 6'd45, 9'd300});
+        check("codes follow the register while off", bank == 6'd45 && fine == 9'd300,
+              $sformatf("bank %0d fine %0d", bank, fine));
+        enable = 1'b1;
+        repeat (8) @(posedge clk_div);
+        spi_read(7'h10, value);
+        check("status shows Acquire", value[2:0] == 3'd1 && !value[3], $sformatf("status %0b", value));
+        spi_write(7'h01, 16'h1234);
+        spi_read(7'h01, value);
+        check("write ignored with enable high", value == 16'hA5C3, $sformatf("read %0h", value));
+        enable = 1'b0;
+    endtask
 
     // Thermometer decoding
     task automatic decoder_cases();
@@ -327,7 +429,17 @@ module smoke_bench;
         repeat (4) @(posedge clk_div);
         next_p_step(step);
         check("P limit of 47", step == 47, $sformatf("step %0d for round(26 * 60 / 16) = 98", step));
+
+        // A write with enable high is ignored
+        spi_write(7'h07, 16'd20);
+        next_p_step(step);
+        check("write ignored while enabled", step == 47 && dut.p_limit == 8'd47,
+              $sformatf("step %0d, p_limit %0d", step, dut.p_limit));
         p_limit = 8'd20;
+        apply_word(0);
+        start(1'b1);
+        apply_word(60);
+        repeat (4) @(posedge clk_div);
         next_p_step(step);
         check("P limit of 20", step == 20, $sformatf("step %0d", step));
         apply_word(-60);
@@ -549,12 +661,12 @@ module smoke_bench;
               $sformatf("mode %0d after %0d cycles, %0d restarts", mode, cycles, restart_count - restart_before));
         repeat (1500) @(posedge clk_div);
 
-        // Reference loss in Lock returns to Acquire on an older integral code
+        // Reference loss in Lock enters Holdover on the integral code of 16 updates before
         reference_running = 1'b0;
         fine_last = fine;
         largest_step = 0;
         cycles = 0;
-        while (mode != 3'd1 && cycles < 200) begin
+        while (mode != 3'd5 && cycles < 200) begin
             @(posedge clk_div);
             step = int'(fine) - fine_last;
             if (step < 0) step = -step;
@@ -563,7 +675,7 @@ module smoke_bench;
             cycles++;
         end
         repeat (20) @(posedge clk_div);
-        check("loss in Lock returns to Acquire", mode == 3'd1 && !locked,
+        check("loss in Lock enters Holdover", mode == 3'd5 && !locked,
               $sformatf("mode %0d after %0d cycles", mode, cycles));
         check("restored code and step size", fine >= 244 && fine <= 249 && largest_step <= 47,
               $sformatf("fine %0d, largest step %0d", fine, largest_step));
@@ -671,10 +783,345 @@ module smoke_bench;
         bank_half_step = 16'd46;
     endtask
 
+
+
+    // Wait for a mode, or give up after a number of cycles
+    task automatic wait_mode(input logic [2:0] wanted, input int most, output int cycles);
+        cycles = 0;
+        while (mode != wanted && cycles < most) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+    endtask
+
+    // Re-centring of the fine code by the FLL in Acquire
+    task automatic recentre_cases();
+        int cycles;
+        $display("-- re-centring in Acquire");
+        loop_model = 1'b1;
+        modulator_model = 1'b1;
+        reference_running = 1'b0;
+        reading_mean = 0.5;
+        sensitivity = 0.8;
+        bank_step = 0.0035;
+        frequency_offset = 0.0;
+        stored_bank = 6'd32;
+        stored_fine = 9'd500;
+        stored_setpoint = 16'd16521;
+        stored_valid = 1'b1;
+        integrator1 = 0.0;
+        integrator2 = 0.0;
+        start(1'b0);
+        cycles = 0;
+        while (!(dut.u_fll.tracking && bank == 6'd33) && cycles < 20000) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+        repeat (4) @(posedge clk_div);
+        check("FLL re-centres the fine code in Acquire", bank == 6'd33 && fine >= 9'd322 && fine <= 9'd342,
+              $sformatf("bank %0d fine %0d after %0d cycles", bank, fine, cycles));
+        loop_model = 1'b0;
+        modulator_model = 1'b0;
+        down = 1'b0;
+        stored_valid = 1'b0;
+        stored_fine = 9'd256;
+        stored_setpoint = 16'd16384;
+    endtask
+
+    // Known answers of the decimator and the windows by mode
+    task automatic decimator_cases();
+        int readings;
+        $display("-- decimator windows");
+        loop_model = 1'b0;
+        modulator_model = 1'b0;
+        reference_running = 1'b0;
+        therm = '0;
+        mod_bit = 1'b1;
+        stored_valid = 1'b0;
+        start(1'b0);
+        readings = 0;
+        while (readings < 2) begin
+            @(posedge clk_div);
+            if (reading_valid) readings++;
+        end
+        #1.0 check("all ones, 64-bit window in Acquire", reading == 16'd32768 && dut.reading_window == 2'd0,
+                   $sformatf("reading %0d window %0d", reading, dut.reading_window));
+        start(1'b1);
+        readings = 0;
+        while (!(reading_valid && dut.reading_window == 2'd2) && readings < 3) begin
+            @(posedge clk_div);
+            if (reading_valid) readings++;
+        end
+        #1.0 check("all ones, 256-bit window in Lock", reading == 16'd32768 && dut.reading_window == 2'd2,
+                   $sformatf("reading %0d window %0d", reading, dut.reading_window));
+
+        // A mean of 0.3 on the modulator model
+        mod_bit = 1'b0;
+        modulator_model = 1'b1;
+        reading_mean = 0.3;
+        sensitivity = 0.0;
+        readings = 0;
+        while (readings < 3) begin
+            @(posedge clk_div);
+            if (reading_valid && dut.reading_window == 2'd2) readings++;
+        end
+        #1.0 check("mean of 0.3 over 256 bits", reading >= 9830 - 8 && reading <= 9830 + 8,
+                   $sformatf("reading %0d, expected 9830", reading));
+        modulator_model = 1'b0;
+        sensitivity = 0.8;
+        mod_bit = 1'b0;
+    endtask
+
+    // P limit on the step and on its change between updates
+    task automatic slew_cases();
+        int first;
+        int second;
+        int third;
+        $display("-- P slew limit");
+        loop_model = 1'b0;
+        reference_running = 1'b1;
+        apply_word(0);
+        start(1'b1);
+        apply_word(60);
+        repeat (6) @(posedge clk_div);
+        apply_word(-60);
+        @(posedge clk_div);
+        next_p_step(first);
+        next_p_step(second);
+        next_p_step(third);
+        check("P change limited between updates", first == 47 && second == 0 && third == -47,
+              $sformatf("steps %0d, %0d, %0d", first, second, third));
+        apply_word(0);
+    endtask
+
+    // Holdover, its long qualification, the phase build-out and a second loss
+    task automatic holdover_cases();
+        int cycles;
+        int holdover_fine;
+        int first_word;
+        int worst;
+        int update_error;
+        int update_step;
+        $display("-- holdover");
+        reference_running = 1'b1;
+        reference_period = REF_PERIOD;
+        frequency_offset = 1.0e-4;
+        modulator_model = 1'b1;
+        reading_mean = 0.5;
+        sensitivity = 0.8;
+        stored_setpoint = 16'd16384;
+        stored_valid = 1'b1;
+        loop_model = 1'b1;
+        therm = '0;
+        start(1'b1);
+        repeat (2000) @(posedge clk_div);
+
+        // Loss in Lock
+        reference_running = 1'b0;
+        wait_mode(3'd5, 400, cycles);
+        check("loss in Lock enters Holdover", mode == 3'd5, $sformatf("mode %0d after %0d cycles", mode, cycles));
+        down = 1'b0;
+        fll_update(update_error, update_step);
+        check("Holdover FLL reads 256 bits with its own gain",
+              dut.u_fll.window == 2'd2 && update_step == update_error * 29 * 64,
+              $sformatf("window %0d, error %0d, step %0d", dut.u_fll.window, update_error, update_step));
+        holdover_fine = fine;
+
+        // A reference back 0.3 % off is not followed
+        reference_period = REF_PERIOD / 1.003;
+        reference_running = 1'b1;
+        wait_mode(3'd3, 3 * 4200, cycles);
+        check("reference 0.3 % off not qualified in Holdover", mode == 3'd5, $sformatf("mode %0d", mode));
+
+        // A reference back within 200 ppm qualifies over one long window
+        reference_period = REF_PERIOD / 1.0002;
+        wait_mode(3'd3, 3 * 4200, cycles);
+        check("reference within 200 ppm qualifies in Holdover", mode == 3'd3,
+              $sformatf("mode %0d after %0d cycles", mode, cycles));
+        holdover_fine = fine;
+        cycles = 0;
+        while ((align || dut.u_sequencer.settle != 3'd0) && cycles < 100) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+        #1.0 first_word = $signed(dut.u_filter.build_offset);
+        worst = 0;
+        repeat (8) begin
+            @(posedge clk_div);
+            if (int'(fine) - holdover_fine > worst) worst = int'(fine) - holdover_fine;
+            if (holdover_fine - int'(fine) > worst) worst = holdover_fine - int'(fine);
+        end
+        check("first word after the restart held as an offset", first_word >= 15 && first_word <= 25,
+              $sformatf("offset %0d codes", first_word));
+        check("return from Holdover is hitless", worst <= 8,
+              $sformatf("fine moved by %0d codes at most over 8 updates, a P step of 34 without the offset", worst));
+        wait_mode(3'd4, 400, cycles);
+        first_word = $signed(dut.u_filter.build_offset);
+        repeat (32 * 8) @(posedge clk_div);
+        check("offset bled one code every 32 updates",
+              first_word - $signed(dut.u_filter.build_offset) >= 7 && first_word - $signed(dut.u_filter.build_offset) <= 9,
+              $sformatf("offset %0d, %0d at Lock, after 256 updates", $signed(dut.u_filter.build_offset), first_word));
+
+        // A second loss during Pull-in after a holdover returns to Holdover on the entry codes
+        reference_running = 1'b0;
+        wait_mode(3'd5, 400, cycles);
+        down = 1'b0;
+        reference_period = REF_PERIOD;
+        reference_running = 1'b1;
+        wait_mode(3'd3, 3 * 4200, cycles);
+        holdover_fine = fine;
+        cycles = 0;
+        while (align && cycles < 100) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+        repeat (4) @(posedge clk_div);
+        reference_running = 1'b0;
+        first_word = dut.integral_code;
+        worst = 0;
+        cycles = 0;
+        while (mode == 3'd3 && cycles < 400) begin
+            if (int'(dut.integral_code) - first_word > worst) worst = int'(dut.integral_code) - first_word;
+            if (first_word - int'(dut.integral_code) > worst) worst = first_word - int'(dut.integral_code);
+            @(posedge clk_div);
+            cycles++;
+        end
+        check("saturated words freeze the filter in Pull-in", worst <= 1,
+              $sformatf("integral code moved by %0d before the loss was confirmed after %0d cycles", worst, cycles));
+        wait_mode(3'd5, 400, cycles);
+        repeat (20) @(posedge clk_div);
+        check("loss in Pull-in after Holdover returns to Holdover", mode == 3'd5 && fine == holdover_fine,
+              $sformatf("mode %0d after %0d cycles, fine %0d, entry %0d", mode, cycles, fine, holdover_fine));
+        down = 1'b0;
+        loop_model = 1'b0;
+        modulator_model = 1'b0;
+        frequency_offset = 0.0;
+        reference_period = REF_PERIOD;
+        stored_valid = 1'b0;
+    endtask
+
+    // Bank search of a new part, then setpoint learning in Lock
+    task automatic coarse_cases();
+        int cycles;
+        bit saw_coarse;
+        $display("-- bank search and setpoint learning");
+        reference_running = 1'b1;
+        frequency_offset = 0.012;
+        modulator_model = 1'b1;
+        reading_mean = 0.52;
+        sensitivity = 0.8;
+        loop_model = 1'b1;
+        stored_valid = 1'b0;
+        stored_bank = 6'd32;
+        stored_fine = 9'd256;
+        therm = '0;
+        start(1'b0);
+        saw_coarse = 1'b0;
+        cycles = 0;
+        while (mode != 3'd4 && cycles < 20000) begin
+            @(posedge clk_div);
+            saw_coarse |= (mode == 3'd2);
+            cycles++;
+        end
+        check("new part 1.2 % fast locks through Coarse", saw_coarse && mode == 3'd4 && bank >= 6'd28 && bank <= 6'd30,
+              $sformatf("mode %0d after %0d cycles, bank %0d fine %0d", mode, cycles, bank, fine));
+
+        // Learn over 16 readings of 256 bits
+        cycles = 0;
+        while (!dut.learned_valid && cycles < 90000) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+        check("setpoint learned in Lock", dut.learned_valid
+              && dut.learned_setpoint >= 17039 - 8 && dut.learned_setpoint <= 17039 + 8,
+              $sformatf("setpoint %0d after %0d cycles, expected 17039 for a mean of 0.52", dut.learned_setpoint, cycles));
+        check("learned codes within half a bank step of mid-range",
+              dut.learned_fine >= 256 - 84 && dut.learned_fine <= 256 + 84,
+              $sformatf("bank %0d fine %0d", dut.learned_bank, dut.learned_fine));
+        loop_model = 1'b0;
+        modulator_model = 1'b0;
+        frequency_offset = 0.0;
+    endtask
+
+    // Gain calibration with a known code dither
+    task automatic calibration_cases(input real step, input bit expect_error, input bit with_dither);
+        int cycles;
+        int expected;
+        int amplitude;
+        int alternations;
+        int worst;
+        int last_fine;
+        bit held;
+        real used;
+        real wanted;
+        $display("-- gain calibration, TDC step %0.1f ps", step);
+        reference_running = 1'b1;
+        frequency_offset = 1.0e-4;
+        loop_model = 1'b1;
+        tdc_step = step;
+        calibrate = 1'b1;
+        dither = with_dither;
+        therm = '0;
+        start(1'b1);
+        cycles = 0;
+        while (!dut.calibrated && !dut.cal_error && cycles < 40000) begin
+            @(posedge clk_div);
+            cycles++;
+        end
+        expected = $rtoi(4096.0 * (FINE_STEP * REF_PERIOD / step) / 0.02);
+        used = real'(dut.used_p_mant) / real'(1 << dut.used_p_shift);
+        wanted = 26.0 / 16.0 * 4096.0 / real'(dut.measured_gain);
+        if (expect_error)
+            check("calibration out of range keeps the defaults", dut.cal_error && !dut.calibrated
+                  && dut.used_p_mant == 5'd26 && dut.used_p_shift == 4'd4 && dut.used_p_limit == p_limit,
+                  $sformatf("gain %0d, error %0b", dut.measured_gain, dut.cal_error));
+        else begin
+            check("measured loop gain", dut.calibrated && !dut.cal_error
+                  && dut.measured_gain >= expected * 90 / 100 && dut.measured_gain <= expected * 110 / 100,
+                  $sformatf("gain %0d, expected %0d, after %0d cycles", dut.measured_gain, expected, cycles));
+            check("P gain trimmed within 6.25 %", used >= wanted * 0.9375 && used <= wanted * 1.0625,
+                  $sformatf("%0d / 2^%0d = %f, wanted %f", dut.used_p_mant, dut.used_p_shift, used, wanted));
+            check("P limit and bank step in codes of the measured gain",
+                  dut.used_p_limit == (47 * 4096 + dut.measured_gain / 2) / dut.measured_gain
+                  && dut.used_bank_step == (168 * 4096 + dut.measured_gain / 2) / dut.measured_gain,
+                  $sformatf("limit %0d, bank step %0d", dut.used_p_limit, dut.used_bank_step));
+        end
+
+        // The TDC dither alternates the code by half a TDC step of phase, and the loop holds
+        if (with_dither) begin
+            amplitude = (102400 + dut.measured_gain / 2) / dut.measured_gain;
+            repeat (600) @(posedge clk_div);
+            alternations = 0;
+            worst = 0;
+            held = 1'b1;
+            @(negedge clk_div) last_fine = fine;
+            repeat (200) begin
+                @(negedge clk_div);
+                if (int'(fine) - last_fine >= 2 * amplitude - 8 || last_fine - int'(fine) >= 2 * amplitude - 8)
+                    alternations++;
+                if ($signed(word) > worst) worst = $signed(word);
+                if (-$signed(word) > worst) worst = -$signed(word);
+                held &= locked;
+                last_fine = fine;
+            end
+            check("TDC dither alternates the code and the loop holds", alternations >= 180 && held && worst <= 4,
+                  $sformatf("%0d of 200 cycles alternate by about %0d codes, worst word %0d, locked %0b",
+                            alternations, 2 * amplitude, worst, held));
+        end
+        calibrate = 1'b0;
+        dither = 1'b0;
+        tdc_step = 7.0;
+        loop_model = 1'b0;
+        frequency_offset = 0.0;
+    endtask
+
     initial begin
         $display("avert_logic smoke bench");
-        if ($value$plusargs("vcd=%s", vcd_file))
+        if ($value$plusargs("vcd=%s", vcd_file)) begin
+            register_cases();
             loop_cases();
+        end
+        register_cases();
         decoder_cases();
         filter_cases();
         code_cases();
@@ -682,6 +1129,14 @@ module smoke_bench;
         monitor_cases();
         loop_cases();
         fll_cases();
+        decimator_cases();
+        recentre_cases();
+        slew_cases();
+        holdover_cases();
+        coarse_cases();
+        calibration_cases(7.0, 1'b0, 1'b1);
+        calibration_cases(10.0, 1'b0, 1'b0);
+        calibration_cases(40.0, 1'b1, 1'b0);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "smoke bench failed");

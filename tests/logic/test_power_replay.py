@@ -133,3 +133,23 @@ def test_power_report_total():
     assert power.total_power(report) == pytest.approx(3.666061e-3)
     with pytest.raises(power.ReplayError):
         power.total_power("no table here\n")
+
+
+def test_preset_words_from_the_vector():
+    values = {"start_locked": 1, "stored_valid": 1, "stored_bank": 36, "stored_fine": 290, "p_limit": 47,
+              "fll_mant": 16, "fll_shift": 5, "bank_half_step": 46}
+    vector = sum(value << lsb(name) for name, value in values.items())
+    words = power.preset_words(PORTS, vector)
+    assert words[0x00] == 0b11
+    assert words[0x02] == (36 << 9) | 290
+    assert words[0x05] == (5 << 8) | 16
+    assert words[0x07] == 47
+    assert words[0x09] == 46
+    assert words[0x06] == (7 << 8) | 16
+
+
+def test_preset_words_keep_the_fields_apart():
+    vector = (1 << lsb("stored_bank")) | (1 << lsb("stored_fine"))
+    words = power.preset_words(PORTS, vector)
+    assert words[0x02] == (1 << 9) | 1
+    assert words[0x00] == 0

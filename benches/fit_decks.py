@@ -1,0 +1,247 @@
+"""Block fit decks"""
+
+import pathlib
+import re
+
+from spice import Failure, kit_cells
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches/dco_fixture.spice"
+DRIVE_HZ = 150e6 / 16
+FINE_BITS = 9
+
+
+def bits_of(value, width):
+    if not 0 <= value < 1 << width:
+        raise Failure(f"code {value} does not fit in {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+# DCO
+
+def dco_codes(setting, name, codes, stop_s, temperature=None):
+    """Free-running tank at each (bank, fine) on the dco bench's hook-up, one raw file per code
+
+    The loop's free-running runs use trap at a 4 ps maximum step, which runs the tank about 1200 ppm
+    slow, so these runs keep that step and the fit carries the same offset as the presets.
+    """
+    lines = [f'.include "{FIXTURE}"']
+    # The deck's .temp comes after the corner header's and replaces it
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines += [".control", "set num_threads=1", "set filetype=binary", "save tank_p tank_n"]
+    files = {}
+    for bank, fine in codes:
+        files[bank, fine] = f"{name}_{bank}_{fine}.raw"
+        lines += [f"alterparam bank = {bank}", f"alterparam fine = {fine}", "reset",
+                  f"tran 4p {stop_s:.4e} 0 4p", "let tank = v(tank_p) - v(tank_n)",
+                  f"write {files[bank, fine]} tank", "destroy all", "setplot const"]
+    lines += ["rusage all", ".endc"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_inv_2"]), files
+
+
+def code_schedule_source(bit, reference, schedule, edge_s):
+    """PWL level of one fine bit: the reference code's level, plus step times the scheduled change"""
+    points = [f"0 {{vdd*{reference}}}"]
+    level = reference
+    for when, code in schedule:
+        new = bits_of(code, FINE_BITS)[bit]
+        if new != level:
+            start = when - edge_s / 2
+            points.append(f"{start:.4e} {{vdd*({reference}+step*({level}-{reference}))}}")
+            points.append(f"{start + edge_s:.4e} {{vdd*({reference}+step*({new}-{reference}))}}")
+            level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def code_step(setting, name, bank, reference, schedule, stop_s, edge_s=50e-12):
+    """The dco bench's hook-up with the fine bits that change driven by kit buffers
+
+    schedule lists (time, fine code); the run with step = 0 holds the reference code throughout,
+    the run with step = 1 follows the schedule. Each changing bit is driven as the logic drives it,
+    a source edge of edge_s into sg13g2_buf_1, and then the hook-up's own 1 k into the pin. Both runs
+    take at most 2 ps a step, because at 4 ps the carry from 255 to 256 stops the step control at fast;
+    the figures are differences of the two runs, so the step does not bias them.
+    """
+    text = FIXTURE.read_text()
+    text = re.sub(r"(?m)^\.include adc_load\.spice$", f'.include "{ROOT / "benches/adc_load.spice"}"', text)
+    text, count = re.subn(r"(?m)^\.param bank=0 fine=0$", f".param bank={bank} fine={reference} step=0", text)
+    if count != 1:
+        raise Failure(f"{FIXTURE} has no '.param bank=0 fine=0' line")
+    held = bits_of(reference, FINE_BITS)
+    for bit in range(FINE_BITS):
+        if all(bits_of(code, FINE_BITS)[bit] == held[bit] for _, code in schedule):
+            continue
+        pattern = rf"(?m)^Vfine{bit} fine{bit}_source 0 \{{fine{bit}_level\}}$"
+        source = (f"Vfine{bit} fine{bit}_logic 0 {code_schedule_source(bit, held[bit], schedule, edge_s)}\n"
+                  f"Xcode{bit} fine{bit}_source fine{bit}_logic vdd 0 sg13g2_buf_1")
+        text, count = re.subn(pattern, lambda _: source, text)
+        if count != 1:
+            raise Failure(f"{FIXTURE} has no source line for fine bit {bit}")
+    files = {value: f"{name}_{value}.raw" for value in (0, 1)}
+    lines = [text, ".control", "set num_threads=1", "set filetype=binary", "save tank_p tank_n"]
+    for value, file in files.items():
+        lines += [f"alterparam step = {value}", "reset", f"tran 2p {stop_s:.4e} 0 2p",
+                  "let tank = v(tank_p) - v(tank_n)", f"write {file} tank", "destroy all", "setplot const"]
+    lines += ["rusage all", ".endc"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_inv_2", "sg13g2_buf_1"]), files
+
+
+# Converter
+
+def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
+    """PFD and vernier TDC converting one edge pair per slot; width is t(clk_div) - t(ref)
+
+    Both edges come through 6 um of poly and a kit buffer, and every converter output carries the
+    logic's flop input and wire, as in the tdc bench. A conversion runs both lines to their end, about
+    4.1 ns at slow, so the run stops conversion_s after the last pair. A copy of the divided clock's
+    first edge, through its own poly and buffer so the detector's input is not loaded, clocks a kit
+    flop of the code register into an output buffer.
+    """
+    rise = 50e-12
+    reference, divided = ["0 0"], ["0 0"]
+    for index, width in enumerate(widths):
+        start = index * slot_s + 0.5e-9
+        for points, edge in ((reference, start + max(0.0, -width)), (divided, start + max(0.0, width))):
+            points.append(f"{edge:.6e} 0 {edge + rise:.6e} {{vdd}} {start + slot_s / 2:.6e} {{vdd}} "
+                          f"{start + slot_s / 2 + rise:.6e} 0")
+    stop = (len(widths) - 1) * slot_s + 0.5e-9 + max(abs(width) for width in widths) + conversion_s
+    therm = [f"therm{bit}" for bit in range(64)]
+    lines = [
+        ".option klu", "Vdd vdd 0 {vdd}",
+        "Vref ref_source 0 pwl(" + " ".join(reference) + ")",
+        "Vdiv div_source 0 pwl(" + " ".join(divided) + ")",
+        "Xref_series ref_source ref_series 0 rsil w=1u l=6u",
+        "Xdiv_series div_source div_series 0 rsil w=1u l=6u",
+        "Xref_drive ref ref_series vdd 0 sg13g2_buf_1",
+        "Xdiv_drive div div_series vdd 0 sg13g2_buf_1",
+        "Xpfd ref div up down vdd 0 pfd",
+        "Xtdc up down " + " ".join(reversed(therm)) + " sign done vdd 0 vernier_tdc",
+        *[f"Xload_{node} {node} 0 cparasitic c=3.5f" for node in therm + ["sign"]],
+        "Xload_done done 0 cparasitic c=10f",
+        "Vregister_reset register_reset 0 pwl(0 0 0.1n 0 0.15n {vdd})",
+        "Vregister_clock register_source 0 pwl(" + " ".join(divided[:2]) + ")",
+        "Xregister_series register_source register_series 0 rsil w=1u l=6u",
+        "Xregister_clock register_clock register_series vdd 0 sg13g2_buf_1",
+        "Xregister register_q register_qn register_clock vdd register_reset vdd 0 sg13g2_dfrbp_1",
+        "Xregister_output register_output register_q vdd 0 sg13g2_buf_1",
+        ".save " + " ".join(["v(ref)", "v(div)", "v(done)", "v(sign)", "v(register_clock)", "v(register_q)"]),
+        *[".save " + " ".join(f"v({node})" for node in therm[start:start + 16]) for start in range(0, 64, 16)],
+        ".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop:.6e} 0 10p",
+        f"write {name}.raw", "rusage all", ".endc",
+    ]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_dfrbp_1"]), f"{name}.raw"
+
+
+# Bridge and modulator
+
+def bridge_clocks(drive_delay_s=0.0):
+    """Drive and demodulator clocks as the logic places them, each through a kit buffer
+
+    The logic steps every edge on clk_div, 16 cycles a drive period: phase0 rises 3 cycles after the drive,
+    phase1 5 cycles after, and mod_clk 15 cycles after, one cycle before the next drive edge.
+    """
+    edge = "100p"
+    lines = [".param period={1/fdrive}", f".param delay={drive_delay_s:.6e}"]
+    for node, cycles in (("drive", None), ("phase0", 3), ("phase1", 5), ("mod_clk", 15)):
+        start = "{delay}" if cycles is None else f"{{{cycles}*period/16}}"
+        lines += [f"V{node} {node}_source 0 pulse(0 {{vdd}} {start} {edge} {edge} {{period/2-1e-10}} {{period}})",
+                  f"X{node} {node} {node}_source vddl 0 sg13g2_buf_2"]
+    return lines
+
+
+def bridge_and_modulator():
+    """The bridge loaded by the modulator, the modulator by the decimator's input flop"""
+    return ["Vvddb vddb 0 {vdd}", "Vvddm vddm 0 {vdd}", "Vvddl vddl 0 {vdd}",
+            "Xbridge drive out_p out_n vddb 0 wien_bridge",
+            "Xmodulator out_p out_n phase0 phase1 mod_clk bit vddm 0 bridge_modulator",
+            "Xclock_b clock_b mod_clk vddl 0 sg13g2_inv_1",
+            "Xflop bit_q bit_qn clock_b bit vddl vddl 0 sg13g2_dfrbp_1"]
+
+
+def modulator(setting, name, delays, cycles):
+    """Bitstream at the drive frequency with the drive delayed against the demodulator clocks"""
+    lines = [".param fdrive=9.375e6"] + bridge_clocks() + bridge_and_modulator()
+    lines += [".save v(xbridge.drv_p) v(xbridge.drv_n) v(out_p) v(out_n) v(phase0) v(mod_clk) v(bit)",
+              ".save v(xmodulator.o1_a) v(xmodulator.o1_b)", ".control", "set num_threads=1",
+              "set filetype=binary"]
+    files = {}
+    for index, delay in enumerate(delays):
+        files[delay] = f"{name}_{index}.raw"
+        lines += [f"alterparam delay = {delay:.6e}", "reset",
+                  f"tran {1 / DRIVE_HZ / 64:.6e} {cycles / DRIVE_HZ:.6e} 0 {1 / DRIVE_HZ / 64:.6e}",
+                  f"write {files[delay]}", "destroy all", "setplot const"]
+    lines += ["rusage all", ".endc"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbp_1"]), files
+
+
+def held_hookup():
+    """Bridge and modulator with the drive low, the chopper held in the state chopper sets and mod_clk low
+
+    One bridge driver is on at each end, as between drive edges. The first integrator has no DC path of
+    its own outside the modulator's loop, so a noiseless 1 G from each output back to its virtual ground
+    gives it an operating point; at the drive frequency that is 0.3 ppm of the 5 pF's admittance.
+    """
+    return [".param chopper=0", "Vvddb vddb 0 {vdd}", "Vvddm vddm 0 {vdd}", "Vvddl vddl 0 {vdd}",
+            "Vdrive drive_source 0 0", "Xdrive drive drive_source vddl 0 sg13g2_buf_2",
+            "Vphase phase_source 0 {chopper*vdd}", "Xphase0 phase0 phase_source vddl 0 sg13g2_buf_2",
+            "Xphase1 phase1 phase_source vddl 0 sg13g2_buf_2",
+            "Vclock clock_source 0 0", "Xclock mod_clk clock_source vddl 0 sg13g2_buf_2",
+            "Xbridge drive out_p out_n vddb 0 wien_bridge",
+            "Xmodulator out_p out_n phase0 phase1 mod_clk bit vddm 0 bridge_modulator",
+            "Xclock_b clock_b mod_clk vddl 0 sg13g2_inv_1",
+            "Xflop bit_q bit_qn clock_b bit vddl vddl 0 sg13g2_dfrbp_1",
+            "Rhold_a xmodulator.o1_a xmodulator.vg_a 1g noisy=0",
+            "Rhold_b xmodulator.o1_b xmodulator.vg_b 1g noisy=0"]
+
+
+def echo_vector(label, vector, points):
+    """Lines that print 'label index value' for each point; ngspice will not index a vector of one point"""
+    if points == 1:
+        return [f"let value = {vector}", f"echo {label} 0 $&value"]
+    return ["let index = 0", f"while index < {points}", f"  let value = {vector}[index]",
+            f"  echo {label} $&index $&value", "  let index = index + 1", "end"]
+
+
+def bridge_transfer(setting, low_hz, high_hz, points, temperature=None):
+    """.ac of the bridge from its drivers' outputs to its outputs, loaded by the held modulator"""
+    lines = held_hookup() + ["Idrive xbridge.drv_p xbridge.drv_n dc 0 ac 1"]
+    # The deck's .temp comes after the corner header's and replaces it
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines += [".control", "set num_threads=1", f"ac lin {points} {low_hz:.6e} {high_hz:.6e}",
+              "let ratio = (v(out_p) - v(out_n)) / (v(xbridge.drv_p) - v(xbridge.drv_n))",
+              "let hertz = real(frequency)", "let angle = ph(ratio)", "let size = mag(ratio)"]
+    for label in ("hertz", "angle", "size"):
+        lines += echo_vector(f"bridge_{label}", label, points)
+    lines += ["rusage all", ".endc"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbp_1"])
+
+
+def modulator_noise(setting, name, count, baseband_hz):
+    """.noise of the bridge and first integrator with the chopper held in each state
+
+    Each state has a noise run at the first count multiples of the drive frequency and one at baseband,
+    each device's share written to a raw file, and .ac runs of a test current across the bridge output,
+    which give the gain from the bridge output to the first integrator's output. KLU breaks .noise, so
+    the default solver runs here.
+    """
+    top = count * DRIVE_HZ
+    output = "v(xmodulator.o1_a, xmodulator.o1_b)"
+    lines = held_hookup() + ["Itest out_p out_n dc 0 ac 1", ".control", "set num_threads=1", "set filetype=binary",
+                             "destroy all"]
+    files = {}
+    for state in (0, 1):
+        files[state] = (f"{name}_{state}_drive.raw", f"{name}_{state}_base.raw")
+        lines += [f"alterparam chopper = {state}", "reset",
+                  f"noise {output} Itest lin {count} {DRIVE_HZ:.6e} {top:.6e} 1",
+                  "setplot noise1", f"write {files[state][0]}", "destroy all",
+                  f"noise {output} Itest lin 1 {baseband_hz:.6e} {baseband_hz:.6e} 1",
+                  "setplot noise1", f"write {files[state][1]}", "destroy all"]
+        for label, points, low, high in (("drive", count, DRIVE_HZ, top), ("base", 1, baseband_hz, baseband_hz)):
+            lines += [f"ac lin {points} {low:.6e} {high:.6e}",
+                      "let gain = mag(v(xmodulator.o1_a) - v(xmodulator.o1_b)) / mag(v(out_p) - v(out_n))",
+                      *echo_vector(f"gain_{label}_{state}", "gain", points), "destroy all"]
+    lines += ["rusage all", ".endc"]
+    deck = "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbp_1"])
+    return deck, files

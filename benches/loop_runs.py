@@ -1,0 +1,192 @@
+"""Avert closed-loop runs"""
+
+import re
+import subprocess
+
+import numpy as np
+
+from devices import flatten, margins, nodes_of, read_subcircuits
+from loop_decks import (DIVIDE, FINE_TOP, IP_INSTANCES, REFERENCE_S, ROOT, TARGET_HZ, chip_deck, code_list,
+                        dco_deck, fll_deck, logic_output, settling_deck)
+from loop_measures import (clock_frequency, cycle_counts, edges, fine_preset, frequency_settling, nearest_code,
+                           phase_errors, read_codes, read_record, readings, tank_rises, tuning_table, words_per_cycle)
+from measure import MeasureError, supply_power
+from spice import Failure, ngspice, say
+from waveforms import node_voltage, read_raw
+
+WORD_BUS = code_list("word", 8)
+FINE_BUS = code_list("fine", 9)
+
+
+def measure_dco(setting, codes, name):
+    """Frequency of each (bank, fine) on the dco bench's hookup"""
+    text = ngspice(setting, name, dco_deck(setting, codes))
+    try:
+        return read_codes(text, codes)
+    except MeasureError as error:
+        raise Failure(f"{error}; see {setting.folder / (name + '.log')}") from None
+
+
+def fit(setting):
+    """Tuning table of the DCO near the target and its measured banks, on the dco bench's hookup"""
+    # sweep every eighth bank at mid-range
+    coarse_banks = list(range(0, 64, 8)) + [63]
+    coarse = measure_dco(setting, [(bank, 256) for bank in coarse_banks], "dco_coarse")
+    levels = np.array([coarse[bank, 256] for bank in coarse_banks])
+    if np.any(np.diff(levels) <= 0):
+        raise Failure("the bank codes do not raise the frequency monotonically")
+    if not levels[0] <= TARGET_HZ <= levels[-1]:
+        raise Failure(f"the bank range {levels[0] / 1e9:.3f} to {levels[-1] / 1e9:.3f} GHz misses the target")
+    centre = int(round(np.interp(np.log(TARGET_HZ), np.log(levels), coarse_banks)))
+    banks = [bank for bank in range(centre - 6, centre + 3) if 0 <= bank < 64]
+
+    # measure both fine ends of the banks around the target
+    found = measure_dco(setting, [(bank, fine) for bank in banks for fine in (0, FINE_TOP)], "dco_fit")
+    low = {bank: found[bank, 0] for bank in banks}
+    high = {bank: found[bank, FINE_TOP] for bank in banks}
+    return tuning_table(low, high), banks
+
+
+def closest(table, hertz, banks):
+    return nearest_code(table, hertz, banks, FINE_TOP)
+
+
+def loop_errors(setting, vectors):
+    return phase_errors(edges(vectors, "ref", setting.vdd / 2), edges(vectors, "clk_div", setting.vdd / 2))
+
+
+def cycle_words(setting, files, clock_edges):
+    """Captured TDC word and fine code half a reference cycle after each clock edge"""
+    return words_per_cycle(read_record(setting.folder, files), clock_edges, WORD_BUS, FINE_BUS, REFERENCE_S / 2)
+
+
+def settling_run(setting, table, bank, fine, step_s, stop_s):
+    deck, files = settling_deck(setting, table, bank, fine, step_s, stop_s)
+    ngspice(setting, "settling", deck)
+    vectors = read_raw(setting.folder / "settling.raw")
+    clock_edges, errors = loop_errors(setting, vectors)
+    words, fines = cycle_words(setting, files, clock_edges)
+    return {"time": clock_edges[:-1], "error_s": errors[:-1], "words": words, "fines": fines, "vcd": files}
+
+
+def chip_devices(setting, deck):
+    """Kit devices of the IP's blocks in a chip deck, without the bench's drivers and loads"""
+    subcircuits = read_subcircuits(setting.cells + "\n" + deck)
+    instances = []
+    for line in deck.split("\n"):
+        words = line.split()
+        if words and words[0].lower() in IP_INSTANCES:
+            plain = [word for word in words[1:] if "=" not in word]
+            instances.append((words[0], plain[:-1], plain[-1]))
+    if len(instances) != len(IP_INSTANCES):
+        raise Failure(f"the chip deck holds {len(instances)} of the {len(IP_INSTANCES)} blocks")
+    return flatten(instances, subcircuits)
+
+
+def free_running(setting, bank, fine):
+    """Tank frequency and the divided-clock edges of the chip deck with no reference"""
+    name = f"free_{bank}_{fine}"
+    deck, _ = chip_deck(setting, bank, fine, 0.0, False, 10e-9, [], name)
+    ngspice(setting, name, deck)
+    vectors = read_raw(setting.folder / f"{name}.raw")
+    rises = tank_rises(vectors)
+    rises = rises[rises > 4e-9]
+    if len(rises) < 20:
+        raise Failure(f"{name}: the tank did not oscillate")
+    hertz = (len(rises) - 1) / (rises[-1] - rises[0])
+    clock = edges(vectors, "clk_div", setting.vdd / 2)
+    say(f"free-running at bank {bank} fine {fine}: {hertz / 1e9:.5f} GHz, divided clock edges at {np.round(clock * 1e9, 3)} ns")
+    return hertz, clock
+
+
+def presets(setting, bank, fine):
+    """Preset fine code and fine gain from two free-running runs of the chip deck either side of the fitted code"""
+    low_fine, high_fine = max(0, fine - 32), min(FINE_TOP, fine + 32)
+    low_hz, low_clock = free_running(setting, bank, low_fine)
+    high_hz, high_clock = free_running(setting, bank, high_fine)
+    preset, hertz, gain = fine_preset(low_fine, low_hz, high_fine, high_hz, TARGET_HZ, FINE_TOP)
+    # The first edges move by well under a picosecond across 64 codes, so either run's edges serve
+    clock = low_clock if abs(preset - low_fine) <= abs(preset - high_fine) else high_clock
+    return preset, hertz, gain, clock
+
+
+def ten_cycle_run(setting, bank, fine, clock, step_s):
+    """Transistors alone, started in lock with the reference leading by the step"""
+    usable = clock[clock > 1.5e-9]
+    if len(usable) == 0:
+        raise Failure("no divided-clock edge in the free-running run")
+    reference_edge = usable[0] - step_s
+    stop = reference_edge + 10 * REFERENCE_S + 1e-9
+
+    # save every node of the IP's devices for the stress check
+    probe, _ = chip_deck(setting, bank, fine, reference_edge, True, stop, [], "ten_cycles")
+    devices = chip_devices(setting, probe)
+    deck, files = chip_deck(setting, bank, fine, reference_edge, True, stop, nodes_of(devices), "ten_cycles")
+    ngspice(setting, "ten_cycles", deck)
+
+    # count tank cycles and read the words from the reference's first edge on
+    vectors = read_raw(setting.folder / "ten_cycles.raw")
+    clock_edges, errors = loop_errors(setting, vectors)
+    keep = clock_edges > reference_edge
+    clock_edges, errors = clock_edges[keep], errors[keep]
+    counts = cycle_counts(tank_rises(vectors), clock_edges)
+    words, fines = cycle_words(setting, files, clock_edges)
+
+    # average the supply currents over the last five reference cycles
+    window = vectors["time"] > vectors["time"][-1] - 5 * REFERENCE_S
+    currents = {name: float(np.mean(vectors[f"i(v{name})"][window])) for name in ("vdd", "vcc", "digital")}
+    power = supply_power(currents, {"vdd": setting.vdd, "vcc": setting.vcc, "digital": setting.vdd})
+    stress = margins(devices, {node: node_voltage(vectors, node) for node in nodes_of(devices)})
+    return {"counts": counts, "words": words, "fines": fines, "errors": errors, "power_w": power, "currents": currents,
+            "stress": stress, "devices": len(devices), "vcd": files}
+
+
+def whole_run(setting, bank, fine, clock, step_s, stop_s):
+    """Every block as transistors for the whole settling time"""
+    usable = clock[clock > 1.5e-9]
+    if len(usable) == 0:
+        raise Failure("no divided-clock edge in the free-running run")
+    reference_edge = usable[0] - step_s
+    deck, files = chip_deck(setting, bank, fine, reference_edge, True, stop_s, [], "whole")
+    ngspice(setting, "whole", deck)
+    vectors = read_raw(setting.folder / "whole.raw")
+    clock_edges, errors = loop_errors(setting, vectors)
+    keep = clock_edges > reference_edge
+    words, fines = cycle_words(setting, files, clock_edges[keep])
+    return {"time": clock_edges[keep][:-1], "error_s": errors[keep][:-1], "words": words, "fines": fines}
+
+
+def fll_run(setting, table, start_bank, start_fine):
+    """Setpoint read at the target, then the FLL from the start code on the fitted DCO"""
+    # read the bridge with the DCO held at the target
+    flat = {bank: (TARGET_HZ, TARGET_HZ) for bank in range(64)}
+    deck, files = fll_deck(setting, flat, start_bank, start_fine, 0, 24e-6, "fll_setpoint")
+    ngspice(setting, "fll_setpoint", deck)
+    found = readings(read_record(setting.folder, files), logic_output("reading_valid", 0), code_list("reading", 16))
+    # The first window after reset is dropped, so a 24 us run gives two readings
+    if len(found) < 2:
+        raise Failure(f"only {len(found)} bridge readings in the setpoint run")
+    setpoint = int(round(np.mean([value for _, value in found[-2:]])))
+    say(f"setpoint {setpoint} from readings {[value for _, value in found]}")
+
+    # start the FLL off target on the fitted DCO
+    deck, files = fll_deck(setting, table, start_bank, start_fine, setpoint, 80e-6, "fll")
+    ngspice(setting, "fll", deck)
+    errors = [(when, hertz / TARGET_HZ - 1)
+              for when, hertz in clock_frequency(read_record(setting.folder, files), "model_clock", DIVIDE)]
+    settle, final = frequency_settling(errors, 0.005, 10e-6, 5e-6)
+    return {"setpoint": setpoint, "settle_s": settle, "error": final, "start": errors[0][1]}
+
+
+def logic_power(setting, files):
+    """OpenSTA's power of the synthesised logic with the run's own activity"""
+    log = setting.folder / "logic_power.log"
+    vcd = " ".join(str(setting.folder / file) for file in files)
+    with open(log, "w") as stream:
+        done = subprocess.run(["make", "-s", "-C", str(ROOT / "logic"), "power", f"VCD={vcd}", "SCOPE=",
+                               "NAMES=d_{name}_{bit}", "OUTPUT_NAMES=q_{name}_{bit}"], stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    match = re.search(r"(?m)^logic_power_mw = (\S+)", text)
+    if done.returncode != 0 or not match:
+        raise Failure(f"the logic power did not come out; see {log}")
+    return float(match[1]) * 1e-3

@@ -1,0 +1,307 @@
+// Loop gain calibration
+
+module gain_calibration (
+    input  logic              clk,
+    input  logic              reset_n,
+    input  logic              run,
+    input  logic              dither_enable,
+    input  logic signed [7:0] word,
+    input  logic [8:0]        fine,
+    input  logic [4:0]        p_mant,
+    input  logic [3:0]        p_shift,
+    input  logic [4:0]        i_mant,
+    input  logic [3:0]        i_shift,
+    input  logic [7:0]        p_limit,
+    input  logic [8:0]        bank_step_fine,
+    output logic signed [6:0] dither_code,
+    output logic              dither_raise,
+    output logic [4:0]        used_p_mant,
+    output logic [3:0]        used_p_shift,
+    output logic [4:0]        used_i_mant,
+    output logic [3:0]        used_i_shift,
+    output logic [7:0]        used_p_limit,
+    output logic [8:0]        used_bank_step,
+    output logic [15:0]       measured_gain,
+    output logic              cal_error,
+    output logic              calibrated
+);
+
+    // Nominal loop gain: 0.02 TDC codes of phase per fine code and reference
+    // cycle (21 ppm a code, 7 ps a TDC code), for which the default gains give
+    // 1 MHz. The measured gain is 4096 at nominal.
+    localparam logic [23:0] SCALE        = 24'd204800;
+    localparam logic [19:0] HALF_STEP    = 20'd102400;
+    localparam logic [16:0] GAIN_LOW     = 17'd1024;
+    localparam logic [16:0] GAIN_HIGH    = 17'd16384;
+    localparam logic [10:0] SETTLE       = 11'd2047;
+    localparam logic [14:0] MEASURE_LAST = 15'd16383;
+    localparam logic [2:0]  DRAIN        = 3'd5;
+    localparam logic signed [6:0] DITHER = 7'sd16;
+
+    typedef enum logic [3:0] {
+        SETTLING,
+        MEASURING,
+        DRAINING,
+        DIVIDE_GAIN,
+        DIVIDE_P,
+        DIVIDE_I,
+        DIVIDE_LIMIT,
+        DIVIDE_STEP,
+        DIVIDE_DITHER,
+        FINISHED
+    } calibration_state_t;
+
+    calibration_state_t state;
+    logic [10:0]        settle_count;
+    logic [14:0]        tick;
+    logic [2:0]         drain_count;
+    logic [3:0]         sign_pipe;
+    logic [3:0]         active_pipe;
+    logic               square_on;
+    logic               square_low;
+    logic signed [7:0]  word_last;
+    logic signed [8:0]  word_change;
+    logic signed [23:0] code_sum;
+    logic signed [23:0] word_sum;
+
+    logic               dividing;
+    logic [4:0]         divide_count;
+    logic [47:0]        remainder;
+    logic [47:0]        divisor;
+    logic [16:0]        quotient;
+    logic [47:0]        numerator;
+    logic [23:0]        denominator;
+    logic               divide_done;
+    logic               overflow;
+    logic [5:0]         dither_amplitude;
+
+    // Mantissa and shift of a gain divided by the measured gain
+    function automatic logic [8:0] normalise(input logic [16:0] value, input logic [3:0] shift);
+        int   length;
+        int   drop;
+        int   new_shift;
+        logic [17:0] rounded;
+        length = 0;
+        for (int i = 0; i < 17; i++)
+            if (value[i])
+                length = i + 1;
+        drop = (length > 5) ? length - 5 : 0;
+        rounded = (drop == 0) ? {1'b0, value} : ({1'b0, value} + (18'd1 << (drop - 1))) >> drop;
+        if (rounded >= 18'd32) begin
+            rounded = rounded >> 1;
+            drop = drop + 1;
+        end
+        new_shift = int'(shift) + 4 - drop;
+        if (new_shift > 15)
+            return {4'd15, rounded[4:0]};
+        else if (new_shift < 0)
+            return {4'd0, 5'd31};
+        else
+            return {4'(new_shift), rounded[4:0]};
+    endfunction
+
+    // Sign of the dither in each fine code, then three cycles later in the
+    // word that the code moved
+    assign word_change = $signed({word[7], word}) - $signed({word_last[7], word_last});
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state          <= SETTLING;
+            settle_count   <= '0;
+            tick           <= '0;
+            drain_count    <= '0;
+            sign_pipe      <= '0;
+            active_pipe    <= '0;
+            square_on      <= 1'b0;
+            square_low     <= 1'b0;
+            word_last      <= '0;
+            code_sum       <= '0;
+            word_sum       <= '0;
+            dither_code    <= '0;
+            dither_amplitude <= '0;
+            dither_raise   <= 1'b0;
+            dividing       <= 1'b0;
+            numerator      <= '0;
+            denominator    <= '0;
+            used_p_mant    <= '0;
+            used_p_shift   <= '0;
+            used_i_mant    <= '0;
+            used_i_shift   <= '0;
+            used_p_limit   <= '0;
+            used_bank_step <= '0;
+            measured_gain  <= '0;
+            cal_error      <= 1'b0;
+            calibrated     <= 1'b0;
+        end else begin
+            word_last   <= word;
+            dividing    <= 1'b0;
+            sign_pipe   <= {sign_pipe[2:0], square_low};
+            active_pipe <= {active_pipe[2:0], square_on};
+            square_on   <= (state == MEASURING) && run;
+            square_low  <= tick[4];
+
+            // Follow the defaults until a measurement is accepted
+            if (!calibrated && (state == SETTLING || state == MEASURING || state == DRAINING
+                                || state == DIVIDE_GAIN || state == FINISHED)) begin
+                used_p_mant    <= p_mant;
+                used_p_shift   <= p_shift;
+                used_i_mant    <= i_mant;
+                used_i_shift   <= i_shift;
+                used_p_limit   <= p_limit;
+                used_bank_step <= bank_step_fine;
+            end
+
+            // Correlate each fine code and the word change it caused with the dither sign
+            if (state == MEASURING || state == DRAINING) begin
+                if (active_pipe[0])
+                    code_sum <= sign_pipe[0] ? code_sum - $signed({15'd0, fine}) : code_sum + $signed({15'd0, fine});
+                if (active_pipe[3])
+                    word_sum <= sign_pipe[3] ? word_sum - 24'(word_change) : word_sum + 24'(word_change);
+            end
+
+            case (state)
+                SETTLING: begin
+                    code_sum <= '0;
+                    word_sum <= '0;
+                    tick     <= '0;
+                    if (!run)
+                        settle_count <= '0;
+                    else if (settle_count == SETTLE)
+                        state <= MEASURING;
+                    else
+                        settle_count <= settle_count + 11'd1;
+                end
+
+                // Square dither of 16 codes, 64 cycles a period, 16384 cycles
+                MEASURING: begin
+                    tick        <= tick + 15'd1;
+                    dither_code <= tick[4] ? -DITHER : DITHER;
+                    if (!run) begin
+                        state        <= SETTLING;
+                        settle_count <= '0;
+                        dither_code  <= '0;
+                    end else if (tick == MEASURE_LAST) begin
+                        state       <= DRAINING;
+                        drain_count <= '0;
+                    end
+                end
+
+                DRAINING: begin
+                    dither_code <= '0;
+                    drain_count <= drain_count + 3'd1;
+                    if (!run) begin
+                        state        <= SETTLING;
+                        settle_count <= '0;
+                    end else if (drain_count == DRAIN) begin
+                        // The phase moves against the code, so the word sum is negative
+                        state       <= DIVIDE_GAIN;
+                        dividing    <= 1'b1;
+                        numerator   <= 48'($unsigned(-word_sum)) * 48'(SCALE);
+                        denominator <= code_sum[23:0];
+                        if (word_sum >= 0 || code_sum <= 0) begin
+                            state     <= FINISHED;
+                            cal_error <= 1'b1;
+                        end
+                    end
+                end
+
+                DIVIDE_GAIN: if (divide_done) begin
+                    measured_gain <= (quotient > 17'd65535) ? 16'hFFFF : quotient[15:0];
+                    if (quotient < GAIN_LOW || quotient > GAIN_HIGH) begin
+                        state     <= FINISHED;
+                        cal_error <= 1'b1;
+                    end else begin
+                        state       <= DIVIDE_P;
+                        dividing    <= 1'b1;
+                        numerator   <= {27'd0, p_mant, 16'd0};
+                        denominator <= {8'd0, quotient[15:0]};
+                    end
+                end
+
+                DIVIDE_P: if (divide_done) begin
+                    {used_p_shift, used_p_mant} <= normalise(quotient, p_shift);
+                    state     <= DIVIDE_I;
+                    dividing  <= 1'b1;
+                    numerator <= {27'd0, i_mant, 16'd0};
+                end
+
+                DIVIDE_I: if (divide_done) begin
+                    {used_i_shift, used_i_mant} <= normalise(quotient, i_shift);
+                    state     <= DIVIDE_LIMIT;
+                    dividing  <= 1'b1;
+                    numerator <= {28'd0, p_limit, 12'd0} + {33'd0, denominator[15:1]};
+                end
+
+                DIVIDE_LIMIT: if (divide_done) begin
+                    used_p_limit <= (quotient > 17'd255) ? 8'd255 : (quotient == 17'd0) ? 8'd1 : quotient[7:0];
+                    state        <= DIVIDE_STEP;
+                    dividing     <= 1'b1;
+                    numerator    <= {27'd0, bank_step_fine, 12'd0} + {33'd0, denominator[15:1]};
+                end
+
+                DIVIDE_STEP: if (divide_done) begin
+                    used_bank_step <= (quotient > 17'd511) ? 9'd511 : quotient[8:0];
+                    state          <= DIVIDE_DITHER;
+                    dividing       <= 1'b1;
+                    numerator      <= {28'd0, HALF_STEP} + {33'd0, denominator[15:1]};
+                end
+
+                // Codes that move the phase by half a TDC step in one cycle
+                DIVIDE_DITHER: if (divide_done) begin
+                    dither_amplitude <= (quotient > 17'd63) ? 6'd63 : quotient[5:0];
+                    calibrated       <= 1'b1;
+                    state            <= FINISHED;
+                end
+
+                // Alternate the phase by half a TDC step every cycle, at 75 MHz
+                // outside the jitter band. The filter subtracts it from the word.
+                default: begin
+                    dither_raise <= dither_enable && calibrated && !dither_raise;
+                    if (dither_enable && calibrated)
+                        dither_code <= dither_raise ? -$signed({1'b0, dither_amplitude}) : $signed({1'b0, dither_amplitude});
+                    else
+                        dither_code <= dither_raise ? -$signed({1'b0, dither_amplitude}) : 7'sd0;
+                end
+            endcase
+        end
+    end
+
+    // Restoring division, one quotient bit a cycle. A quotient too large for
+    // 17 bits comes out as all ones.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            divide_count <= '0;
+            remainder    <= '0;
+            divisor      <= '0;
+            quotient     <= '0;
+            divide_done  <= 1'b0;
+            overflow     <= 1'b0;
+        end else begin
+            divide_done <= 1'b0;
+            if (dividing) begin
+                remainder    <= numerator;
+                divisor      <= {8'd0, denominator, 16'd0};
+                quotient     <= '0;
+                divide_count <= 5'd17;
+                overflow     <= numerator >= {7'd0, denominator, 17'd0};
+            end else if (overflow) begin
+                overflow     <= 1'b0;
+                divide_count <= '0;
+                quotient     <= '1;
+                divide_done  <= 1'b1;
+            end else if (divide_count != 5'd0) begin
+                divide_count <= divide_count - 5'd1;
+                if (remainder >= divisor) begin
+                    remainder <= remainder - divisor;
+                    quotient  <= {quotient[15:0], 1'b1};
+                end else begin
+                    quotient <= {quotient[15:0], 1'b0};
+                end
+                divisor <= divisor >> 1;
+                if (divide_count == 5'd1)
+                    divide_done <= 1'b1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,60 @@
+"""Loop model parameters"""
+
+from dataclasses import dataclass, field
+
+REFERENCE_HZ = 150e6
+DIVIDE = 32
+TARGET_HZ = REFERENCE_HZ * DIVIDE
+BRIDGE_DRIVE_HZ = REFERENCE_HZ / 16
+
+
+# Every field is measured by the block decks of model/fits.py at one corner, in SI units
+@dataclass
+class Parameters:
+    corner: str
+    temp_c: float
+
+    # DCO: f(bank, fine) = bank_hz[bank] + fine_hz_per_code[bank] * (fine - 256) + curvature_hz * (fine - 256)**2
+    bank_hz: dict          # bank code -> frequency at fine code 256
+    fine_hz_per_code: dict  # bank code -> fine gain near mid-range
+    curvature_hz: float
+    dco_tc_ppm_per_c: float  # fractional frequency drift per degree, from runs at two temperatures
+    code_update_s: float    # code change to tank frequency change, clk_div edge to settled
+
+    # TDC: word = round((t_div - t_ref + offset_s) / step_s), positive when clk_div is late, saturating at +-range_codes
+    tdc_step_s: float
+    tdc_offset_s: float
+    tdc_range_codes: int
+
+    # Bridge and modulator: mean of the bit = modulator_offset + modulator_gain * bridge phase (rad),
+    # bridge phase = bridge_rad_per_frac * (f_dco / f_balance - 1) seen at the drive frequency
+    bridge_balance_hz: float      # DCO frequency at which the bridge is balanced (drive = f_dco / 512)
+    bridge_rad_per_frac: float
+    modulator_gain_per_rad: float
+    modulator_offset: float
+    modulator_noise_rad_rms: float  # input-referred per bit, an estimate from .noise (not a transient)
+
+    # Tank disturbance of one code update, integrated phase step of the output (s)
+    update_phase_step_s: float
+
+    # DCO phase noise at tt (estimate from .noise and the impulse sensitivity): offset Hz -> dBc/Hz
+    phase_noise_dbc_hz: dict = field(default_factory=dict)
+
+    # Each figure's source run, printed with the model's results
+    sources: dict = field(default_factory=dict)
+
+    # Known converter dither, peak to peak (s); zero while the digital subtraction is not built
+    tdc_dither_s: float = 0.0
+
+    # Drift of the bridge balance per degree, and the DCO's start after enable
+    bridge_tc_ppm_per_c: float = 0.0
+    dco_start_s: float = 0.0
+
+    # Restarting reference edge to the first clk_div rise, before the wait for a 2.4 GHz edge
+    restart_delay_s: float = 0.0
+
+    # Output edge shift of the fine-code carry from 255 to 256, all nine bits toggling (s)
+    update_carry_step_s: float = 0.0
+
+    # PFD flops held clear while the divider holds for a restart; false for the PFD as drawn
+    pfd_clear_in_hold: bool = False

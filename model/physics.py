@@ -1,0 +1,230 @@
+"""Loop physics"""
+
+import math
+import random
+
+from .parameters import DIVIDE, REFERENCE_HZ
+
+TIMEOUT_S = 26.7e-9    # divider restart without a reference edge
+
+
+class Oscillator:
+    """DCO phase in cycles, with the tank following each code after code_update_s"""
+
+    def __init__(self, params, bank, fine, temp_c=None):
+        self.params = params
+        self.temp_c = params.temp_c if temp_c is None else temp_c
+        self.bank = bank
+        self.fine = fine
+        self.phase = 0.0
+        self.time = 0.0
+        self.frequency = self.tuned(bank, fine)
+        self.delay_s = 0.0
+
+    # f(bank, fine, T)
+    def tuned(self, bank, fine):
+        p = self.params
+        offset = fine - 256
+        nominal = p.bank_hz[bank] + p.fine_hz_per_code[bank] * offset + p.curvature_hz * offset ** 2
+        return nominal * (1 + p.dco_tc_ppm_per_c * 1e-6 * (self.temp_c - p.temp_c))
+
+    # Phase up to a time
+    def advance(self, time):
+        self.phase += (time - self.time) * self.frequency
+        self.time = time
+
+    # New codes reach the tank
+    def retune(self, time, bank, fine):
+        self.advance(time)
+        if (bank, fine) != (self.bank, self.fine):
+            self.delay_s += self.params.update_phase_step_s
+            if bank == self.bank and min(fine, self.fine) <= 255 < max(fine, self.fine):
+                self.delay_s += self.params.update_carry_step_s
+        self.bank, self.fine = bank, fine
+        self.frequency = self.tuned(bank, fine)
+
+    # Time at which the phase reaches a count, at the present frequency
+    def reach(self, phase):
+        return self.time + (phase - self.phase) / self.frequency + self.delay_s
+
+
+class Divider:
+    """CML /2 and TSPC /16 with the reference-timed restart"""
+
+    def __init__(self, oscillator, first_rise):
+        self.oscillator = oscillator
+        self.next_count = oscillator.phase + (first_rise - oscillator.time) * oscillator.frequency
+        self.high = False
+        self.holding = False
+        self.armed = False
+        self.restart_offset_s = None
+
+    # Next edge time of clk_div
+    def next_edge(self):
+        if self.holding:
+            return math.inf
+        return self.oscillator.reach(self.next_count)
+
+    # Toggle the output; a falling edge with align armed holds the output low
+    def toggle(self):
+        self.high = not self.high
+        self.next_count += DIVIDE / 2
+        if not self.high and self.armed:
+            self.holding = True
+
+    # Restart on a reference edge: the first rise comes after the fixed restart delay and the wait for the
+    # next 2.4 GHz edge, or at a set first phase error. A negative error puts the first rise just ahead of
+    # the next reference edge, with the restarting edge's PFD pulse cleared.
+    def restart(self, time, detector):
+        oscillator = self.oscillator
+        oscillator.advance(time)
+        error = self.restart_offset_s
+        early = error is not None and error < 0
+        if error is None:
+            wait = 2 * math.ceil(oscillator.phase / 2) - oscillator.phase
+            error = oscillator.params.restart_delay_s + wait / oscillator.frequency
+        elif early:
+            error += DIVIDE / oscillator.frequency
+            detector.up = detector.down = False
+        self.next_count = oscillator.phase + error * oscillator.frequency
+        self.restart_offset_s = None
+        self.holding = False
+        self.armed = False
+        return early
+
+
+class Reference:
+    """Reference edges: nominal, phase step, loss, late last edge, runt, return off frequency"""
+
+    def __init__(self):
+        self.period = 1 / REFERENCE_HZ
+        self.segments = []
+        self.extra = []
+        self.late = {}
+
+    # Present from start to stop with a fractional frequency offset and phase (s)
+    def present(self, start_s, stop_s=math.inf, offset_ppm=0.0, phase_s=0.0):
+        self.segments = [s for s in self.segments if s[1] <= start_s] + [(start_s, stop_s, offset_ppm, phase_s)]
+
+    # Remove every edge after a time
+    def lose(self, time):
+        kept = []
+        for start, stop, offset, phase in self.segments:
+            if start < time:
+                kept.append((start, min(stop, time), offset, phase))
+        self.segments = kept
+
+    # Shift the whole later edge train by a phase step
+    def step(self, time, step_s):
+        segments = []
+        for start, stop, offset, phase in self.segments:
+            if stop <= time:
+                segments.append((start, stop, offset, phase))
+            elif start >= time:
+                segments.append((start, stop, offset, phase + step_s))
+            else:
+                segments.append((start, time, offset, phase))
+                segments.append((time + min(step_s, 0.0), stop, offset, phase + step_s))
+        self.segments = segments
+
+    # Delay one edge
+    def delay_edge(self, edge_time, late_s):
+        self.late[round(edge_time * 1e15)] = late_s
+
+    # Add a short pulse
+    def runt(self, time):
+        self.extra.append(time)
+
+    # First rising edge strictly after a time
+    def next_edge(self, time):
+        best = math.inf
+        for start, stop, offset, phase in self.segments:
+            period = self.period / (1 + offset * 1e-6)
+            first = max(start, time)
+            if first >= stop or math.isinf(first):
+                continue
+            index = math.floor((first - phase) / period) + 1
+            while True:
+                edge = phase + index * period
+                if edge >= stop:
+                    break
+                if edge >= start and edge + self.late.get(round(edge * 1e15), 0.0) > time:
+                    best = min(best, edge + self.late.get(round(edge * 1e15), 0.0))
+                    break
+                index += 1
+        for edge in self.extra:
+            if time < edge < best:
+                best = edge
+        return best
+
+
+class PhaseDetector:
+    """PFD of two flops with the vernier TDC on its pulse"""
+
+    def __init__(self, params, seed=2):
+        self.params = params
+        self.up = False
+        self.down = False
+        self.opened = 0.0
+        self.last_lateness = 0.0
+        self.random = random.Random(seed)
+
+    # Clock edges set up (reference) and down (clk_div); both set resets them
+    def reference_edge(self, time):
+        return self._edge(time, True)
+
+    def divider_edge(self, time):
+        return self._edge(time, False)
+
+    def _edge(self, time, reference):
+        if reference:
+            if self.up:
+                return None
+            self.up = True
+        else:
+            if self.down:
+                return None
+            self.down = True
+        if not (self.up and self.down):
+            self.opened = time
+            return None
+        width = time - self.opened
+        lateness = width if reference is False else -width
+        self.last_lateness = lateness
+        self.up = self.down = False
+        return self.convert(lateness)
+
+    # word = round((t_div - t_ref + offset + dither) / step), clipped to the range
+    def convert(self, lateness_s):
+        p = self.params
+        dither = p.tdc_dither_s * (self.random.random() - 0.5) if p.tdc_dither_s else 0.0
+        measured = lateness_s + p.tdc_offset_s + dither
+        count = min(p.tdc_range_codes, int(round(abs(measured) / p.tdc_step_s)))
+        return count, measured > 0
+
+
+class Modulator:
+    """Second-order one-bit phase-domain modulator on the bridge phase"""
+
+    def __init__(self, params, seed=3):
+        self.params = params
+        self.first = 0.0
+        self.second = 0.0
+        self.random = random.Random(seed)
+
+    # Bridge phase at the drive f_dco / 512
+    def bridge_phase(self, frequency, temp_c):
+        p = self.params
+        balance = p.bridge_balance_hz * (1 + p.bridge_tc_ppm_per_c * 1e-6 * (temp_c - p.temp_c))
+        return p.bridge_rad_per_frac * (frequency / balance - 1)
+
+    # One bit: mean = offset + gain * (phase + noise)
+    def bit(self, frequency, temp_c):
+        p = self.params
+        noise = self.random.gauss(0.0, p.modulator_noise_rad_rms) if p.modulator_noise_rad_rms else 0.0
+        mean = p.modulator_offset + p.modulator_gain_per_rad * (self.bridge_phase(frequency, temp_c) + noise)
+        level = 2 * min(max(mean, 0.0), 1.0) - 1
+        feedback = 1.0 if self.second >= 0 else -1.0
+        self.first += 0.5 * (level - feedback)
+        self.second += 0.5 * (self.first - feedback)
+        return 1 if feedback > 0 else 0

@@ -1,0 +1,99 @@
+"""Loop model physics"""
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.evaluate import load_parameters  # noqa: E402
+from model.physics import Modulator, Oscillator, PhaseDetector, Reference  # noqa: E402
+
+HAND = ROOT / "tests/cases/model_tt_hand.json"
+
+
+@pytest.fixture
+def params():
+    return load_parameters(HAND)
+
+
+def bit_mean(params, frequency, bits=20000):
+    modulator = Modulator(params, seed=7)
+    return sum(modulator.bit(frequency, params.temp_c) for _ in range(bits)) / bits
+
+
+def test_modulator_mean_at_balance_and_off_balance(params):
+    print("modulator mean: 0.5 at balance, 0.5 + 0.80 x frac off balance")
+    params.modulator_noise_rad_rms = 0.0
+    assert bit_mean(params, params.bridge_balance_hz) == pytest.approx(0.5, abs=0.001)
+    for fraction in (0.25, -0.25):
+        expected = 0.5 + 0.80 * fraction
+        assert bit_mean(params, params.bridge_balance_hz * (1 + fraction)) == pytest.approx(expected, abs=0.003)
+
+
+def test_modulator_mean_follows_its_offset(params):
+    print("a modulator offset of 0.2 moves the mean from 0.5 to 0.7")
+    params.modulator_noise_rad_rms = 0.0
+    params.modulator_offset = 0.7
+    assert bit_mean(params, params.bridge_balance_hz) == pytest.approx(0.7, abs=0.002)
+
+
+def test_modulator_noise_averages_out(params):
+    print("input-referred noise leaves the mean where it was")
+    params.modulator_noise_rad_rms = 0.01
+    assert bit_mean(params, params.bridge_balance_hz * 1.1) == pytest.approx(0.58, abs=0.004)
+
+
+def test_modulator_rejects_a_garbled_frequency(params):
+    modulator = Modulator(params)
+    with pytest.raises(TypeError):
+        modulator.bit(None, params.temp_c)
+
+
+def test_converter_word_and_sign(params):
+    print("a clock 64 ps late reads +10 codes; 20 ps early reads -3; 1 ns saturates")
+    detector = PhaseDetector(params)
+    assert detector.reference_edge(0.0) is None
+    assert detector.divider_edge(64e-12) == (10, True)
+    assert detector.divider_edge(1e-9) is None
+    assert detector.reference_edge(1e-9 + 20e-12) == (3, False)
+    detector.reference_edge(2e-9)
+    assert detector.divider_edge(3e-9) == (params.tdc_range_codes, True)
+
+
+def test_oscillator_tuning(params):
+    print("preset codes give 4.80005 GHz, one fine code 122.5 kHz, 10 degrees -300 ppm")
+    oscillator = Oscillator(params, 36, 290)
+    assert oscillator.frequency == pytest.approx(4.80005e9, rel=1e-6)
+    assert oscillator.tuned(36, 291) - oscillator.tuned(36, 290) == pytest.approx(122.5e3, rel=1e-6)
+    oscillator.temp_c = params.temp_c + 10
+    assert oscillator.tuned(36, 290) / 4.80005e9 - 1 == pytest.approx(-300e-6, rel=1e-3)
+
+
+def test_reference_loss_step_and_return():
+    print("reference edges: nominal, stepped earlier, lost, back off frequency")
+    period = 1 / 150e6
+    reference = Reference()
+    reference.present(0.0, phase_s=1e-9)
+    assert reference.next_edge(0.0) == pytest.approx(1e-9)
+    reference.step(10 * period, -100e-12)
+    assert reference.next_edge(10 * period + 0.5e-9) == pytest.approx(1e-9 + 10 * period - 100e-12)
+    reference.lose(20 * period)
+    assert reference.next_edge(20 * period) == math.inf
+    reference.present(30 * period, offset_ppm=1000.0, phase_s=30 * period)
+    edge = reference.next_edge(30 * period)
+    assert reference.next_edge(edge) - edge == pytest.approx(period / 1.001, rel=1e-9)
+
+
+def test_step_just_before_an_edge_keeps_the_edge():
+    print("a phase step 10 ps before an edge moves that edge and loses none")
+    period = 1 / 150e6
+    reference = Reference()
+    reference.present(0.0, phase_s=0.0)
+    edge = 5 * period
+    reference.step(edge - 10e-12, -80e-12)
+    assert reference.next_edge(edge - 200e-12) == pytest.approx(edge - 80e-12)
+    assert reference.next_edge(edge) == pytest.approx(edge + period - 80e-12)

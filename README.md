@@ -16,38 +16,128 @@ Avert is a 4.8 GHz sampling-clock PLL for a wideband ADC in IHP SG13G2. An npn13
 
 ## Results
 
-First figures of the first closed loop. Every figure is from the schematic (no block is drawn yet), at the corner named, from the run named; `make bench NAME=... CORNER=...` runs `signoff sim` of one bench at one corner. The specification's limits and the met or pending state of each row are what `signoff run` prints; `signoff/pending` lists every row not met yet.
+Every figure below is from the schematic (no block is drawn yet) or from the loop model, as its row says, at the corner named, from the run named. `make bench NAME=... CORNER=...` runs `signoff sim` of one bench at one corner. The specification's limits and the met or pending state of each row are what `signoff run` prints, and `signoff/pending` lists every row not met yet with its reason. Random jitter and phase noise are estimates from simulated sensitivities and device noise.
 
-| Figure | Value | Corner | Run |
+### Blocks
+
+| Figure | Value | Corner | Source and run |
 |---|---|---|---|
-| DCO range, lowest to highest frequency | 4.282 to 5.344 GHz | tt | `make bench NAME=dco CORNER=tt` |
-| DCO range | 4.074 to 5.107 GHz | slow | `make bench NAME=dco CORNER=slow`, before the bench's hook-up moved into `benches/dco_fixture.spice` |
-| DCO range | 4.510 to 5.591 GHz | fast | `make bench NAME=dco CORNER=fast`, as above |
-| DCO bank overlap | 282 % (tt), 223 % (slow), 345 % (fast) | all | the same three runs |
-| TDC bins, nominal | widest 7.68 ps; boundaries measured at 4.3, 10.5, 18.2, 23.8, 29.6 and 35.7 ps; mean line step 6.4 ps | tt | `signoff sim signoff/avert.toml tdc --corner tt --samples 0` |
-| TDC bins, nominal | widest 11.0 ps (bin 37, predicted from the line taps); boundaries measured at 4.3, 14.3, 24.0 and 33.7 ps | slow | `signoff sim signoff/avert.toml tdc --corner slow --samples 0` |
-| TDC step under mismatch (`tdc_step`), widest bin of each sample | 14.2 to 16.0 ps in nine samples; sample 2 gave no figure (a stuck conversion, see `doc/failures.md`); limit 15 ps: not met | slow | `.ci/run` (`signoff run`, its 10 fixed-seed samples) |
-| TDC conversion, second edge to done, 700 ps width | 2.79 ns (tt), 3.91 ns (slow) | tt, slow | the same two runs |
-| PFD reset pulse | 304.5 ps, no dead zone | fast | `make bench NAME=pfd CORNER=fast` |
-| Divider: shortest clk_div pulse over restarts | 3.397 ns | tt | `make bench NAME=divider CORNER=tt` |
-| Divider: highest input clock | 5.25 GHz | tt | the same run |
-| Bandgap: power, settling | 1.67 mW, 0.124 us | tt | `make bench NAME=bandgap CORNER=tt` |
-| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 290, 4.80005 GHz, 122.5 kHz a code | tt | `.ci/run` (`signoff run`, `loop` bench): two free-running runs of the chip deck |
-| Settling run, 0.8 us: phase error at the first edge; words within ±4 codes from; words over the last 64 cycles; `settling_locked` | 135 ps; cycle 35 on; −1 to −3 codes (last error −11 ps); 1 | tt | the same run |
-| Ten-cycle transistor run: DCO cycles per reference cycle; words; fine code | 32 in each of 10 cycles; 0, 0, 0 while the capture pipeline fills after reset, then +5 to +7; 290 to 301 (right sign: the clock was late); `locked` = 1 | tt | the same run |
-| Power: supplies of the ten-cycle run (last 5 cycles) plus the synthesised logic with the run's activity | 55.75 mW + 4.50 mW = 60.25 mW | tt | the same run; logic power from OpenSTA on the run's port activity |
-| Stress: smallest margin of any device voltage to its card limit | 0.098 V (TDC sampler 20, NMOS Vds 1.502 V) over 1697 devices | tt | the same run |
-| Slow corner: presets; settling run; ten-cycle run; `locked` | bank 49, fine 321; within ±4 codes from cycle 43 on, last 64 words −2 to +2; counts 32 in every cycle, words +2 to +3, fine code +5; 1 | slow | the same run |
-| Slow corner: power; stress margin | 47.40 mW + 4.40 mW = 51.80 mW; 0.180 V (TDC sampler 20, NMOS Vds 1.420 V) | slow | the same run |
-| Fast corner: presets; settling run; ten-cycle run; `locked` | bank 20, fine 310; within ±4 codes from cycle 27 on, last 64 words −1 to −2; counts 32 in every cycle, words +11 to +13, fine code +21; 1 | fast | the same run |
-| Fast corner: power; stress margin | 59.72 mW + 4.65 mW = 64.37 mW; 0.017 V (DCO fine cell 7, NMOS Vdb 1.583 V) | fast | the same run |
-| FLL: error at start, time to within 0.5 %, final error | −1.50 %, 34.5 us, −665 ppm (mean of the last 10 us) | tt | the same run; FLL run with bridge and modulator as transistors, DCO and dividers behavioural |
+| DCO range, lowest to highest frequency | 4.282 to 5.344 GHz; 4.074 to 5.106 GHz; 4.510 to 5.591 GHz | tt; slow; fast | schematic, `make bench NAME=dco` at tt and slow; fast through `benches/crossings.toml` (same corner, 40-minute limit) |
+| DCO bank overlap; fine range | 282 %, 224 %, 346 %; 3.82, 3.24, 4.46 bank steps | tt, slow, fast | schematic, the same runs |
+| DCO fine step near 4.8 GHz | 119.5 kHz (bank 36), 114.7 kHz (bank 49), 121.2 kHz (bank 20) | tt, slow, fast | schematic, the same runs |
+| DCO smallest stress margin, free-running at the lowest and highest code | 0.264 V, 0.363 V, 0.134 V (cascode Vce at the highest code) | tt, slow, fast | schematic, 10 ns free runs of the `dco` bench's fixture |
+| TDC widest bin under mismatch (`tdc_step`) | 9.3 to 10.6 ps over the 10 fixed-seed samples | slow | schematic, `signoff sim signoff/avert.toml tdc --corner slow --samples 10` |
+| TDC nominal widest bin; mean step | 6.6 ps, 5.88 ps; 8.1 ps, 7.92 ps | tt; slow | schematic, `make bench NAME=tdc` at tt and slow with `--samples 0` |
+| TDC conversion, second edge to done, 700 ps width | 2.66 ns; 3.73 ns | tt; slow | schematic, the same runs |
+| Reference loss at the converter: done after the last edge; decoder word | 4.09 ns; −64, saturated | tt | schematic, `make bench NAME=reference_loss CORNER=tt` (PFD and TDC as transistors, the logic under d_cosim) |
+| PFD reset pulse | 304.5 ps, no dead zone | fast | schematic, `make bench NAME=pfd CORNER=fast` (first closed loop) |
+| Divider: shortest clk_div pulse over restarts; highest input clock | 3.397 ns; 5.25 GHz | tt | schematic, `make bench NAME=divider CORNER=tt` (first closed loop) |
+| Bandgap: power, settling | 1.67 mW, 0.124 µs | tt | schematic, `make bench NAME=bandgap CORNER=tt` (first closed loop) |
 
-The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock with the reference 100 ps early. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows; the whole run stays a make target and has not been run to its end.
+Every block's shortest bench also ran at the crossings of the specification's ranges, outside CI; `doc/crossings.rst` has the results.
+
+### Loop model
+
+The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from `signoff sim signoff/avert.toml model` at each corner, except where a row names another run.
+
+| Figure | Value | Corner | Source and run |
+|---|---|---|---|
+| Fitted TDC step; fine gain; DCO temperature coefficient | 5.89 ps, 118.9 kHz, −30.7 ppm/°C | tt | schematic block fits of the model bench |
+| Fitted bridge slope; modulator gain; modulator noise a bit | −0.672 rad per unit frequency; −1.28 a rad; 468 µrad (estimate from .noise) | tt | schematic block fits of the model bench |
+| Bandwidth; peaking after gain trim | 0.765 MHz, 1.09 dB; 0.545 MHz, 1.72 dB | tt; fast | model on the corner's fits, `signoff sim signoff/avert.toml model` at tt and at fast |
+| Reference spur | −64.3 dBc; −68.9 dBc | tt; fast | model, the same runs, from the tank's measured phase step of one code update |
+| Random jitter, 10 kHz to 50 MHz (estimate) | 1.49 ps: DCO 0.08, TDC 0.21, reference 0.05 (assumed −150 dBc/Hz source floor), limit cycle 1.47 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity, the model bench at tt |
+| DCO phase noise (estimate) | −100.1, −120.1, −140.1 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks |
+| Phase lock from qualification | no figure: 4 of 8 reference phases never lock; the others lock in 2.5 µs (tt) and 2.2 µs (fast) | tt, fast | model; see `doc/failures.md` (the detector's pulse through the divider restart) |
+| Holdover | no figure: the loop does not lock before the holdover cases; a loss after a bank re-centring reaches 1265 ppm at tt, a loss in the first Pull-in 696 ppm at fast | tt, fast | model |
+
+### Closed loop
+
+The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock with the reference 100 ps early. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows.
+
+| Figure | Value | Corner | Source and run |
+|---|---|---|---|
+| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 290, 4.80005 GHz, 122.6 kHz a code | tt | schematic, `signoff sim signoff/avert.toml loop --corner tt` |
+| Ten-cycle transistor run: DCO cycles per reference cycle; words; fine code | 32 in each of 10 cycles; 0, 0, 0 while the capture pipeline fills, then +5 to +7; 290 to 301 | tt | schematic, the same run |
+| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.09 mW + 12.30 mW = 68.4 mW | tt | schematic; the logic's 12.30 mW is OpenSTA on the same run's port activity, replayed after the power replay stopped counting the register preset |
+| Stress: smallest margin of any device voltage to its card limit | 0.097 V (TDC sampler 36, NMOS Vds 1.503 V) over 1719 devices | tt | schematic, the same run |
+| Transistor FLL: error at start, last time outside 0.5 %, final error | −1.50 %, 62.1 µs, −450 ppm (mean of the last 10 µs) | tt | `make fll`: bridge and modulator as transistors, DCO and dividers behavioural |
+
+The run above preset the register block in a way that the settling run's library did not take, so its settling run stayed in Acquire; the preset is mended and the settling, agreement and lock figures at every corner are those of CI's `loop` bench.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot is from the settling run of `make loop` at tt with a 1.0 us run, before the run was shortened to 0.8 us; its words over the first 119 cycles are the same as those of the CI run above.
+The plot is from the settling run of the first closed loop at tt.
+
+### Logic
+
+| Figure | Value | Source and run |
+|---|---|---|
+| Synthesised cells; area | 16,347 cells; 222,184 µm² | Yosys on the typical Liberty, `make -C logic synth` |
+| Pre-layout slack with a 5 % derate: setup; hold | +0.320 ns (slow), +3.152 ns (fast); +0.277 ns (slow), +0.118 ns (fast) | OpenSTA, `make -C logic timing` |
+| Power | 12.30 mW | OpenSTA with the ten-cycle run's activity at tt (above) |
+| Reset test: unknown outputs after reset | 0 | Icarus, `make -C logic reset` |
+| Smoke bench | 83 passed | Icarus, `make -C logic test` |
+
+## Registers
+
+### Frame
+
+A frame is 24 bits, sent MSB first with `csb` low. `mosi` is sampled on the rising edge of `sclk`, and `miso` changes on the falling edge. Keep `sclk` low while `csb` is high, and deselect once after power-up so the bit counter starts from zero.
+
+| Bits | Content |
+|---|---|
+| 23 | 1 to read, 0 to write |
+| 22:16 | address |
+| 15:0 | data, written on the 24th rising edge, or read on `miso` from the eighth falling edge on |
+
+A status word that changes during a frame can be read torn, since its bits are synchronised one by one. Read it twice if it may be changing.
+
+### Register map
+
+Words 0x00 to 0x09 hold the configuration and read back what was written. Words 0x10 to 0x17 report the loop. Unlisted bits read as zero.
+
+| Address | Field | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | `start_locked` | 0 | 0 | read/write | enter Lock on the stored codes at enable, no restart (transistor runs) |
+| 0x00 | `stored_valid` | 1 | 0 | read/write | stored setpoint and codes are valid |
+| 0x00 | `calibrate` | 2 | 1 | read/write | run the gain calibration in Lock |
+| 0x00 | `dither` | 3 | 0 | read/write | TDC dither of half a TDC step at 75 MHz in Lock, once calibrated |
+| 0x01 | `stored_setpoint` | 15:0 | 16384 | read/write | bridge setpoint, 32768 per unit bit mean |
+| 0x02 | `stored_fine` | 8:0 | 256 | read/write | fine code that goes with the setpoint |
+| 0x02 | `stored_bank` | 14:9 | 32 | read/write | bank code that goes with the setpoint |
+| 0x03 | `gain_p_mant` | 4:0 | 26 | read/write | P gain mantissa, fine codes per TDC code times 2^-shift |
+| 0x03 | `gain_p_shift` | 11:8 | 4 | read/write | P gain shift |
+| 0x04 | `gain_i_mant` | 4:0 | 18 | read/write | I gain mantissa |
+| 0x04 | `gain_i_shift` | 11:8 | 11 | read/write | I gain shift |
+| 0x05 | `fll_acquire_mant` | 4:0 | 16 | read/write | FLL gain mantissa in Acquire |
+| 0x05 | `fll_acquire_shift` | 11:8 | 5 | read/write | FLL gain shift in Acquire |
+| 0x06 | `fll_holdover_mant` | 4:0 | 16 | read/write | FLL gain mantissa in Holdover |
+| 0x06 | `fll_holdover_shift` | 11:8 | 7 | read/write | FLL gain shift in Holdover |
+| 0x07 | `p_limit` | 7:0 | 24 | read/write | P limit in fine codes, 0.05 % at the nominal gain, until the calibration scales it |
+| 0x08 | `bank_step_fine` | 8:0 | 168 | read/write | bank step in fine codes at the nominal gain, until the calibration scales it |
+| 0x09 | `bank_half_step` | 15:0 | 46 | read/write | half a bank step in bridge reading units |
+| 0x10 | `mode` | 2:0 | - | read | 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock, 5 Holdover |
+| 0x10 | `locked` | 3 | - | read | lock detector |
+| 0x10 | `cal_error` | 4 | - | read | measured gain outside 0.25 to 4 times nominal, defaults kept |
+| 0x10 | `calibrated` | 5 | - | read | the gains in use come from the calibration |
+| 0x10 | `learned_valid` | 6 | - | read | learned setpoint and codes are valid |
+| 0x11 | `learned_setpoint` | 15:0 | - | read | setpoint learned in Lock |
+| 0x12 | `learned_fine` | 8:0 | - | read | fine code held with the learned setpoint |
+| 0x12 | `learned_bank` | 14:9 | - | read | bank code held with the learned setpoint |
+| 0x13 | `measured_gain` | 15:0 | - | read | TDC gain times DCO gain, 4096 at nominal |
+| 0x14 | `used_p_mant` | 4:0 | - | read | P gain mantissa in use |
+| 0x14 | `used_p_shift` | 11:8 | - | read | P gain shift in use |
+| 0x15 | `used_i_mant` | 4:0 | - | read | I gain mantissa in use |
+| 0x15 | `used_i_shift` | 11:8 | - | read | I gain shift in use |
+| 0x16 | `used_p_limit` | 7:0 | - | read | P limit in fine codes in use |
+| 0x17 | `used_bank_step` | 8:0 | - | read | bank step in fine codes in use |
+
+Mode codes are 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock and 5 Holdover. The gains in use follow the written gains until the gain calibration succeeds, and keep them when it flags `cal_error`. To keep a learned setpoint, read `learned_setpoint` and the learned codes while locked, then write them to words 0x01 and 0x02 and set `stored_valid` before the next enable.
+
+### Co-simulation
+
+The d_cosim wrapper `avert_cosim` leaves the SPI pins idle and presets the fields listed in `cosim_ports.txt` from its input vector, as if the host had written them with `enable` low. It holds `calibrate` and `dither` off, and the Holdover FLL gain at its reset value. The power replay in `power.py` writes the same fields over SPI when `resetb` first rises.
 
 ## Getting started
 
@@ -56,6 +146,7 @@ You need the tools listed below on your PATH and the IHP SG13G2 kit under `$PDK_
 ```
 make loop     # closed loop at tt, drawing the lock transient into doc/lock_transient.png
 make check    # measurement tests, the logic's smoke bench, then sign-off of every configuration
+make fll      # transistor FLL of the bridge and modulator at tt (about 30 minutes, outside CI)
 ```
 
 `.ci/run` installs the Python packages in `requirements.txt` and runs `make all` and `make check`.
@@ -68,6 +159,7 @@ make check    # measurement tests, the logic's smoke bench, then sign-off of eve
 | Icarus Verilog | the logic's smoke bench and gate-level power replay |
 | Yosys with read_slang, OpenSTA | synthesis and the logic's power |
 | Python 3.11 with NumPy, pytest, Matplotlib | benches, measurement code and plots |
+| cocotb 2.1 | the loop model and the logic bench, which drive the RTL in Icarus |
 
 Only the last line of `signoff run` counts: `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints after every run.
 
@@ -77,7 +169,8 @@ Only the last line of `signoff run` counts: `SIGNOFF PASS` means signed off. `SI
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, written by hand; the TDC's file is written by `circuits/make_vernier_tdc.py`, which holds its cells and writes the 64 stages |
 | `logic/` | SystemVerilog, one module per file, top `avert_logic`, the d_cosim wrapper and its build |
-| `benches/` | ngspice decks of each block, the closed-loop bench `loop.py` and the measurement code |
+| `benches/` | ngspice decks of each block, the closed-loop bench `loop.py` with its deck writers and measurements, the logic bench, and the crossings configuration |
+| `model/` | the sampled loop model: block fits, physics of the DCO, converter, reference and modulator, the cocotb harness, its cases, noise and spur |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases of the measurement code, the logic's smoke bench |
 | `doc/` | design review, design failures, CPU times, plots |

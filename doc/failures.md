@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first closed loop, with its cause and the fix now in the design. Figures are from the schematic.
+Each entry is a failure met while building and revising the closed loop, with its cause and the fix now in the design. Figures are from the schematic.
 
 ## CML divide-by-2
 
@@ -50,6 +50,8 @@ Each entry is a failure met while building the first closed loop, with its cause
 
 **Fine range short at slow.** At the slow corner the fine range covered 2.9 bank steps against the three that re-centring needs; the fine cells were widened.
 
+**Fine-cell gates over the card limit at the start of a run.** The kit's NQS varactor (``rfmode=1``) starts a transient with its channel charge out of balance, so every fine gate held at vdd jumped about 0.3 V in the first 0.1 ps, to 1.578 V at fast (0.022 V of margin), and the loop's stress figure counts it. The tank swing was not the cause. Capacitors of 5 to 160 fF from the gates of fine bits 3 to 8 to ground halve the jump to 1.414 V at fast and leave the tuning unchanged. Raising the varactor bias to vdd/2 would do the same, but it cuts the fine range to 1.3 bank steps at slow and cold.
+
 **Bench: slow start and doubled run time.** A start-up kick through the pair's bases took several nanoseconds to build up the swing; the benches now start the tank from an initial condition. ``reltol=1e-4`` pulled the step of a running tank to about 2 ps and doubled the run time, so the default tolerances stay (``benches/integration.spice``). ``alterparam`` without ``reset`` kept the old operating point.
 
 ## TSPC divider and PFD
@@ -80,9 +82,9 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **First bin under 1 ps.** The lines' first stages, driven by the front end's gates, were faster than the rest. Two lead stages now come before the first sampler.
 
-**Widest bin over 15 ps under mismatch (open).** With the fixed-seed mismatch samples of the ``tdc`` bench at slow, the widest bin reaches 14.2 to 16.0 ps against 15 ps. The rising and falling stages of the single-inverter lines differ (about 8.7 and 10 ps nominal at slow), so the widest nominal bin is already 11.0 ps before mismatch. Not fixed yet: equal rising and falling steps and wider line devices are the next step; the row stands on ``signoff/pending``.
+**A conversion lost where the sign latch could not decide.** In mismatch sample 2 at slow the bench's first conversion reached the sign latch with the two edges within about 0.3 ps of each other. The NAND latch sat near mid-supply for about 450 ps, because near mid-supply at slow its regeneration time constant is over 100 ps, and it resolved only when the detector reset. Neither delayed edge was steered, so the stop line never started and done did not rise. The bench counted done edges from the start of the run, so every later conversion read the done of the one after it: the conversion at 33 ps read the 700 ps conversion's saturated word, and the 700 ps conversion found no done. The stop pulse, the first suspect, was 540 ps wide and not at fault. A fallback stop edge now follows both delayed inputs through a NAND and five inverters, after the steered stop edge, so a conversion the latch cannot decide still gives done and a zero word. The bench looks for done only within each conversion's own 5 ns, so a missing done fails the run, and it starts with a conversion whose two edges come together.
 
-**A conversion stuck under mismatch (open).** In one of the ten mismatch samples at slow (sample 2 of the ``tdc`` bench in the first CI run of this design), the conversion at 33 ps gave a saturated word and ``done`` did not fall again, so the next conversion gave no ``done``. The cause is not found yet; a suspect is the stop pulse, which ends when the detector's reset clears the steering latch and is short at slow. It stands on ``signoff/pending``.
+**Widest bin over 15 ps under mismatch.** The single-inverter lines had rising and falling stage steps of about 8.7 and 10 ps at slow, and the start line's 0.5 um NMOS (15 mV of Vt spread) gave the falling bins a spread of about 2.1 ps. A bin is the start inverter's delay for one edge less the stop inverter's for the other, so the steps are equal when the rising delays of the two lines add up to their falling delays. The start line now takes its extra delay from a 0.155 um channel, with 1.8/4.4 um devices, against a 2.4/3.9 um stop line at 0.13 um, and the start PMOS width equalises the steps. The spread of a bin fell to about 1.0 ps, the nominal step at slow is 8.0 ps, and the stop path's middle inverter (0.2 um channel) puts the first boundary back at about half a step.
 
 **No operating point at zero supply.** The samplers hold their decisions on dynamic nodes, so in the chip deck, where the logic's neighbours power up from their own ramp, the operating point failed with the converter on that ramp. The converter now runs from vdd from the start.
 
@@ -91,3 +93,31 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **The ten-cycle check read a word that is always zero.** The first words after reset are zero while the logic's capture pipeline fills, so the check of the correction's sign on the first word would have failed a correct run. The check now takes every word after the pipeline has filled, and requires each to show the late clock and the fine code to rise.
 
 **Runs one after another did not fit CI.** Run in sequence, the DCO fit, the settling run, the chip runs and the FLL runs took well over the bench's time limit at tt. The settling and FLL runs need only the fitted table, so they now run beside the chip runs, each ngspice run on one thread, and the bench records each run's own CPU time.
+
+**A register preset taken at time zero only.** The transistor runs preset the register block from the wrapper's input vector with a force, as if the host had written it with enable low. In the library built with ``--timing`` for the settling run, the force took the vector's value at time zero, before ngspice drove it, so the logic stayed in Acquire and the settling run never moved its codes. The force is now repeated on every change of the vector.
+
+**Logic power counted the register preset.** The power replay writes the preset fields over SPI at the power-on reset, at 1 ps a clock edge, and its VCD covered those writes, so the register file's flops appeared to run at several gigahertz and the logic read 71 mW in a 74 ns run. The replay now dumps activity from the end of the preset, and the same run reads 12.3 mW.
+
+## Loop logic, second pass
+
+**First P step after Holdover left the offset out.** The P path's carry-save stage is a cycle ahead of the word register, so the first step after the restart missed the held phase offset. Pull-in now starts four cycles after the restart, once the offset is captured, with the offset row formed a cycle ahead.
+
+**TDC dither subtracted with the wrong sign.** A raised code brings the clock early, which lowers the word, so the subtraction's first sign doubled the dither. The sign is corrected in both paths.
+
+**Setup failed at slow after the new paths.** The decimator taps, the negated P rows, the offset multiply, the integral path and the FLL gain select gave −0.24 to −0.52 ns of slack at slow with the 5 % derate. They are now registered, and the integral step lands one cycle later, at n+6; the P path stays at n+3.
+
+## Loop model
+
+**The PFD keeps a pulse open through the divider restart.** When ``align`` rises while the reference lags clk_div by more than half a cycle, the detector still holds ``down`` as the divider stops. The restarting reference edge closes that pulse, and the first restarted clk_div edge opens a new one that only the next reference edge closes, so every word reads saturated and early. In the model about half of the reference phases at Pull-in and of the relocks after a holdover never lock. Holding both detector flops clear while the divider holds locks every case in the model within 8.2 µs; the circuit change is not made yet, and ``phase_lock`` stands on ``signoff/pending``.
+
+**Gain calibration reads the loop gain about 1.4 times high.** On the nominal part of the model the calibration sets the bank step at 97 codes against 137 and the P limit at 14 against 19.6, and the trimmed bandwidth comes out near the lower limit. The cause is in the correlation of the dither with the word; it is not fixed yet.
+
+**A bank re-centring in Lock moves the output.** Because the bank step in codes comes from the calibration, a re-centring from bank 35 to 36 moved the fine code by 79 codes for a 137-code step, about +1470 ppm, and a loss soon after it starts the holdover that far off.
+
+## Block fits
+
+**Codes ignored in a hand deck.** A ``.param bank=... fine=...`` placed before ``.include dco_fixture.spice`` is overridden by the fixture's own parameters, so a first hand run ran at bank 0. The codes are now set after the include or with ``alterparam``.
+
+**A stop time on the step grid.** A run whose stop time lay on its 2 ps step grid ended with "Timestep too small" at tt; the stop is now 6.401 ns. At fast, the fine-code carry stopped the step control at a 4 ps step; the update runs use 2 ps.
+
+**Fine-code carry disturbs the tank.** The carry from 255 to 256 shifts the output by 1.1 to 1.7 ps against 21 to 49 fs for a one-bit update, because the nine bits switch unequal varactor loads from equal drivers. The model applies the carry's step on each carry; sizing each bit's driver to its load is not done yet.

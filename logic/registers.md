@@ -1,0 +1,61 @@
+# Avert registers
+
+The host reaches the loop logic through an SPI slave and a register file clocked by `sclk` and reset only by the power-on `resetb`. Because neither needs `clk_div`, you can write the stored setpoint, codes and gains while `enable` is low, before the DCO runs. Writes are accepted only while `enable` is low, so the configuration reaches the `clk_div` logic as constants. The status words are brought into the `sclk` domain by two flops per bit, clocked by `sclk` itself.
+
+## Frame
+
+A frame is 24 bits, sent MSB first with `csb` low. `mosi` is sampled on the rising edge of `sclk`, and `miso` changes on the falling edge. Keep `sclk` low while `csb` is high, and deselect once after power-up so the bit counter starts from zero.
+
+| Bits | Content |
+|---|---|
+| 23 | 1 to read, 0 to write |
+| 22:16 | address |
+| 15:0 | data, written on the 24th rising edge, or read on `miso` from the eighth falling edge on |
+
+A status word that changes during a frame can be read torn, since its bits are synchronised one by one. Read it twice if it may be changing.
+
+## Register map
+
+Words 0x00 to 0x09 hold the configuration and read back what was written. Words 0x10 to 0x17 report the loop. Unlisted bits read as zero.
+
+| Address | Field | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | `start_locked` | 0 | 0 | read/write | enter Lock on the stored codes at enable, no restart (transistor runs) |
+| 0x00 | `stored_valid` | 1 | 0 | read/write | stored setpoint and codes are valid |
+| 0x00 | `calibrate` | 2 | 1 | read/write | run the gain calibration in Lock |
+| 0x00 | `dither` | 3 | 0 | read/write | TDC dither of half a TDC step at 75 MHz in Lock, once calibrated |
+| 0x01 | `stored_setpoint` | 15:0 | 16384 | read/write | bridge setpoint, 32768 per unit bit mean |
+| 0x02 | `stored_fine` | 8:0 | 256 | read/write | fine code that goes with the setpoint |
+| 0x02 | `stored_bank` | 14:9 | 32 | read/write | bank code that goes with the setpoint |
+| 0x03 | `gain_p_mant` | 4:0 | 26 | read/write | P gain mantissa, fine codes per TDC code times 2^-shift |
+| 0x03 | `gain_p_shift` | 11:8 | 4 | read/write | P gain shift |
+| 0x04 | `gain_i_mant` | 4:0 | 18 | read/write | I gain mantissa |
+| 0x04 | `gain_i_shift` | 11:8 | 11 | read/write | I gain shift |
+| 0x05 | `fll_acquire_mant` | 4:0 | 16 | read/write | FLL gain mantissa in Acquire |
+| 0x05 | `fll_acquire_shift` | 11:8 | 5 | read/write | FLL gain shift in Acquire |
+| 0x06 | `fll_holdover_mant` | 4:0 | 16 | read/write | FLL gain mantissa in Holdover |
+| 0x06 | `fll_holdover_shift` | 11:8 | 7 | read/write | FLL gain shift in Holdover |
+| 0x07 | `p_limit` | 7:0 | 24 | read/write | P limit in fine codes, 0.05 % at the nominal gain, until the calibration scales it |
+| 0x08 | `bank_step_fine` | 8:0 | 168 | read/write | bank step in fine codes at the nominal gain, until the calibration scales it |
+| 0x09 | `bank_half_step` | 15:0 | 46 | read/write | half a bank step in bridge reading units |
+| 0x10 | `mode` | 2:0 | - | read | 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock, 5 Holdover |
+| 0x10 | `locked` | 3 | - | read | lock detector |
+| 0x10 | `cal_error` | 4 | - | read | measured gain outside 0.25 to 4 times nominal, defaults kept |
+| 0x10 | `calibrated` | 5 | - | read | the gains in use come from the calibration |
+| 0x10 | `learned_valid` | 6 | - | read | learned setpoint and codes are valid |
+| 0x11 | `learned_setpoint` | 15:0 | - | read | setpoint learned in Lock |
+| 0x12 | `learned_fine` | 8:0 | - | read | fine code held with the learned setpoint |
+| 0x12 | `learned_bank` | 14:9 | - | read | bank code held with the learned setpoint |
+| 0x13 | `measured_gain` | 15:0 | - | read | TDC gain times DCO gain, 4096 at nominal |
+| 0x14 | `used_p_mant` | 4:0 | - | read | P gain mantissa in use |
+| 0x14 | `used_p_shift` | 11:8 | - | read | P gain shift in use |
+| 0x15 | `used_i_mant` | 4:0 | - | read | I gain mantissa in use |
+| 0x15 | `used_i_shift` | 11:8 | - | read | I gain shift in use |
+| 0x16 | `used_p_limit` | 7:0 | - | read | P limit in fine codes in use |
+| 0x17 | `used_bank_step` | 8:0 | - | read | bank step in fine codes in use |
+
+Mode codes are 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock and 5 Holdover. The gains in use follow the written gains until the gain calibration succeeds, and keep them when it flags `cal_error`. To keep a learned setpoint, read `learned_setpoint` and the learned codes while locked, then write them to words 0x01 and 0x02 and set `stored_valid` before the next enable.
+
+## Co-simulation
+
+The d_cosim wrapper `avert_cosim` leaves the SPI pins idle and presets the fields listed in `cosim_ports.txt` from its input vector, as if the host had written them with `enable` low. It holds `calibrate` and `dither` off, and the Holdover FLL gain at its reset value. The power replay in `power.py` writes the same fields over SPI when `resetb` first rises.

@@ -1,0 +1,47 @@
+# Loop model
+
+The model is a sampled loop with one step per reference cycle, wrapped around the RTL itself. Python holds the physics of the DCO, the dividers, the PFD and vernier TDC, the reference and the bridge modulator. Icarus runs `avert_logic` under cocotb, and the model drives every clk_div and ref_in edge, the converter's thermometer, sign, done, up and down, and the modulator bit, and reads the bank and fine codes back. No part of the filter, the FLL or the sequencer is written again in Python.
+
+## Use
+
+```python
+from model import evaluate, load_parameters, phase_step
+
+params = load_parameters("tests/cases/model_tt_hand.json")   # or the corner's fit
+figures = evaluate(params, folder)       # figures of the model rows, and figures["cases"], one line a case
+errors = phase_step(params, folder)      # phase error per reference cycle after a 100 ps step
+```
+
+`evaluate` runs two Icarus sessions side by side. Its result maps each row to its figure; `figures.cases` holds one line a case and `figures.cpu_s` the simulators' CPU time, and the lines are also written to `model_cases.txt` in the folder. A row whose cases could not run, or ran without the trim they assume (no learned setpoint, no finished gain calibration), is returned as NaN, and the case lines say why.
+
+`phase_step` starts in Lock on the preset codes with the register block's reset gains and with calibration and dither off. Pass `registers={"gain_p_mant": 26, ...}` with the field names of `model/registers.py` to match the settings of a transistor run.
+
+## Equations
+
+| Block | Model |
+|---|---|
+| DCO | f = (bank_hz[b] + fine_hz_per_code[b] (c − 256) + curvature_hz (c − 256)²)(1 + TC (T − T_fit)); a new code reaches the tank code_update_s after the rising clk_div edge, and a code change delays the output by update_phase_step_s |
+| Dividers | clk_div rises every 32 DCO cycles; with align armed it holds low after a falling edge and restarts restart_delay_s plus the wait for a 2.4 GHz edge after the next reference edge, or by itself after 26.7 ns |
+| PFD | up set by the reference, down by clk_div, both cleared when both are set; the pulse still open at the falling clk_div edge drives up or down into the logic; with pfd_clear_in_hold, both held clear while the divider holds |
+| TDC | count = min(range, round(\|t_div − t_ref + offset + dither\| / step)), sign set when the clock is late; done at the next falling clk_div edge |
+| Bridge | φ = bridge_rad_per_frac (f / f_balance − 1), with f the mean over the last bit period |
+| Modulator | second-order one-bit loop on mean = offset + gain (φ + n), n white with modulator_noise_rad_rms per bit |
+
+The phase error in every result is t_div − t_ref in seconds, positive when the clock is late, one value per conversion.
+
+## Cases
+
+| Row | Cases |
+|---|---|
+| holdover_ppm, holdover_step_pct | loss at eight points of the cycle, late last edge, runt, return within 200 ppm and 0.3, 1 and 3 % off, dropouts of 10, 50 and 150 µs with restart errors of −417, 0 and +417 ps, a second loss in Pull-in after a holdover, a loss 1, 6, 11 and 16 cycles after a bank re-centring, a loss in the first Pull-in |
+| holdover_drift_ppm | a 10 °C ramp over the 200 µs of holdover |
+| acquire_us | stored codes and setpoint at the trim's temperature, eight reference phases, bank one code up and down, codes 0.6 bank step off |
+| phase_lock_us | the same cases when the reference comes, fine code near each end with a 50 °C change, reference present at enable, new part, every relock after a holdover, and a −40 to 125 °C ramp in Lock that must keep Lock |
+| bandwidth_mhz, peaking_db | an 80 ps step after the gain calibration, fitted with y[k+1] = y[k] − α e[k−dp] − β Σe[k−di] |
+| jitter_ps, spur_dbc | the fitted response and 4096 locked cycles through `model/noise.py` |
+
+The holdover cases run one after another on one learned setpoint, which saves the 440 µs of learning per case. A case that ends without relock starts its chain again.
+
+## Stretches without a reference
+
+While no reference edge is due and the PFD rests, the wrapper `model_top` (written into the build folder from the ports of `avert_logic`) clocks the logic by itself and takes the modulator bits from a 32-bit queue. Python wakes every 256 cycles and on each new code or mode. In these stretches a new code takes effect at the next rising edge, not code_update_s after it, because no phase is measured there.
