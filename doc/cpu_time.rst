@@ -232,3 +232,44 @@ they ran, which stretches the CPU time by up to about 15 %.
      - once
      - 76 s
      - ``signoff sim signoff/avert.toml logic --corner tt``
+
+CI as a whole, with the model
+-----------------------------
+
+``.ci/run`` on a clean clone with an empty HOME, started at 22:52 UTC on 8 cores, ran at first beside
+three hand runs of the ``loop`` bench and two of the ``model`` bench in other folders, which kept the
+machine loaded to about 15 for its first 40 minutes; those were stopped at 23:32. The ``loop`` bench
+was then listed third, and its runs started only after the ``dco`` and ``tdc`` runs had taken the
+cores, about 37 minutes into CI, so it now comes first in ``signoff/avert.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 24 18
+
+   * - Run in that CI
+     - Corner
+     - CPU
+     - Points
+   * - Settling run, the loop acting (0.8 µs)
+     - tt, slow, fast
+     - 3387 s, 3030 s, 3728 s
+     - 60282, 55199, 66866
+   * - Ten-cycle run
+     - tt, slow, fast
+     - 2233 s, 1751 s, 2795 s
+     - 27617, 21776, 29897
+   * - Free-running runs for the presets, two of 10 ns
+     - tt, slow, fast
+     - 341 and 340 s, 266 and 265 s, 368 and 374 s
+     -
+   * - Block fits for the agreement, two at a time
+     - every corner
+     - about 270 s
+     -
+
+That run took 6595 s (110 minutes) of wall time and failed, on ``lock_corners`` and ``stress`` at
+fast (see ``signoff/pending``); ``signoff run`` itself took 6429 s. The ``loop`` bench at fast
+finished last, its settling run 3969 s after it started. The 90-minute aim was not met: the hand
+runs beside it and the late start of the ``loop`` bench account for part of the excess, and a run
+with the ``loop`` bench listed first has not been made.
+

@@ -125,7 +125,7 @@ def draw(path, frequencies, free_running, densities, cycle_frequencies, cycle_de
     figure, axes = plt.subplots(figsize=(7, 4.5))
     axes.semilogx(frequencies, 10 * np.log10(free_running / 2), color="0.6", linestyle="--",
                   label="DCO free-running")
-    names = {"dco": "DCO through 1 - H", "tdc": "TDC, dithered, through H", "reference": "reference through H"}
+    names = {"dco": "DCO through 1 - H", "tdc": "TDC as white quantization, through H", "reference": "reference through H"}
     for name, density in densities.items():
         axes.semilogx(frequencies, 10 * np.log10(np.maximum(density, 1e-30) / 2),
                       label=f"{names[name]}: {rms[name]:.3f} ps")

@@ -38,18 +38,22 @@ Every block's shortest bench also ran at the crossings of the specification's ra
 
 ### Loop model
 
-The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from `signoff sim signoff/avert.toml model` at each corner, except where a row names another run.
+The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from `signoff sim signoff/avert.toml model` at tt and fast, and from the `model` bench of the `.ci/run` of this landing at slow.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
 | Fitted TDC step; fine gain; DCO temperature coefficient | 5.89 ps, 118.9 kHz, −30.7 ppm/°C | tt | schematic block fits of the model bench |
 | Fitted bridge slope; modulator gain; modulator noise a bit | −0.672 rad per unit frequency; −1.28 a rad; 468 µrad (estimate from .noise) | tt | schematic block fits of the model bench |
-| Bandwidth; peaking after gain trim | 0.765 MHz, 1.09 dB; 0.545 MHz, 1.72 dB | tt; fast | model on the corner's fits, `signoff sim signoff/avert.toml model` at tt and at fast |
-| Reference spur | −64.3 dBc; −68.9 dBc | tt; fast | model, the same runs, from the tank's measured phase step of one code update |
+| Bandwidth; peaking after gain trim | 0.765 MHz, 1.09 dB; 0.966 MHz, 1.03 dB; 0.545 MHz, 1.72 dB | tt; slow; fast | model on the corner's fits |
+| Reference spur | −64.3 dBc; −60.9 dBc; −68.9 dBc | tt; slow; fast | model, from the tank's measured phase step of one code update |
 | Random jitter, 10 kHz to 50 MHz (estimate) | 1.49 ps: DCO 0.08, TDC 0.21, reference 0.05 (assumed −150 dBc/Hz source floor), limit cycle 1.47 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity, the model bench at tt |
 | DCO phase noise (estimate) | −100.1, −120.1, −140.1 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks |
-| Phase lock from qualification | no figure: 4 of 8 reference phases never lock; the others lock in 2.5 µs (tt) and 2.2 µs (fast) | tt, fast | model; see `doc/failures.md` (the detector's pulse through the divider restart) |
-| Holdover | no figure: the loop does not lock before the holdover cases; a loss after a bank re-centring reaches 1265 ppm at tt, a loss in the first Pull-in 696 ppm at fast | tt, fast | model |
+| Phase lock from qualification | no figure: at tt and fast 4 of 8 reference phases never lock and the others lock in 2.5 µs and 2.2 µs; at slow they lock in 0.7 to 20.6 µs | tt, slow, fast | model; see `doc/failures.md` (the detector's pulse through the divider restart) |
+| Holdover | at slow a loss in Lock holds within 612 to 648 ppm for 200 µs at all 8 phases, with a late last edge and with a runt, but with a 0.214 to 0.216 % period step on entry, and no relock succeeds; at tt and fast the loop does not lock before the holdover cases | tt, slow, fast | model |
+
+![Phase noise by source](doc/phase_noise.png)
+
+The plot is drawn by `model/noise.py` in the `model` bench of the `.ci/run` of this landing at tt. Its TDC curve is the white quantization of a 5.9 ps step (labelled "dithered" in this drawing); the converter runs without its dither, and the locked quantization pattern from the model's time-domain run carries the rest of the quantization.
 
 ### Closed loop
 
@@ -57,13 +61,16 @@ The settling run has the DCO and dividers behavioural (fitted to the `dco` bench
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
-| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 290, 4.80005 GHz, 122.6 kHz a code | tt | schematic, `signoff sim signoff/avert.toml loop --corner tt` |
-| Ten-cycle transistor run: DCO cycles per reference cycle; words; fine code | 32 in each of 10 cycles; 0, 0, 0 while the capture pipeline fills, then +5 to +7; 290 to 301 | tt | schematic, the same run |
-| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.09 mW + 12.30 mW = 68.4 mW | tt | schematic; the logic's 12.30 mW is OpenSTA on the same run's port activity, replayed after the power replay stopped counting the register preset |
-| Stress: smallest margin of any device voltage to its card limit | 0.097 V (TDC sampler 36, NMOS Vds 1.503 V) over 1719 devices | tt | schematic, the same run |
+| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 290, 4.80005 GHz, 122.6 kHz a code; 49, 321, 4.79995 GHz, 118.6 kHz; 20, 418, 4.80002 GHz, 125.5 kHz | tt; slow; fast | schematic, `loop` bench of the `.ci/run` of this landing |
+| Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 135 ps, 3 codes, 1; 155 ps, 3 codes, 1 | tt; slow | schematic and behavioural DCO, the same runs |
+| Ten-cycle transistor run: DCO cycles per reference cycle; first word; fine code move | 32 in each cycle, +5, +11 codes; 32 in each cycle, +1, +3 codes | tt; slow | schematic, the same runs |
+| `locked` (settling and ten-cycle runs together) | 1; 1 | tt; slow | the same runs |
+| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.09 mW + 12.30 mW = 68.4 mW; 47.69 mW + 12.29 mW = 60.0 mW | tt; slow | schematic; the logic's power is OpenSTA on the run's own port activity |
+| Stress: smallest margin of any device voltage to its card limit, 1719 devices | 0.097 V (TDC sampler 36, NMOS Vds 1.503 V); 0.186 V (the same device, 1.414 V) | tt; slow | schematic, the same runs |
+| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 16.5 %; 26.0 % | tt; slow | model and schematic, the same runs |
 | Transistor FLL: error at start, last time outside 0.5 %, final error | −1.50 %, 62.1 µs, −450 ppm (mean of the last 10 µs) | tt | `make fll`: bridge and modulator as transistors, DCO and dividers behavioural |
 
-The run above preset the register block in a way that the settling run's library did not take, so its settling run stayed in Acquire; the preset is mended and the settling, agreement and lock figures at every corner are those of CI's `loop` bench.
+At fast, the `.ci/run` of this landing did not lock on transistors. The settling run settled (first error 120 ps, worst word over the last 64 cycles 3 codes, `settling_locked` 1), but the chip deck's presets put bank 20 at fine 418, 84 codes beyond the two free-running runs at 270 and 334, and the ten-cycle run started about 3000 ppm fast: its words fell from +5 to −24 codes and the fine code from 418 to 386, so `ten_cycle_sign_ok` and `locked` are 0. The same run's smallest stress margin is −0.109 V (CML divider transistor `xdivider.xqs5`, Vce 1.709 V), power 69.82 mW + 13.08 mW = 82.9 mW, and the agreement 10.7 %. Both `lock_corners` and `stress`, met at the first landing, fail at fast, so this CI run failed; see `signoff/pending` (`fast_preset`, `fast_divider_stress`).
 
 ![Lock transient](doc/lock_transient.png)
 

@@ -121,3 +121,9 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **A stop time on the step grid.** A run whose stop time lay on its 2 ps step grid ended with "Timestep too small" at tt; the stop is now 6.401 ns. At fast, the fine-code carry stopped the step control at a 4 ps step; the update runs use 2 ps.
 
 **Fine-code carry disturbs the tank.** The carry from 255 to 256 shifts the output by 1.1 to 1.7 ps against 21 to 49 fs for a one-bit update, because the nine bits switch unequal varactor loads from equal drivers. The model applies the carry's step on each carry; sizing each bit's driver to its load is not done yet.
+
+## Closed loop at fast (open)
+
+**Presets off at fast.** In the `.ci/run` of this landing the fit on the `dco` fixture put bank 20 near fine 302 at fast, but the chip deck's two free-running runs (fine 270 and 334) both ran below 4.8 GHz, and their line put the preset at fine 418, 84 codes beyond them. The ten-cycle run then started about 3000 ppm fast, its words fell from +5 to −24 codes, and the sign check failed, so `lock_corners` reads 0 at fast. The settling run, on the fitted behavioural DCO, locked. The cause of the 116-code disagreement between the fixture and the chip deck at fast is not found, and the preset step does not yet refuse a preset outside its two runs.
+
+**CML divider over its card limit at fast.** The same ten-cycle run took the CML divider transistor `xdivider.xqs5` to Vce 1.709 V, a margin of −0.109 V, where the first landing had 0.017 V at fast (in the DCO fine cell). It is not known yet whether the larger swing comes from the preset far from lock or from the DCO change of this landing.
