@@ -124,6 +124,6 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 ## Closed loop at fast (open)
 
-**Presets off at fast.** In the `.ci/run` of this landing the fit on the `dco` fixture put bank 20 near fine 302 at fast, but the chip deck's two free-running runs (fine 270 and 334) both ran below 4.8 GHz, and their line put the preset at fine 418, 84 codes beyond them. The ten-cycle run then started about 3000 ppm fast, its words fell from +5 to −24 codes, and the sign check failed, so `lock_corners` reads 0 at fast. The settling run, on the fitted behavioural DCO, locked. The cause of the 116-code disagreement between the fixture and the chip deck at fast is not found, and the preset step does not yet refuse a preset outside its two runs.
+**Presets off at fast.** In the `.ci/run` of this landing the fit on the `dco` fixture put bank 20 near fine 302 at fast, but the chip deck's two free-running runs (fine 270 and 334) both ran below 4.8 GHz, and their line put the preset at fine 418, 84 codes beyond them. The ten-cycle run then started about 3000 ppm fast, its words fell from +5 to −24 codes, and the sign check failed, so `lock_corners` reads 0 at fast. The settling run, on the fitted behavioural DCO, locked. The cause of the 116-code disagreement between the fixture and the chip deck at fast is not found, and the preset step does not yet refuse a preset outside its two runs. A free-running run of the fast chip deck at fine 334 without the fine-gate capacitors gave the same frequency (4.78947 against 4.78949 GHz), so those capacitors are not the cause. Within that 10 ns run the tank still speeds up, from 4.7891 GHz over 4 to 7 ns to 4.7898 GHz over 7 to 10 ns, so the 10 ns free-running runs likely end before the chip deck's bias settles at fast, and the 74 ns ten-cycle run runs faster than they show.
 
 **CML divider over its card limit at fast.** The same ten-cycle run took the CML divider transistor `xdivider.xqs5` to Vce 1.709 V, a margin of −0.109 V, where the first landing had 0.017 V at fast (in the DCO fine cell). It is not known yet whether the larger swing comes from the preset far from lock or from the DCO change of this landing.
