@@ -28,7 +28,7 @@ Xalign_drive align align_source vdd 0 sg13g2_buf_1
 Xdut clk ref align out timeout vdd_dut 0 tspc_divider
 
 * loads: the detector, the logic's clock root and its wire
-Xdetector ref out up down vdd 0 pfd
+Xdetector ref out align up down vdd 0 pfd
 Xlogic_clock logic_clock out vdd 0 sg13g2_buf_4
 Xout_wire out 0 cparasitic c=30f
 Xtimeout_input timeout_sense timeout vdd 0 sg13g2_buf_1

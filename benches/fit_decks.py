@@ -115,7 +115,7 @@ def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
         "Xdiv_series div_source div_series 0 rsil w=1u l=6u",
         "Xref_drive ref ref_series vdd 0 sg13g2_buf_1",
         "Xdiv_drive div div_series vdd 0 sg13g2_buf_1",
-        "Xpfd ref div up down vdd 0 pfd",
+        "Xpfd ref div 0 up down vdd 0 pfd",
         "Xtdc up down " + " ".join(reversed(therm)) + " sign done vdd 0 vernier_tdc",
         *[f"Xload_{node} {node} 0 cparasitic c=3.5f" for node in therm + ["sign"]],
         "Xload_done done 0 cparasitic c=10f",

@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from loop_decks import CONFIGURATION, DIVIDE, TARGET_HZ
 from loop_measures import step_error_pct
-from loop_runs import closest, fit, fll_run, logic_power, presets, settling_run, ten_cycle_run, whole_run
+from loop_runs import bias_start, closest, fit, fll_run, logic_power, presets, settling_run, ten_cycle_run, whole_run
 from measure import MeasureError, stays_within
 from spice import Failure, Setting, say
 
@@ -161,9 +161,10 @@ def main():
         if arguments.whole:
             table, banks = fit(setting)
             bank, fine = closest(table, TARGET_HZ, banks)
-            chip_fine, free_hz, gain, clock = presets(setting, bank, fine)
+            bias = bias_start(setting)
+            chip_fine, free_hz, gain, clock = presets(setting, bank, fine, bias)
             report_presets(bank, chip_fine, free_hz, gain)
-            whole = whole_run(setting, bank, chip_fine, clock, STEP_S, 1.5e-6)
+            whole = whole_run(setting, bank, chip_fine, bias, clock, STEP_S, 1.5e-6)
             say(f"whole-loop words {whole['words']}")
             report("locked", stays_within(whole["words"], LOCK_CODES, LOCK_CYCLES))
             cpu_times(setting)
@@ -181,12 +182,13 @@ def main():
             # start the settling run, the longest, beside the chip runs
             settling_job = pool.submit(settling_run, setting, table, bank, fine, STEP_S, SETTLING_S)
 
-            # preset from free-running runs of the chip deck
-            chip_fine, free_hz, gain, clock = presets(setting, bank, fine)
+            # preset from free-running runs of the chip deck, with the bias settled
+            bias = bias_start(setting)
+            chip_fine, free_hz, gain, clock = presets(setting, bank, fine, bias)
             report_presets(bank, chip_fine, free_hz, gain)
 
             # run ten reference cycles on transistors alone
-            ten = ten_cycle_run(setting, bank, chip_fine, clock, STEP_S)
+            ten = ten_cycle_run(setting, bank, chip_fine, bias, clock, STEP_S)
             settling = settling_job.result()
 
         # judge lock

@@ -92,8 +92,9 @@ def converter(supply="vdd"):
 
     The TDC's samplers hold their decisions on dynamic nodes, which have no operating point with the
     supply at zero, so the TDC is on vdd from the start even where the PFD powers up from its own ramp.
+    The logic's align clears the PFD across the divider restart.
     """
-    lines = ["* phase detector and converter", f"Xpfd ref clk_div up down {supply} 0 pfd",
+    lines = ["* phase detector and converter", f"Xpfd ref clk_div align up down {supply} 0 pfd",
              "Xtdc up down " + " ".join(reversed(THERM)) + " sign done vdd 0 vernier_tdc"]
     lines += [f"Xwire_{name} {name} 0 cparasitic c=5f" for name in THERM + ["sign", "done"]]
     return lines
@@ -214,16 +215,27 @@ def settling_deck(setting, table, bank, fine, step_s, stop_s):
     # The model's edge crosses mid-supply a quarter of the bridge's rise after it fires
     library = clock_library(setting, table, first_reference + step_s - 12.5e-12, tuned(table, bank, fine),
                             "settling")
-    lines += logic(setting, CONVERTER_INPUTS | {"clk_div_0": None}, ties, {}, {"stored_bank": bank, "stored_fine": fine},
-                   library)
+    lines += logic(setting, CONVERTER_INPUTS | {"clk_div_0": None}, ties, {"align_0": "align"},
+                   {"stored_bank": bank, "stored_fine": fine}, library)
     lines += ["* divided clock into the converter through a kit buffer", "Aclock_out [model_clock] [clock_logic] from_logic",
               "Xclock clk_div clock_logic bench 0 sg13g2_buf_4"]
     lines += converter()
-    lines += [".option klu"]
+    lines += [".ic v(align)=0", ".option klu"]
     recording, files = record(setting, "settling")
     lines += [".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop_s:.6e} 0 100p", "rusage all",
               "write settling.raw v(ref) v(clk_div)", *recording, ".endc"]
     return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_buf_4"]), files
+
+
+def bias_deck(setting):
+    """The bandgap alone, enabled from the start, into the diode inputs of its three blocks"""
+    lines = supplies(setting) + [
+        "* bias", "Xbandgap vdd ibias_dco ibias_div ibias_buf vcc vdd 0 bandgap",
+        "XQdco ibias_dco ibias_dco 0 0 npn13G2", "XQdiv ibias_div ibias_div 0 0 npn13G2",
+        "XQbuf ibias_buf ibias_buf 0 0 npn13G2",
+        ".control", "set num_threads=1", "set filetype=binary", "tran 1n 1u", "rusage all", "write bias.raw", ".endc",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def start_levels(setting, bank, fine):
@@ -234,8 +246,11 @@ def start_levels(setting, bank, fine):
     return levels
 
 
-def chip_deck(setting, bank, fine, reference_edge_s, present, stop_s, saved, name):
-    """Every block as transistors with the logic under d_cosim, started in lock on the preset codes"""
+def chip_deck(setting, bank, fine, bias, reference_edge_s, present, stop_s, saved, name):
+    """Every block as transistors with the logic under d_cosim, started in lock on the preset codes
+
+    bias holds the bandgap's settled inner levels, which the run starts from as a part enabled long before.
+    """
     inputs = CONVERTER_INPUTS | {"mod_bit_0": "bit", "timeout_0": "timeout"}
     driven = CODE_OUTPUTS | {"align_0": "align", "bridge_drive_0": "drive", "phase0_0": "phase0", "phase1_0": "phase1",
                              "mod_clk_0": "mod_clk", "bandgap_enable_0": "bandgap_enable"}
@@ -268,6 +283,8 @@ def chip_deck(setting, bank, fine, reference_edge_s, present, stop_s, saved, nam
         # The logic's outputs are not evaluated in the operating point, so the nets they drive start at the levels
         # they take at once; .ic takes numbers only
         ".ic " + " ".join(f"v({net})={level:.4g}" for net, level in start_levels(setting, bank, fine).items()),
+        # The operating point of the whole deck can leave the bandgap in its off state at fast and cold
+        ".ic " + " ".join(f"v(xbandgap.{net})={level:.4g}" for net, level in bias.items()),
         ".option klu",
     ]
     vectors = ["v(ref)", "v(clk_div)", "v(tank_p)", "v(tank_n)", "i(vvdd)", "i(vvcc)", "i(vdigital)"] + [f"v({node})" for node in saved]

@@ -6,8 +6,8 @@ import subprocess
 import numpy as np
 
 from devices import flatten, margins, nodes_of, read_subcircuits
-from loop_decks import (DIVIDE, FINE_TOP, IP_INSTANCES, REFERENCE_S, ROOT, TARGET_HZ, chip_deck, code_list,
-                        dco_deck, fll_deck, logic_output, settling_deck)
+from loop_decks import (DIVIDE, FINE_TOP, IP_INSTANCES, REFERENCE_S, ROOT, TARGET_HZ, bias_deck, chip_deck,
+                        code_list, dco_deck, fll_deck, logic_output, settling_deck)
 from loop_measures import (clock_frequency, cycle_counts, edges, fine_preset, frequency_settling, nearest_code,
                            phase_errors, read_codes, read_record, readings, tank_rises, tuning_table, words_per_cycle)
 from measure import MeasureError, supply_power
@@ -83,10 +83,22 @@ def chip_devices(setting, deck):
     return flatten(instances, subcircuits)
 
 
-def free_running(setting, bank, fine):
+def bias_start(setting):
+    """Settled inner levels of the bandgap, from a run of the bandgap alone"""
+    ngspice(setting, "bias", bias_deck(setting))
+    vectors = read_raw(setting.folder / "bias.raw")
+    levels = {name[len("v(xbandgap."):-1]: float(values[-1]) for name, values in vectors.items()
+              if name.startswith("v(xbandgap.") and "." not in name[len("v(xbandgap."):-1]}
+    if not levels.get("a", 0.0) > 0.5:
+        raise Failure(f"the bandgap alone did not start: its junction node reads {levels.get('a')} V")
+    say("bandgap alone after 1 us: " + ", ".join(f"{net} {level:.3f} V" for net, level in sorted(levels.items())))
+    return levels
+
+
+def free_running(setting, bank, fine, bias):
     """Tank frequency and the divided-clock edges of the chip deck with no reference"""
     name = f"free_{bank}_{fine}"
-    deck, _ = chip_deck(setting, bank, fine, 0.0, False, 10e-9, [], name)
+    deck, _ = chip_deck(setting, bank, fine, bias, 0.0, False, 10e-9, [], name)
     ngspice(setting, name, deck)
     vectors = read_raw(setting.folder / f"{name}.raw")
     rises = tank_rises(vectors)
@@ -99,18 +111,29 @@ def free_running(setting, bank, fine):
     return hertz, clock
 
 
-def presets(setting, bank, fine):
+def presets(setting, bank, fine, bias):
     """Preset fine code and fine gain from two free-running runs of the chip deck either side of the fitted code"""
     low_fine, high_fine = max(0, fine - 32), min(FINE_TOP, fine + 32)
-    low_hz, low_clock = free_running(setting, bank, low_fine)
-    high_hz, high_clock = free_running(setting, bank, high_fine)
-    preset, hertz, gain = fine_preset(low_fine, low_hz, high_fine, high_hz, TARGET_HZ, FINE_TOP)
-    # The first edges move by well under a picosecond across 64 codes, so either run's edges serve
-    clock = low_clock if abs(preset - low_fine) <= abs(preset - high_fine) else high_clock
+    runs = {low_fine: free_running(setting, bank, low_fine, bias),
+            high_fine: free_running(setting, bank, high_fine, bias)}
+    preset, hertz, gain = fine_preset(low_fine, runs[low_fine][0], high_fine, runs[high_fine][0], TARGET_HZ, FINE_TOP)
+
+    # Measure once more at a preset far outside the two runs, and take the two runs nearest to it
+    if not low_fine - 16 <= preset <= high_fine + 16:
+        say(f"the preset fine code {preset} lies outside the runs at {low_fine} and {high_fine}; measuring at it")
+        runs[preset] = free_running(setting, bank, preset, bias)
+        low_fine, high_fine = sorted(sorted(runs, key=lambda code: abs(code - preset))[:2])
+        preset, hertz, gain = fine_preset(low_fine, runs[low_fine][0], high_fine, runs[high_fine][0], TARGET_HZ,
+                                          FINE_TOP)
+        if not low_fine - 16 <= preset <= high_fine + 16:
+            raise Failure(f"the preset fine code {preset} still lies outside the runs at {low_fine} and {high_fine}")
+
+    # The first edges move by well under a picosecond across 64 codes, so the nearest run's edges serve
+    clock = runs[min(runs, key=lambda code: abs(code - preset))][1]
     return preset, hertz, gain, clock
 
 
-def ten_cycle_run(setting, bank, fine, clock, step_s):
+def ten_cycle_run(setting, bank, fine, bias, clock, step_s):
     """Transistors alone, started in lock with the reference leading by the step"""
     usable = clock[clock > 1.5e-9]
     if len(usable) == 0:
@@ -119,9 +142,9 @@ def ten_cycle_run(setting, bank, fine, clock, step_s):
     stop = reference_edge + 10 * REFERENCE_S + 1e-9
 
     # save every node of the IP's devices for the stress check
-    probe, _ = chip_deck(setting, bank, fine, reference_edge, True, stop, [], "ten_cycles")
+    probe, _ = chip_deck(setting, bank, fine, bias, reference_edge, True, stop, [], "ten_cycles")
     devices = chip_devices(setting, probe)
-    deck, files = chip_deck(setting, bank, fine, reference_edge, True, stop, nodes_of(devices), "ten_cycles")
+    deck, files = chip_deck(setting, bank, fine, bias, reference_edge, True, stop, nodes_of(devices), "ten_cycles")
     ngspice(setting, "ten_cycles", deck)
 
     # count tank cycles and read the words from the reference's first edge on
@@ -141,13 +164,13 @@ def ten_cycle_run(setting, bank, fine, clock, step_s):
             "stress": stress, "devices": len(devices), "vcd": files}
 
 
-def whole_run(setting, bank, fine, clock, step_s, stop_s):
+def whole_run(setting, bank, fine, bias, clock, step_s, stop_s):
     """Every block as transistors for the whole settling time"""
     usable = clock[clock > 1.5e-9]
     if len(usable) == 0:
         raise Failure("no divided-clock edge in the free-running run")
     reference_edge = usable[0] - step_s
-    deck, files = chip_deck(setting, bank, fine, reference_edge, True, stop_s, [], "whole")
+    deck, files = chip_deck(setting, bank, fine, bias, reference_edge, True, stop_s, [], "whole")
     ngspice(setting, "whole", deck)
     vectors = read_raw(setting.folder / "whole.raw")
     clock_edges, errors = loop_errors(setting, vectors)

@@ -20,7 +20,12 @@ Xdiv_series div_source div_series 0 rsil w=1u l=6u
 Xref_drive ref ref_series vdd 0 sg13g2_inv_1
 Xdiv_drive div div_series vdd 0 sg13g2_inv_1
 
-Xdut ref div up down vdd_pfd 0 pfd
+* align from the logic, high from 3 ns to 6.5 ns in the clear run
+.param clear_level=0
+Vclear clear_source 0 pwl(0 0 3n 0 {3n+edge} {vdd*clear_level} 6.5n {vdd*clear_level} {6.5n+edge} 0)
+Xclear_drive clear clear_source vdd 0 sg13g2_buf_1
+
+Xdut ref div clear up down vdd_pfd 0 pfd
 
 * converter inputs
 Xup_load up_sense up vdd 0 sg13g2_inv_2
@@ -97,5 +102,25 @@ let skew_ps = widths[8] * 1e12
 echo zero_offset_ps = $&skew_ps
 let supply_ua = cycle_charge * 150e6 * 1e6
 echo supply_ua = $&supply_ua
+
+* clear an open up pulse, hold both flops through a divider and a reference edge, then release
+* The drivers invert, so the reference rises at 2.75 ns and 6.25 ns and the divider at 4.25 ns and 7.75 ns.
+echo clear across a restart
+alterparam offset = 1.5n
+alterparam clear_level = 1
+reset
+tran 1p 8.5n
+let half = v(vdd)[0] / 2
+let held = (time ge 4n) * (time le 6.6n)
+let clear_left_v = max(vecmax(v(up) * held), vecmax(v(down) * held))
+echo clear_left_v = $&clear_left_v
+let up_fall = 0
+let down_rise = 0
+meas tran up_fall when v(up)=$&half fall=1
+meas tran down_rise when v(down)=$&half rise=1
+let clear_delay_ps = (up_fall - 3n) * 1e12
+echo clear_delay_ps = $&clear_delay_ps
+let release_ns = down_rise * 1e9
+echo first_divider_set_ns = $&release_ns
 .endc
 .end

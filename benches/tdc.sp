@@ -69,7 +69,7 @@ Xref_drive ref ref_series vdd 0 sg13g2_buf_1
 Xdiv_drive div div_series vdd 0 sg13g2_buf_1
 
 * detector and converter
-Xpfd ref div up down vdd 0 pfd
+Xpfd ref div 0 up down vdd 0 pfd
 Xdut up down
 + therm63 therm62 therm61 therm60 therm59 therm58 therm57 therm56
 + therm55 therm54 therm53 therm52 therm51 therm50 therm49 therm48

@@ -26,17 +26,32 @@ module gain_calibration (
     output logic              calibrated
 );
 
-    // Nominal loop gain: 0.02 TDC codes of phase per fine code and reference
-    // cycle (21 ppm a code, 7 ps a TDC code), for which the default gains give
-    // 1 MHz. The measured gain is 4096 at nominal.
+    // The measured gain is in units of 0.02 TDC codes of phase per fine code
+    // and reference cycle, 4096 a unit, and the trimmed gains are set from it
+    // alone, whatever the host wrote. At one unit the loop is P 26/16 and I
+    // 18/2048, which gives 1 MHz. The typical part (25 ppm a code, 5.9 ps a
+    // TDC code) reads 5786, and a reading outside a quarter to four times
+    // that is an error.
     localparam logic [23:0] SCALE        = 24'd204800;
     localparam logic [19:0] HALF_STEP    = 20'd102400;
-    localparam logic [16:0] GAIN_LOW     = 17'd1024;
-    localparam logic [16:0] GAIN_HIGH    = 17'd16384;
+    localparam logic [16:0] GAIN_LOW     = 17'd1446;
+    localparam logic [16:0] GAIN_HIGH    = 17'd23144;
+    localparam logic [4:0]  TARGET_P_MANT  = 5'd26;
+    localparam logic [3:0]  TARGET_P_SHIFT = 4'd4;
+    localparam logic [4:0]  TARGET_I_MANT  = 5'd18;
+    localparam logic [3:0]  TARGET_I_SHIFT = 4'd11;
+
+    // The P limit (0.05 %) and the bank step (0.34 %) need the fine gain alone,
+    // which the product gives only with the converter's step assumed. Both
+    // take the 5.9 ps step of the typical part, 4096 times their codes at one unit.
+    localparam logic [19:0] LIMIT_NUMERATOR = 20'd115706;
+    localparam logic [19:0] BANK_NUMERATOR  = 20'd786802;
+
     localparam logic [10:0] SETTLE       = 11'd2047;
     localparam logic [14:0] MEASURE_LAST = 15'd16383;
     localparam logic [2:0]  DRAIN        = 3'd5;
     localparam logic signed [6:0] DITHER = 7'sd16;
+    localparam logic [7:0]  LFSR_SEED    = 8'hA5;
 
     typedef enum logic [3:0] {
         SETTLING,
@@ -59,6 +74,11 @@ module gain_calibration (
     logic [3:0]         active_pipe;
     logic               square_on;
     logic               square_low;
+    logic               low_half;
+    logic [5:0]         half_length;
+    logic [5:0]         half_left;
+    logic [7:0]         lfsr;
+    logic [7:0]         lfsr_next;
     logic signed [7:0]  word_last;
     logic signed [8:0]  word_change;
     logic signed [23:0] code_sum;
@@ -100,6 +120,9 @@ module gain_calibration (
             return {4'(new_shift), rounded[4:0]};
     endfunction
 
+    // Draw each period's half length, 32 to 63 cycles
+    assign lfsr_next = {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
+
     // Sign of the dither in each fine code, then three cycles later in the
     // word that the code moved
     assign word_change = $signed({word[7], word}) - $signed({word_last[7], word_last});
@@ -114,6 +137,10 @@ module gain_calibration (
             active_pipe    <= '0;
             square_on      <= 1'b0;
             square_low     <= 1'b0;
+            low_half       <= 1'b0;
+            half_length    <= 6'd32;
+            half_left      <= 6'd31;
+            lfsr           <= LFSR_SEED;
             word_last      <= '0;
             code_sum       <= '0;
             word_sum       <= '0;
@@ -138,7 +165,7 @@ module gain_calibration (
             sign_pipe   <= {sign_pipe[2:0], square_low};
             active_pipe <= {active_pipe[2:0], square_on};
             square_on   <= (state == MEASURING) && run;
-            square_low  <= tick[4];
+            square_low  <= low_half;
 
             // Follow the defaults until a measurement is accepted
             if (!calibrated && (state == SETTLING || state == MEASURING || state == DRAINING
@@ -161,9 +188,12 @@ module gain_calibration (
 
             case (state)
                 SETTLING: begin
-                    code_sum <= '0;
-                    word_sum <= '0;
-                    tick     <= '0;
+                    code_sum    <= '0;
+                    word_sum    <= '0;
+                    tick        <= '0;
+                    low_half    <= 1'b0;
+                    half_length <= {1'b1, lfsr[4:0]};
+                    half_left   <= {1'b1, lfsr[4:0]} - 6'd1;
                     if (!run)
                         settle_count <= '0;
                     else if (settle_count == SETTLE)
@@ -172,15 +202,29 @@ module gain_calibration (
                         settle_count <= settle_count + 11'd1;
                 end
 
-                // Square dither of 16 codes, 64 cycles a period, 16384 cycles
+                // Square dither of 16 codes, with halves of equal length in
+                // each period and a new length every period, for 16384 cycles
+                // and up to the end of a period. A fixed period locks the
+                // phase swing to the TDC's codes, and the rounding at its turns
+                // then biases the reading by up to one code in the swing.
                 MEASURING: begin
                     tick        <= tick + 15'd1;
-                    dither_code <= tick[4] ? -DITHER : DITHER;
+                    dither_code <= low_half ? -DITHER : DITHER;
+                    half_left   <= half_left - 6'd1;
+                    if (half_left == 6'd0) begin
+                        low_half  <= !low_half;
+                        half_left <= half_length - 6'd1;
+                        if (low_half) begin
+                            lfsr        <= lfsr_next;
+                            half_length <= {1'b1, lfsr_next[4:0]};
+                            half_left   <= {1'b1, lfsr_next[4:0]} - 6'd1;
+                        end
+                    end
                     if (!run) begin
                         state        <= SETTLING;
                         settle_count <= '0;
                         dither_code  <= '0;
-                    end else if (tick == MEASURE_LAST) begin
+                    end else if (tick >= MEASURE_LAST && half_left == 6'd0 && low_half) begin
                         state       <= DRAINING;
                         drain_count <= '0;
                     end
@@ -213,30 +257,30 @@ module gain_calibration (
                     end else begin
                         state       <= DIVIDE_P;
                         dividing    <= 1'b1;
-                        numerator   <= {27'd0, p_mant, 16'd0};
+                        numerator   <= {27'd0, TARGET_P_MANT, 16'd0};
                         denominator <= {8'd0, quotient[15:0]};
                     end
                 end
 
                 DIVIDE_P: if (divide_done) begin
-                    {used_p_shift, used_p_mant} <= normalise(quotient, p_shift);
+                    {used_p_shift, used_p_mant} <= normalise(quotient, TARGET_P_SHIFT);
                     state     <= DIVIDE_I;
                     dividing  <= 1'b1;
-                    numerator <= {27'd0, i_mant, 16'd0};
+                    numerator <= {27'd0, TARGET_I_MANT, 16'd0};
                 end
 
                 DIVIDE_I: if (divide_done) begin
-                    {used_i_shift, used_i_mant} <= normalise(quotient, i_shift);
+                    {used_i_shift, used_i_mant} <= normalise(quotient, TARGET_I_SHIFT);
                     state     <= DIVIDE_LIMIT;
                     dividing  <= 1'b1;
-                    numerator <= {28'd0, p_limit, 12'd0} + {33'd0, denominator[15:1]};
+                    numerator <= {28'd0, LIMIT_NUMERATOR} + {33'd0, denominator[15:1]};
                 end
 
                 DIVIDE_LIMIT: if (divide_done) begin
                     used_p_limit <= (quotient > 17'd255) ? 8'd255 : (quotient == 17'd0) ? 8'd1 : quotient[7:0];
                     state        <= DIVIDE_STEP;
                     dividing     <= 1'b1;
-                    numerator    <= {27'd0, bank_step_fine, 12'd0} + {33'd0, denominator[15:1]};
+                    numerator    <= {28'd0, BANK_NUMERATOR} + {33'd0, denominator[15:1]};
                 end
 
                 DIVIDE_STEP: if (divide_done) begin

@@ -253,7 +253,7 @@ class LoopBench:
         if self.divider.holding:
             early = self.divider.restart(time, self.detector)
             self.hold_start = None
-        result = None if early else self.detector.reference_edge(time)
+        result = None if early else self.detector.reference_edge(time, self.read("align"))
         if result is not None:
             self.convert(time, result)
 
@@ -273,7 +273,7 @@ class LoopBench:
             self.reference_high = False
         self.divider.toggle()
         self.rise_times.append(time)
-        result = self.detector.divider_edge(time)
+        result = self.detector.divider_edge(time, self.read("align"))
         if result is not None:
             self.convert(time, result)
 
@@ -314,8 +314,6 @@ class LoopBench:
         self.divider.toggle()
         if self.divider.holding:
             self.hold_start = time
-            if self.params.pfd_clear_in_hold:
-                self.detector.up = self.detector.down = False
 
         # Feed one modulator bit per rising mod_clk
         mod_clk = self.read("mod_clk")

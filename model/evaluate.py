@@ -93,7 +93,7 @@ def holdover_jobs(params):
             {"kind": "holdover_chain", "name": "dropout_chain", "seed": 6, "events": second}]
     for cycles in (1, 6, 11, 16):
         jobs.append({"kind": "holdover_chain", "name": f"recentre_{cycles}", "seed": 20 + cycles,
-                     "bank": bank - 1, "fine": int(round(fine + step)), "temp_c": params.temp_c + 30,
+                     "bank": bank - 1, "fine": int(round(fine + step)), "temp_c": params.temp_c + 20,
                      "recenter_cycles": cycles, "ramp_c_per_us": 0.2})
     return jobs
 

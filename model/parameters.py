@@ -56,5 +56,3 @@ class Parameters:
     # Output edge shift of the fine-code carry from 255 to 256, all nine bits toggling (s)
     update_carry_step_s: float = 0.0
 
-    # PFD flops held clear while the divider holds for a restart; false for the PFD as drawn
-    pfd_clear_in_hold: bool = False

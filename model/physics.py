@@ -78,15 +78,18 @@ class Divider:
     def restart(self, time, detector):
         oscillator = self.oscillator
         oscillator.advance(time)
+
+        # Count from the output's phase, which lags the tank by the code updates' summed edge shift
+        output = oscillator.phase - oscillator.delay_s * oscillator.frequency
         error = self.restart_offset_s
         early = error is not None and error < 0
         if error is None:
-            wait = 2 * math.ceil(oscillator.phase / 2) - oscillator.phase
+            wait = 2 * math.ceil(output / 2) - output
             error = oscillator.params.restart_delay_s + wait / oscillator.frequency
         elif early:
             error += DIVIDE / oscillator.frequency
             detector.up = detector.down = False
-        self.next_count = oscillator.phase + error * oscillator.frequency
+        self.next_count = output + error * oscillator.frequency
         self.restart_offset_s = None
         self.holding = False
         self.armed = False
@@ -169,14 +172,17 @@ class PhaseDetector:
         self.last_lateness = 0.0
         self.random = random.Random(seed)
 
-    # Clock edges set up (reference) and down (clk_div); both set resets them
-    def reference_edge(self, time):
-        return self._edge(time, True)
+    # Clock edges set up (reference) and down (clk_div); both set resets them, and so does align
+    def reference_edge(self, time, clear=False):
+        return self._edge(time, True, clear)
 
-    def divider_edge(self, time):
-        return self._edge(time, False)
+    def divider_edge(self, time, clear=False):
+        return self._edge(time, False, clear)
 
-    def _edge(self, time, reference):
+    def _edge(self, time, reference, clear):
+        if clear:
+            self.up = self.down = False
+            return None
         if reference:
             if self.up:
                 return None

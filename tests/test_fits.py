@@ -228,7 +228,7 @@ def test_converter_range_from_the_netlist():
     ports = " ".join(f"therm{bit}" for bit in reversed(range(64)))
     assert fits.converter_range(f".subckt vernier_tdc up down {ports} sign done vdd gnd\n.ends\n") == 64
     with pytest.raises(MeasureError):
-        fits.converter_range(".subckt pfd ref div up down vdd gnd\n.ends\n")
+        fits.converter_range(".subckt pfd ref div clear up down vdd gnd\n.ends\n")
 
 
 # Bridge and modulator

@@ -1,5 +1,6 @@
 """Loop model physics"""
 
+import dataclasses
 import math
 import pathlib
 import sys
@@ -10,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.evaluate import load_parameters  # noqa: E402
-from model.physics import Modulator, Oscillator, PhaseDetector, Reference  # noqa: E402
+from model.physics import Divider, Modulator, Oscillator, PhaseDetector, Reference  # noqa: E402
 
 HAND = ROOT / "tests/cases/model_tt_hand.json"
 
@@ -97,3 +98,21 @@ def test_step_just_before_an_edge_keeps_the_edge():
     reference.step(edge - 10e-12, -80e-12)
     assert reference.next_edge(edge - 200e-12) == pytest.approx(edge - 80e-12)
     assert reference.next_edge(edge) == pytest.approx(edge + period - 80e-12)
+
+
+def test_restart_follows_the_delayed_output(params):
+    print("after 20000 code updates of 0.13 ps a restart still rises within one 2.4 GHz period of the reference")
+    oscillator = Oscillator(dataclasses.replace(params, update_phase_step_s=0.13e-12), 36, 290)
+    divider = Divider(oscillator, first_rise=1e-9)
+    for code in range(20000):
+        oscillator.retune(code * 1e-9, 36, 290 + code % 2)
+    assert oscillator.delay_s == pytest.approx(20000 * 0.13e-12, rel=1e-9)
+    edge = 20000e-9 + 3e-9
+    divider.holding = True
+    divider.restart(edge, PhaseDetector(oscillator.params))
+    assert 0.0 <= divider.next_edge() - edge <= 2 / oscillator.frequency
+    divider.restart_offset_s = 417e-12
+    divider.holding = True
+    divider.restart(edge + 1e-6, PhaseDetector(oscillator.params))
+    assert divider.next_edge() - (edge + 1e-6) == pytest.approx(417e-12, abs=1e-15)
+

@@ -1043,8 +1043,10 @@ module smoke_bench;
         frequency_offset = 0.0;
     endtask
 
-    // Gain calibration with a known code dither
-    task automatic calibration_cases(input real step, input bit expect_error, input bit with_dither);
+    // Gain calibration with a known code dither. The trimmed gains come from
+    // the measured gain alone, so a host that wrote its own gains gets the same.
+    task automatic calibration_cases(input real step, input bit expect_error, input bit with_dither,
+                                     input bit host_gains);
         int cycles;
         int expected;
         int amplitude;
@@ -1062,6 +1064,14 @@ module smoke_bench;
         calibrate = 1'b1;
         dither = with_dither;
         therm = '0;
+        if (host_gains) begin
+            gain_p_mant = 5'd19;
+            gain_p_shift = 4'd3;
+            gain_i_mant = 5'd25;
+            gain_i_shift = 4'd11;
+            p_limit = 8'd24;
+            bank_step_fine = 9'd168;
+        end
         start(1'b1);
         cycles = 0;
         while (!dut.calibrated && !dut.cal_error && cycles < 40000) begin
@@ -1073,7 +1083,8 @@ module smoke_bench;
         wanted = 26.0 / 16.0 * 4096.0 / real'(dut.measured_gain);
         if (expect_error)
             check("calibration out of range keeps the defaults", dut.cal_error && !dut.calibrated
-                  && dut.used_p_mant == 5'd26 && dut.used_p_shift == 4'd4 && dut.used_p_limit == p_limit,
+                  && dut.used_p_mant == gain_p_mant && dut.used_p_shift == gain_p_shift
+                  && dut.used_p_limit == p_limit,
                   $sformatf("gain %0d, error %0b", dut.measured_gain, dut.cal_error));
         else begin
             check("measured loop gain", dut.calibrated && !dut.cal_error
@@ -1081,9 +1092,15 @@ module smoke_bench;
                   $sformatf("gain %0d, expected %0d, after %0d cycles", dut.measured_gain, expected, cycles));
             check("P gain trimmed within 6.25 %", used >= wanted * 0.9375 && used <= wanted * 1.0625,
                   $sformatf("%0d / 2^%0d = %f, wanted %f", dut.used_p_mant, dut.used_p_shift, used, wanted));
-            check("P limit and bank step in codes of the measured gain",
-                  dut.used_p_limit == (47 * 4096 + dut.measured_gain / 2) / dut.measured_gain
-                  && dut.used_bank_step == (168 * 4096 + dut.measured_gain / 2) / dut.measured_gain,
+            check("I gain trimmed within 6.25 %",
+                  real'(dut.used_i_mant) / real'(1 << dut.used_i_shift) >= 18.0 / 2048.0 * 4096.0
+                      / real'(dut.measured_gain) * 0.9375
+                  && real'(dut.used_i_mant) / real'(1 << dut.used_i_shift) <= 18.0 / 2048.0 * 4096.0
+                      / real'(dut.measured_gain) * 1.0625,
+                  $sformatf("%0d / 2^%0d", dut.used_i_mant, dut.used_i_shift));
+            check("P limit and bank step in codes of the measured gain and a 5.9 ps converter step",
+                  dut.used_p_limit == (115706 + dut.measured_gain / 2) / dut.measured_gain
+                  && dut.used_bank_step == (786802 + dut.measured_gain / 2) / dut.measured_gain,
                   $sformatf("limit %0d, bank step %0d", dut.used_p_limit, dut.used_bank_step));
         end
 
@@ -1110,6 +1127,12 @@ module smoke_bench;
         end
         calibrate = 1'b0;
         dither = 1'b0;
+        gain_p_mant = 5'd26;
+        gain_p_shift = 4'd4;
+        gain_i_mant = 5'd18;
+        gain_i_shift = 4'd11;
+        p_limit = 8'd47;
+        bank_step_fine = 9'd168;
         tdc_step = 7.0;
         loop_model = 1'b0;
         frequency_offset = 0.0;
@@ -1134,9 +1157,9 @@ module smoke_bench;
         slew_cases();
         holdover_cases();
         coarse_cases();
-        calibration_cases(7.0, 1'b0, 1'b1);
-        calibration_cases(10.0, 1'b0, 1'b0);
-        calibration_cases(40.0, 1'b1, 1'b0);
+        calibration_cases(7.0, 1'b0, 1'b1, 1'b0);
+        calibration_cases(10.0, 1'b0, 1'b0, 1'b1);
+        calibration_cases(40.0, 1'b1, 1'b0, 1'b1);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "smoke bench failed");

@@ -108,9 +108,15 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 ## Loop model
 
-**The PFD keeps a pulse open through the divider restart.** When ``align`` rises while the reference lags clk_div by more than half a cycle, the detector still holds ``down`` as the divider stops. The restarting reference edge closes that pulse, and the first restarted clk_div edge opens a new one that only the next reference edge closes, so every word reads saturated and early. In the model about half of the reference phases at Pull-in and of the relocks after a holdover never lock. Holding both detector flops clear while the divider holds locks every case in the model within 8.2 µs; the circuit change is not made yet, and ``phase_lock`` stands on ``signoff/pending``.
+**The PFD keeps a pulse open through the divider restart.** When ``align`` rises while the reference lags clk_div by more than half a cycle, the detector still holds ``down`` as the divider stops. The restarting reference edge closes that pulse, and the first restarted clk_div edge opens a new one that only the next reference edge closes, so every word reads saturated and early. In the model about half of the reference phases at Pull-in and of the relocks after a holdover never locked. The PFD now takes ``align`` as a clear input: an a21oi gate in place of the reset NAND holds both flops reset while ``align`` is high, which covers the whole hold and restart. The pfd bench's clear run shows the open pulse falling 382 ps (fast) to 503 ps (tt) after the clear rises and neither output above 0.5 mV while it is held, and the reset pulse stays at 316 ps at fast. In the model with hand parameters at tt every Pull-in phase and every relock after a holdover now locks, the slowest in 7.1 µs.
 
-**Gain calibration reads the loop gain about 1.4 times high.** On the nominal part of the model the calibration sets the bank step at 97 codes against 137 and the P limit at 14 against 19.6, and the trimmed bandwidth comes out near the lower limit. The cause is in the correlation of the dither with the word; it is not fixed yet.
+**Gain calibration trimmed the loop twice.** The trimmed gains were the written gains divided by the measured gain over a fixed nominal of 0.02 TDC codes per fine code, so gains that the host had already set for the part were reduced again, by 1.44 at tt and 1.78 at fast, and the bandwidth fell to 0.75 and 0.54 MHz. The reading was also 6 % high on the hand part, because the 32-cycle square dither locked a swing of 8 TDC codes to the converter's codes and the rounding at its turns never averaged. The calibration now sets the gains from the measured gain alone, dithers with halves of pseudo-random length (32 to 63 cycles), and reads within 0.5 % of the part's gain. On the fits of the last CI run the calibration case alone gives 1.044 MHz and 0.81 dB at tt, 0.967 MHz and 1.03 dB at slow, and 1.025 MHz and 1.09 dB at fast.
+
+**Divider restart in the model ignored the output's delay.** The model keeps the DCO output's summed code-update delay apart from the tank phase. The divider restart timed its wait and its first rise from the tank phase and then added the whole delay. With the tt fits that delay reaches 8.75 ns after 750 µs, so after a holdover clk_div restarted 2.11 ns behind the reference, outside the converter's range. Every word saturated, Pull-in never armed in time, and the restarts after 63 saturated words walked the code four banks, about 16,000 ppm. The hand parameters have no code-update delay, which is why they relocked. The restart now counts from the output's phase, and a pytest case checks it after 20,000 code updates.
+
+**A re-centring case that could not re-centre.** The case of a loss one cycle after a bank re-centring started at bank 35, 30 °C above the trim, only 12 codes below the re-centring threshold. Its Pull-in overshot and re-centred before Lock, and the 60 °C ramp that followed could not reach the next threshold, so the case never ran. The four re-centring cases now start 20 °C above the trim and each re-centres near 70 °C in Lock.
+
+**The TDC dither modulates the output by ±450 ppm.** The dither shifts the clock by half a TDC step every other cycle through the fine code, about ±17 codes at 75 MHz. The model's cases ran with it on, so every Lock cycle inside a holdover window swung by about ±450 ppm and the holdover figures carried it. The dither resets to off and the jitter estimate runs without it, so the model's cases now run with it off too; its own sidebands, about ±1.5 ps of phase at 75 MHz by hand estimate, are not judged yet.
 
 **A bank re-centring in Lock moves the output.** Because the bank step in codes comes from the calibration, a re-centring from bank 35 to 36 moved the fine code by 79 codes for a 137-code step, about +1470 ppm, and a loss soon after it starts the holdover that far off.
 
@@ -122,8 +128,8 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **Fine-code carry disturbs the tank.** The carry from 255 to 256 shifts the output by 1.1 to 1.7 ps against 21 to 49 fs for a one-bit update, because the nine bits switch unequal varactor loads from equal drivers. The model applies the carry's step on each carry; sizing each bit's driver to its load is not done yet.
 
-## Closed loop at fast (open)
+## Closed loop at fast
 
-**Presets off at fast.** In the `.ci/run` of this landing the fit on the `dco` fixture put bank 20 near fine 302 at fast, but the chip deck's two free-running runs (fine 270 and 334) both ran below 4.8 GHz, and their line put the preset at fine 418, 84 codes beyond them. The ten-cycle run then started about 3000 ppm fast, its words fell from +5 to −24 codes, and the sign check failed, so `lock_corners` reads 0 at fast. The settling run, on the fitted behavioural DCO, locked. The cause of the 116-code disagreement between the fixture and the chip deck at fast is not found, and the preset step does not yet refuse a preset outside its two runs. A free-running run of the fast chip deck at fine 334 without the fine-gate capacitors gave the same frequency (4.78947 against 4.78949 GHz), so those capacitors are not the cause. Within that 10 ns run the tank still speeds up, from 4.7891 GHz over 4 to 7 ns to 4.7898 GHz over 7 to 10 ns, so the 10 ns free-running runs likely end before the chip deck's bias settles at fast, and the 74 ns ten-cycle run runs faster than they show.
+**Presets off at fast.** In the `.ci/run` of the previous landing the fit on the `dco` fixture put bank 20 near fine 302 at fast, but the chip deck's two free-running runs (fine 270 and 334) both ran below 4.8 GHz, and their line put the preset at fine 418, 84 codes beyond them. The ten-cycle run then started about 3000 ppm fast and its sign check failed, so `lock_corners` read 0 at fast. The operating point of the whole chip deck at fast and −40 °C needs source stepping, which leaves the bandgap in its off state: its junction node starts at 0.40 V against 0.78 V, and the start-up circuit takes about 20 ns to kick the core on and the vcc mirror another 40 ns to settle. The 10 ns free-running runs therefore measured a tank on a bias still rising. A `.nodeset` on the core did not move the operating point. The chip deck now starts the bandgap's inner nodes at the levels of a 1 µs run of the bandgap alone at the same corner, as a part enabled long before, and the preset step measures once more at a preset that lies more than 16 codes outside its two runs.
 
-**CML divider over its card limit at fast.** The same ten-cycle run took the CML divider transistor `xdivider.xqs5` to Vce 1.709 V, a margin of −0.109 V, where the first landing had 0.017 V at fast (in the DCO fine cell). It is not known yet whether the larger swing comes from the preset far from lock or from the DCO change of this landing.
+**CML divider over its card limit while the bias starts.** The same ten-cycle run took the CML divider transistor `xdivider.xqs5` to Vce 1.709 V, a margin of −0.109 V. The peak came at 1.7 ns, while the bias was still starting: with `ibias_div` at 1.0 V instead of 1.37 V the clock pair's tail node sits at 0.14 V and the slave's tail switch takes almost all of vcc less one Vbe. After 30 ns the peak Vce is 1.50 V. With the bias started, the ten-cycle run no longer begins in that state. The divider's stress while the bias is off or starting is not checked by any bench and stands on `signoff/pending`.

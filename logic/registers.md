@@ -35,18 +35,18 @@ Words 0x00 to 0x09 hold the configuration and read back what was written. Words 
 | 0x05 | `fll_acquire_shift` | 11:8 | 5 | read/write | FLL gain shift in Acquire |
 | 0x06 | `fll_holdover_mant` | 4:0 | 16 | read/write | FLL gain mantissa in Holdover |
 | 0x06 | `fll_holdover_shift` | 11:8 | 7 | read/write | FLL gain shift in Holdover |
-| 0x07 | `p_limit` | 7:0 | 24 | read/write | P limit in fine codes, 0.05 % at the nominal gain, until the calibration scales it |
-| 0x08 | `bank_step_fine` | 8:0 | 168 | read/write | bank step in fine codes at the nominal gain, until the calibration scales it |
+| 0x07 | `p_limit` | 7:0 | 24 | read/write | P limit in fine codes, 0.05 % of frequency, used until the calibration sets its own |
+| 0x08 | `bank_step_fine` | 8:0 | 168 | read/write | bank step in fine codes, used until the calibration sets its own |
 | 0x09 | `bank_half_step` | 15:0 | 46 | read/write | half a bank step in bridge reading units |
 | 0x10 | `mode` | 2:0 | - | read | 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock, 5 Holdover |
 | 0x10 | `locked` | 3 | - | read | lock detector |
-| 0x10 | `cal_error` | 4 | - | read | measured gain outside 0.25 to 4 times nominal, defaults kept |
+| 0x10 | `cal_error` | 4 | - | read | measured gain outside 1446 to 23144, a quarter to four times the typical part's, written gains kept |
 | 0x10 | `calibrated` | 5 | - | read | the gains in use come from the calibration |
 | 0x10 | `learned_valid` | 6 | - | read | learned setpoint and codes are valid |
 | 0x11 | `learned_setpoint` | 15:0 | - | read | setpoint learned in Lock |
 | 0x12 | `learned_fine` | 8:0 | - | read | fine code held with the learned setpoint |
 | 0x12 | `learned_bank` | 14:9 | - | read | bank code held with the learned setpoint |
-| 0x13 | `measured_gain` | 15:0 | - | read | TDC gain times DCO gain, 4096 at nominal |
+| 0x13 | `measured_gain` | 15:0 | - | read | TDC gain times DCO gain, 4096 for 0.02 TDC codes per fine code and cycle, about 5786 on the typical part |
 | 0x14 | `used_p_mant` | 4:0 | - | read | P gain mantissa in use |
 | 0x14 | `used_p_shift` | 11:8 | - | read | P gain shift in use |
 | 0x15 | `used_i_mant` | 4:0 | - | read | I gain mantissa in use |
@@ -54,7 +54,7 @@ Words 0x00 to 0x09 hold the configuration and read back what was written. Words 
 | 0x16 | `used_p_limit` | 7:0 | - | read | P limit in fine codes in use |
 | 0x17 | `used_bank_step` | 8:0 | - | read | bank step in fine codes in use |
 
-Mode codes are 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock and 5 Holdover. The gains in use follow the written gains until the gain calibration succeeds, and keep them when it flags `cal_error`. To keep a learned setpoint, read `learned_setpoint` and the learned codes while locked, then write them to words 0x01 and 0x02 and set `stored_valid` before the next enable.
+Mode codes are 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock and 5 Holdover. The gains in use follow the written gains until the gain calibration succeeds, and keep them when it flags `cal_error`. A successful calibration sets the P and I gains, the P limit and the bank step from the measured gain alone, taking the typical TDC step of 5.9 ps for the last two. To keep a learned setpoint, read `learned_setpoint` and the learned codes while locked, then write them to words 0x01 and 0x02 and set `stored_valid` before the next enable.
 
 ## Co-simulation
 

@@ -22,7 +22,7 @@ errors = phase_step(params, folder)      # phase error per reference cycle after
 |---|---|
 | DCO | f = (bank_hz[b] + fine_hz_per_code[b] (c − 256) + curvature_hz (c − 256)²)(1 + TC (T − T_fit)); a new code reaches the tank code_update_s after the rising clk_div edge, and a code change delays the output by update_phase_step_s |
 | Dividers | clk_div rises every 32 DCO cycles; with align armed it holds low after a falling edge and restarts restart_delay_s plus the wait for a 2.4 GHz edge after the next reference edge, or by itself after 26.7 ns |
-| PFD | up set by the reference, down by clk_div, both cleared when both are set; the pulse still open at the falling clk_div edge drives up or down into the logic; with pfd_clear_in_hold, both held clear while the divider holds |
+| PFD | up set by the reference, down by clk_div, both cleared when both are set and held clear while align is high; the pulse still open at the falling clk_div edge drives up or down into the logic |
 | TDC | count = min(range, round(\|t_div − t_ref + offset + dither\| / step)), sign set when the clock is late; done at the next falling clk_div edge |
 | Bridge | φ = bridge_rad_per_frac (f / f_balance − 1), with f the mean over the last bit period |
 | Modulator | second-order one-bit loop on mean = offset + gain (φ + n), n white with modulator_noise_rad_rms per bit |
@@ -40,7 +40,7 @@ The phase error in every result is t_div − t_ref in seconds, positive when the
 | bandwidth_mhz, peaking_db | an 80 ps step after the gain calibration, fitted with y[k+1] = y[k] − α e[k−dp] − β Σe[k−di] |
 | jitter_ps, spur_dbc | the fitted response and 4096 locked cycles through `model/noise.py` |
 
-The holdover cases run one after another on one learned setpoint, which saves the 440 µs of learning per case. A case that ends without relock starts its chain again.
+The holdover cases run one after another on one learned setpoint, which saves the 440 µs of learning per case. A case that ends without relock starts its chain again. Every case runs with the gain calibration on and the TDC dither off, as the register block resets it; the dither's own 75 MHz modulation of the output is not judged yet.
 
 ## Stretches without a reference
 
