@@ -76,6 +76,26 @@ stretches wall time and, when every core is busy, the CPU time too, by up to abo
      - about 6200 s of CPU; about 49 minutes of wall time (the DCO fit, 109 s, then the settling run, 2789 s, the longest of the runs side by side)
      -
      - ``.ci/run``
+   * - Whole ``loop`` bench at fast with the bias started from the bandgap-alone levels and the PFD's clear: bias run 2 s, free-running runs 497 s and 488 s (4758 and 4847 points), settling run 4197 s (66078 points, 64 ms a point), ten-cycle run 3306 s (32180 points, 103 ms a point)
+     - fast
+     - about 9000 s of CPU; the settling run took 4308 s of wall time, the longest, with the three model benches and the logic bench beside it for 20 minutes
+     -
+     - ``signoff sim signoff/avert.toml loop --corner fast``
+   * - ``model`` bench: block fits, then the sampled loop in two Icarus sessions
+     - tt; slow; fast
+     - fits 319 s, 342 s and 333 s of CPU; about 10 minutes of wall time each, the three side by side
+     -
+     - ``signoff sim signoff/avert.toml model --corner ...`` of this landing
+   * - Whole ``loop`` bench at each corner, the settling run beside the free-running and ten-cycle runs
+     - tt; slow; fast
+     - settling 3634 s, 3347 s, 4025 s; ten-cycle 2342 s, 1837 s, 3041 s; the fast bench ended last, 110.5 minutes after the start of ``.ci/run``
+     -
+     - ``.ci/run`` of this landing on a clean clone: 110.5 minutes of wall time and 675 minutes of CPU on 8 cores, over the 90 minutes it should take (``ci_time`` on ``signoff/pending``)
+
+The free-running runs at fast now start from a settled bias, and took 30 % more CPU than the 10 ns
+runs of the previous ``.ci/run``, which started with the bias off. The ten-cycle run at fast took
+18 % more CPU and 16 % more points than in that run, and the settling run 13 % more CPU. The cause of
+the extra points was not looked into; a busy machine alone adds up to about 15 % of CPU.
 
 The whole transistor loop
 -------------------------

@@ -111,12 +111,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Inside the zero bin the quantizer is not white; a limit cycle of one bin peak to peak gives about 2 ps rms against 1.5 ps.
      - breaks jitter
      - A known dither of half a step, alternating every cycle through the fine code and subtracted from the word, built in ``loop_filter`` and reset to off. The model's locked run uses both quantizers, and its limit cycle is one source of the jitter estimate.
-     - The ``jitter`` row (model, tt); the smoke bench's dither case. The dither's 75 MHz sidebands are not measured yet, so it stays off (``signoff/pending``).
+     - The ``jitter`` row (model, tt); the smoke bench's dither case. The dither's 75 MHz sidebands are not measured yet, so it stays off, and the limit cycle then sets the estimate at 1.71 ps (model bench at tt, ``signoff/pending``).
    * - R6
      - A loss just after bank re-centring restores an old fine code with the new bank, a 0.35 % jump.
      - breaks holdover step
      - The integral-path snapshots store the bank beside the fine code, so a restore returns to a consistent pair, slewed by the P limit.
-     - Built in ``dco_code``. Open: a model case with a loss 1 to 16 cycles after re-centring.
+     - Built in ``dco_code``; the model's cases of a loss 1, 6, 11 and 16 cycles after a re-centring. At tt they relock and hold within 506 ppm; their temperature ramp re-centres only at 195 °C at slow and not at all at fast (``recentre_cases`` on ``signoff/pending``).
    * - F1
      - A 64-bit sinc² reading is good to about 930 ppm rms, so the FLL itself pushes a holdover past ±1000 ppm.
      - breaks holdover
@@ -146,7 +146,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A restart after a dropout puts the P path at its 0.1 % limit, and the output peaks about 1270 ppm off.
      - breaks holdover
      - The first word after the restart is held as an offset and bled away one code every 32 updates; the P limit is 0.05 % of frequency with its change between updates limited as well, in codes of the measured fine gain.
-     - The model's dropout cases of 10, 50 and 150 µs with restart errors across ±417 ps; the smoke bench's hitless-return case. ``holdover`` is not met yet.
+     - The model's dropout cases of 10, 50 and 150 µs with restart errors across ±417 ps; the smoke bench's hitless-return case. The worst dropout reads 929 ppm at tt, 977 ppm at slow and 1023 ppm at fast (model bench), so ``holdover`` is not met at fast.
    * - G2
      - A second loss during Pull-in lets saturated words drive the DCO until the loss is confirmed.
      - breaks holdover
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Outside Lock nothing re-centres the fine code, so a stored code near an end strands Pull-in after a temperature change.
      - breaks phase lock
      - Re-centring acts in Acquire, Pull-in and Lock; the learned codes are held within half a bank step of mid-range.
-     - The model's ``fine_low_end_cold``, ``fine_high_end_hot`` and ``reference_at_enable`` cases; ``phase_lock``.
+     - The model's ``fine_low_end_cold``, ``fine_high_end_hot`` and ``reference_at_enable`` cases; ``phase_lock``. At fast ``fine_high_end_hot`` does not lock (model bench, ``signoff/pending``).
    * - G4
      - A reference that returns 0.5 % off qualifies and is followed for the rest of the holdover.
      - breaks holdover

@@ -26,11 +26,12 @@ Every figure below is from the schematic (no block is drawn yet) or from the loo
 | DCO bank overlap; fine range | 282 %, 224 %, 346 %; 3.82, 3.24, 4.46 bank steps | tt, slow, fast | schematic, the same runs |
 | DCO fine step near 4.8 GHz | 119.5 kHz (bank 36), 114.7 kHz (bank 49), 121.2 kHz (bank 20) | tt, slow, fast | schematic, the same runs |
 | DCO smallest stress margin, free-running at the lowest and highest code | 0.264 V, 0.363 V, 0.134 V (cascode Vce at the highest code) | tt, slow, fast | schematic, 10 ns free runs of the `dco` bench's fixture |
-| TDC widest bin under mismatch (`tdc_step`) | 9.3 to 10.6 ps over the 10 fixed-seed samples | slow | schematic, `signoff sim signoff/avert.toml tdc --corner slow --samples 10` |
+| TDC widest bin under mismatch (`tdc_step`) | 9.97 to 11.0 ps over the 10 fixed-seed samples | slow | schematic, `tdc` bench of the `.ci/run` of this landing |
 | TDC nominal widest bin; mean step | 6.6 ps, 5.88 ps; 8.1 ps, 7.92 ps | tt; slow | schematic, `make bench NAME=tdc` at tt and slow with `--samples 0` |
 | TDC conversion, second edge to done, 700 ps width | 2.66 ns; 3.73 ns | tt; slow | schematic, the same runs |
 | Reference loss at the converter: done after the last edge; decoder word | 4.09 ns; −64, saturated | tt | schematic, `make bench NAME=reference_loss CORNER=tt` (PFD and TDC as transistors, the logic under d_cosim) |
-| PFD reset pulse | 304.5 ps, no dead zone | fast | schematic, `make bench NAME=pfd CORNER=fast` (first closed loop) |
+| PFD reset pulse | 315.7 ps, no dead zone; 438.6 ps | fast; tt | schematic, `signoff sim signoff/avert.toml pfd` at fast and tt, with the clear input of this landing |
+| PFD clear: open pulse cleared after clear rises; highest output while held | 382 ps, 0.5 mV; 503 ps, 0.4 mV | fast; tt | schematic, the same runs |
 | Divider: shortest clk_div pulse over restarts; highest input clock | 3.397 ns; 5.25 GHz | tt | schematic, `make bench NAME=divider CORNER=tt` (first closed loop) |
 | Bandgap: power, settling | 1.67 mW, 0.124 µs | tt | schematic, `make bench NAME=bandgap CORNER=tt` (first closed loop) |
 
@@ -38,22 +39,24 @@ Every block's shortest bench also ran at the crossings of the specification's ra
 
 ### Loop model
 
-The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from `signoff sim signoff/avert.toml model` at tt and fast, and from the `model` bench of the `.ci/run` of this landing at slow.
+The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from the `model` bench of the `.ci/run` of this landing, which gave the same figures as `signoff sim signoff/avert.toml model` at each corner before it. Every case runs with the gain calibration on and the TDC dither off.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
 | Fitted TDC step; fine gain; DCO temperature coefficient | 5.89 ps, 118.9 kHz, −30.7 ppm/°C | tt | schematic block fits of the model bench |
 | Fitted bridge slope; modulator gain; modulator noise a bit | −0.672 rad per unit frequency; −1.28 a rad; 468 µrad (estimate from .noise) | tt | schematic block fits of the model bench |
-| Bandwidth; peaking after gain trim | 0.765 MHz, 1.09 dB; 0.966 MHz, 1.03 dB; 0.545 MHz, 1.72 dB | tt; slow; fast | model on the corner's fits |
-| Reference spur | −64.3 dBc; −60.9 dBc; −68.9 dBc | tt; slow; fast | model, from the tank's measured phase step of one code update |
-| Random jitter, 10 kHz to 50 MHz (estimate) | 1.49 ps: DCO 0.08, TDC 0.21, reference 0.05 (assumed −150 dBc/Hz source floor), limit cycle 1.47 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity, the model bench at tt |
-| DCO phase noise (estimate) | −100.1, −120.1, −140.1 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks |
-| Phase lock from qualification | no figure: at tt and fast 4 of 8 reference phases never lock and the others lock in 2.5 µs and 2.2 µs; at slow they lock in 0.7 to 20.6 µs | tt, slow, fast | model; see `doc/failures.md` (the detector's pulse through the divider restart) |
-| Holdover | at slow a loss in Lock holds within 612 to 648 ppm for 200 µs at all 8 phases, with a late last edge and with a runt, but with a 0.214 to 0.216 % period step on entry, and no relock succeeds; at tt and fast the loop does not lock before the holdover cases | tt, slow, fast | model |
+| Bandwidth; peaking after gain trim | 1.006 MHz, 1.22 dB; 0.889 MHz, 1.17 dB; 0.975 MHz, 0.72 dB | tt; slow; fast | model on the corner's fits |
+| Reference spur | −101.4 dBc; −94.1 dBc; −103.1 dBc | tt; slow; fast | model, from the code sequence and the tank's measured phase step of one code update |
+| Random jitter, 10 kHz to 50 MHz (estimate) | 1.71 ps: DCO 0.07, TDC 0.25, reference 0.06 (assumed −150 dBc/Hz source floor), limit cycle 1.69 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity |
+| DCO phase noise (estimate) | −100.1, −120.1, −140.1 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks (model bench of the previous `.ci/run`) |
+| Phase lock from qualification, worst case | 7.41 µs (−40 to 125 °C ramp); no lock after the re-centring cases at 195 °C; no lock from a fine code near the high end with a 50 °C change | tt; slow; fast | model |
+| Holdover, worst case | 929 ppm (dropout of 50 µs, +417 ps); 2564 ppm (loss after a re-centring at 195 °C), 1077 ppm for a return within 200 ppm; 1023 ppm (dropout of 150 µs, −417 ps) | tt; slow; fast | model |
+| Holdover period step, worst case | 0.113 %; 0.531 % (after a re-centring at 195 °C); 0.076 % | tt; slow; fast | model |
+| Holdover with a 10 °C drift (stretch) | 266 ppm; 631 ppm; 74 ppm | tt; slow; fast | model |
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The plot is drawn by `model/noise.py` in the `model` bench of the `.ci/run` of this landing at tt. Its TDC curve is the white quantization of a 5.9 ps step (labelled "dithered" in this drawing); the converter runs without its dither, and the locked quantization pattern from the model's time-domain run carries the rest of the quantization.
+The plot is drawn by `model/noise.py` in the `model` bench of the previous `.ci/run` at tt, before the gain calibration's rework. Its TDC curve is the white quantization of a 5.9 ps step (labelled "dithered" in this drawing); the converter runs without its dither, and the locked quantization pattern from the model's time-domain run carries the rest of the quantization.
 
 ### Closed loop
 
@@ -61,16 +64,16 @@ The settling run has the DCO and dividers behavioural (fitted to the `dco` bench
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
-| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 290, 4.80005 GHz, 122.6 kHz a code; 49, 321, 4.79995 GHz, 118.6 kHz; 20, 418, 4.80002 GHz, 125.5 kHz | tt; slow; fast | schematic, `loop` bench of the `.ci/run` of this landing |
-| Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 135 ps, 3 codes, 1; 155 ps, 3 codes, 1 | tt; slow | schematic and behavioural DCO, the same runs |
-| Ten-cycle transistor run: DCO cycles per reference cycle; first word; fine code move | 32 in each cycle, +5, +11 codes; 32 in each cycle, +1, +3 codes | tt; slow | schematic, the same runs |
-| `locked` (settling and ten-cycle runs together) | 1; 1 | tt; slow | the same runs |
-| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.09 mW + 12.30 mW = 68.4 mW; 47.69 mW + 12.29 mW = 60.0 mW | tt; slow | schematic; the logic's power is OpenSTA on the run's own port activity |
-| Stress: smallest margin of any device voltage to its card limit, 1719 devices | 0.097 V (TDC sampler 36, NMOS Vds 1.503 V); 0.186 V (the same device, 1.414 V) | tt; slow | schematic, the same runs |
-| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 16.5 %; 26.0 % | tt; slow | model and schematic, the same runs |
+| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 291, 4.80004 GHz, 123.0 kHz a code; 49, 324, 4.80005 GHz, 119.2 kHz; 20, 311, 4.80006 GHz, 125.6 kHz | tt; slow; fast | schematic, `loop` bench of the `.ci/run` of this landing |
+| Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 135 ps, 3 codes, 1; 155 ps, 2 codes, 1; 120 ps, 3 codes, 1 | tt; slow; fast | schematic and behavioural DCO, the same runs |
+| Ten-cycle transistor run: DCO cycles per reference cycle; first word; fine code move | 32 in each cycle, +5, +11 codes; 32 in each cycle, +1, +3 codes; 32 in each cycle, +10, +20 codes | tt; slow; fast | schematic, the same runs |
+| `locked` (settling and ten-cycle runs together) | 1; 1; 1 | tt; slow; fast | the same runs |
+| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.11 mW + 12.61 mW = 68.7 mW; 47.70 mW + 12.42 mW = 60.1 mW; 60.03 mW + 12.93 mW = 73.0 mW | tt; slow; fast | schematic; the logic's power is OpenSTA on the run's own port activity |
+| Stress: smallest margin of any device voltage to its card limit, 1721 devices | 0.098 V (TDC sampler 45, NMOS Vdb 1.502 V); 0.185 V (TDC sampler 36, NMOS Vds 1.415 V); 0.023 V (TDC sampler 43, NMOS Vdb 1.577 V) | tt; slow; fast | schematic, the same runs |
+| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 16.8 %; 25.6 %; 10.6 % | tt; slow; fast | model and schematic, the same runs |
 | Transistor FLL: error at start, last time outside 0.5 %, final error | −1.50 %, 62.1 µs, −450 ppm (mean of the last 10 µs) | tt | `make fll`: bridge and modulator as transistors, DCO and dividers behavioural |
 
-At fast, the `.ci/run` of this landing did not lock on transistors. The settling run settled (first error 120 ps, worst word over the last 64 cycles 3 codes, `settling_locked` 1), but the chip deck's presets put bank 20 at fine 418, 84 codes beyond the two free-running runs at 270 and 334, and the ten-cycle run started about 3000 ppm fast: its words fell from +5 to −24 codes and the fine code from 418 to 386, so `ten_cycle_sign_ok` and `locked` are 0. The same run's smallest stress margin is −0.109 V (CML divider transistor `xdivider.xqs5`, Vce 1.709 V), power 69.82 mW + 13.08 mW = 82.9 mW, and the agreement 10.7 %. Both `lock_corners` and `stress`, met at the first landing, fail at fast, so this CI run failed; see `signoff/pending` (`fast_preset`, `fast_divider_stress`).
+The chip deck starts the bandgap's inner nodes at the levels of a 1 µs run of the bandgap alone at the same corner, because the operating point of the whole deck at fast and −40 °C leaves the bandgap off; see `doc/failures.md`.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -80,11 +83,12 @@ The plot is from the settling run of the first closed loop at tt.
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Synthesised cells; area | 16,347 cells; 222,184 µm² | Yosys on the typical Liberty, `make -C logic synth` |
-| Pre-layout slack with a 5 % derate: setup; hold | +0.320 ns (slow), +3.152 ns (fast); +0.277 ns (slow), +0.118 ns (fast) | OpenSTA, `make -C logic timing` |
-| Power | 12.30 mW | OpenSTA with the ten-cycle run's activity at tt (above) |
+| Synthesised cells; area | 16,822 cells; 0.229 mm² | Yosys on the typical Liberty, `make -C logic synth` |
+| Pre-layout slack with a 5 % derate: setup; hold | +0.570 ns (slow), +3.152 ns (fast); +0.277 ns (slow), +0.118 ns (fast) | OpenSTA, `make -C logic timing` |
+| Power | 12.61 mW | OpenSTA with the ten-cycle run's activity at tt (above) |
 | Reset test: unknown outputs after reset | 0 | Icarus, `make -C logic reset` |
-| Smoke bench | 83 passed | Icarus, `make -C logic test` |
+| Smoke bench | 85 passed | Icarus, `make -C logic test` |
+| Logic bench around the model: failures | 12 (P limit, bank step and fitted β in the ±40 % gain cases; see `signoff/pending`) | cocotb and Icarus, `logic` bench of the `.ci/run` of this landing |
 
 ## Registers
 

@@ -108,9 +108,9 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 ## Loop model
 
-**The PFD keeps a pulse open through the divider restart.** When ``align`` rises while the reference lags clk_div by more than half a cycle, the detector still holds ``down`` as the divider stops. The restarting reference edge closes that pulse, and the first restarted clk_div edge opens a new one that only the next reference edge closes, so every word reads saturated and early. In the model about half of the reference phases at Pull-in and of the relocks after a holdover never locked. The PFD now takes ``align`` as a clear input: an a21oi gate in place of the reset NAND holds both flops reset while ``align`` is high, which covers the whole hold and restart. The pfd bench's clear run shows the open pulse falling 382 ps (fast) to 503 ps (tt) after the clear rises and neither output above 0.5 mV while it is held, and the reset pulse stays at 316 ps at fast. In the model with hand parameters at tt every Pull-in phase and every relock after a holdover now locks, the slowest in 7.1 µs.
+**The PFD keeps a pulse open through the divider restart.** When ``align`` rises while the reference lags clk_div by more than half a cycle, the detector still holds ``down`` as the divider stops. The restarting reference edge closes that pulse, and the first restarted clk_div edge opens a new one that only the next reference edge closes, so every word reads saturated and early. In the model about half of the reference phases at Pull-in and of the relocks after a holdover never locked. The PFD now takes ``align`` as a clear input: an a21oi gate in place of the reset NAND holds both flops reset while ``align`` is high, which covers the whole hold and restart. The pfd bench's clear run shows the open pulse falling 382 ps (fast) to 503 ps (tt) after the clear rises and neither output above 0.5 mV while it is held, and the reset pulse stays at 316 ps at fast. In the model every Pull-in phase now locks at every corner, and at tt every relock after a holdover too, the slowest case in 7.41 µs (model bench of the `.ci/run` of this landing, after the restart fix below).
 
-**Gain calibration trimmed the loop twice.** The trimmed gains were the written gains divided by the measured gain over a fixed nominal of 0.02 TDC codes per fine code, so gains that the host had already set for the part were reduced again, by 1.44 at tt and 1.78 at fast, and the bandwidth fell to 0.75 and 0.54 MHz. The reading was also 6 % high on the hand part, because the 32-cycle square dither locked a swing of 8 TDC codes to the converter's codes and the rounding at its turns never averaged. The calibration now sets the gains from the measured gain alone, dithers with halves of pseudo-random length (32 to 63 cycles), and reads within 0.5 % of the part's gain. On the fits of the last CI run the calibration case alone gives 1.044 MHz and 0.81 dB at tt, 0.967 MHz and 1.03 dB at slow, and 1.025 MHz and 1.09 dB at fast.
+**Gain calibration trimmed the loop twice.** The trimmed gains were the written gains divided by the measured gain over a fixed nominal of 0.02 TDC codes per fine code, so gains that the host had already set for the part were reduced again, by 1.44 at tt and 1.78 at fast, and the bandwidth fell to 0.75 and 0.54 MHz. The reading was also 6 % high on the hand part, because the 32-cycle square dither locked a swing of 8 TDC codes to the converter's codes and the rounding at its turns never averaged. The calibration now sets the gains from the measured gain alone, dithers with halves of pseudo-random length (32 to 63 cycles), and reads within 0.5 % of the part's gain. The model bench of the `.ci/run` of this landing gives 1.006 MHz and 1.22 dB at tt, 0.889 MHz and 1.17 dB at slow, and 0.975 MHz and 0.72 dB at fast.
 
 **Divider restart in the model ignored the output's delay.** The model keeps the DCO output's summed code-update delay apart from the tank phase. The divider restart timed its wait and its first rise from the tank phase and then added the whole delay. With the tt fits that delay reaches 8.75 ns after 750 µs, so after a holdover clk_div restarted 2.11 ns behind the reference, outside the converter's range. Every word saturated, Pull-in never armed in time, and the restarts after 63 saturated words walked the code four banks, about 16,000 ppm. The hand parameters have no code-update delay, which is why they relocked. The restart now counts from the output's phase, and a pytest case checks it after 20,000 code updates.
 
