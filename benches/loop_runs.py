@@ -87,8 +87,9 @@ def bias_start(setting):
     """Settled inner levels of the bandgap, from a run of the bandgap alone"""
     ngspice(setting, "bias", bias_deck(setting))
     vectors = read_raw(setting.folder / "bias.raw")
-    levels = {name[len("v(xbandgap."):-1]: float(values[-1]) for name, values in vectors.items()
-              if name.startswith("v(xbandgap.") and "." not in name[len("v(xbandgap."):-1]}
+    prefix = "v(xbandgap."
+    inner = {name[len(prefix):-1]: values for name, values in vectors.items() if name.startswith(prefix)}
+    levels = {net: float(values[-1]) for net, values in inner.items() if "." not in net}
     if not levels.get("a", 0.0) > 0.5:
         raise Failure(f"the bandgap alone did not start: its junction node reads {levels.get('a')} V")
     say("bandgap alone after 1 us: " + ", ".join(f"{net} {level:.3f} V" for net, level in sorted(levels.items())))

@@ -1056,6 +1056,8 @@ module smoke_bench;
         bit held;
         real used;
         real wanted;
+        real used_i;
+        real wanted_i;
         $display("-- gain calibration, TDC step %0.1f ps", step);
         reference_running = 1'b1;
         frequency_offset = 1.0e-4;
@@ -1081,6 +1083,8 @@ module smoke_bench;
         expected = $rtoi(4096.0 * (FINE_STEP * REF_PERIOD / step) / 0.02);
         used = real'(dut.used_p_mant) / real'(1 << dut.used_p_shift);
         wanted = 26.0 / 16.0 * 4096.0 / real'(dut.measured_gain);
+        used_i = real'(dut.used_i_mant) / real'(1 << dut.used_i_shift);
+        wanted_i = 18.0 / 2048.0 * 4096.0 / real'(dut.measured_gain);
         if (expect_error)
             check("calibration out of range keeps the defaults", dut.cal_error && !dut.calibrated
                   && dut.used_p_mant == gain_p_mant && dut.used_p_shift == gain_p_shift
@@ -1092,11 +1096,7 @@ module smoke_bench;
                   $sformatf("gain %0d, expected %0d, after %0d cycles", dut.measured_gain, expected, cycles));
             check("P gain trimmed within 6.25 %", used >= wanted * 0.9375 && used <= wanted * 1.0625,
                   $sformatf("%0d / 2^%0d = %f, wanted %f", dut.used_p_mant, dut.used_p_shift, used, wanted));
-            check("I gain trimmed within 6.25 %",
-                  real'(dut.used_i_mant) / real'(1 << dut.used_i_shift) >= 18.0 / 2048.0 * 4096.0
-                      / real'(dut.measured_gain) * 0.9375
-                  && real'(dut.used_i_mant) / real'(1 << dut.used_i_shift) <= 18.0 / 2048.0 * 4096.0
-                      / real'(dut.measured_gain) * 1.0625,
+            check("I gain trimmed within 6.25 %", used_i >= wanted_i * 0.9375 && used_i <= wanted_i * 1.0625,
                   $sformatf("%0d / 2^%0d", dut.used_i_mant, dut.used_i_shift));
             check("P limit and bank step in codes of the measured gain and a 5.9 ps converter step",
                   dut.used_p_limit == (115706 + dut.measured_gain / 2) / dut.measured_gain
