@@ -245,3 +245,60 @@ def modulator_noise(setting, name, count, baseband_hz):
     lines += ["rusage all", ".endc"]
     deck = "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbp_1"])
     return deck, files
+
+
+# Start-up
+
+def enable_edge():
+    """Enable from the logic: a source edge into sg13g2_buf_1, rising from 0.1 ns"""
+    return ["Vbench bench 0 {vdd}", "Venable enable_source 0 pwl(0 0 0.1n 0 0.2n {vdd})",
+            "Xenable bandgap_enable enable_source bench 0 sg13g2_buf_1"]
+
+
+def bias_ramp(setting, name, stop_s):
+    """The bandgap alone enabled from its off state, each output into the diode input of its block"""
+    lines = ["Vvdd vdd 0 {vdd}", "Vvcc vcc 0 {vcc}", *enable_edge(),
+             "Xbandgap bandgap_enable ibias_dco ibias_div ibias_buf vcc vdd 0 bandgap",
+             "Vsense ibias_dco diode_dco 0", "XQdco diode_dco diode_dco 0 0 npn13G2",
+             "XQdiv ibias_div ibias_div 0 0 npn13G2", "XQbuf ibias_buf ibias_buf 0 0 npn13G2",
+             ".control", "set num_threads=1", "set filetype=binary", f"tran 0.2n {stop_s:.4e}",
+             f"write {name}.raw i(vsense) v(bandgap_enable)", "rusage all", ".endc"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1"]), f"{name}.raw"
+
+
+def start_up(setting, name, bank, fine, stop_s, seed_density, seed=1):
+    """The bandgap enabled from its off state, biasing the DCO with its coil and loads as in the chip deck
+
+    The operating point has enable low, so the bandgap, the core and the divider start off. A noiseless run
+    keeps the symmetric tank still, so a current of the coil's thermal noise density (A/rtHz) across the tank
+    seeds the start, white to 10 GHz, from the random seed given; the transistors' own noise would start it
+    sooner. The run keeps the 4 ps maximum step of the DCO fits, because at 25 and 50 ps the step control
+    stopped on a too-small step as the tank grew, at tt and at fast, with and without KLU.
+    """
+    sample_s = 50e-12
+    lines = [
+        "Vvdd vdd 0 {vdd}", "Vvcc vcc 0 {vcc}", *enable_edge(),
+        "Xbandgap bandgap_enable ibias_dco ibias_div ibias_buf vcc vdd 0 bandgap",
+        "Xcoil tank_p tank_n vcc 0 coil q=12",
+        "Xdco tank_p tank_n " + " ".join(f"bank{bit}" for bit in reversed(range(6))) + " "
+        + " ".join(f"fine{bit}" for bit in reversed(range(9))) + " ibias_dco vcc vdd 0 dco_core",
+        "XWiredividerp tank_p 0 cparasitic c=10f", "XWiredividern tank_n 0 cparasitic c=10f",
+        "XWirebufferp tank_p 0 cparasitic c=10f", "XWirebuffern tank_n 0 cparasitic c=10f",
+        "Xdivider tank_p tank_n divider_p divider_n ibias_div vcc 0 cml_divider",
+        "Xconverter divider_p divider_n clock24 vdd 0 cml_to_cmos",
+        "Xtspc tspc_clock clock24 vdd 0 sg13g2_inv_2", "Xclockwire clock24 0 cparasitic c=5f",
+        "Xbuffer tank_p tank_n clock_p clock_n ibias_buf vcc 0 clock_buffer",
+        f'.include "{ROOT / "benches/adc_load.spice"}"', "Xadc clock_p clock_n 0 adc_load",
+        f"Iseed tank_p tank_n dc 0 trnoise({seed_density / (2 * sample_s) ** 0.5:.4e} {sample_s:.4e} 0 0)",
+    ]
+    # hold the code pins through 1 k of source resistance
+    for label, value, width in (("bank", bank, 6), ("fine", fine, FINE_BITS)):
+        for bit, level in enumerate(bits_of(value, width)):
+            lines += [f"V{label}{bit} {label}{bit}_source 0 {{vdd*{level}}}",
+                      f"XR{label}{bit} {label}{bit}_source {label}{bit} 0 rppd w=1u l=3.6u"]
+    lines += [".save v(bandgap_enable) v(tank_p) v(tank_n) v(clock24)", ".control", "set num_threads=1",
+              f"set rndseed={seed}", "set filetype=binary", f"tran 4p {stop_s:.6e} 0 4p",
+              "let tank = v(tank_p) - v(tank_n)", f"write {name}.raw v(bandgap_enable) tank v(clock24)", "rusage all",
+              ".endc"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_inv_2"]), f"{name}.raw"
+

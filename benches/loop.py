@@ -20,8 +20,9 @@ LOCK_CODES = 4
 LOCK_CYCLES = 64
 STEP_S = 100e-12
 
-# Length of the settling run: the step settles and the lock window of 64 cycles follows
-SETTLING_S = 0.8e-6
+# Length of the settling run, 104 reference cycles: the step settles within about 40 cycles at slow, and
+# the lock window of 64 cycles follows
+SETTLING_S = 0.7e-6
 
 # The model's phase step runs on the transistor runs' gains and limits
 PHASE_STEP_REGISTERS = {name: CONFIGURATION[name] for name in
@@ -53,7 +54,8 @@ def plot(settling, path, corner):
     axes[1].set_ylabel("TDC word (codes)")
     axes[1].set_xlabel("time (us)")
     axes[1].grid(True)
-    figure.suptitle(f"Settling run at {corner}: reference edge 100 ps early; behavioural DCO and dividers,\n"
+    step_ps = settling["error_s"][0] * 1e12
+    figure.suptitle(f"Settling run at {corner}: reference edge {step_ps:.0f} ps early; behavioural DCO and dividers,\n"
                     "transistor PFD and TDC, logic under d_cosim", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -85,20 +87,23 @@ def run_model(setting):
 def model_fits(setting):
     import model.fits
 
-    # skip the DCO's phase noise, which only the jitter estimate of the model bench needs
+    # skip the DCO's phase noise and start-up, which only the model bench's jitter and acquisition need
     say("agreement: fitting the blocks")
-    return model.fits.measure(setting, phase_noise_at_tt=False)
+    return model.fits.measure(setting, phase_noise_at_tt=False, start_up=False)
 
 
 def agreement(params, setting, settling):
     """The model's phase error per cycle after the step against the settling run's, on this corner's fits"""
     import model
 
+    # The model takes the step that the run's PFD saw, its first phase error, since the two kit buffers of
+    # the clock and reference paths do not delay their edges equally
     cycles = len(settling["error_s"])
-    predicted = np.asarray(model.phase_step(params, setting.folder, step_s=STEP_S, cycles=cycles,
+    step = float(settling["error_s"][0])
+    predicted = np.asarray(model.phase_step(params, setting.folder, step_s=step, cycles=cycles,
                                             registers=PHASE_STEP_REGISTERS), dtype=float)
     say(f"model phase errors (ps) {np.round(predicted * 1e12, 1).tolist()}")
-    return step_error_pct(settling["error_s"], predicted, STEP_S)
+    return step_error_pct(settling["error_s"], predicted, step)
 
 
 def report_settling(setting, settling):

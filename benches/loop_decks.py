@@ -21,6 +21,7 @@ CONFIGURATION = {
 
 # Logic output delay, clock to pin, from the kit's typical flop and an output buffer
 LOGIC_DELAY_S = 300e-12
+CLOCK_PATH_EXCESS_S = 35e-12
 
 THERM = [f"therm{bit}" for bit in range(64)]
 CONVERTER_INPUTS = {"clk_div_0": "clk_div", "ref_in_0": "ref", "resetb_0": "resetb", "sign_0": "sign", "done_0": "done",
@@ -212,9 +213,11 @@ def settling_deck(setting, table, bank, fine, step_s, stop_s):
     first_reference = 2e-9
     lines = supplies(setting, analog=False) + reference(first_reference) + reset_release() + bridges(setting)
     ties = {"enable": 1, "start_locked": 1, "stored_setpoint": 0, "mod_bit": 0, "timeout": 0}
-    # The model's edge crosses mid-supply a quarter of the bridge's rise after it fires
-    library = clock_library(setting, table, first_reference + step_s - 12.5e-12, tuned(table, bank, fine),
-                            "settling")
+    # The model's edge crosses mid-supply a quarter of the bridge's rise after it fires. Fire it 35 ps earlier
+    # too, since the clock's kit buffer, driven from the bridge's 50 ps edge, brought clk_div 20 to 54 ps
+    # later than the reference's buffer brought ref (settling runs at fast and slow, 0.8 us runs)
+    library = clock_library(setting, table, first_reference + step_s - 12.5e-12 - CLOCK_PATH_EXCESS_S,
+                            tuned(table, bank, fine), "settling")
     lines += logic(setting, CONVERTER_INPUTS | {"clk_div_0": None}, ties, {"align_0": "align"},
                    {"stored_bank": bank, "stored_fine": fine}, library)
     lines += ["* divided clock into the converter through a kit buffer", "Aclock_out [model_clock] [clock_logic] from_logic",

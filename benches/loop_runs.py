@@ -1,5 +1,6 @@
 """Avert closed-loop runs"""
 
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 
@@ -18,13 +19,23 @@ WORD_BUS = code_list("word", 8)
 FINE_BUS = code_list("fine", 9)
 
 
-def measure_dco(setting, codes, name):
-    """Frequency of each (bank, fine) on the dco bench's hookup"""
-    text = ngspice(setting, name, dco_deck(setting, codes))
-    try:
-        return read_codes(text, codes)
-    except MeasureError as error:
-        raise Failure(f"{error}; see {setting.folder / (name + '.log')}") from None
+def measure_dco(setting, codes, name, parts=3):
+    """Frequency of each (bank, fine) on the dco bench's hookup, in parts run side by side"""
+    chunks = [codes[index::parts] for index in range(parts) if codes[index::parts]]
+
+    def run(index):
+        part = f"{name}_{index}"
+        text = ngspice(setting, part, dco_deck(setting, chunks[index]))
+        try:
+            return read_codes(text, chunks[index])
+        except MeasureError as error:
+            raise Failure(f"{error}; see {setting.folder / (part + '.log')}") from None
+
+    found = {}
+    with ThreadPoolExecutor(len(chunks)) as pool:
+        for result in pool.map(run, range(len(chunks))):
+            found.update(result)
+    return found
 
 
 def fit(setting):
@@ -115,8 +126,9 @@ def free_running(setting, bank, fine, bias):
 def presets(setting, bank, fine, bias):
     """Preset fine code and fine gain from two free-running runs of the chip deck either side of the fitted code"""
     low_fine, high_fine = max(0, fine - 32), min(FINE_TOP, fine + 32)
-    runs = {low_fine: free_running(setting, bank, low_fine, bias),
-            high_fine: free_running(setting, bank, high_fine, bias)}
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {code: pool.submit(free_running, setting, bank, code, bias) for code in (low_fine, high_fine)}
+        runs = {code: job.result() for code, job in jobs.items()}
     preset, hertz, gain = fine_preset(low_fine, runs[low_fine][0], high_fine, runs[high_fine][0], TARGET_HZ, FINE_TOP)
 
     # Measure once more at a preset far outside the two runs, and take the two runs nearest to it

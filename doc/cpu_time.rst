@@ -293,3 +293,38 @@ finished last, its settling run 3969 s after it started. The 90-minute aim was n
 runs beside it and the late start of the ``loop`` bench account for part of the excess, and a run
 with the ``loop`` bench listed first has not been made.
 
+Shorter loop bench
+------------------
+
+The settling run now lasts 0.7 µs, 104 reference cycles, and fires its clock 35 ps earlier, so that its
+step comes nearer to 100 ps. The DCO fit runs in three parts side by side, and the two free-running runs
+run side by side. The ``loop`` bench at slow, run alone with ``signoff sim signoff/avert.toml loop
+--corner slow`` beside three helpers' model runs (load about 8 on 8 cores), took 62 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 24 18
+
+   * - Run
+     - Corner
+     - CPU
+     - Points
+   * - DCO fit, coarse and near the target, three parts each
+     - slow
+     - 29 to 31 s and 58 to 60 s a part (45 s and 84 s of wall time)
+     -
+   * - Free-running runs for the presets, side by side
+     - slow
+     - 292 s and 297 s (358 s of wall time)
+     - 3064 and 3111
+   * - Ten-cycle run
+     - slow
+     - 1854 s (2016 s of wall time)
+     - 21713
+   * - Settling run, 0.7 µs
+     - slow
+     - 2985 s (3243 s of wall time)
+     - 49287 (60.6 ms a point)
+
+The settling run at slow settled within four codes 36 cycles after the step, which leaves four cycles
+to spare before the 64-cycle lock window; the first phase error was 119.5 ps and the agreement 5.59 %.

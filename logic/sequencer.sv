@@ -54,6 +54,8 @@ module sequencer (
     logic       next_after_holdover;
     logic [2:0] settle;
     logic       armed;
+    logic       slip_restart;
+    logic       slipping;
 
     // Synchronise the divider timeout
     always_ff @(posedge clk or negedge reset_n) begin
@@ -92,6 +94,7 @@ module sequencer (
         monitor_restart     = 1'b0;
         coarse_start        = 1'b0;
         start_pull_in       = 1'b0;
+        slip_restart        = 1'b0;
 
         case (mode)
             OFF: begin
@@ -140,8 +143,9 @@ module sequencer (
                 end else if (armed && saturated && saturated_run == SATURATED_LIMIT) begin
                     // Restart a reference that stays present but out of range,
                     // keeping the entry codes
-                    next_mode   = PULL_IN;
-                    load_filter = 1'b1;
+                    next_mode    = PULL_IN;
+                    load_filter  = 1'b1;
+                    slip_restart = 1'b1;
                 end
             end
 
@@ -184,6 +188,7 @@ module sequencer (
             after_holdover <= 1'b0;
             settle         <= '0;
             armed          <= 1'b0;
+            slipping       <= 1'b0;
         end else begin
             mode           <= next_mode;
             after_holdover <= next_after_holdover;
@@ -201,10 +206,16 @@ module sequencer (
                 settle <= settle - 3'd1;
             end
 
-            // Arm the freeze on the first unsaturated word after the restart
+            // Arm the freeze on the first unsaturated word after the restart. After a restart
+            // for a reference out of range, saturated words keep driving the filter, so the
+            // integral path walks toward the reference frequency instead of starting again.
+            if (start_pull_in || next_mode != PULL_IN)
+                slipping <= 1'b0;
+            else if (slip_restart)
+                slipping <= 1'b1;
             if (start_align || next_mode != PULL_IN)
                 armed <= 1'b0;
-            else if (pi_run && !saturated)
+            else if (pi_run && !saturated && !slipping)
                 armed <= 1'b1;
 
             // Count saturated words in Lock and in armed Pull-in

@@ -20,6 +20,12 @@ LOCKED_CYCLES = 256
 LEARNING_LIMIT_S = 600e-6
 RELOCK_LIMIT_S = 150e-6
 WRONG_PPM = 1000.0
+RECENTRE_MEAN_CYCLES = 32
+RAMP_STEP_S = 1e-6
+
+# Two averages of the setpoint learning (16 readings of 256 bridge bits at clk_div / 16) and one reading,
+# so that a whole average lies inside the hold
+FRESH_SETPOINT_S = (2 * 16 + 1) * 256 * 16 * PERIOD
 
 
 # Reset the logic, write the host settings with enable low, start the loop
@@ -56,7 +62,7 @@ def summary(bench, start=0):
 
 def host_settings(params, job):
     return host.settings(params, stored=job.get("stored", True), start_locked=job.get("start_locked", False),
-                         bank=job.get("bank"), fine=job.get("fine"))
+                         bank=job.get("bank"), fine=job.get("fine"), trim_c=job.get("trim_c"))
 
 
 # Run until a condition holds at a falling edge, or a time limit
@@ -268,6 +274,8 @@ async def learn(dut, params, job, rng):
 # Lock, learn the setpoint, then run a list of holdover events one after another. A loop that does not
 # relock is started again and learns again, so that one failure leaves the later events their measure.
 async def holdover_chain(dut, params, job):
+    if job.get("error"):
+        raise RuntimeError(job["error"])
     rng = random.Random(job.get("seed", 1))
     bench, learned_at = await learn(dut, params, job, rng)
     locked_start = len(bench.errors)
@@ -314,19 +322,37 @@ async def read_register(bench, registers, name):
     return task.result()
 
 
-# Drift the part's temperature in Lock until the bank re-centres, then lose the reference some cycles later
+# Ramp the part's temperature in Lock to a few codes short of the re-centring threshold, hold it there until
+# a setpoint is learned wholly at that temperature, then ramp on until the bank re-centres and lose the
+# reference some cycles later. The hold keeps the fast ramp's bridge drift out of the learned setpoint,
+# as a part drifting at a real rate would.
 async def recenter_event(bench, params, job, rng):
     start_bank = bench.banks[-1]
-    base = bench.oscillator.temp_c
-    ramp_start = bench.now
-    rising_code = params.dco_tc_ppm_per_c < 0
-    heat = (bench.fines[-1] >= 256) == rising_code
-    rate = job["ramp_c_per_us"] * (1 if heat else -1)
-    bench.temperature = lambda time: base + rate * (time - ramp_start) * 1e6
-    moved = await run_until(bench, lambda b: b.banks[-1] != start_bank, job.get("ramp_limit_s", 300e-6))
-    if not moved:
-        raise RuntimeError(f"the bank did not re-centre in Lock: bank {bench.banks[-1]}, fine {bench.fines[-1]}, "
-                           f"mode {MODE_NAMES.get(bench.modes[-1])}, {bench.oscillator.temp_c:.1f} C")
+    if start_bank != job["bank"]:
+        raise RuntimeError(f"the bank re-centred before the ramp, from {job['bank']} to {start_bank}")
+    low, high = job["range_c"]
+    toward = 1 if job["hold_code"] > 256 else -1
+    limit = (high - low) / abs(job["ramp_c_per_us"]) * 1e-6
+
+    def state():
+        return (f"bank {bench.banks[-1]}, fine {bench.fines[-1]}, mode {MODE_NAMES.get(bench.modes[-1])}, "
+                f"{bench.oscillator.temp_c:.1f} C")
+
+    # Ramp to the hold code, checking between steps so that the clock may run by itself
+    near = (lambda b: b.banks[-1] != start_bank
+            or toward * (np.mean(b.fines[-RECENTRE_MEAN_CYCLES:]) - job["hold_code"]) >= 0)
+    if not await ramp_until(bench, job, near, limit, step=RAMP_STEP_S) or bench.banks[-1] != start_bank:
+        raise RuntimeError(f"the fine code did not reach {job['hold_code']} in the bank it locked in: {state()}")
+    hold_c = bench.oscillator.temp_c
+
+    # Hold for two whole averages of the setpoint learning
+    await bench.run(bench.now + FRESH_SETPOINT_S)
+    if bench.banks[-1] != start_bank:
+        raise RuntimeError(f"the bank re-centred while the temperature was held: {state()}")
+
+    # Ramp on, edge by edge, until the bank re-centres
+    if not await ramp_until(bench, job, lambda b: b.banks[-1] != start_bank, limit):
+        raise RuntimeError(f"the bank did not re-centre in Lock: {state()}")
     index = len(bench.banks) - 1
     recentre_time = bench.times[index]
     hold = bench.oscillator.temp_c
@@ -334,9 +360,27 @@ async def recenter_event(bench, params, job, rng):
     delay = max(0, job["recenter_cycles"] - (len(bench.times) - 1 - index))
     event = {"name": job["name"], "delay_cycles": delay, "keep_trace": job.get("keep_trace", False)}
     result = await holdover_event(bench, params, event, rng)
-    result["recentre_time"] = recentre_time
-    result["recentre_c"] = hold
+    result.update({"recentre_time": recentre_time, "recentre_c": hold, "hold_c": hold_c,
+                   "recentre_bank": bench.banks[index]})
     return result
+
+
+# Ramp the temperature, clipped to the part's range, until a condition holds at a falling edge, or at the
+# end of a step; the temperature then stays
+async def ramp_until(bench, job, condition, limit, step=None):
+    low, high = job["range_c"]
+    base, begin, rate = bench.oscillator.temp_c, bench.now, job["ramp_c_per_us"]
+    bench.temperature = lambda time: min(max(base + rate * (time - begin) * 1e6, low), high)
+    if step is None:
+        reached = await run_until(bench, condition, limit)
+    else:
+        reached = condition(bench)
+        while not reached and bench.now < begin + limit:
+            await bench.run(bench.now + step)
+            reached = condition(bench)
+    hold = bench.oscillator.temp_c
+    bench.temperature = lambda time, value=hold: value
+    return reached
 
 
 KINDS = {"phase_step": phase_step, "trimmed_step": trimmed_step, "acquire": acquire,

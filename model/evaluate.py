@@ -4,6 +4,7 @@ import concurrent.futures
 import importlib
 import json
 import math
+import os
 import pathlib
 import resource
 
@@ -20,6 +21,16 @@ STEP_CYCLES = 400
 LOCKED_CYCLES = 4096
 RESPONSE_CYCLES = 2048
 RESTART_OFFSETS_S = (-417e-12, 0.0, 417e-12)
+SESSIONS = 4
+
+# Re-centring cases: the rule acts within 32 codes of an end; each case locks 32 codes short of it, out of
+# reach of the Pull-in overshoot and the gain calibration's dither, holds 2 codes short while a setpoint is
+# learned, then ramps on across it, all inside the part's range
+PART_RANGE_C = (-40.0, 125.0)
+RECENTRE_MARGIN = 32
+RECENTRE_START_CODES = 32
+RECENTRE_HOLD_CODES = 2
+RECENTRE_RAMP_C_PER_US = 0.2
 
 
 # Parameters from a JSON file of the same fields
@@ -40,6 +51,49 @@ def _bank_step_codes(params, bank):
 def _stored_codes(params):
     from .host import codes_for
     return codes_for(params, TARGET_HZ)
+
+
+# Fine code that puts the DCO on the target in a bank at a temperature
+def fine_for(params, bank, temp_c):
+    drift = 1 + params.dco_tc_ppm_per_c * 1e-6 * (temp_c - params.temp_c)
+    gain, curvature = params.fine_hz_per_code[bank], params.curvature_hz
+    error = TARGET_HZ / drift - params.bank_hz[bank]
+    offset = error / gain if not curvature else (-gain + math.sqrt(gain ** 2 + 4 * curvature * error)) / (2 * curvature)
+    return 256 + offset
+
+
+# Temperature at which a fine code of a bank puts the DCO on the target
+def temperature_for(params, bank, fine):
+    offset = fine - 256
+    nominal = params.bank_hz[bank] + params.fine_hz_per_code[bank] * offset + params.curvature_hz * offset ** 2
+    return params.temp_c + (TARGET_HZ / nominal - 1) / (params.dco_tc_ppm_per_c * 1e-6)
+
+
+# Start of the re-centring cases: the ramp runs from the trim towards the middle of the part's range, and
+# the bank is the one whose start and crossing both lie inside it, starting nearest the trim
+def recentre_start(params):
+    low, high = PART_RANGE_C
+    heat = params.temp_c < 0.5 * (low + high)
+    rising = heat == (params.dco_tc_ppm_per_c < 0)
+    threshold = 511 - RECENTRE_MARGIN + 0.5 if rising else RECENTRE_MARGIN - 0.5
+    toward = 1 if rising else -1
+    choices = []
+    for bank in sorted(params.bank_hz):
+        if bank + toward not in params.bank_hz:
+            continue
+        start_code = threshold - toward * RECENTRE_START_CODES
+        start_c = temperature_for(params, bank, start_code)
+        cross_c = temperature_for(params, bank, threshold)
+        if low <= min(start_c, cross_c) and max(start_c, cross_c) <= high and (cross_c > start_c) == heat:
+            choices.append((abs(start_c - params.temp_c), bank, start_c, cross_c))
+    if not choices:
+        raise ValueError("no bank re-centres inside the part's range at this corner's fits")
+    _, bank, start_c, cross_c = min(choices)
+    fine = int(round(fine_for(params, bank, start_c)))
+    return {"bank": bank, "fine": fine, "temp_c": round(float(start_c), 2), "trim_c": round(float(start_c), 2),
+            "hold_code": int(round(threshold - toward * RECENTRE_HOLD_CODES)),
+            "ramp_c_per_us": RECENTRE_RAMP_C_PER_US * (1 if heat else -1), "range_c": PART_RANGE_C,
+            "expected_c": round(float(cross_c), 2)}
 
 
 # Cases of acquisition and phase lock
@@ -78,8 +132,6 @@ def loop_jobs(params):
 
 # Holdover events after one learned setpoint
 def holdover_jobs(params):
-    bank, fine = _stored_codes(params)
-    step = _bank_step_codes(params, bank)
     first = [{"name": f"loss_phase{k}", "phase": k / 8, "delay_cycles": 3 * k + 1} for k in range(8)]
     first += [{"name": "late_last_edge", "late_s": 376e-12}, {"name": "runt", "runt": True}]
     first += [{"name": f"return_{offset:g}ppm", "return_after_s": 50e-6, "return_offset_ppm": offset}
@@ -91,23 +143,42 @@ def holdover_jobs(params):
     second += [{"name": "second_loss_in_pull_in", "return_after_s": 30e-6, "second_loss_cycles": 20}]
     jobs = [{"kind": "holdover_chain", "name": "holdover_chain", "seed": 5, "events": first},
             {"kind": "holdover_chain", "name": "dropout_chain", "seed": 6, "events": second}]
+    try:
+        start = recentre_start(params)
+    except ValueError as error:
+        start = {"error": str(error)}
     for cycles in (1, 6, 11, 16):
-        jobs.append({"kind": "holdover_chain", "name": f"recentre_{cycles}", "seed": 20 + cycles,
-                     "bank": bank - 1, "fine": int(round(fine + step)), "temp_c": params.temp_c + 20,
-                     "recenter_cycles": cycles, "ramp_c_per_us": 0.2})
+        jobs.append(dict(start, kind="holdover_chain", name=f"recentre_{cycles}", seed=20 + cycles,
+                         recenter_cycles=cycles))
     return jobs
 
 
-def _sessions(params):
-    holdover = holdover_jobs(params)
-    return {"model_loop": loop_jobs(params) + holdover[1:2] + holdover[2:4],
-            "model_holdover": holdover[:1] + holdover[4:]}
+# Simulated time of a job, to share the jobs out between sessions
+def simulated_s(job):
+    if job["kind"] == "holdover_chain":
+        return 600e-6 + 235e-6 * len(job.get("events", ())) + (1.4e-3 if job.get("recenter_cycles") else 0.0)
+    if job["kind"] == "trimmed_step":
+        return 190e-6
+    return job.get("duration_s", 0.0) + job.get("after_loss_s", 0.0)
 
 
-# Run the sessions side by side, two at most
+# Share the jobs out, longest first, each to the session with the least simulated time so far; a job's
+# result does not depend on its session or place
+def _sessions(params, count=SESSIONS):
+    jobs = loop_jobs(params) + holdover_jobs(params)
+    loads = [0.0] * count
+    shares = [[] for _ in range(count)]
+    for index in sorted(range(len(jobs)), key=lambda k: -simulated_s(jobs[k])):
+        session = loads.index(min(loads))
+        loads[session] += simulated_s(jobs[index])
+        shares[session].append(index)
+    return {f"model_cases{session}": [jobs[k] for k in sorted(share)] for session, share in enumerate(shares) if share}
+
+
+# Run the sessions side by side
 def simulate_all(params, folder, sessions):
     simulate.build(folder)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(sessions)) as pool:
         futures = {name: pool.submit(simulate.run, folder, params, jobs, name, False)
                    for name, jobs in sessions.items()}
         results = {}
@@ -295,7 +366,9 @@ class Figures(dict):
 def evaluate(params: Parameters, folder: pathlib.Path) -> dict:
     folder = pathlib.Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results = simulate_all(params, folder, _sessions(params))
+    # Take fewer sessions where AVERT_MODEL_SESSIONS asks, on a machine shared with other runs
+    count = int(os.environ.get("AVERT_MODEL_SESSIONS", SESSIONS))
+    results = simulate_all(params, folder, _sessions(params, count))
     values = figures_from(params, results, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = Figures((key, value) for key, value in values.items() if key != "cases")

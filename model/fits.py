@@ -42,6 +42,15 @@ MODULATOR_SETTLE = 2
 MODULATOR_CYCLES = 12
 NOISE_HARMONICS = 9
 NOISE_BASEBAND_HZ = 10e3
+START_FRACTION = 0.9
+BIAS_TOLERANCE = 0.01
+BIAS_STOP_S = 1e-6
+# Run past the bias settling long enough for the tank's settled cycles
+START_MARGIN_S = 12e-9
+# Parallel loss of the 1 nH coil at Q = 12 and 4.8 GHz, whose thermal noise seeds the start
+COIL_PARALLEL_OHM = 12 * 2 * math.pi * 4.8e9 * 1e-9
+SETTLED_CYCLES = 20
+FIRST_CYCLES = 10
 
 
 def say(text):
@@ -166,6 +175,67 @@ def update_figures(times, shifts, events, reference, fraction_per_code, stop_s, 
         raise MeasureError("the code step did not raise the frequency")
     instant = (level - intercept) / slope
     return {"disturbances_s": disturbances, "delay_s": float(instant - when), "fraction": float(-slope)}
+
+
+# Start-up
+
+def cycle_peaks(time, tank, rises):
+    """Largest |tank| in each cycle between neighbouring rises"""
+    time, tank = np.asarray(time, dtype=float), np.abs(np.asarray(tank, dtype=float))
+    starts = np.searchsorted(time, rises)
+    return np.maximum.reduceat(tank, starts)[:-1]
+
+
+def bias_settle(time, bias, tolerance=BIAS_TOLERANCE):
+    """Time after which the bias stays within tolerance of its last value, which the last fifth must hold"""
+    time, bias = np.asarray(time, dtype=float), np.asarray(bias, dtype=float)
+    if time.ndim != 1 or time.shape != bias.shape or len(time) < 10:
+        raise MeasureError("the bias run needs equal time and current vectors of ten or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(bias))):
+        raise MeasureError("the bias run holds a value that is not finite")
+    final = bias[-1]
+    if not final > 0:
+        raise MeasureError(f"the bandgap gives {final:.3g} A, it did not start")
+    error = np.abs(bias / final - 1)
+    if np.max(error[time >= 0.8 * time[-1]]) > tolerance / 4:
+        raise MeasureError("the bias still moves in the last fifth of the run")
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0:
+        raise MeasureError("the bias is settled from the start, so the run did not start from the off state")
+    return float(time[outside[-1] + 1])
+
+
+def start_figures(time, tank, enable, vdd, fraction=START_FRACTION, settled_cycles=SETTLED_CYCLES,
+                  first_cycles=FIRST_CYCLES):
+    """Start of the tank after enable, its settled amplitude, and the frequency error of its first cycles
+
+    The tank has settled when the mean amplitude of the last settled_cycles cycles is within 2 % of the
+    settled_cycles before them. The start is the rise that ends the first cycle reaching fraction of the settled
+    amplitude with no later cycle below it, counted from enable's rise at mid-supply; the first cycles follow it.
+    """
+    enables = crossings(time, enable, vdd / 2, "rise")
+    if len(enables) != 1:
+        raise MeasureError(f"enable rises {len(enables)} times")
+    rises = crossings(time, tank, 0.0, "rise")
+    rises = rises[rises > enables[0]]
+    if len(rises) < 2 * settled_cycles + first_cycles + 2:
+        raise MeasureError(f"{len(rises)} tank cycles after enable, too few to see a start")
+    peaks = cycle_peaks(time, tank, rises)
+    settled = float(np.mean(peaks[-settled_cycles:]))
+    before = float(np.mean(peaks[-2 * settled_cycles:-settled_cycles]))
+    if not settled > 0 or abs(before / settled - 1) > 0.02:
+        raise MeasureError(f"the tank amplitude still moves at the end of the run: {before:.4g} V, then "
+                           f"{settled:.4g} V")
+    below = np.nonzero(peaks < fraction * settled)[0]
+    if len(below) == 0:
+        raise MeasureError("the tank oscillates at full amplitude from enable on")
+    first = below[-1] + 2
+    if first + first_cycles >= len(rises) - 2 * settled_cycles:
+        raise MeasureError("the tank reaches its amplitude too late to take its first cycles")
+    settled_hz = edge_frequency(rises[-settled_cycles - 1:])
+    first_hz = edge_frequency(rises[first:first + first_cycles + 1])
+    return {"start_s": float(rises[first] - enables[0]), "amplitude_v": settled,
+            "first_error": float(first_hz / settled_hz - 1), "settled_hz": float(settled_hz)}
 
 
 # Converter
@@ -395,6 +465,37 @@ def dco_run(setting, name, codes, stop_s, start_s, temperature=None):
     return {code: tank_frequency(*raw_tank(setting.folder / file), start_s) for code, file in files.items()}
 
 
+def start_run(setting, bank):
+    """DCO start after enable, in a run that stops once the bandgap alone has settled
+
+    The bandgap alone runs first, a few seconds of CPU, so that the start-up run with the tank, which costs
+    2 to 3 s of CPU a nanosecond, ends soon after the bias settles at every corner. The run stops half a 2 ps step
+    off the grid of whole nanoseconds, because a run that ended on a noise sample stopped on a too-small step.
+    """
+    deck, file = fit_decks.bias_ramp(setting, "fit_bias", BIAS_STOP_S)
+    ngspice(setting, "fit_bias", deck)
+    bias = read_raw(setting.folder / file)
+    settled_s = bias_settle(bias["time"], bias["i(vsense)"])
+    enable_s = crossings(bias["time"], node_voltage(bias, "bandgap_enable"), setting.vdd / 2, "rise")[0]
+
+    # start the tank from the coil's thermal noise
+    density = math.sqrt(4 * 1.380649e-23 * (setting.temp + 273.15) / COIL_PARALLEL_OHM)
+    for seed in (1, 2):
+        stop_s = math.ceil((settled_s + START_MARGIN_S) * 1e9) * 1e-9 + 1e-12
+        deck, file = fit_decks.start_up(setting, "fit_startup", bank, FINE_MID, stop_s, density, seed)
+        try:
+            ngspice(setting, "fit_startup", deck)
+            break
+        except Failure as error:
+            if seed == 2 or "Timestep too small" not in str(error):
+                raise
+            say(f"the start-up run stopped on a too-small step; running it again with another noise seed ({error})")
+    vectors = read_raw(setting.folder / file)
+    figures = start_figures(vectors["time"], node_voltage(vectors, "tank"), node_voltage(vectors, "bandgap_enable"),
+                            setting.vdd)
+    return figures | {"bias_settled_s": settled_s - enable_s, "bias_a": float(bias["i(vsense)"][-1])}
+
+
 def clock_to_output(vectors, vdd):
     """Delay of the code register flop from its clock's rise to its output's, both at mid-supply"""
     clock = crossings(vectors["time"], node_voltage(vectors, "register_clock"), vdd / 2, "rise")
@@ -502,8 +603,12 @@ def noise_run(setting):
 
 # Corner fit
 
-def measure(setting, phase_noise_at_tt=True):
-    """Parameters of the loop model at the setting's corner, every figure from this corner's runs"""
+def measure(setting, phase_noise_at_tt=True, start_up=True):
+    """Parameters of the loop model at the setting's corner, every figure from this corner's runs
+
+    Without start_up the start-up run, several minutes of CPU, is left out, and the parameters start the DCO
+    at enable with no source for dco_start_s.
+    """
     sources = {}
     # Step the temperature inward from the corner, so the second run stays within -40 to 125 C
     temperature_step = TEMPERATURE_STEP_C if setting.temp + TEMPERATURE_STEP_C <= 125 else -TEMPERATURE_STEP_C
@@ -527,6 +632,7 @@ def measure(setting, phase_noise_at_tt=True):
             near = [bank for bank in range(centre - 1, centre + 2) if 0 <= bank < BANKS]
             say(f"coarse banks {', '.join(f'{bank}: {hertz / 1e9:.4f} GHz' for bank, hertz in coarse.items())}; "
                 f"centre bank {centre}")
+            start_job = pool.submit(start_run, setting, centre) if start_up else None
             banks_job = pool.submit(dco_run, setting, "fit_dco_banks", [(bank, FINE_MID) for bank in near],
                                     3.202e-9, 0.8e-9)
             fine_job = pool.submit(dco_run, setting, "fit_dco_fine",
@@ -542,6 +648,7 @@ def measure(setting, phase_noise_at_tt=True):
             fine_hz = fine_job.result()
             warm_hz = temperature_job.result()[centre, FINE_MID]
             update_shifts = update_job.result()
+            start = start_job.result() if start_job else None
             converter = converter_job.result()
             bridge = bridge_job.result()
             warm_bridge = warm_bridge_job.result()
@@ -585,6 +692,18 @@ def measure(setting, phase_noise_at_tt=True):
     report("update_carry_step_fs", update["disturbances_s"][0] * 1e15)
     report("update_phase_step_fs", update["disturbances_s"][1] * 1e15)
     report("update_step_fine_gain_khz", update["fraction"] * middle / 64 / 1e3)
+
+    # fit the start-up
+    if start:
+        sources["dco_start_s"] = (f"fit_startup: the bandgap enabled from its off state through sg13g2_buf_1, "
+                                  f"biasing the core at bank {centre} fine {FINE_MID} with its coil, divider, "
+                                  f"converter and buffer, the tank seeded with the coil's thermal noise; enable to "
+                                  f"the first tank rise after a cycle at {START_FRACTION:.0%} of the settled amplitude")
+        report("bias_settled_ns", start["bias_settled_s"] * 1e9)
+        report("bias_dco_ua", start["bias_a"] * 1e6)
+        report("dco_start_ns", start["start_s"] * 1e9)
+        report("dco_start_amplitude_v", start["amplitude_v"])
+        report("dco_start_error_ppm", start["first_error"] * 1e6)
 
     # fit the converter
     tdc_range = converter_range(setting.cells)
@@ -648,4 +767,5 @@ def measure(setting, phase_noise_at_tt=True):
         modulator_gain_per_rad=modulator["gain"], modulator_offset=modulator["offset"],
         modulator_noise_rad_rms=noise_rad, update_phase_step_s=update["disturbances_s"][1],
         update_carry_step_s=update["disturbances_s"][0], bridge_tc_ppm_per_c=bridge_tc,
+        dco_start_s=start["start_s"] if start else 0.0,
         phase_noise_dbc_hz=dict(phase_noise_dbc_hz), sources=sources)

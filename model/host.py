@@ -41,15 +41,16 @@ def codes_for(params, frequency, temp_c=None):
     return bank, int(round(min(max(fine, 0), 511)))
 
 
-# Mean of the modulator bit at a DCO frequency, without noise
-def bit_mean(params, frequency):
-    phase = params.bridge_rad_per_frac * (frequency / params.bridge_balance_hz - 1)
+# Mean of the modulator bit at a DCO frequency and temperature, without noise
+def bit_mean(params, frequency, temp_c=None):
+    drift = 1 + params.bridge_tc_ppm_per_c * 1e-6 * ((params.temp_c if temp_c is None else temp_c) - params.temp_c)
+    phase = params.bridge_rad_per_frac * (frequency / (params.bridge_balance_hz * drift) - 1)
     return params.modulator_offset + params.modulator_gain_per_rad * phase
 
 
 # Register values of a host that knows the corner's nominal gains
 def settings(params, stored=True, start_locked=False, bank=None, fine=None, setpoint_hz=TARGET_HZ,
-             tdc_gain=1.0, dco_gain=1.0):
+             tdc_gain=1.0, dco_gain=1.0, trim_c=None):
     preset_bank, preset_fine = codes_for(params, TARGET_HZ)
     bank = preset_bank if bank is None else bank
     fine = preset_fine if fine is None else fine
@@ -68,7 +69,7 @@ def settings(params, stored=True, start_locked=False, bank=None, fine=None, setp
         "stored_valid": int(stored),
         "calibrate": 1,
         "dither": 0,
-        "stored_setpoint": int(round(SETPOINT_SCALE * bit_mean(params, setpoint_hz))),
+        "stored_setpoint": int(round(SETPOINT_SCALE * bit_mean(params, setpoint_hz, trim_c))),
         "stored_bank": bank,
         "stored_fine": fine,
         "gain_p_mant": p_mant, "gain_p_shift": p_shift,

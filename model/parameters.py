@@ -46,7 +46,7 @@ class Parameters:
     # Known converter dither, peak to peak (s); zero while the digital subtraction is not built
     tdc_dither_s: float = 0.0
 
-    # Drift of the bridge balance per degree, and the DCO's start after enable
+    # Drift of the bridge balance per degree, and the DCO's start: enable to the tank at 90 % of its amplitude
     bridge_tc_ppm_per_c: float = 0.0
     dco_start_s: float = 0.0
 

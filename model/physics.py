@@ -9,7 +9,11 @@ TIMEOUT_S = 26.7e-9    # divider restart without a reference edge
 
 
 class Oscillator:
-    """DCO phase in cycles, with the tank following each code after code_update_s"""
+    """DCO phase in cycles, with the tank following each code after code_update_s
+
+    The tank is still until dco_start_s after enable (time zero), the bandgap's and the core's start-up,
+    so no phase builds up before it.
+    """
 
     def __init__(self, params, bank, fine, temp_c=None):
         self.params = params
@@ -30,8 +34,12 @@ class Oscillator:
 
     # Phase up to a time
     def advance(self, time):
-        self.phase += (time - self.time) * self.frequency
+        self.phase += self.running(time) * self.frequency
         self.time = time
+
+    # Time the tank runs from the present time to a later one
+    def running(self, time):
+        return max(0.0, time - max(self.time, self.params.dco_start_s))
 
     # New codes reach the tank
     def retune(self, time, bank, fine):
@@ -45,7 +53,7 @@ class Oscillator:
 
     # Time at which the phase reaches a count, at the present frequency
     def reach(self, phase):
-        return self.time + (phase - self.phase) / self.frequency + self.delay_s
+        return max(self.time, self.params.dco_start_s) + (phase - self.phase) / self.frequency + self.delay_s
 
 
 class Divider:
@@ -53,7 +61,7 @@ class Divider:
 
     def __init__(self, oscillator, first_rise):
         self.oscillator = oscillator
-        self.next_count = oscillator.phase + (first_rise - oscillator.time) * oscillator.frequency
+        self.next_count = oscillator.phase + oscillator.running(first_rise) * oscillator.frequency
         self.high = False
         self.holding = False
         self.armed = False

@@ -1,5 +1,7 @@
 """Loop model harness"""
 
+import dataclasses
+import importlib
 import pathlib
 import sys
 
@@ -50,3 +52,62 @@ def test_mantissa_stays_in_five_bits():
         mantissa, shift = host.mantissa_shift(gain)
         assert 16 <= mantissa <= 31
         assert mantissa / 2 ** shift == pytest.approx(gain, rel=0.035)
+
+
+def test_recentre_start_crosses_inside_the_range():
+    print("the re-centring cases start 32 codes short of the threshold and cross it inside -40 to 125 C")
+    evaluate = importlib.import_module("model.evaluate")
+    params = load_parameters(ROOT / "tests/cases/model_tt_hand.json")
+    start = evaluate.recentre_start(params)
+    assert start["bank"] == 35 and start["fine"] == 448 and start["hold_code"] == 478
+    assert start["ramp_c_per_us"] > 0 and start["trim_c"] == start["temp_c"]
+
+    # At -30 ppm/C and 122.5 kHz a code, 1.18 codes a degree: the 32 codes from 447.5 to 479.5 take 27.2 C
+    assert start["expected_c"] - start["temp_c"] == pytest.approx(32 / (4.8e9 * 30e-6 / 122.5e3), rel=0.01)
+    assert -40 <= start["temp_c"] < start["expected_c"] <= 125
+    assert evaluate.fine_for(params, 35, start["temp_c"]) == pytest.approx(447.5, abs=0.01)
+
+
+def test_recentre_start_cools_from_a_hot_trim():
+    print("from a trim at 125 C the ramp cools, and the code falls to the low threshold")
+    evaluate = importlib.import_module("model.evaluate")
+    params = dataclasses.replace(load_parameters(ROOT / "tests/cases/model_tt_hand.json"), temp_c=125.0)
+    start = evaluate.recentre_start(params)
+    assert start["ramp_c_per_us"] < 0 and start["hold_code"] == 34
+    assert -40 <= start["expected_c"] < start["temp_c"] <= 125
+
+
+def test_recentre_start_fails_without_a_crossing():
+    print("a DCO that drifts too little to cross the threshold inside the range gives no start")
+    evaluate = importlib.import_module("model.evaluate")
+    params = dataclasses.replace(load_parameters(ROOT / "tests/cases/model_tt_hand.json"), dco_tc_ppm_per_c=-1.0)
+    with pytest.raises(ValueError):
+        evaluate.recentre_start(params)
+    jobs = [job for job in evaluate.holdover_jobs(params) if job["name"].startswith("recentre_")]
+    assert len(jobs) == 4 and all(job["error"] for job in jobs)
+
+
+def test_sessions_keep_every_job_once():
+    print("the sessions hold every case once, unchanged, and share the simulated time out evenly")
+    evaluate = importlib.import_module("model.evaluate")
+    params = load_parameters(ROOT / "tests/cases/model_tt_hand.json")
+    jobs = evaluate.loop_jobs(params) + evaluate.holdover_jobs(params)
+    for count in (2, 4):
+        sessions = evaluate._sessions(params, count)
+        shared = [job for share in sessions.values() for job in share]
+        assert len(sessions) == count
+        assert sorted(job["name"] for job in shared) == sorted(job["name"] for job in jobs)
+        assert all(job == next(other for other in jobs if other["name"] == job["name"]) for job in shared)
+        loads = [sum(evaluate.simulated_s(job) for job in share) for share in sessions.values()]
+        longest = max(evaluate.simulated_s(job) for job in jobs)
+        assert max(loads) <= max(longest, sum(loads) / count) + longest
+
+
+def test_stored_setpoint_follows_the_trim_temperature():
+    print("a setpoint trimmed 50 C away holds the bridge's drifted balance, and the nominal one without a trim")
+    params = dataclasses.replace(load_parameters(ROOT / "tests/cases/model_tt_hand.json"), bridge_tc_ppm_per_c=40.0)
+    balance = params.bridge_balance_hz * (1 + 40e-6 * 50)
+    assert host.bit_mean(params, balance, params.temp_c + 50) == pytest.approx(params.modulator_offset, abs=1e-12)
+    assert host.bit_mean(params, params.bridge_balance_hz) == pytest.approx(params.modulator_offset, abs=1e-12)
+    hot = host.settings(params, trim_c=params.temp_c + 50)["stored_setpoint"]
+    assert hot != host.settings(params)["stored_setpoint"]

@@ -98,6 +98,10 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **Logic power counted the register preset.** The power replay writes the preset fields over SPI at the power-on reset, at 1 ps a clock edge, and its VCD covered those writes, so the register file's flops appeared to run at several gigahertz and the logic read 71 mW in a 74 ns run. The replay now dumps activity from the end of the preset, and the same run reads 12.3 mW.
 
+**The model was compared on a step that the run did not make.** The settling run aims its clock edge 100 ps behind the reference, but the clock leaves the behavioural divider through a bridge with a 50 ps edge and a kit buffer, while the reference comes through a 50 Ω source and its own buffer. The two paths do not delay their edges equally, so the PFD saw a step of 135 ps at tt, 154 ps at slow and 120 ps at fast (first phase errors of the settling runs in the `.ci/run` of the previous landing). The model was still given 100 ps, and the agreement read 16.8, 25.6 and 10.6 %. Given the step that the run's PFD saw, the model on the same corners' fits differs by 4.3 % of the step at tt and 5.0 % at slow (hand runs of `model.phase_step` on the fits of that `.ci/run`). The bench now gives the model the run's first phase error as its step, and the settling deck fires the clock 35 ps earlier, so that the step comes nearer to 100 ps and the run settles sooner.
+
+**A coarser time step for the converter bench.** To shorten CI, the `tdc` deck was run with a 50 ps maximum time step in place of 10 ps (mismatch sample 1 at slow, 336 s of CPU against about 900 s in CI). The pulse widths at the detector's outputs for the first four conversions of the sweep then read 3.6, 4.0, 8.9 and 12.4 ps, where the 10 ps step reads 5.1, 5.9, 8.0 and 9.9 ps, and the counts no longer rose with the width, so the 10 ps step stays.
+
 ## Loop logic, second pass
 
 **First P step after Holdover left the offset out.** The P path's carry-save stage is a cycle ahead of the word register, so the first step after the restart missed the held phase offset. Pull-in now starts four cycles after the restart, once the offset is captured, with the offset row formed a cycle ahead.
@@ -116,6 +120,12 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **A re-centring case that could not re-centre.** The case of a loss one cycle after a bank re-centring started at bank 35, 30 °C above the trim, only 12 codes below the re-centring threshold. Its Pull-in overshot and re-centred before Lock, and the 60 °C ramp that followed could not reach the next threshold, so the case never ran. The four re-centring cases now start 20 °C above the trim and each re-centres near 70 °C in Lock.
 
+**Re-centring cases outside the part's range.** Starting 20 °C above the trim and ramping at 0.2 °C/µs, the re-centring cases moved the bank only at 195 °C at slow, and at fast a 60 °C ramp moved the fine code about 20 codes at −8.2 ppm/°C, short of the threshold, so those cases could not run. Each case now takes its start from the corner's fits. The ramp runs from the trim towards the middle of −40 to 125 °C, and the bank is the one in which the fine code lies 32 codes short of the threshold at a start temperature and reaches it, both inside the range. The stored setpoint is the one trimmed at that start. A start 16 codes short re-centred during Lock at tt, before the ramp, so the start is 32 codes short. The banks now move near 70 °C at tt, 73 °C at slow and 120 °C at fast (hand runs of the four cases on the fits of each corner's model bench).
+
+**Setpoint stale after a fast ramp.** The ramp ran for about 250 µs after the setpoint was learned, and the bridge drifts −83 ppm/°C at slow, so the held frequency after the loss was about 2400 ppm off. A returning reference then never qualified inside the holdover band of 4 counts in 4096 (about 977 ppm), and the relocks never came. The cases now hold the temperature 2 codes short of the threshold for two whole learning averages (901 µs) before the last 2 codes of ramp.
+
+**Pull-in never pulled in a large frequency error.** With the stored setpoint trimmed at −40 °C and the part at +10 °C at fast, the bridge's +49 ppm/°C drift put the Acquire FLL 2460 ppm off, and the reference qualified 2606 ppm off. In Pull-in the phase crossed the converter's range in about 35 words, in which the integral path saw a nearly symmetric phase ramp. The first saturated word then froze the filter, and after 63 saturated words Pull-in restarted from the same code, so the integral code settled near 311 against about 225 for lock, and the case never locked. After a restart for a reference out of range, the sequencer now leaves the freeze unarmed, so saturated words drive the filter towards the reference frequency. On the fits of the previous `.ci/run` the case now locks in 9.3 µs at fast, and the −40 to 125 °C ramp at slow relocks in 12.0 µs against 63.1 µs (model, hand runs).
+
 **The TDC dither modulates the output by ±450 ppm.** The dither shifts the clock by half a TDC step every other cycle through the fine code, about ±17 codes at 75 MHz. The model's cases ran with it on, so every Lock cycle inside a holdover window swung by about ±450 ppm and the holdover figures carried it. The dither resets to off and the jitter estimate runs without it, so the model's cases now run with it off too; its own sidebands, about ±1.5 ps of phase at 75 MHz by hand estimate, are not judged yet.
 
 **A bank re-centring in Lock moves the output.** Because the bank step in codes comes from the calibration, a re-centring from bank 35 to 36 moved the fine code by 79 codes for a 137-code step, about +1470 ppm, and a loss soon after it starts the holdover that far off.
@@ -125,6 +135,8 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **Codes ignored in a hand deck.** A ``.param bank=... fine=...`` placed before ``.include dco_fixture.spice`` is overridden by the fixture's own parameters, so a first hand run ran at bank 0. The codes are now set after the include or with ``alterparam``.
 
 **A stop time on the step grid.** A run whose stop time lay on its 2 ps step grid ended with "Timestep too small" at tt; the stop is now 6.401 ns. At fast, the fine-code carry stopped the step control at a 4 ps step; the update runs use 2 ps.
+
+**Start-up run stopped on a too-small step.** The start-up fit seeds the still tank with the coil's thermal noise, first sampled every 25 or 50 ps with the step free up to that time. As the tank grew, the step fell to about 1e-23 s in a divider follower, the DCO tail or the bandgap's sink, at tt and fast, with and without KLU, and a run that ended exactly on a noise sample also stopped. The run now keeps the DCO fits' 4 ps maximum step, stops 1 ps off the nanosecond grid, and runs once more with another noise seed if the step still fails.
 
 **Fine-code carry disturbs the tank.** The carry from 255 to 256 shifts the output by 1.1 to 1.7 ps against 21 to 49 fs for a one-bit update, because the nine bits switch unequal varactor loads from equal drivers. The model applies the carry's step on each carry; sizing each bit's driver to its load is not done yet.
 
