@@ -271,8 +271,9 @@ def start_up(setting, name, bank, fine, stop_s, seed_density, seed=1):
 
     The operating point has enable low, so the bandgap, the core and the divider start off. A noiseless run
     keeps the symmetric tank still, so a current of the coil's thermal noise density (A/rtHz) across the tank
-    seeds the start, white to 10 GHz, from the random seed given; the transistors' own noise would start it
-    sooner. The run keeps the 4 ps maximum step of the DCO fits, because at 25 and 50 ps the step control
+    seeds the start, a Gaussian sample every 50 ps from the random seed given; the transistors' own noise would
+    start it sooner. The seed is trrandom's, because trnoise does not repeat from run to run and moved the
+    fitted start by 50 ps between two runs at fast. The run keeps the 4 ps maximum step of the DCO fits, because at 25 and 50 ps the step control
     stopped on a too-small step as the tank grew, at tt and at fast, with and without KLU.
     """
     sample_s = 50e-12
@@ -289,7 +290,7 @@ def start_up(setting, name, bank, fine, stop_s, seed_density, seed=1):
         "Xtspc tspc_clock clock24 vdd 0 sg13g2_inv_2", "Xclockwire clock24 0 cparasitic c=5f",
         "Xbuffer tank_p tank_n clock_p clock_n ibias_buf vcc 0 clock_buffer",
         f'.include "{ROOT / "benches/adc_load.spice"}"', "Xadc clock_p clock_n 0 adc_load",
-        f"Iseed tank_p tank_n dc 0 trnoise({seed_density / (2 * sample_s) ** 0.5:.4e} {sample_s:.4e} 0 0)",
+        f"Iseed tank_p tank_n dc 0 trrandom(2 {sample_s:.4e} 0 {seed_density / (2 * sample_s) ** 0.5:.4e} 0)",
     ]
     # hold the code pins through 1 k of source resistance
     for label, value, width in (("bank", bank, 6), ("fine", fine, FINE_BITS)):

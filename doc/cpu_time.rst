@@ -328,3 +328,36 @@ run side by side. The ``loop`` bench at slow, run alone with ``signoff sim signo
 
 The settling run at slow settled within four codes 36 cycles after the step, which leaves four cycles
 to spare before the 64-cycle lock window; the first phase error was 119.5 ps and the agreement 5.59 %.
+
+CI with the shorter loop bench
+------------------------------
+
+``.ci/run`` of commit 7fe9818 on a clean clone with an empty HOME, alone on the 8-core machine, took
+88.7 minutes of wall time and 579 minutes of CPU, against 110.5 and 675 minutes for the previous
+landing. The ``loop`` bench started 24 to 27 minutes in, after the ``model``, ``dco`` and ``tdc``
+benches had taken the cores, and its fast corner finished last, 61 minutes later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 24 18
+
+   * - Run in that CI
+     - Corner
+     - CPU
+     - Points
+   * - Settling run, 0.7 µs
+     - tt, slow, fast
+     - 2761 s, 2625 s, 3051 s
+     - 53972, 49287, 58127
+   * - Ten-cycle run
+     - tt, slow, fast
+     - 2053 s, 1621 s, 2574 s
+     - 27645, 21713, 32180
+   * - Free-running runs for the presets, two side by side
+     - tt, slow, fast
+     - 324 and 327 s, 266 and 268 s, 430 and 426 s
+     -
+   * - ``model`` bench, block fits with the start-up run, then the cases in four sessions
+     - tt, slow, fast
+     - 12.5, 15.7 and 12.4 minutes of wall time
+     -

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A binary bank search from the bridge keeps its wrong first decisions and ends several bank codes off within the 30 µs acquisition limit.
      - breaks acquisition
      - The setpoint is stored with its bank and fine codes. The FLL verifies the stored bank once per 64-bit window and steps it by one until the error is within half a step, then tunes the fine code. The fine range is three bank steps or more.
-     - Open: the ``acquire`` row with the model's cases one bank code off and at a bank edge. The FLL run of the ``loop`` bench (start 1.5 % off) exercises the bank steps at tt.
+     - The ``acquire`` row with the model's cases one bank code off and at a bank edge: 0.101, 0.167 and 0.063 µs at tt, slow and fast (``signoff sim`` of the ``model`` bench on this landing), set by the DCO's start-up from the ``fit_startup`` run, since one bank code off still starts within 0.5 %. The FLL run of ``make fll`` (start 1.5 % off) exercises the bank steps at tt.
    * - 2
      - A 150 MHz reference sampled by the 150 MHz divided clock folds to the beat, so it can't be qualified.
      - breaks phase lock
@@ -116,7 +116,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A loss just after bank re-centring restores an old fine code with the new bank, a 0.35 % jump.
      - breaks holdover step
      - The integral-path snapshots store the bank beside the fine code, so a restore returns to a consistent pair, slewed by the P limit.
-     - Built in ``dco_code``; the model's cases of a loss 1, 6, 11 and 16 cycles after a re-centring. At tt they relock and hold within 506 ppm; their temperature ramp re-centres only at 195 °C at slow and not at all at fast (``recentre_cases`` on ``signoff/pending``).
+     - Built in ``dco_code``; the model's cases of a loss 1, 6, 11 and 16 cycles after a re-centring, each started from the corner's fits so that the bank moves inside −40 to 125 °C. In the ``model`` bench of this landing they relock at every corner; the period step reaches 0.604 % at slow in the loss 16 cycles after the re-centring (``holdover_step`` on ``signoff/pending``).
    * - F1
      - A 64-bit sinc² reading is good to about 930 ppm rms, so the FLL itself pushes a holdover past ±1000 ppm.
      - breaks holdover
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Outside Lock nothing re-centres the fine code, so a stored code near an end strands Pull-in after a temperature change.
      - breaks phase lock
      - Re-centring acts in Acquire, Pull-in and Lock; the learned codes are held within half a bank step of mid-range.
-     - The model's ``fine_low_end_cold``, ``fine_high_end_hot`` and ``reference_at_enable`` cases; ``phase_lock``. At fast ``fine_high_end_hot`` does not lock (model bench, ``signoff/pending``).
+     - The model's ``fine_low_end_cold``, ``fine_high_end_hot`` and ``reference_at_enable`` cases; ``phase_lock``. After a restart for a reference out of range, Pull-in now lets saturated words drive the filter, and ``fine_high_end_hot`` locks at fast in 9.3 µs (model, hand run on the fits of the previous ``.ci/run``).
    * - G4
      - A reference that returns 0.5 % off qualifies and is followed for the rest of the holdover.
      - breaks holdover

@@ -39,20 +39,22 @@ Every block's shortest bench also ran at the crossings of the specification's ra
 
 ### Loop model
 
-The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from the `model` bench of the `.ci/run` of this landing, which gave the same figures as `signoff sim signoff/avert.toml model` at each corner before it. Every case runs with the gain calibration on and the TDC dither off.
+The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from `signoff sim signoff/avert.toml model` at each corner on this landing, run twice at fast with the same figures. The `.ci/run` of commit 7fe9818 gave slightly different model figures, because its start-up run was seeded by a noise source that does not repeat (see `doc/failures.md`). Every case runs with the gain calibration on and the TDC dither off.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
 | Fitted TDC step; fine gain; DCO temperature coefficient | 5.89 ps, 118.9 kHz, −30.7 ppm/°C | tt | schematic block fits of the model bench |
 | Fitted bridge slope; modulator gain; modulator noise a bit | −0.672 rad per unit frequency; −1.28 a rad; 468 µrad (estimate from .noise) | tt | schematic block fits of the model bench |
-| Bandwidth; peaking after gain trim | 1.006 MHz, 1.22 dB; 0.889 MHz, 1.17 dB; 0.975 MHz, 0.72 dB | tt; slow; fast | model on the corner's fits |
-| Reference spur | −101.4 dBc; −94.1 dBc; −103.1 dBc | tt; slow; fast | model, from the code sequence and the tank's measured phase step of one code update |
+| DCO start after enable, to 90 % of the settled swing; bias within 1 % | 100.4 ns, 124.5 ns; 166.5 ns, 219.6 ns; 62.3 ns, 77.9 ns | tt; slow; fast | schematic, the model bench's `fit_startup` and `fit_bias` runs (bandgap from its off state, the DCO core with its coil and loads, the tank seeded by the coil's thermal noise) |
+| Bandwidth; peaking after gain trim | 1.006 MHz, 1.22 dB; 0.935 MHz, 1.13 dB; 0.973 MHz, 0.72 dB | tt; slow; fast | model on the corner's fits |
+| Reference spur | −101.4 dBc; −93.8 dBc; −103.1 dBc | tt; slow; fast | model, from the code sequence and the tank's measured phase step of one code update |
 | Random jitter, 10 kHz to 50 MHz (estimate) | 1.71 ps: DCO 0.07, TDC 0.25, reference 0.06 (assumed −150 dBc/Hz source floor), limit cycle 1.69 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity |
 | DCO phase noise (estimate) | −100.1, −120.1, −140.1 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks (model bench of the previous `.ci/run`) |
-| Phase lock from qualification, worst case | 7.41 µs (−40 to 125 °C ramp); no lock after the re-centring cases at 195 °C; no lock from a fine code near the high end with a 50 °C change | tt; slow; fast | model |
-| Holdover, worst case | 929 ppm (dropout of 50 µs, +417 ps); 2564 ppm (loss after a re-centring at 195 °C), 1077 ppm for a return within 200 ppm; 1023 ppm (dropout of 150 µs, −417 ps) | tt; slow; fast | model |
-| Holdover period step, worst case | 0.113 %; 0.531 % (after a re-centring at 195 °C); 0.076 % | tt; slow; fast | model |
-| Holdover with a 10 °C drift (stretch) | 266 ppm; 631 ppm; 74 ppm | tt; slow; fast | model |
+| Acquisition, enable to within 0.5 % with the stored setpoint, worst case | 0.101 µs; 0.167 µs; 0.063 µs | tt; slow; fast | model, from the fitted DCO start |
+| Phase lock from qualification, worst case | 6.91 µs (a new part with no stored setpoint); 11.96 µs (−40 to 125 °C ramp); 11.68 µs (a new part) | tt; slow; fast | model |
+| Holdover, worst case | 955.1 ppm (a reference returning within 200 ppm); 1077.5 ppm (dropout of 10 µs, −417 ps); 972.9 ppm (dropout of 50 µs, −417 ps) | tt; slow; fast | model |
+| Holdover period step, worst case | 0.113 %; 0.604 % (a loss 16 cycles after a bank re-centring); 0.076 % | tt; slow; fast | model |
+| Holdover with a 10 °C drift (stretch) | 282 ppm; 609 ppm; 52 ppm | tt; slow; fast | model |
 
 ![Phase noise by source](doc/phase_noise.png)
 
@@ -60,17 +62,17 @@ The plot is drawn by `model/noise.py` in the `model` bench of the previous `.ci/
 
 ### Closed loop
 
-The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock with the reference 100 ps early. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows.
+The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The settling run fires its clock 35 ps early so that the step at the PFD comes near 100 ps, and lasts 104 reference cycles. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock with the reference 100 ps early. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
 | Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 291, 4.80004 GHz, 123.0 kHz a code; 49, 324, 4.80005 GHz, 119.2 kHz; 20, 311, 4.80006 GHz, 125.6 kHz | tt; slow; fast | schematic, `loop` bench of the `.ci/run` of this landing |
-| Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 135 ps, 3 codes, 1; 155 ps, 2 codes, 1; 120 ps, 3 codes, 1 | tt; slow; fast | schematic and behavioural DCO, the same runs |
+| Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 106.0 ps, 2 codes, 1; 119.5 ps, 3 codes, 1; 85.3 ps, 1 code, 1 | tt; slow; fast | schematic and behavioural DCO, the same runs |
 | Ten-cycle transistor run: DCO cycles per reference cycle; first word; fine code move | 32 in each cycle, +5, +11 codes; 32 in each cycle, +1, +3 codes; 32 in each cycle, +10, +20 codes | tt; slow; fast | schematic, the same runs |
 | `locked` (settling and ten-cycle runs together) | 1; 1; 1 | tt; slow; fast | the same runs |
 | Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.11 mW + 12.61 mW = 68.7 mW; 47.70 mW + 12.42 mW = 60.1 mW; 60.03 mW + 12.93 mW = 73.0 mW | tt; slow; fast | schematic; the logic's power is OpenSTA on the run's own port activity |
 | Stress: smallest margin of any device voltage to its card limit, 1721 devices | 0.098 V (TDC sampler 45, NMOS Vdb 1.502 V); 0.185 V (TDC sampler 36, NMOS Vds 1.415 V); 0.023 V (TDC sampler 43, NMOS Vdb 1.577 V) | tt; slow; fast | schematic, the same runs |
-| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 16.8 %; 25.6 %; 10.6 % | tt; slow; fast | model and schematic, the same runs |
+| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 3.41 %; 5.59 %; 5.57 % | tt; slow; fast | model, given the run's first phase error as its step, and schematic, the same runs |
 | Transistor FLL: error at start, last time outside 0.5 %, final error | −1.50 %, 62.1 µs, −450 ppm (mean of the last 10 µs) | tt | `make fll`: bridge and modulator as transistors, DCO and dividers behavioural |
 
 The chip deck starts the bandgap's inner nodes at the levels of a 1 µs run of the bandgap alone at the same corner, because the operating point of the whole deck at fast and −40 °C leaves the bandgap off; see `doc/failures.md`.

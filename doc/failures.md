@@ -138,6 +138,8 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **Start-up run stopped on a too-small step.** The start-up fit seeds the still tank with the coil's thermal noise, first sampled every 25 or 50 ps with the step free up to that time. As the tank grew, the step fell to about 1e-23 s in a divider follower, the DCO tail or the bandgap's sink, at tt and fast, with and without KLU, and a run that ended exactly on a noise sample also stopped. The run now keeps the DCO fits' 4 ps maximum step, stops 1 ps off the nanosecond grid, and runs once more with another noise seed if the step still fails.
 
+**A start-up seed that did not repeat.** The start-up run first seeded the tank with a trnoise source, which ngspice does not repeat from run to run even with a fixed seed. The fitted start at fast moved from 62.30 ns to 62.35 ns between a `signoff sim` run and the `.ci/run` of commit 7fe9818, and that 50 ps shift of every event in the model's cases moved the worst holdover at fast from 972 ppm to 1121 ppm, at tt from 1034 ppm to 929 ppm, and the bandwidth at fast from 0.977 to 1.011 MHz. The seed is now a trrandom source, which repeats. The holdover figure's swing under so small a shift also says that its worst case is not yet found by the cases' fixed phases.
+
 **Fine-code carry disturbs the tank.** The carry from 255 to 256 shifts the output by 1.1 to 1.7 ps against 21 to 49 fs for a one-bit update, because the nine bits switch unequal varactor loads from equal drivers. The model applies the carry's step on each carry; sizing each bit's driver to its load is not done yet.
 
 ## Closed loop at fast
@@ -145,3 +147,9 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **Presets off at fast.** In the `.ci/run` of the previous landing the fit on the `dco` fixture put bank 20 near fine 302 at fast, but the chip deck's two free-running runs (fine 270 and 334) both ran below 4.8 GHz, and their line put the preset at fine 418, 84 codes beyond them. The ten-cycle run then started about 3000 ppm fast and its sign check failed, so `lock_corners` read 0 at fast. The operating point of the whole chip deck at fast and −40 °C needs source stepping, which leaves the bandgap in its off state: its junction node starts at 0.40 V against 0.78 V, and the start-up circuit takes about 20 ns to kick the core on and the vcc mirror another 40 ns to settle. The 10 ns free-running runs therefore measured a tank on a bias still rising. A `.nodeset` on the core did not move the operating point. The chip deck now starts the bandgap's inner nodes at the levels of a 1 µs run of the bandgap alone at the same corner, as a part enabled long before, and the preset step measures once more at a preset that lies more than 16 codes outside its two runs.
 
 **CML divider over its card limit while the bias starts.** The same ten-cycle run took the CML divider transistor `xdivider.xqs5` to Vce 1.709 V, a margin of −0.109 V. The peak came at 1.7 ns, while the bias was still starting: with `ibias_div` at 1.0 V instead of 1.37 V the clock pair's tail node sits at 0.14 V and the slave's tail switch takes almost all of vcc less one Vbe. After 30 ns the peak Vce is 1.50 V. With the bias started, the ten-cycle run no longer begins in that state. The divider's stress while the bias is off or starting is not checked by any bench and stands on `signoff/pending`.
+
+## Planted faults
+
+**The gain calibration hides a slip in the fine gain.** A fine bank drawn with the wrong unit count moves the fine gain, but within a quarter to four times its nominal the calibration trims the loop back to about 1 MHz, and beyond that it raises `cal_error` and the host's gains, taken from the corner's fitted gain, give about 1 MHz again. A fault meant to move the bandwidth through the fine gain alone therefore leaves the row met. Fine bit 8 drawn with 512 units a side (`tests/faults/fine_msb_units.patch`) moves the loop through the code update instead: the fitted disturbance of one update grows from 0.13 ps to −4.1 ps at tt and −5.1 ps at fast, and the model's bandwidth falls to 0.547 MHz at fast, while it stays met at tt (0.854 MHz) and slow (1.218 MHz) (model bench on patched copies of the previous landing). A weighting error that lowers the frequency past about 64 codes, such as bit 7 drawn at bit 8's count, stops the update fit instead of moving a row.
+
+**One slip in the PFD's reset path keeps the reset pulse long.** The reset pulse is at least the flops' reset-to-output delay. With the reset buffer left out the pulse is 301.5 ps at fast, and with the divider's input in place of `down` at the reset gate it is 132.3 ps, both above the 100 ps that the `pfd_reset` row asks (pfd bench at fast on patched copies), so neither serves as a planted fault. Swapping the widths of the TSPC divider's clock driver stops the division at slow, and the `divider` bench's measures then fail, which voids the run rather than missing a row.
