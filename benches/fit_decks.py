@@ -273,8 +273,9 @@ def start_up(setting, name, bank, fine, stop_s, seed_density, seed=1):
     keeps the symmetric tank still, so a current of the coil's thermal noise density (A/rtHz) across the tank
     seeds the start, a Gaussian sample every 50 ps from the random seed given; the transistors' own noise would
     start it sooner. The seed is trrandom's, because trnoise does not repeat from run to run and moved the
-    fitted start by 50 ps between two runs at fast. The run keeps the 4 ps maximum step of the DCO fits, because at 25 and 50 ps the step control
-    stopped on a too-small step as the tank grew, at tt and at fast, with and without KLU.
+    fitted start by 50 ps between two runs at fast. The run keeps the 4 ps maximum step of the DCO fits,
+    because at 25 and 50 ps the step control stopped on a too-small step as the tank grew, at tt and at fast,
+    with and without KLU.
     """
     sample_s = 50e-12
     lines = [

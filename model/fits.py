@@ -469,8 +469,8 @@ def start_run(setting, bank):
     """DCO start after enable, in a run that stops once the bandgap alone has settled
 
     The bandgap alone runs first, a few seconds of CPU, so that the start-up run with the tank, which costs
-    2 to 3 s of CPU a nanosecond, ends soon after the bias settles at every corner. The run stops half a 2 ps step
-    off the grid of whole nanoseconds, because a run that ended on a noise sample stopped on a too-small step.
+    2 to 3 s of CPU a nanosecond, ends soon after the bias settles at every corner. The run stops 1 ps off the
+    grid of whole nanoseconds, because a run that ended on a noise sample stopped on a too-small step.
     """
     deck, file = fit_decks.bias_ramp(setting, "fit_bias", BIAS_STOP_S)
     ngspice(setting, "fit_bias", deck)
@@ -480,8 +480,8 @@ def start_run(setting, bank):
 
     # start the tank from the coil's thermal noise
     density = math.sqrt(4 * 1.380649e-23 * (setting.temp + 273.15) / COIL_PARALLEL_OHM)
+    stop_s = math.ceil((settled_s + START_MARGIN_S) * 1e9) * 1e-9 + 1e-12
     for seed in (1, 2):
-        stop_s = math.ceil((settled_s + START_MARGIN_S) * 1e9) * 1e-9 + 1e-12
         deck, file = fit_decks.start_up(setting, "fit_startup", bank, FINE_MID, stop_s, density, seed)
         try:
             ngspice(setting, "fit_startup", deck)
