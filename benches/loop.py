@@ -176,16 +176,15 @@ def main():
             return 0
 
         with ThreadPoolExecutor(3) as pool:
-            # start the model's block fits, which the agreement needs at the end
-            fits_job = pool.submit(model_fits, setting)
-
             # fit the DCO on the dco bench's hookup
             table, banks = fit(setting)
             bank, fine = closest(table, TARGET_HZ, banks)
             say(f"fitted preset bank {bank} fine {fine}")
 
-            # start the settling run, the longest, beside the chip runs
+            # start the settling run, the longest, beside the chip runs; the model's block fits, which
+            # the agreement needs at the end, start after it, so that they do not delay it
             settling_job = pool.submit(settling_run, setting, table, bank, fine, STEP_S, SETTLING_S)
+            fits_job = pool.submit(model_fits, setting)
 
             # preset from free-running runs of the chip deck, with the bias settled
             bias = bias_start(setting)

@@ -3,6 +3,7 @@
 import pathlib
 import shutil
 import subprocess
+import threading
 
 from spice import Failure, kit_cells, say
 
@@ -101,6 +102,17 @@ def converter(supply="vdd"):
     return lines
 
 
+# Runs side by side write their decks at once, and each links the logic's library into the bench folder
+LINKING = threading.Lock()
+
+
+def link_library(link, target):
+    """Point link at target; one run at a time, since two runs that found no link would both make it"""
+    with LINKING:
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
+
+
 def logic(setting, inputs, ties, driven, presets, library="avert_cosim.so"):
     """The logic under d_cosim with its bridges
 
@@ -109,8 +121,7 @@ def logic(setting, inputs, ties, driven, presets, library="avert_cosim.so"):
     a kit buffer drives from it. The behavioural clock's library puts its divided clock on the last node.
     """
     if library == "avert_cosim.so":
-        (setting.folder / library).unlink(missing_ok=True)
-        (setting.folder / library).symlink_to(setting.cosim)
+        link_library(setting.folder / library, setting.cosim)
     values = CONFIGURATION | ties | presets
     in_nodes, lines = ["logic_spare"] * 192, ["* logic", "Aspare logic_spare tie_low"]
     for direction, name, width, lowest in setting.ports:

@@ -114,13 +114,22 @@ let half = v(vdd)[0] / 2
 let held = (time ge 4n) * (time le 6.6n)
 let clear_left_v = max(vecmax(v(up) * held), vecmax(v(down) * held))
 echo clear_left_v = $&clear_left_v
-let up_fall = 0
-let down_rise = 0
-meas tran up_fall when v(up)=$&half fall=1
-meas tran down_rise when v(down)=$&half rise=1
-let clear_delay_ps = (up_fall - 3n) * 1e12
-echo clear_delay_ps = $&clear_delay_ps
-let release_ns = down_rise * 1e9
-echo first_divider_set_ns = $&release_ns
+* A detector wired wrongly may leave either edge out; the figure is then left out, not made up
+let clear_up_fall = 0
+let clear_down_rise = 0
+meas tran clear_up_fall when v(up)=$&half fall=1
+meas tran clear_down_rise when v(down)=$&half rise=1
+if clear_up_fall > 0
+  let clear_delay_ps = (clear_up_fall - 3n) * 1e12
+  echo clear_delay_ps = $&clear_delay_ps
+else
+  echo clear: up did not fall within the run, so there is no clear delay
+end
+if clear_down_rise > 0
+  let release_ns = clear_down_rise * 1e9
+  echo first_divider_set_ns = $&release_ns
+else
+  echo clear: down did not rise within the run, so there is no first divider set
+end
 .endc
 .end

@@ -361,3 +361,52 @@ benches had taken the cores, and its fast corner finished last, 61 minutes later
      - tt, slow, fast
      - 12.5, 15.7 and 12.4 minutes of wall time
      -
+
+Where CI spends its time
+------------------------
+
+``signoff run`` starts the benches in the order of the locked rows that use them, ``model`` (holdover),
+``dco``, ``tdc`` (ten samples at slow), then ``loop`` (power), eight runs at a time, whatever the order
+of ``[[bench]]`` in ``signoff/avert.toml``. In the ``.ci/run`` of commit 7fe9818 the ``loop`` bench
+at tt, slow and fast therefore started at the 9th, 10th and 11th of those 16 runs to end, 22.6, 23.0 and
+25.2 minutes in, and its settling run, 51 minutes of CPU at fast, set the end of the bench phase.
+The planted faults then run after every bench, and a fault on a model row runs the ``model`` bench
+again at every corner.
+
+Three changes of this landing bear on that order, and none changes a figure:
+
+* The ``model`` bench's start-up run, the longest of its fits, now takes the first free worker as soon
+  as the coarse DCO run has found the bank, instead of queueing behind the bridge, modulator and noise
+  runs. The ``model`` bench at slow, run alone with ``signoff sim signoff/avert.toml model --corner
+  slow``, took 11.1 minutes of wall time and 22.8 minutes of CPU, the start-up run 442 s of it, with
+  every figure equal to that of the previous landing's ``signoff sim`` runs.
+* The ``loop`` bench starts the block fits for the agreement after the settling run, so that they do
+  not slow its DCO fit, on which the settling run waits.
+* A holdover chain whose loop fails to relock a third time stops (two restarts), so that a faulty part
+  does not learn its setpoint again for every event. On a copy with the ``fine_msb_units`` fault the
+  two chains had restarted six and five times and the ``model`` bench took 15.2 minutes at fast; with the
+  stop it took 10.7 minutes, with the same bandwidth.
+
+The converter's maximum step stays 10 ps. The ``tdc`` bench at slow without mismatch (``signoff sim
+signoff/avert.toml tdc --corner slow --samples 0``) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Maximum step
+     - CPU
+     - Widest bin
+     - Note
+   * - 5 ps
+     - 997 s
+     - 8.2 ps
+     - bin 57
+   * - 10 ps, as in CI
+     - 585 s (11601 points, device evaluation 504 s)
+     - 8.1 ps
+     - bin 32
+   * - 20 ps
+     - 357 s
+     - 9.4 ps
+     - bin 48; the line taps' arrival times move by up to a few picoseconds

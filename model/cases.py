@@ -19,6 +19,8 @@ MODE_NAMES = {OFF: "Off", ACQUIRE: "Acquire", COARSE: "Coarse", PULL_IN: "Pull-i
 LOCKED_CYCLES = 256
 LEARNING_LIMIT_S = 600e-6
 RELOCK_LIMIT_S = 150e-6
+# A chain whose loop fails to relock more often than this stops; every restart learns the setpoint again
+CHAIN_RESTARTS = 2
 WRONG_PPM = 1000.0
 RECENTRE_MEAN_CYCLES = 32
 RAMP_STEP_S = 1e-6
@@ -273,6 +275,7 @@ async def learn(dut, params, job, rng):
 
 # Lock, learn the setpoint, then run a list of holdover events one after another. A loop that does not
 # relock is started again and learns again, so that one failure leaves the later events their measure.
+# After CHAIN_RESTARTS restarts a further failure ends the chain, and the events left are listed as not run.
 async def holdover_chain(dut, params, job):
     if job.get("error"):
         raise RuntimeError(job["error"])
@@ -280,17 +283,21 @@ async def holdover_chain(dut, params, job):
     bench, learned_at = await learn(dut, params, job, rng)
     locked_start = len(bench.errors)
     await bench.run(bench.now + job.get("locked_cycles", 0) * PERIOD)
-    result = {"learned_s": learned_at, "learned": learned_at is not None, "events": {}, "restarts": 0,
+    result = {"learned_s": learned_at, "learned": learned_at is not None, "events": {}, "restarts": 0, "not_run": [],
               "locked_phase": [error for _, error in bench.errors[locked_start:]],
               "fine_codes": bench.fines[-job.get("locked_cycles", 0):] if job.get("locked_cycles") else []}
     free_cycles = cycles = 0
     if job.get("recenter_cycles") is not None:
         result["events"][job["name"]] = await recenter_event(bench, params, job, rng)
-    for event in job.get("events", []):
+    events = job.get("events", [])
+    for index, event in enumerate(events):
         dut._log.info("holdover event %s", event["name"])
         outcome = await holdover_event(bench, params, event, rng)
         result["events"][event["name"]] = outcome
-        if not outcome["relocked"] and event is not job["events"][-1]:
+        if not outcome["relocked"] and event is not events[-1]:
+            if result["restarts"] == CHAIN_RESTARTS:
+                result["not_run"] = [later["name"] for later in events[index + 1:]]
+                break
             free_cycles, cycles = free_cycles + bench.free_cycles, cycles + len(bench.times)
             bench, learned_at = await learn(dut, params, job, rng)
             result["restarts"] += 1

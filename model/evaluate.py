@@ -315,6 +315,10 @@ def figures_from(params, results, folder, jobs=None):
                 per_case[event] = figures
             if outcome.get("restarts"):
                 lines.append(f"{name}: {outcome['restarts']} events ended without relock, and the chain began again")
+            if outcome.get("not_run"):
+                lines.append(f"{name}: one more event ended without relock, so the chain stopped, and "
+                             f"{', '.join(outcome['not_run'])} did not run; its rows have no figure")
+                broken.update(rows_of(job))
             if not outcome.get("learned"):
                 lines.append(f"{name}: no setpoint was learned in Lock, so its holdover figures do not count")
                 broken.update(rows_of(job))

@@ -616,15 +616,11 @@ def measure(setting, phase_noise_at_tt=True, start_up=True):
     with ThreadPoolExecutor(2) as pool:
         # A failed run drops the runs still queued, so the fault shows without waiting for them
         try:
-            # start the coarse DCO run and the runs that need no DCO code
+            # start the coarse DCO run beside the converter run
             say(f"fitting the blocks at {setting.corner}, {setting.temp:g} C")
             coarse_job = pool.submit(dco_run, setting, "fit_dco_coarse", [(bank, FINE_MID) for bank in COARSE_BANKS],
                                      2.202e-9, 0.8e-9)
             converter_job = pool.submit(converter_run, setting)
-            bridge_job = pool.submit(bridge_run, setting, "fit_bridge")
-            modulator_job = pool.submit(modulator_run, setting)
-            noise_job = pool.submit(noise_run, setting)
-            warm_bridge_job = pool.submit(bridge_run, setting, "fit_bridge_temperature", temperature)
 
             # centre the DCO runs on the bank nearest the target
             coarse = {bank: hertz for (bank, _), hertz in coarse_job.result().items()}
@@ -632,7 +628,13 @@ def measure(setting, phase_noise_at_tt=True, start_up=True):
             near = [bank for bank in range(centre - 1, centre + 2) if 0 <= bank < BANKS]
             say(f"coarse banks {', '.join(f'{bank}: {hertz / 1e9:.4f} GHz' for bank, hertz in coarse.items())}; "
                 f"centre bank {centre}")
+
+            # The start-up run, the longest, takes the first free worker; the other runs queue on the second
             start_job = pool.submit(start_run, setting, centre) if start_up else None
+            bridge_job = pool.submit(bridge_run, setting, "fit_bridge")
+            modulator_job = pool.submit(modulator_run, setting)
+            noise_job = pool.submit(noise_run, setting)
+            warm_bridge_job = pool.submit(bridge_run, setting, "fit_bridge_temperature", temperature)
             banks_job = pool.submit(dco_run, setting, "fit_dco_banks", [(bank, FINE_MID) for bank in near],
                                     3.202e-9, 0.8e-9)
             fine_job = pool.submit(dco_run, setting, "fit_dco_fine",

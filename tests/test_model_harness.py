@@ -1,6 +1,7 @@
 """Loop model harness"""
 
 import dataclasses
+import math
 import importlib
 import pathlib
 import sys
@@ -111,3 +112,21 @@ def test_stored_setpoint_follows_the_trim_temperature():
     assert host.bit_mean(params, params.bridge_balance_hz) == pytest.approx(params.modulator_offset, abs=1e-12)
     hot = host.settings(params, trim_c=params.temp_c + 50)["stored_setpoint"]
     assert hot != host.settings(params)["stored_setpoint"]
+
+
+def _chain_results(not_run):
+    event = {"holdover_ppm": 120.0, "holdover_step_pct": 0.05, "relocked": True, "phase_lock_us": 2.0,
+             "entered_mode": 5}
+    return {"chain": {"learned": True, "restarts": 2, "not_run": not_run,
+                      "events": {"first": dict(event), "second": dict(event, holdover_ppm=340.0)}}}
+
+
+def test_stopped_chain_leaves_its_rows_without_figure(tmp_path):
+    evaluate = importlib.import_module("model.evaluate")
+    jobs = [{"kind": "holdover_chain", "name": "chain", "events": [{"name": "first"}, {"name": "second"}]}]
+    params = type("Params", (), {"sources": {}, "phase_noise_dbc_hz": {}})()
+    whole = evaluate.figures_from(params, _chain_results([]), tmp_path, jobs)
+    assert whole["holdover_ppm"] == 340.0
+    stopped = evaluate.figures_from(params, _chain_results(["third", "fourth"]), tmp_path, jobs)
+    assert math.isnan(stopped["holdover_ppm"]) and math.isnan(stopped["holdover_step_pct"])
+    assert any("third, fourth did not run" in line for line in stopped["cases"])

@@ -30,7 +30,8 @@ Every figure below is from the schematic (no block is drawn yet) or from the loo
 | TDC nominal widest bin; mean step | 6.6 ps, 5.88 ps; 8.1 ps, 7.92 ps | tt; slow | schematic, `make bench NAME=tdc` at tt and slow with `--samples 0` |
 | TDC conversion, second edge to done, 700 ps width | 2.66 ns; 3.73 ns | tt; slow | schematic, the same runs |
 | Reference loss at the converter: done after the last edge; decoder word | 4.09 ns; −64, saturated | tt | schematic, `make bench NAME=reference_loss CORNER=tt` (PFD and TDC as transistors, the logic under d_cosim) |
-| PFD reset pulse | 315.7 ps, no dead zone; 438.6 ps | fast; tt | schematic, `signoff sim signoff/avert.toml pfd` at fast and tt, with the clear input of this landing |
+| PFD reset pulse | 315.7 ps; 438.6 ps | fast; tt | schematic, `signoff sim signoff/avert.toml pfd` at fast and tt, with the clear input of the previous landing; fast again on this landing, the same figure |
+| PFD dead zone (`pfd_dead_zone`): widest offset, 2 to 500 ps of either sign, answered with the wrong sign or less than half its size; small-offset gain | 0 ps; 0.996 | fast | schematic, `signoff sim signoff/avert.toml pfd --corner fast` of this landing |
 | PFD clear: open pulse cleared after clear rises; highest output while held | 382 ps, 0.5 mV; 503 ps, 0.4 mV | fast; tt | schematic, the same runs |
 | Divider: shortest clk_div pulse over restarts; highest input clock | 3.397 ns; 5.25 GHz | tt | schematic, `make bench NAME=divider CORNER=tt` (first closed loop) |
 | Bandgap: power, settling | 1.67 mW, 0.124 µs | tt | schematic, `make bench NAME=bandgap CORNER=tt` (first closed loop) |
@@ -91,6 +92,16 @@ The plot is from the settling run of the first closed loop at tt.
 | Reset test: unknown outputs after reset | 0 | Icarus, `make -C logic reset` |
 | Smoke bench | 85 passed | Icarus, `make -C logic test` |
 | Logic bench around the model: failures | 12 (P limit, bank step and fitted β in the ±40 % gain cases; see `signoff/pending`) | cocotb and Icarus, `logic` bench of the `.ci/run` of this landing |
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. The fourth, in the layout, comes with the layout.
+
+| Fault | Slip | Caught by | Figure on a patched copy |
+|---|---|---|---|
+| `fll_sign` | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails (`.ci/run` of the previous landing) |
+| `fine_msb_units` | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | 0.736 MHz at fast against 0.75 MHz (model bench at fast on a patched copy of this landing); tt and slow stay met |
+| `pfd_clocks_crossed` | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps, small-offset gain −0.996 (pfd bench at fast on a patched copy of this landing) |
 
 ## Registers
 
@@ -185,5 +196,5 @@ Only the last line of `signoff run` counts: `SIGNOFF PASS` means signed off. `SI
 | `benches/` | ngspice decks of each block, the closed-loop bench `loop.py` with its deck writers and measurements, the logic bench, and the crossings configuration |
 | `model/` | the sampled loop model: block fits, physics of the DCO, converter, reference and modulator, the cocotb harness, its cases, noise and spur |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases of the measurement code, the logic's smoke bench |
+| `tests/` | pytest cases of the measurement code, the logic's smoke bench, the planted faults' patches |
 | `doc/` | design review, design failures, CPU times, plots |

@@ -146,10 +146,16 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **Presets off at fast.** In the `.ci/run` of the previous landing the fit on the `dco` fixture put bank 20 near fine 302 at fast, but the chip deck's two free-running runs (fine 270 and 334) both ran below 4.8 GHz, and their line put the preset at fine 418, 84 codes beyond them. The ten-cycle run then started about 3000 ppm fast and its sign check failed, so `lock_corners` read 0 at fast. The operating point of the whole chip deck at fast and −40 °C needs source stepping, which leaves the bandgap in its off state: its junction node starts at 0.40 V against 0.78 V, and the start-up circuit takes about 20 ns to kick the core on and the vcc mirror another 40 ns to settle. The 10 ns free-running runs therefore measured a tank on a bias still rising. A `.nodeset` on the core did not move the operating point. The chip deck now starts the bandgap's inner nodes at the levels of a 1 µs run of the bandgap alone at the same corner, as a part enabled long before, and the preset step measures once more at a preset that lies more than 16 codes outside its two runs.
 
+**Two free runs raced for one link.** Each deck of the chip replaced the bench folder's link to the logic's library before writing itself. The two free-running runs write their decks at the same moment, and in a `signoff sim signoff/avert.toml loop --corner tt` of this landing both found no link, both made it, and the second stopped on `FileExistsError`; the bench then waited for the settling run (2625 s of CPU) before it failed. The race had been there since the free runs went side by side and had not struck before. The link is now made under a lock, and `tests/test_loop_decks.py` makes it from four threads at once (without the lock three of the four threads failed).
+
 **CML divider over its card limit while the bias starts.** The same ten-cycle run took the CML divider transistor `xdivider.xqs5` to Vce 1.709 V, a margin of −0.109 V. The peak came at 1.7 ns, while the bias was still starting: with `ibias_div` at 1.0 V instead of 1.37 V the clock pair's tail node sits at 0.14 V and the slave's tail switch takes almost all of vcc less one Vbe. After 30 ns the peak Vce is 1.50 V. With the bias started, the ten-cycle run no longer begins in that state. The divider's stress while the bias is off or starting is not checked by any bench and stands on `signoff/pending`.
 
 ## Planted faults
 
-**The gain calibration hides a slip in the fine gain.** A fine bank drawn with the wrong unit count moves the fine gain, but within a quarter to four times its nominal the calibration trims the loop back to about 1 MHz, and beyond that it raises `cal_error` and the host's gains, taken from the corner's fitted gain, give about 1 MHz again. A fault meant to move the bandwidth through the fine gain alone therefore leaves the row met. Fine bit 8 drawn with 512 units a side (`tests/faults/fine_msb_units.patch`) moves the loop through the code update instead: the fitted disturbance of one update grows from 0.13 ps to −4.1 ps at tt and −5.1 ps at fast, and the model's bandwidth falls to 0.547 MHz at fast, while it stays met at tt (0.854 MHz) and slow (1.218 MHz) (model bench on patched copies of the previous landing). A weighting error that lowers the frequency past about 64 codes, such as bit 7 drawn at bit 8's count, stops the update fit instead of moving a row.
+**The gain calibration hides a slip in the fine gain.** A fine bank drawn with the wrong unit count moves the fine gain, but within a quarter to four times its nominal the calibration trims the loop back to about 1 MHz, and beyond that it raises `cal_error` and the host's gains, taken from the corner's fitted gain, give about 1 MHz again. A fault meant to move the bandwidth through the fine gain alone therefore leaves the row met. Fine bit 8 drawn with 512 units a side (`tests/faults/fine_msb_units.patch`) moves the loop through the code update instead: the fitted disturbance of one update grows from 0.13 ps to −4.1 ps at tt and −5.1 ps at fast. On patched copies of an earlier commit, before the start-up fit and the re-centring cases taken from the fits, the model's bandwidth fell to 0.547 MHz at fast and stayed met at tt (0.854 MHz) and slow (1.218 MHz). On a patched copy of this landing (model bench at fast) it is 0.736 MHz at fast, under the 0.75 MHz limit by 2 %, so the catch rests on one corner and a narrow margin; the same run gave a holdover period step of 2.49 % in every loss, 11 of its 25 losses did not relock, and the re-centring cases could not run, so the holdover rows have no figure. The fault is now entered (`fails = "spec:bandwidth"`). A weighting error that lowers the frequency past about 64 codes, such as bit 7 drawn at bit 8's count, stops the update fit instead of moving a row.
+
+**A faulty part made the model bench run long.** On the same patched copy the holdover and dropout chains failed to relock six and five times, and each failure learned the setpoint again before the next event, so their sessions simulated 8.1 and 7.4 ms instead of about 4 ms and the bench took 15.2 minutes at fast against about 11. A chain now stops at the third failure (two restarts), lists the events left as not run, and leaves its rows without a figure. No clean run of this or the previous landing restarted a chain. With the stop the patched copy's bench took 10.7 minutes at fast and read the same bandwidth, 0.736 MHz.
 
 **One slip in the PFD's reset path keeps the reset pulse long.** The reset pulse is at least the flops' reset-to-output delay. With the reset buffer left out the pulse is 301.5 ps at fast, and with the divider's input in place of `down` at the reset gate it is 132.3 ps, both above the 100 ps that the `pfd_reset` row asks (pfd bench at fast on patched copies), so neither serves as a planted fault. Swapping the widths of the TSPC divider's clock driver stops the division at slow, and the `divider` bench's measures then fail, which voids the run rather than missing a row.
+
+**A crossed PFD voided its own bench.** With the two flops' clocks crossed (`tests/faults/pfd_clocks_crossed.patch`, the up flop on the divided clock and the down flop on the reference) the detector answers every offset with the opposite sign: up minus down is −0.996 of the offset, and the bench reads a dead zone of 500 ps, the widest offset of its sweep (pfd bench at fast on a patched copy). The first run of that copy lost every figure instead, because the bench's clear run measured the fall of an up pulse that a crossed detector never opens, and a failed measure that later lines use voids the run. The clear run's two measures are now allowed to find nothing (`may_fail`), and the figures built on them are then left out with a line that says so. The plan asks the PFD for no dead zone; the `pfd_dead_zone` row now holds the bench's figure to 0 ps at fast, and the fault is entered against it.
