@@ -410,3 +410,52 @@ signoff/avert.toml tdc --corner slow --samples 0``) gave:
      - 357 s
      - 9.4 ps
      - bin 48; the line taps' arrival times move by up to a few picoseconds
+
+CI with the planted faults
+--------------------------
+
+``.ci/run`` of commit 4094dc1 on a clean clone with an empty HOME, alone on the 8-core machine, took
+121.7 minutes of wall time and 700 minutes of CPU, and ended with SIGNOFF OPEN and every fault
+caught. The spec check took 5610 s (93.5 minutes) and the faults 1562 s (26 minutes). Every figure
+of the closed loop equals that of the ``.ci/run`` of commit 7fe9818, and every model figure that of
+the ``signoff sim`` runs of commit 3cd2fce; each loop run made the same number of points, but the runs took up to 9 % more CPU a point (the settling run at
+fast 55.8 ms against 52.5 ms) and the ``model`` bench's block fits 541, 829 and 587 s of CPU at tt,
+slow and fast against 458, 676 and 420 s, so the same work ran slower on the machine that day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 24 18
+
+   * - Run in that CI
+     - Corner
+     - CPU
+     - Points
+   * - Settling run, 0.7 µs
+     - tt, slow, fast
+     - 2926 s, 2604 s, 3244 s
+     - 53972, 49287, 58127
+   * - Ten-cycle run
+     - tt, slow, fast
+     - 2093 s, 1675 s, 2767 s
+     - 27645, 21713, 32180
+   * - Free-running runs for the presets, two side by side
+     - tt, slow, fast
+     - 296 and 305 s, 234 and 240 s, 413 and 415 s
+     -
+   * - ``model`` bench, whole
+     - tt, slow, fast
+     - 16.5, 18.0 and 15.0 minutes of wall time
+     -
+
+The ``model`` benches ended 15.0 to 18.0 minutes after the spec check began, later than the 12.4 to
+15.7 minutes of the run of commit 7fe9818, so the start-up run's earlier place did not shorten them
+on a machine that every first run kept busy. The ``loop`` bench started 26.3, 27.7 and 27.9 minutes in
+at tt, slow and fast; its settling run started 1.8, 3.6 and 3.9 minutes after the bench, against 4.3
+minutes at fast before, and the fast bench ended last, 65.6 minutes after it started.
+
+The faults ran after every bench. ``fll_sign`` took about 1.5 minutes and ``pfd_clocks_crossed`` 6.5
+minutes. ``fine_msb_units`` ran the ``model`` bench on its patched copy at tt and slow at once, 13.8
+minutes, and at fast only when tt had ended, another 12.2 minutes. That fault is therefore not entered
+in the commit that follows: without it the faults take the ``pfd`` run, and the whole run is expected
+near 102 minutes, which was not measured. The ``tdc`` bench's ten samples (about 10 minutes of CPU
+each) and the ``model`` bench keep the ``loop`` bench from starting sooner; they are the levers left.

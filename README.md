@@ -26,12 +26,12 @@ Every figure below is from the schematic (no block is drawn yet) or from the loo
 | DCO bank overlap; fine range | 282 %, 224 %, 346 %; 3.82, 3.24, 4.46 bank steps | tt, slow, fast | schematic, the same runs |
 | DCO fine step near 4.8 GHz | 119.5 kHz (bank 36), 114.7 kHz (bank 49), 121.2 kHz (bank 20) | tt, slow, fast | schematic, the same runs |
 | DCO smallest stress margin, free-running at the lowest and highest code | 0.264 V, 0.363 V, 0.134 V (cascode Vce at the highest code) | tt, slow, fast | schematic, 10 ns free runs of the `dco` bench's fixture |
-| TDC widest bin under mismatch (`tdc_step`) | 9.97 to 11.0 ps over the 10 fixed-seed samples | slow | schematic, `tdc` bench of the `.ci/run` of this landing |
+| TDC widest bin under mismatch (`tdc_step`) | 9.97 to 11.0 ps over the 10 fixed-seed samples | slow | schematic, `tdc` bench of the `.ci/run` of commit 4094dc1 |
 | TDC nominal widest bin; mean step | 6.6 ps, 5.88 ps; 8.1 ps, 7.92 ps | tt; slow | schematic, `make bench NAME=tdc` at tt and slow with `--samples 0` |
 | TDC conversion, second edge to done, 700 ps width | 2.66 ns; 3.73 ns | tt; slow | schematic, the same runs |
 | Reference loss at the converter: done after the last edge; decoder word | 4.09 ns; −64, saturated | tt | schematic, `make bench NAME=reference_loss CORNER=tt` (PFD and TDC as transistors, the logic under d_cosim) |
-| PFD reset pulse | 315.7 ps; 438.6 ps | fast; tt | schematic, `signoff sim signoff/avert.toml pfd` at fast and tt, with the clear input of the previous landing; fast again on this landing, the same figure |
-| PFD dead zone (`pfd_dead_zone`): widest offset, 2 to 500 ps of either sign, answered with the wrong sign or less than half its size; small-offset gain | 0 ps; 0.996 | fast | schematic, `signoff sim signoff/avert.toml pfd --corner fast` of this landing |
+| PFD reset pulse | 315.7 ps; 438.6 ps | fast; tt | schematic, `signoff sim signoff/avert.toml pfd` at fast and tt, with the clear input of the previous landing; fast again in the `.ci/run` of commit 4094dc1, the same figure |
+| PFD dead zone (`pfd_dead_zone`): widest offset, 2 to 500 ps of either sign, answered with the wrong sign or less than half its size; small-offset gain | 0 ps; 0.996 | fast | schematic, `signoff sim signoff/avert.toml pfd --corner fast` of commit 4094dc1, and its `.ci/run` |
 | PFD clear: open pulse cleared after clear rises; highest output while held | 382 ps, 0.5 mV; 503 ps, 0.4 mV | fast; tt | schematic, the same runs |
 | Divider: shortest clk_div pulse over restarts; highest input clock | 3.397 ns; 5.25 GHz | tt | schematic, `make bench NAME=divider CORNER=tt` (first closed loop) |
 | Bandgap: power, settling | 1.67 mW, 0.124 µs | tt | schematic, `make bench NAME=bandgap CORNER=tt` (first closed loop) |
@@ -40,7 +40,7 @@ Every block's shortest bench also ran at the crossings of the specification's ra
 
 ### Loop model
 
-The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from `signoff sim signoff/avert.toml model` at each corner on this landing, run twice at fast with the same figures. The `.ci/run` of commit 7fe9818 gave slightly different model figures, because its start-up run was seeded by a noise source that does not repeat (see `doc/failures.md`). Every case runs with the gain calibration on and the TDC dither off.
+The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from `signoff sim signoff/avert.toml model` at each corner on commit 3cd2fce, run twice at fast with the same figures, and the `.ci/run` of commit 4094dc1 gave the same figures at every corner. The `.ci/run` of commit 7fe9818 gave slightly different model figures, because its start-up run was seeded by a noise source that does not repeat (see `doc/failures.md`). Every case runs with the gain calibration on and the TDC dither off.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
@@ -50,7 +50,7 @@ The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corn
 | Bandwidth; peaking after gain trim | 1.006 MHz, 1.22 dB; 0.935 MHz, 1.13 dB; 0.973 MHz, 0.72 dB | tt; slow; fast | model on the corner's fits |
 | Reference spur | −101.4 dBc; −93.8 dBc; −103.1 dBc | tt; slow; fast | model, from the code sequence and the tank's measured phase step of one code update |
 | Random jitter, 10 kHz to 50 MHz (estimate) | 1.71 ps: DCO 0.07, TDC 0.25, reference 0.06 (assumed −150 dBc/Hz source floor), limit cycle 1.69 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity |
-| DCO phase noise (estimate) | −100.1, −120.1, −140.1 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks (model bench of the previous `.ci/run`) |
+| DCO phase noise (estimate) | −100.0, −120.0, −140.0 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks (model bench of the `.ci/run` of commit 4094dc1) |
 | Acquisition, enable to within 0.5 % with the stored setpoint, worst case | 0.101 µs; 0.167 µs; 0.063 µs | tt; slow; fast | model, from the fitted DCO start |
 | Phase lock from qualification, worst case | 6.91 µs (a new part with no stored setpoint); 11.96 µs (−40 to 125 °C ramp); 11.68 µs (a new part) | tt; slow; fast | model |
 | Holdover, worst case | 955.1 ppm (a reference returning within 200 ppm); 1077.5 ppm (dropout of 10 µs, −417 ps); 972.9 ppm (dropout of 50 µs, −417 ps) | tt; slow; fast | model |
@@ -59,7 +59,7 @@ The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corn
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The plot is drawn by `model/noise.py` in the `model` bench of the previous `.ci/run` at tt, before the gain calibration's rework. Its TDC curve is the white quantization of a 5.9 ps step (labelled "dithered" in this drawing); the converter runs without its dither, and the locked quantization pattern from the model's time-domain run carries the rest of the quantization.
+The plot is drawn by `model/noise.py` in the `model` bench of an earlier `.ci/run` at tt, before the gain calibration's rework. Its TDC curve is the white quantization of a 5.9 ps step (labelled "dithered" in this drawing); the converter runs without its dither, and the locked quantization pattern from the model's time-domain run carries the rest of the quantization.
 
 ### Closed loop
 
@@ -67,7 +67,7 @@ The settling run has the DCO and dividers behavioural (fitted to the `dco` bench
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
-| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 291, 4.80004 GHz, 123.0 kHz a code; 49, 324, 4.80005 GHz, 119.2 kHz; 20, 311, 4.80006 GHz, 125.6 kHz | tt; slow; fast | schematic, `loop` bench of the `.ci/run` of this landing |
+| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 291, 4.80004 GHz, 123.0 kHz a code; 49, 324, 4.80005 GHz, 119.2 kHz; 20, 311, 4.80006 GHz, 125.6 kHz | tt; slow; fast | schematic, `loop` bench of the `.ci/run` of commit 4094dc1 |
 | Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 106.0 ps, 2 codes, 1; 119.5 ps, 3 codes, 1; 85.3 ps, 1 code, 1 | tt; slow; fast | schematic and behavioural DCO, the same runs |
 | Ten-cycle transistor run: DCO cycles per reference cycle; first word; fine code move | 32 in each cycle, +5, +11 codes; 32 in each cycle, +1, +3 codes; 32 in each cycle, +10, +20 codes | tt; slow; fast | schematic, the same runs |
 | `locked` (settling and ten-cycle runs together) | 1; 1; 1 | tt; slow; fast | the same runs |
@@ -91,17 +91,17 @@ The plot is from the settling run of the first closed loop at tt.
 | Power | 12.61 mW | OpenSTA with the ten-cycle run's activity at tt (above) |
 | Reset test: unknown outputs after reset | 0 | Icarus, `make -C logic reset` |
 | Smoke bench | 85 passed | Icarus, `make -C logic test` |
-| Logic bench around the model: failures | 12 (P limit, bank step and fitted β in the ±40 % gain cases; see `signoff/pending`) | cocotb and Icarus, `logic` bench of the `.ci/run` of this landing |
+| Logic bench around the model: failures | 12 (P limit, bank step and fitted β in the ±40 % gain cases; see `signoff/pending`) | cocotb and Icarus, `logic` bench of the `.ci/run` of commit 4094dc1 |
 
 ### Planted faults
 
-Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. The fourth, in the layout, comes with the layout.
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. Two are entered in `signoff/avert.toml`; the model-row fault is written and was caught in a `.ci/run`, but is not entered, because its model runs after every bench made that run 121.7 minutes long (`signoff/pending`, `doc/cpu_time.rst`). The fourth, in the layout, comes with the layout.
 
 | Fault | Slip | Caught by | Figure on a patched copy |
 |---|---|---|---|
-| `fll_sign` | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails (`.ci/run` of the previous landing) |
-| `fine_msb_units` | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | 0.736 MHz at fast against 0.75 MHz (model bench at fast on a patched copy of this landing); tt and slow stay met |
-| `pfd_clocks_crossed` | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps, small-offset gain −0.996 (pfd bench at fast on a patched copy of this landing) |
+| `fll_sign` (entered) | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails (`.ci/run` of commit 4094dc1) |
+| `pfd_clocks_crossed` (entered) | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps at fast (`.ci/run` of commit 4094dc1); small-offset gain −0.996 (pfd bench at fast on a patched copy) |
+| `fine_msb_units` (not entered) | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | at tt no bandwidth figure, the phase-step response not that of a stable loop, and 0.736 MHz at fast against 0.75 MHz (`.ci/run` of commit 4094dc1, where it was entered); met at slow, 1.136 MHz (model bench on a patched copy) |
 
 ## Registers
 

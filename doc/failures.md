@@ -152,7 +152,7 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 ## Planted faults
 
-**The gain calibration hides a slip in the fine gain.** A fine bank drawn with the wrong unit count moves the fine gain, but within a quarter to four times its nominal the calibration trims the loop back to about 1 MHz, and beyond that it raises `cal_error` and the host's gains, taken from the corner's fitted gain, give about 1 MHz again. A fault meant to move the bandwidth through the fine gain alone therefore leaves the row met. Fine bit 8 drawn with 512 units a side (`tests/faults/fine_msb_units.patch`) moves the loop through the code update instead: the fitted disturbance of one update grows from 0.13 ps to −4.1 ps at tt and −5.1 ps at fast. On patched copies of an earlier commit, before the start-up fit and the re-centring cases taken from the fits, the model's bandwidth fell to 0.547 MHz at fast and stayed met at tt (0.854 MHz) and slow (1.218 MHz). On a patched copy of this landing (model bench at fast) it is 0.736 MHz at fast, under the 0.75 MHz limit by 2 %, so the catch rests on one corner and a narrow margin; the same run gave a holdover period step of 2.49 % in every loss, 11 of its 25 losses did not relock, and the re-centring cases could not run, so the holdover rows have no figure. The fault is now entered (`fails = "spec:bandwidth"`). A weighting error that lowers the frequency past about 64 codes, such as bit 7 drawn at bit 8's count, stops the update fit instead of moving a row.
+**The gain calibration hides a slip in the fine gain.** A fine bank drawn with the wrong unit count moves the fine gain, but within a quarter to four times its nominal the calibration trims the loop back to about 1 MHz, and beyond that it raises `cal_error` and the host's gains, taken from the corner's fitted gain, give about 1 MHz again. A fault meant to move the bandwidth through the fine gain alone therefore leaves the row met. Fine bit 8 drawn with 512 units a side (`tests/faults/fine_msb_units.patch`) moves the loop through the code update instead: the fitted disturbance of one update grows from 0.13 ps to −4.1 ps at tt and −5.1 ps at fast. On patched copies of an earlier commit, before the start-up fit and the re-centring cases taken from the fits, the model's bandwidth fell to 0.547 MHz at fast and stayed met at tt (0.854 MHz) and slow (1.218 MHz). On a patched copy of this landing (model bench at fast) it is 0.736 MHz at fast, under the 0.75 MHz limit by 2 %, and at slow 1.136 MHz, met; the run at fast gave a holdover period step of 2.49 % in every loss, 11 of its 25 losses did not relock, and the re-centring cases could not run, so the holdover rows have no figure. The fault was entered (`fails = "spec:bandwidth"`) for the `.ci/run` of commit 4094dc1 and caught there: at tt the model's phase-step response was not that of a stable loop, so the row had no figure, and at fast it read 0.736 MHz; but signoff ran its model bench at every corner after every bench, tt and slow at once and fast only when tt had ended, and the faults took 26 minutes of a 121.7-minute run. It is left out until the model bench is shorter. A weighting error that lowers the frequency past about 64 codes, such as bit 7 drawn at bit 8's count, stops the update fit instead of moving a row.
 
 **A faulty part made the model bench run long.** On the same patched copy the holdover and dropout chains failed to relock six and five times, and each failure learned the setpoint again before the next event, so their sessions simulated 8.1 and 7.4 ms instead of about 4 ms and the bench took 15.2 minutes at fast against about 11. A chain now stops at the third failure (two restarts), lists the events left as not run, and leaves its rows without a figure. No clean run of this or the previous landing restarted a chain. With the stop the patched copy's bench took 10.7 minutes at fast and read the same bandwidth, 0.736 MHz.
 
