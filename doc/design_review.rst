@@ -146,7 +146,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A restart after a dropout puts the P path at its 0.1 % limit, and the output peaks about 1270 ppm off.
      - breaks holdover
      - The first word after the restart is held as an offset and bled away one code every 32 updates; the P limit is 0.05 % of frequency with its change between updates limited as well, in codes of the measured fine gain.
-     - The model's dropout cases of 10, 50 and 150 µs with restart errors across ±417 ps; the smoke bench's hitless-return case. The worst dropout reads 929 ppm at tt, 977 ppm at slow and 1023 ppm at fast (model bench), so ``holdover`` is not met at fast.
+     - The model's dropout cases of 10, 50 and 150 µs with restart errors across ±417 ps; the smoke bench's hitless-return case. The worst dropout reads 929.3 ppm at tt, 1077.5 ppm at slow and 972.9 ppm at fast (model bench of the ``.ci/run`` of commit 4094dc1), so ``holdover`` is not met at slow. The dropout chain stops after a third failure to relock, leaving the holdover rows without a figure; no clean run restarted it.
    * - G2
      - A second loss during Pull-in lets saturated words drive the DCO until the loss is confirmed.
      - breaks holdover

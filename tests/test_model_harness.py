@@ -1,8 +1,8 @@
 """Loop model harness"""
 
 import dataclasses
-import math
 import importlib
+import math
 import pathlib
 import sys
 
