@@ -64,10 +64,10 @@ def plot(settling, path, corner):
 def run_model(setting):
     """Block fits at the corner, then the loop model's figures"""
     import model
-    import model.fits
+    import model_fits
 
     say("model: fitting the blocks")
-    params = model.fits.measure(setting)
+    params = model_fits.measure(setting)
     say("model: evaluating the loop")
     figures = model.evaluate(params, setting.folder)
     if not figures:
@@ -85,11 +85,11 @@ def run_model(setting):
 
 
 def model_fits(setting):
-    import model.fits
+    import model_fits
 
     # skip the DCO's phase noise and start-up, which only the model bench's jitter and acquisition need
     say("agreement: fitting the blocks")
-    return model.fits.measure(setting, phase_noise_at_tt=False, start_up=False)
+    return model_fits.measure(setting, phase_noise_at_tt=False, start_up=False)
 
 
 def agreement(params, setting, settling):

@@ -392,10 +392,3 @@ async def ramp_until(bench, job, condition, limit, step=None):
 
 KINDS = {"phase_step": phase_step, "trimmed_step": trimmed_step, "acquire": acquire,
          "holdover_chain": holdover_chain}
-
-
-async def run(dut, params, job):
-    from . import checks
-
-    kinds = dict(KINDS, **checks.KINDS)
-    return await kinds[job["kind"]](dut, params, job)

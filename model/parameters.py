@@ -8,7 +8,7 @@ TARGET_HZ = REFERENCE_HZ * DIVIDE
 BRIDGE_DRIVE_HZ = REFERENCE_HZ / 16
 
 
-# Every field is measured by the block decks of model/fits.py at one corner, in SI units
+# Every field is measured by the block fits of benches/model_fits.py at one corner, in SI units
 @dataclass
 class Parameters:
     corner: str

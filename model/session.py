@@ -6,7 +6,9 @@ import traceback
 
 import cocotb
 
-from . import cases
+from . import cases, checks
+
+KINDS = {**cases.KINDS, **checks.KINDS}
 
 
 @cocotb.test()
@@ -17,7 +19,7 @@ async def run_jobs(dut):
     for job in work["jobs"]:
         dut._log.info("model case %s", job["name"])
         try:
-            result = await cases.run(dut, job.get("params", work["params"]), job)
+            result = await KINDS[job["kind"]](dut, job.get("params", work["params"]), job)
         except Exception:
             result = {"name": job["name"], "error": traceback.format_exc()}
         result["name"] = job["name"]

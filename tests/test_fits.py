@@ -9,8 +9,10 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+import bridge_fit  # noqa: E402
+import converter_fit  # noqa: E402
+import dco_fit  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model import fits  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -24,30 +26,30 @@ def sine(hertz, stop_s, step_s=4e-12, phase=0.3):
 
 def test_tank_frequency_of_a_known_sine():
     time, tank = sine(4.8e9, 3.6e-9)
-    assert fits.tank_frequency(time, tank, 1.0e-9) == pytest.approx(4.8e9, rel=2e-6)
+    assert dco_fit.tank_frequency(time, tank, 1.0e-9) == pytest.approx(4.8e9, rel=2e-6)
 
 
 def test_tank_frequency_counts_rises_only():
     time, tank = sine(4.3e9, 3.6e-9)
-    assert fits.tank_frequency(time, np.abs(tank) - 0.5, 0.0) != pytest.approx(4.3e9, rel=0.1)
-    assert fits.tank_frequency(time, tank, 0.0) == pytest.approx(4.3e9, rel=2e-6)
+    assert dco_fit.tank_frequency(time, np.abs(tank) - 0.5, 0.0) != pytest.approx(4.3e9, rel=0.1)
+    assert dco_fit.tank_frequency(time, tank, 0.0) == pytest.approx(4.3e9, rel=2e-6)
 
 
 def test_tank_frequency_needs_edges():
     time, tank = sine(4.8e9, 1.2e-9)
     with pytest.raises(MeasureError):
-        fits.tank_frequency(time, tank, 1.0e-9)
+        dco_fit.tank_frequency(time, tank, 1.0e-9)
     with pytest.raises(MeasureError):
-        fits.tank_frequency(time, np.full_like(time, np.nan), 0.0)
+        dco_fit.tank_frequency(time, np.full_like(time, np.nan), 0.0)
 
 
 def test_raw_tank_fails_on_a_garbled_file(tmp_path):
     path = tmp_path / "garbled.raw"
     path.write_bytes(b"Title: nothing\nNo. Variables: 2\n")
     with pytest.raises(MeasureError):
-        fits.raw_tank(path)
+        dco_fit.raw_tank(path)
     with pytest.raises(OSError):
-        fits.raw_tank(tmp_path / "missing.raw")
+        dco_fit.raw_tank(tmp_path / "missing.raw")
 
 
 # Bank table and fine gain
@@ -59,40 +61,40 @@ def tank_hz(bank, fine=256):
 
 def test_bank_table_of_a_known_tank():
     measured = {bank: tank_hz(bank) for bank in (0, 21, 34, 35, 36, 37, 38, 42, 63)}
-    table = fits.bank_table(measured)
+    table = dco_fit.bank_table(measured)
     assert len(table) == 64
     assert table[36] == measured[36]
     for bank in (5, 30, 50, 62):
         assert table[bank] == pytest.approx(tank_hz(bank), rel=1e-9)
-    assert fits.nearest_bank(table, tank_hz(40) * 1.0001) == 40
+    assert dco_fit.nearest_bank(table, tank_hz(40) * 1.0001) == 40
 
 
 def test_bank_table_extrapolates_past_the_measured_banks():
-    table = fits.bank_table({bank: tank_hz(bank) for bank in (10, 20, 30)})
+    table = dco_fit.bank_table({bank: tank_hz(bank) for bank in (10, 20, 30)})
     assert table[0] == pytest.approx(tank_hz(0), rel=1e-9)
     assert table[63] == pytest.approx(tank_hz(63), rel=1e-9)
 
 
 def test_bank_table_refuses_a_bank_that_does_not_raise_the_frequency():
     with pytest.raises(MeasureError):
-        fits.bank_table({10: tank_hz(20), 20: tank_hz(10)})
+        dco_fit.bank_table({10: tank_hz(20), 20: tank_hz(10)})
     with pytest.raises(MeasureError):
-        fits.bank_table({10: tank_hz(10)})
+        dco_fit.bank_table({10: tank_hz(10)})
 
 
 def test_fine_fit_of_a_known_gain_and_curvature():
     def code(fine):
         return 4.8e9 + 120e3 * (fine - 256) - 3.0 * (fine - 256) ** 2
-    gain, curvature = fits.fine_fit(code(128), code(256), code(384))
+    gain, curvature = dco_fit.fine_fit(code(128), code(256), code(384))
     assert gain == pytest.approx(120e3, rel=1e-9)
     assert curvature == pytest.approx(-3.0, rel=1e-6)
     with pytest.raises(MeasureError):
-        fits.fine_fit(code(384), code(256), code(128))
+        dco_fit.fine_fit(code(384), code(256), code(128))
 
 
 def test_fine_gains_scale_as_the_cube_of_frequency():
     table = {35: 4.7e9, 36: 4.8e9, 37: 4.9e9}
-    gains = fits.fine_gains(table, 36, 120e3)
+    gains = dco_fit.fine_gains(table, 36, 120e3)
     assert gains[36] == 120e3
     assert gains[37] == pytest.approx(120e3 * (4.9 / 4.8) ** 3)
     assert gains[35] < gains[36] < gains[37]
@@ -105,7 +107,7 @@ def edges(hertz, stop_s, shift=lambda time: 0.0):
     return nominal, nominal + np.array([shift(time) for time in nominal])
 
 
-def update_shift(per_code, disturbances, delay, events=fits.UPDATE_EVENTS, reference=fits.UPDATE_REFERENCE):
+def update_shift(per_code, disturbances, delay, events=dco_fit.UPDATE_EVENTS, reference=dco_fit.UPDATE_REFERENCE):
     """Edge shift of a run through the updates: drift of each code, a settled disturbance, the last step delayed"""
     def shift(time):
         total, code = 0.0, reference
@@ -123,30 +125,30 @@ def update_shift(per_code, disturbances, delay, events=fits.UPDATE_EVENTS, refer
 
 def test_update_figures_of_known_edge_sequences():
     per_code, disturbances, delay = 25e-6, [1.2e-12, 0.02e-12], 0.3e-9
-    reference, stepped = edges(4.8e9, fits.UPDATE_STOP_S, update_shift(per_code, disturbances, delay))
-    times, shifts = fits.edge_shift(reference, stepped)
-    found = fits.update_figures(times, shifts, fits.UPDATE_EVENTS, fits.UPDATE_REFERENCE, per_code, fits.UPDATE_STOP_S)
+    reference, stepped = edges(4.8e9, dco_fit.UPDATE_STOP_S, update_shift(per_code, disturbances, delay))
+    times, shifts = dco_fit.edge_shift(reference, stepped)
+    found = dco_fit.update_figures(times, shifts, dco_fit.UPDATE_EVENTS, dco_fit.UPDATE_REFERENCE, per_code, dco_fit.UPDATE_STOP_S)
     assert found["disturbances_s"] == pytest.approx(disturbances, abs=1e-16)
     assert found["delay_s"] == pytest.approx(delay, rel=1e-3)
     assert found["fraction"] == pytest.approx(64 * per_code, rel=1e-3)
 
     # a step down shows a falling frequency
-    times, shifts = fits.edge_shift(stepped, reference)
+    times, shifts = dco_fit.edge_shift(stepped, reference)
     with pytest.raises(MeasureError):
-        fits.update_figures(times, shifts, fits.UPDATE_EVENTS, fits.UPDATE_REFERENCE, per_code, fits.UPDATE_STOP_S)
+        dco_fit.update_figures(times, shifts, dco_fit.UPDATE_EVENTS, dco_fit.UPDATE_REFERENCE, per_code, dco_fit.UPDATE_STOP_S)
 
 
 def test_update_figures_refuse_runs_that_differ_before_the_update():
-    reference, _ = edges(4.8e9, fits.UPDATE_STOP_S)
-    times, shifts = fits.edge_shift(reference, reference + 1e-12)
+    reference, _ = edges(4.8e9, dco_fit.UPDATE_STOP_S)
+    times, shifts = dco_fit.edge_shift(reference, reference + 1e-12)
     with pytest.raises(MeasureError):
-        fits.update_figures(times, shifts, fits.UPDATE_EVENTS, fits.UPDATE_REFERENCE, 25e-6, fits.UPDATE_STOP_S)
+        dco_fit.update_figures(times, shifts, dco_fit.UPDATE_EVENTS, dco_fit.UPDATE_REFERENCE, 25e-6, dco_fit.UPDATE_STOP_S)
 
 
 def test_edge_shift_refuses_unpaired_runs():
     reference, _ = edges(4.8e9, 5e-9)
     with pytest.raises(MeasureError):
-        fits.edge_shift(reference, reference[:-5])
+        dco_fit.edge_shift(reference, reference[:-5])
 
 
 # Converter
@@ -172,7 +174,7 @@ def conversion_vectors(pairs, vdd=1.2, slot=5e-9, step=1e-12):
 
 def test_conversions_read_width_and_signed_word():
     vectors = conversion_vectors([(30e-12, 5, True), (250e-12, 39, True), (-250e-12, 38, False)])
-    found = fits.conversions(vectors, 3, 1.2)
+    found = converter_fit.conversions(vectors, 3, 1.2)
     assert [word for _, word in found] == [5, 39, -38]
     assert [width for width, _ in found] == pytest.approx([30e-12, 250e-12, -250e-12], abs=2e-12)
 
@@ -181,11 +183,11 @@ def test_conversions_fail_when_done_never_rises():
     vectors = conversion_vectors([(30e-12, 5, True), (250e-12, 39, True)])
     vectors["v(done)"][:] = 0
     with pytest.raises(MeasureError):
-        fits.conversions(vectors, 2, 1.2)
+        converter_fit.conversions(vectors, 2, 1.2)
     vectors = conversion_vectors([(30e-12, 5, True)])
     del vectors["v(therm7)"]
     with pytest.raises(MeasureError):
-        fits.conversions(vectors, 1, 1.2)
+        converter_fit.conversions(vectors, 1, 1.2)
 
 
 def test_conversions_fail_when_the_run_ends_before_a_read():
@@ -193,42 +195,42 @@ def test_conversions_fail_when_the_run_ends_before_a_read():
     end = np.searchsorted(vectors["time"], 8.55e-9)
     vectors = {name: values[:end] for name, values in vectors.items()}
     with pytest.raises(MeasureError):
-        fits.conversions(vectors, 2, 1.2)
+        converter_fit.conversions(vectors, 2, 1.2)
 
 
 def test_clock_to_output_of_known_edges():
     time = np.arange(0, 2e-9, 1e-12)
     vectors = {"time": time, "v(register_clock)": np.where(time > 0.5e-9, 1.2, 0.0),
                "v(register_q)": np.where(time > 0.7e-9, 1.2, 0.0)}
-    assert fits.clock_to_output(vectors, 1.2) == pytest.approx(0.2e-9, abs=1e-12)
+    assert converter_fit.clock_to_output(vectors, 1.2) == pytest.approx(0.2e-9, abs=1e-12)
     swapped = {"time": time, "v(register_clock)": vectors["v(register_q)"], "v(register_q)": vectors["v(register_clock)"]}
     with pytest.raises(MeasureError):
-        fits.clock_to_output(swapped, 1.2)
+        converter_fit.clock_to_output(swapped, 1.2)
 
 
 def test_tdc_fit_of_a_known_step_and_offset():
     step, offset = 6.4e-12, 2.0e-12
     widths = [30e-12, 250e-12, -250e-12, -30e-12]
     found = [(width, int(round((width + offset) / step))) for width in widths]
-    fitted_step, fitted_offset = fits.tdc_fit(found)
+    fitted_step, fitted_offset = converter_fit.tdc_fit(found)
     assert fitted_step == pytest.approx(step, rel=0.02)
     assert fitted_offset == pytest.approx(offset, abs=step / 2)
-    assert fits.sign_steps(found)["positive"] == pytest.approx(step, rel=0.03)
-    assert fits.sign_steps(found)["across"] == pytest.approx(step, rel=0.03)
+    assert converter_fit.sign_steps(found)["positive"] == pytest.approx(step, rel=0.03)
+    assert converter_fit.sign_steps(found)["across"] == pytest.approx(step, rel=0.03)
 
 
 def test_tdc_fit_refuses_a_wrong_sign_or_one_sign():
     with pytest.raises(MeasureError):
-        fits.tdc_fit([(30e-12, 5), (250e-12, 39), (-250e-12, 39)])
+        converter_fit.tdc_fit([(30e-12, 5), (250e-12, 39), (-250e-12, 39)])
     with pytest.raises(MeasureError):
-        fits.tdc_fit([(30e-12, 5), (250e-12, 39)])
+        converter_fit.tdc_fit([(30e-12, 5), (250e-12, 39)])
 
 
 def test_converter_range_from_the_netlist():
     ports = " ".join(f"therm{bit}" for bit in reversed(range(64)))
-    assert fits.converter_range(f".subckt vernier_tdc up down {ports} sign done vdd gnd\n.ends\n") == 64
+    assert converter_fit.converter_range(f".subckt vernier_tdc up down {ports} sign done vdd gnd\n.ends\n") == 64
     with pytest.raises(MeasureError):
-        fits.converter_range(".subckt pfd ref div clear up down vdd gnd\n.ends\n")
+        converter_fit.converter_range(".subckt pfd ref div clear up down vdd gnd\n.ends\n")
 
 
 # Bridge and modulator
@@ -237,11 +239,11 @@ def test_fundamental_of_a_known_sine_on_an_uneven_grid():
     generator = np.random.default_rng(7)
     time = np.sort(np.concatenate([[0.0, 8 / 9.375e6], generator.uniform(0, 8 / 9.375e6, 4000)]))
     value = 0.1 + 0.5 * np.cos(2 * np.pi * 9.375e6 * time + 0.3) + 0.05 * np.cos(6 * np.pi * 9.375e6 * time)
-    phasor = fits.fundamental(time, value, 9.375e6, 0.0, 8 / 9.375e6)
+    phasor = bridge_fit.fundamental(time, value, 9.375e6, 0.0, 8 / 9.375e6)
     assert abs(phasor) == pytest.approx(0.5, rel=2e-3)
     assert np.angle(phasor) == pytest.approx(0.3, abs=2e-3)
     with pytest.raises(MeasureError):
-        fits.fundamental(time, value, 9.375e6, 0.0, 0.5 / 9.375e6)
+        bridge_fit.fundamental(time, value, 9.375e6, 0.0, 0.5 / 9.375e6)
 
 
 def bridge_law(hertz, balance):
@@ -251,13 +253,13 @@ def bridge_law(hertz, balance):
 
 def test_bridge_fit_of_the_bridge_law():
     hertz = np.linspace(0.7, 1.35, 131) * 9.375e6
-    slope, balance = fits.bridge_fit(hertz, bridge_law(hertz, 8.8e6))
+    slope, balance = bridge_fit.bridge_fit(hertz, bridge_law(hertz, 8.8e6))
     assert balance == pytest.approx(8.8e6, rel=1e-4)
     assert slope == pytest.approx(-2 / 3, rel=0.02)
     with pytest.raises(MeasureError):
-        fits.bridge_fit(hertz, -bridge_law(hertz, 8.8e6))
+        bridge_fit.bridge_fit(hertz, -bridge_law(hertz, 8.8e6))
     with pytest.raises(MeasureError):
-        fits.bridge_fit(hertz, bridge_law(hertz, 20e6))
+        bridge_fit.bridge_fit(hertz, bridge_law(hertz, 20e6))
 
 
 def modulator_waves(levels, low=-0.056, high=0.064, vdd=1.2, period=1 / 9.375e6, points=64):
@@ -281,34 +283,34 @@ def modulator_waves(levels, low=-0.056, high=0.064, vdd=1.2, period=1 / 9.375e6,
 def test_balance_mean_of_a_known_bitstream():
     levels = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 1]
     time, first, clock, bit = modulator_waves(levels)
-    steps = fits.charge_steps(time, first, clock, bit, 1.2, 0)[:len(levels)]
+    steps = bridge_fit.charge_steps(time, first, clock, bit, 1.2, 0)[:len(levels)]
     assert [level for level, _ in steps] == levels
-    assert fits.balance_mean(steps) == pytest.approx(0.056 / 0.120, rel=0.01)
-    assert fits.balance_mean([(1 - level, change) for level, change in steps]) != pytest.approx(0.056 / 0.120, rel=0.05)
-    assert fits.bit_mean(time, bit, clock, 1.2, 0, 8) == pytest.approx(np.mean(levels[:8]))
+    assert bridge_fit.balance_mean(steps) == pytest.approx(0.056 / 0.120, rel=0.01)
+    assert bridge_fit.balance_mean([(1 - level, change) for level, change in steps]) != pytest.approx(0.056 / 0.120, rel=0.05)
+    assert bridge_fit.bit_mean(time, bit, clock, 1.2, 0, 8) == pytest.approx(np.mean(levels[:8]))
 
 
 def test_balance_mean_at_a_rail_and_with_no_periods():
-    assert fits.balance_mean([(1, 0.06), (1, 0.05)]) == 1.0
-    assert fits.balance_mean([(0, -0.06), (0, -0.05)]) == 0.0
-    assert fits.balance_mean([(0, 0.02), (1, 0.06)]) == 0.0
+    assert bridge_fit.balance_mean([(1, 0.06), (1, 0.05)]) == 1.0
+    assert bridge_fit.balance_mean([(0, -0.06), (0, -0.05)]) == 0.0
+    assert bridge_fit.balance_mean([(0, 0.02), (1, 0.06)]) == 0.0
     with pytest.raises(MeasureError):
-        fits.balance_mean([])
+        bridge_fit.balance_mean([])
 
 
 def test_modulator_fit_of_a_known_line_in_either_order():
     phases = [0.0, 0.1, -0.1]
     means = [0.47 - 1.28 * phase for phase in phases]
-    assert fits.modulator_fit(phases, means) == pytest.approx((-1.28, 0.47))
-    assert fits.modulator_fit(phases[::-1], means[::-1]) == pytest.approx((-1.28, 0.47))
+    assert bridge_fit.modulator_fit(phases, means) == pytest.approx((-1.28, 0.47))
+    assert bridge_fit.modulator_fit(phases[::-1], means[::-1]) == pytest.approx((-1.28, 0.47))
     with pytest.raises(MeasureError):
-        fits.modulator_fit([0.1, 0.1], [0.4, 0.5])
+        bridge_fit.modulator_fit([0.1, 0.1], [0.4, 0.5])
 
     # a rail is left out while two means stay off the rails, and kept when none do
-    assert fits.modulator_fit([0.0, 0.1, -0.4], [0.47, 0.342, 1.0]) == pytest.approx((-1.28, 0.47))
-    assert fits.modulator_fit([0.0, 0.1, -0.1], [1.0, 1.0, 0.0])[0] > 0
+    assert bridge_fit.modulator_fit([0.0, 0.1, -0.4], [0.47, 0.342, 1.0]) == pytest.approx((-1.28, 0.47))
+    assert bridge_fit.modulator_fit([0.0, 0.1, -0.1], [1.0, 1.0, 0.0])[0] > 0
     with pytest.raises(MeasureError):
-        fits.modulator_fit([0.0, 0.1], [0.4, 1.5])
+        bridge_fit.modulator_fit([0.0, 0.1], [0.4, 1.5])
 
 
 def test_device_densities_keep_totals_only():
@@ -316,38 +318,38 @@ def test_device_densities_keep_totals_only():
                "onoise_n.xbridge.xrsp1.nr1": np.array([3.0]), "onoise_n.xbridge.xrsp1.nr1_body": np.array([2.0]),
                "onoise_n.xmodulator.xm1a.nsg13_lv_pmos": np.array([4.0]),
                "onoise_n.xmodulator.xm1a.nsg13_lv_pmos_flicker": np.array([1.0])}
-    assert set(fits.device_densities(vectors)) == {"xbridge.xrsp1.nr1", "xmodulator.xm1a.nsg13_lv_pmos"}
+    assert set(bridge_fit.device_densities(vectors)) == {"xbridge.xrsp1.nr1", "xmodulator.xm1a.nsg13_lv_pmos"}
     with pytest.raises(MeasureError):
-        fits.device_densities({"onoise_spectrum": np.array([5.0])})
+        bridge_fit.device_densities({"onoise_spectrum": np.array([5.0])})
 
 
 def test_noise_estimate_folds_the_odd_harmonics():
     density, gain, amplitude, hertz = 30e-9, 0.1, 0.5, 9.375e6
     ahead = {"xbridge.xrsp1.nr1": np.full(9, density * gain)}
     behind = {"xmodulator.xm1a.nsg13_lv_pmos": np.array([0.0])}
-    per_bit, _, _ = fits.noise_estimate(ahead, [gain] * 9, behind, 1.0, amplitude, hertz)
+    per_bit, _, _ = bridge_fit.noise_estimate(ahead, [gain] * 9, behind, 1.0, amplitude, hertz)
     folded = 2 * density ** 2 * sum(1 / harmonic ** 2 for harmonic in (1, 3, 5, 7, 9)) / amplitude ** 2
     assert per_bit == pytest.approx(math.sqrt(folded * hertz / 2), rel=1e-9)
 
     # devices behind the chopper count at baseband only
     behind = {"xmodulator.xm1a.nsg13_lv_pmos": np.array([density * 2.0])}
     ahead = {"xbridge.xrsp1.nr1": np.zeros(9)}
-    per_bit, _, _ = fits.noise_estimate(ahead, [gain] * 9, behind, 2.0, amplitude, hertz)
+    per_bit, _, _ = bridge_fit.noise_estimate(ahead, [gain] * 9, behind, 2.0, amplitude, hertz)
     assert per_bit == pytest.approx(math.sqrt((math.pi / 2) ** 2 * density ** 2 / amplitude ** 2 * hertz / 2), rel=1e-9)
     with pytest.raises(MeasureError):
-        fits.noise_estimate(ahead, [gain] * 9, behind, 2.0, 0.0, hertz)
+        bridge_fit.noise_estimate(ahead, [gain] * 9, behind, 2.0, 0.0, hertz)
 
 
 def test_echoed_reads_a_bridge_log():
     text = (CASES / "fits_bridge.log").read_text()
-    hertz, angles = fits.echoed(text, "bridge_hertz"), fits.echoed(text, "bridge_angle")
-    slope, balance = fits.bridge_fit(hertz, angles)
+    hertz, angles = bridge_fit.echoed(text, "bridge_hertz"), bridge_fit.echoed(text, "bridge_angle")
+    slope, balance = bridge_fit.bridge_fit(hertz, angles)
     assert -0.8 < slope < -0.55
     assert 8.0e6 < balance < 11.0e6
 
 
 def test_echoed_fails_on_a_garbled_or_missing_log():
     with pytest.raises(MeasureError):
-        fits.echoed((CASES / "fits_garbled.log").read_text(), "bridge_angle")
+        bridge_fit.echoed((CASES / "fits_garbled.log").read_text(), "bridge_angle")
     with pytest.raises(MeasureError):
-        fits.echoed("", "bridge_hertz")
+        bridge_fit.echoed("", "bridge_hertz")

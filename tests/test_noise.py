@@ -11,7 +11,7 @@ import pytest
 from measure import MeasureError
 from model.noise import NoiseError, jitter_ps, loop_response, spur_dbc
 from model.parameters import DIVIDE, REFERENCE_HZ, TARGET_HZ
-from model.phase_noise import Spectrum, combine, fourier_fit, fourier_value, kick_response, read_density
+from phase_noise import Spectrum, combine, fourier_fit, fourier_value, kick_response, read_density
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 

@@ -9,8 +9,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+import dco_fit  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model import fits  # noqa: E402
 
 HERTZ = 4.8e9
 ENABLE_S = 1e-9
@@ -31,7 +31,7 @@ def growing(stop_s, fast_share=0.0, fast_until_s=0.0, step_s=5e-12):
 def test_start_of_a_known_envelope():
     print("reading the start of a tank that reaches 90 % 43.0 ns after enable")
     time, tank, enable = growing(120e-9)
-    found = fits.start_figures(time, tank, enable, 1.2)
+    found = dco_fit.start_figures(time, tank, enable, 1.2)
     reached = DELAY_S + GROW_S * math.log(10)
     # The start is the rise after the first cycle at 90 %, so within two periods after the envelope crosses
     assert reached < found["start_s"] < reached + 2 / HERTZ
@@ -42,7 +42,7 @@ def test_start_of_a_known_envelope():
 
 def test_start_takes_the_fraction_asked():
     time, tank, enable = growing(120e-9)
-    found = fits.start_figures(time, tank, enable, 1.2, fraction=0.5)
+    found = dco_fit.start_figures(time, tank, enable, 1.2, fraction=0.5)
     reached = DELAY_S + GROW_S * math.log(2)
     assert reached < found["start_s"] < reached + 2 / HERTZ
 
@@ -50,45 +50,45 @@ def test_start_takes_the_fraction_asked():
 def test_first_cycles_fast_give_a_positive_error():
     print("reading a tank that runs 0.4 % fast for 20 cycles after its start")
     time, tank, enable = growing(120e-9, fast_share=4e-3, fast_until_s=ENABLE_S + 48e-9)
-    found = fits.start_figures(time, tank, enable, 1.2)
+    found = dco_fit.start_figures(time, tank, enable, 1.2)
     assert found["first_error"] == pytest.approx(4e-3, rel=0.05)
 
 
 def test_first_cycles_slow_give_a_negative_error():
     time, tank, enable = growing(120e-9, fast_share=-2e-3, fast_until_s=ENABLE_S + 48e-9)
-    assert fits.start_figures(time, tank, enable, 1.2)["first_error"] == pytest.approx(-2e-3, rel=0.05)
+    assert dco_fit.start_figures(time, tank, enable, 1.2)["first_error"] == pytest.approx(-2e-3, rel=0.05)
 
 
 def test_start_fails_while_the_amplitude_still_grows():
     time, tank, enable = growing(50e-9)
     with pytest.raises(MeasureError, match="still moves"):
-        fits.start_figures(time, tank, enable, 1.2)
+        dco_fit.start_figures(time, tank, enable, 1.2)
 
 
 def test_start_fails_without_an_enable_edge():
     time, tank, enable = growing(120e-9)
     with pytest.raises(MeasureError, match="enable rises 0 times"):
-        fits.start_figures(time, tank, np.zeros_like(enable), 1.2)
+        dco_fit.start_figures(time, tank, np.zeros_like(enable), 1.2)
 
 
 def test_start_fails_on_a_tank_running_at_enable():
     time, tank, enable = growing(120e-9)
     steady = 0.8 * np.sin(2 * np.pi * HERTZ * time)
     with pytest.raises(MeasureError, match="full amplitude"):
-        fits.start_figures(time, steady, enable, 1.2)
+        dco_fit.start_figures(time, steady, enable, 1.2)
 
 
 def test_start_fails_on_a_still_tank():
     time, _, enable = growing(120e-9)
     with pytest.raises(MeasureError, match="too few"):
-        fits.start_figures(time, np.zeros_like(time), enable, 1.2)
+        dco_fit.start_figures(time, np.zeros_like(time), enable, 1.2)
 
 
 def test_start_fails_on_a_garbled_waveform():
     time, tank, enable = growing(120e-9)
     tank[1000] = math.nan
     with pytest.raises(MeasureError, match="not finite"):
-        fits.start_figures(time, tank, enable, 1.2)
+        dco_fit.start_figures(time, tank, enable, 1.2)
 
 
 # Bias settling
@@ -101,36 +101,36 @@ def ramp(stop_s, final_a=200e-6):
 def test_bias_settle_of_a_known_ramp():
     print("a bias that starts at 50 ns with a 20 ns time constant is within 1 % at 142.1 ns")
     time, bias = ramp(1e-6)
-    assert fits.bias_settle(time, bias) == pytest.approx(50e-9 + 20e-9 * math.log(100), abs=0.3e-9)
-    assert fits.bias_settle(time, bias, tolerance=0.005) == pytest.approx(50e-9 + 20e-9 * math.log(200), abs=0.3e-9)
-    assert fits.bias_settle(time, bias, tolerance=0.05) == pytest.approx(50e-9 + 20e-9 * math.log(20), abs=0.3e-9)
+    assert dco_fit.bias_settle(time, bias) == pytest.approx(50e-9 + 20e-9 * math.log(100), abs=0.3e-9)
+    assert dco_fit.bias_settle(time, bias, tolerance=0.005) == pytest.approx(50e-9 + 20e-9 * math.log(200), abs=0.3e-9)
+    assert dco_fit.bias_settle(time, bias, tolerance=0.05) == pytest.approx(50e-9 + 20e-9 * math.log(20), abs=0.3e-9)
 
 
 def test_bias_settle_fails_on_a_run_too_short():
     time, bias = ramp(200e-9)
     with pytest.raises(MeasureError, match="still moves"):
-        fits.bias_settle(time, bias)
+        dco_fit.bias_settle(time, bias)
 
 
 def test_bias_settle_fails_on_a_bandgap_that_stays_off():
     time, bias = ramp(1e-6, final_a=0.0)
     with pytest.raises(MeasureError, match="did not start"):
-        fits.bias_settle(time, bias)
+        dco_fit.bias_settle(time, bias)
 
 
 def test_bias_settle_fails_on_a_bias_on_from_the_start():
     time = np.arange(0, 1e-6, 0.2e-9)
     with pytest.raises(MeasureError, match="off state"):
-        fits.bias_settle(time, np.full_like(time, 200e-6))
+        dco_fit.bias_settle(time, np.full_like(time, 200e-6))
 
 
 def test_bias_settle_fails_on_a_garbled_run():
     time, bias = ramp(1e-6)
     bias[20] = math.inf
     with pytest.raises(MeasureError, match="not finite"):
-        fits.bias_settle(time, bias)
+        dco_fit.bias_settle(time, bias)
     with pytest.raises(MeasureError, match="equal"):
-        fits.bias_settle(time, bias[:-1])
+        dco_fit.bias_settle(time, bias[:-1])
 
 
 # Oscillator held until its start

@@ -10,7 +10,7 @@ from measure import MeasureError, crossings
 from spice import Failure, kit_cells, ngspice, say
 from waveforms import read_raw
 
-from .parameters import TARGET_HZ
+from model.parameters import TARGET_HZ
 
 # Locked codes at tt from the loop's presets
 CODES = (36, 290)

@@ -194,7 +194,7 @@ Only the last line of `signoff run` counts: `SIGNOFF PASS` means signed off. `SI
 | `circuits/` | one SPICE subcircuit per block, written by hand; the TDC's file is written by `circuits/make_vernier_tdc.py`, which holds its cells and writes the 64 stages |
 | `logic/` | SystemVerilog, one module per file, top `avert_logic`, the d_cosim wrapper and its build |
 | `benches/` | ngspice decks of each block, the closed-loop bench `loop.py` with its deck writers and measurements, the logic bench, and the crossings configuration |
-| `model/` | the sampled loop model: block fits, physics of the DCO, converter, reference and modulator, the cocotb harness, its cases, noise and spur |
+| `model/` | the sampled loop model: physics of the DCO, converter, reference and modulator, the cocotb harness, its cases, noise and spur |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases of the measurement code, the logic's smoke bench, the planted faults' patches |
 | `doc/` | design review, design failures, CPU times, plots |
