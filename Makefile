@@ -3,21 +3,31 @@
 PYTHON ?= python3
 CONFIG := signoff/avert.toml
 
-.PHONY: all logic test check loop loop-whole fll bench clean
+.PHONY: all packages logic test check loop loop-whole fll bench clean
 
 all: logic
+
+# Pinned Python packages, installed again only when requirements.txt changes
+PACKAGES := build/python-packages.stamp
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@echo "installing the pinned Python packages"
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 # Logic: d_cosim library, lint, gate-level netlist
 logic:
 	$(MAKE) -C logic cosim lint synth
 
 # Measurement code and logic smoke bench
-test: logic
+test: packages logic
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C logic test
 
 # Tests, then sign-off of every configuration
-check: test
+check: packages test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
@@ -25,7 +35,7 @@ check: test
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Closed loop at tt, with the lock transient drawn into doc/
-loop: logic
+loop: packages logic
 	signoff sim $(CONFIG) loop --corner tt
 	cp build/signoff/avert.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
 

@@ -130,6 +130,20 @@ def loop_jobs(params):
     return jobs
 
 
+# Row that an acquisition case's lock time feeds. phase_lock_us holds the specification's condition alone:
+# stored setpoint loaded, no reference at enable, at the trim's temperature, then the reference qualified.
+def lock_row(job):
+    if job.get("loss_after_entry"):
+        return None
+    if job.get("trim"):
+        return "phase_lock_us"
+    if not job.get("stored", True):
+        return "new_part_lock_us"
+    if job.get("ramp"):
+        return "ramp_lock_us"
+    return "off_trim_lock_us"
+
+
 # Holdover events after one learned setpoint
 def holdover_jobs(params):
     first = [{"name": f"loss_phase{k}", "phase": k / 8, "delay_cycles": 3 * k + 1} for k in range(8)]
@@ -205,8 +219,8 @@ def _fmt(value):
     return f"{value:.4g}" if isinstance(value, float) else str(value)
 
 
-ROWS = ("holdover_ppm", "holdover_step_pct", "holdover_drift_ppm", "acquire_us", "phase_lock_us", "bandwidth_mhz",
-        "peaking_db", "spur_dbc", "jitter_ps")
+ROWS = ("holdover_ppm", "holdover_step_pct", "holdover_drift_ppm", "acquire_us", "phase_lock_us", "phase_relock_us",
+        "new_part_lock_us", "ramp_lock_us", "off_trim_lock_us", "bandwidth_mhz", "peaking_db", "spur_dbc", "jitter_ps")
 
 
 # Rows that a case feeds, so that a case that could not run fails them
@@ -214,11 +228,11 @@ def rows_of(job):
     if job["kind"] == "trimmed_step":
         return ("bandwidth_mhz", "peaking_db", "spur_dbc", "jitter_ps")
     if job["kind"] == "holdover_chain":
-        return ("holdover_ppm", "holdover_step_pct", "phase_lock_us") + (
+        return ("holdover_ppm", "holdover_step_pct", "phase_relock_us") + (
             ("holdover_drift_ppm",) if any(event.get("drift_c") for event in job.get("events", [])) else ())
     if job.get("loss_after_entry"):
         return ("holdover_ppm", "holdover_step_pct")
-    return ("acquire_us", "phase_lock_us") if job.get("trim") else ("phase_lock_us",)
+    return ("acquire_us", "phase_lock_us") if job.get("trim") else (lock_row(job),)
 
 
 def _acquire_case(job, result):
@@ -275,6 +289,8 @@ def figures_from(params, results, folder, jobs=None):
     jobs = jobs or loop_jobs(params) + holdover_jobs(params)
     lines, per_case, broken = [], {}, set()
     result = {}
+    lock_cases = {row: {} for row in ("phase_lock_us", "phase_relock_us", "new_part_lock_us", "ramp_lock_us",
+                                      "off_trim_lock_us")}
 
     for job in jobs:
         name = job["name"]
@@ -313,6 +329,7 @@ def figures_from(params, results, folder, jobs=None):
                 figures = dict(figures)
                 figures["entered_mode"] = MODE_NAMES.get(figures["entered_mode"], str(figures["entered_mode"]))
                 per_case[event] = figures
+                lock_cases["phase_relock_us"][event] = figures
             if outcome.get("restarts"):
                 lines.append(f"{name}: {outcome['restarts']} events ended without relock, and the chain began again")
             if outcome.get("not_run"):
@@ -326,11 +343,14 @@ def figures_from(params, results, folder, jobs=None):
         # Acquisition and phase lock
         else:
             per_case[name] = _acquire_case(job, outcome)
+            if lock_row(job):
+                lock_cases[lock_row(job)][name] = per_case[name]
 
     # Worst of each row
     holdover_cases = {name: value for name, value in per_case.items() if name != "drift_10c"}
     worst = {"holdover_ppm": (holdover_cases, "holdover_ppm"), "holdover_step_pct": (per_case, "holdover_step_pct"),
-             "acquire_us": (per_case, "acquire_us"), "phase_lock_us": (per_case, "phase_lock_us")}
+             "acquire_us": (per_case, "acquire_us")}
+    worst.update({row: (cases_in, "phase_lock_us") for row, cases_in in lock_cases.items()})
     for row, (cases_in, key) in worst.items():
         try:
             value, case = measure.worst(cases_in, key)

@@ -130,3 +130,30 @@ def test_stopped_chain_leaves_its_rows_without_figure(tmp_path):
     stopped = evaluate.figures_from(params, _chain_results(["third", "fourth"]), tmp_path, jobs)
     assert math.isnan(stopped["holdover_ppm"]) and math.isnan(stopped["holdover_step_pct"])
     assert any("third, fourth did not run" in line for line in stopped["cases"])
+
+
+def test_lock_rows_keep_the_acquisition_condition_apart():
+    print("phase_lock takes the stored, trimmed acquisitions alone; relocks, new part, ramp and the rest have rows of their own")
+    evaluate = importlib.import_module("model.evaluate")
+    params = load_parameters(ROOT / "tests/cases/model_tt_hand.json")
+    rows = {job["name"]: evaluate.lock_row(job) for job in evaluate.loop_jobs(params) if job["kind"] == "acquire"}
+    assert {name for name, row in rows.items() if row == "phase_lock_us"} == (
+        {f"stored_phase{seed}" for seed in range(8)} | {"bank_one_up", "bank_one_down", "bank_edge"})
+    assert rows["new_part"] == "new_part_lock_us"
+    assert rows["temperature_ramp"] == "ramp_lock_us"
+    assert {name for name, row in rows.items() if row == "off_trim_lock_us"} == {
+        "fine_low_end_cold", "fine_high_end_hot", "reference_at_enable"}
+    assert rows["loss_in_pull_in"] is None and rows["loss_in_coarse"] is None
+    chain = next(job for job in evaluate.holdover_jobs(params) if job["kind"] == "holdover_chain")
+    assert "phase_relock_us" in evaluate.rows_of(chain) and "phase_lock_us" not in evaluate.rows_of(chain)
+
+
+def test_relock_feeds_its_own_row(tmp_path):
+    evaluate = importlib.import_module("model.evaluate")
+    jobs = [{"kind": "holdover_chain", "name": "chain", "events": [{"name": "first"}, {"name": "second"}]}]
+    params = type("Params", (), {"sources": {}, "phase_noise_dbc_hz": {}})()
+    results = _chain_results([])
+    results["chain"]["events"]["second"]["phase_lock_us"] = 12.5
+    figures = evaluate.figures_from(params, results, tmp_path, jobs)
+    assert figures["phase_relock_us"] == 12.5
+    assert math.isnan(figures["phase_lock_us"])
