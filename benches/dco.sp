@@ -13,18 +13,19 @@ while bank_code < 64
     alterparam bank = $&bank_code
     alterparam fine = $fine_code
     reset
-    tran 4p 3.5n 0 4p
+    tran 4p 2.5n 0 4p
 
-    * measure the period over ten cycles after 0.6 ns of settling
+    * Measure the period over six cycles after 0.6 ns of settling. Six cycles of the slowest code
+    * (bank 0, fine 0 at slow, about 4.07 GHz) end by 2.33 ns.
     let tank = v(tank_p) - v(tank_n)
     let first_edge = -1
     let last_edge = -1
     meas tran first_edge when tank=0 rise=1 td=0.6n
-    meas tran last_edge when tank=0 rise=11 td=0.6n
+    meas tran last_edge when tank=0 rise=7 td=0.6n
 
     * A failed measure is written as nan so no stale value reaches the file
     if first_edge > 0 and last_edge > first_edge
-      let frequency = 10 / (last_edge - first_edge)
+      let frequency = 6 / (last_edge - first_edge)
       set result = "$&frequency"
       echo bank $&bank_code fine $fine_code: $result Hz
     else

@@ -36,7 +36,11 @@ The phase error in every result is t_div − t_ref in seconds, positive when the
 | holdover_ppm, holdover_step_pct | loss at eight points of the cycle, late last edge, runt, return within 200 ppm and 0.3, 1 and 3 % off, dropouts of 10, 50 and 150 µs with restart errors of −417, 0 and +417 ps, a second loss in Pull-in after a holdover, a loss 1, 6, 11 and 16 cycles after a bank re-centring, a loss in the first Pull-in |
 | holdover_drift_ppm | a 10 °C ramp over the 200 µs of holdover |
 | acquire_us | stored codes and setpoint at the trim's temperature, eight reference phases, bank one code up and down, codes 0.6 bank step off |
-| phase_lock_us | the same cases when the reference comes, fine code near each end with a 50 °C change, reference present at enable, new part, every relock after a holdover, and a −40 to 125 °C ramp in Lock that must keep Lock |
+| phase_lock_us | the same cases when the reference comes: stored setpoint loaded, no reference at enable, at the trim's temperature |
+| phase_relock_us | every relock after a holdover, in the holdover and dropout chains and after a re-centring |
+| new_part_lock_us | a new part with no stored setpoint, through Coarse |
+| ramp_lock_us | a −40 to 125 °C ramp in Lock that must keep Lock |
+| off_trim_lock_us | stored fine code near each end with a 50 °C change, and the reference present at enable |
 | bandwidth_mhz, peaking_db | an 80 ps step after the gain calibration, fitted with y[k+1] = y[k] − α e[k−dp] − β Σe[k−di] |
 | jitter_ps, spur_dbc | the fitted response and 4096 locked cycles through `model/noise.py` |
 
