@@ -304,3 +304,96 @@ def start_up(setting, name, bank, fine, stop_s, seed_density, seed=1):
               ".endc"]
     return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_inv_2"]), f"{name}.raw"
 
+
+
+# Divider restart
+
+RESTART_CLOCK_HZ = 2.4e9
+RESTART_REFERENCE_S = 1 / 150e6
+
+
+def restart(setting, name, references_s):
+    """TSPC divider restarts on the divider bench's hook-up, one raw file per restarting reference edge
+
+    The clock comes through sg13g2_buf_4 and the reference through 6 um of poly into sg13g2_inv_1, and
+    the detector, the logic's clock root and 30 fF of wire load the output. Align comes from a kit flop
+    on the clock root through sg13g2_buf_1, as the logic's align register drives it. The flop resets
+    with align high and drops it on the first restarted rise, not on the fourth as the sequencer does,
+    so the detector's release and the edges it pairs next come three reference cycles sooner. Each run
+    stops 0.7 ns after the second reference edge that follows the restarting one.
+    """
+    clock_s = 1 / RESTART_CLOCK_HZ
+    rise = 100e-12
+    lines = [
+        ".param reference_at=1.6n",
+        "Vdd vdd 0 {vdd}",
+        f"Vclk clk_source 0 pulse(0 {{vdd}} 0.2n 30p 30p {clock_s / 2 - 30e-12:.6e} {clock_s:.6e})",
+        "Xclk_drive clk clk_source vdd 0 sg13g2_buf_4",
+        f"Vref ref_source 0 pulse({{vdd}} 0 {{reference_at-{rise:.0e}}} {rise:.0e} {rise:.0e} "
+        f"{RESTART_REFERENCE_S / 2 - rise:.6e} {RESTART_REFERENCE_S:.6e})",
+        "Xref_series ref_source ref_series 0 rsil w=1u l=6u",
+        "Xref_drive ref ref_series vdd 0 sg13g2_inv_1",
+        "Valign_reset align_reset 0 pwl(0 0 0.1n 0 0.15n {vdd})",
+        "Xalign_register align_q align_qn logic_clock vdd align_reset vdd 0 sg13g2_dfrbp_1",
+        "Xalign_drive align align_qn vdd 0 sg13g2_buf_1",
+        "Xdut clk ref align out timeout vdd 0 tspc_divider",
+        "Xdetector ref out align up down vdd 0 pfd",
+        "Xlogic_clock logic_clock out vdd 0 sg13g2_buf_4",
+        "Xout_wire out 0 cparasitic c=30f",
+        "Xtimeout_input timeout_sense timeout vdd 0 sg13g2_buf_1",
+        # out starts high with the counter at 2 and the control flops clear, as in the divider bench
+        ".ic v(xdut.ring1_b)=0 v(xdut.ring2_b)=0 v(xdut.qb3)=1.2 v(xdut.qb4)=1.2 v(xdut.xstage4.y)=0",
+        ".ic v(xdut.out_b)=0 v(xdut.sync1_b)=1.2 v(xdut.release_b)=1.2",
+        ".ic v(xdut.xseen.net5)=0 v(xdut.xhold.net5)=0 v(xdut.xedge.net5)=0 v(xdut.xtimeout.net5)=0",
+        ".option gminsteps=0",
+        ".control", "set num_threads=1", "set filetype=binary",
+    ]
+    files = []
+    for index, reference_s in enumerate(references_s):
+        files.append(f"{name}_{index}.raw")
+        stop = reference_s + 2 * RESTART_REFERENCE_S + 0.7e-9
+        lines += [f"alterparam reference_at = {reference_s:.6e}", "reset", f"tran 8p {stop:.6e}",
+                  f"write {files[-1]} v(clk) v(ref) v(out) v(align) v(up) v(down)",
+                  "destroy all", "setplot const"]
+    lines += ["rusage all", ".endc"]
+    cells = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_dfrbp_1"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, cells), files
+
+
+def clear_release(setting, name, offsets_s):
+    """The PFD's release from align, one reference edge a cycle at a set offset after align falls
+
+    Align comes through sg13g2_buf_1 and also loads the divider's align buffer; the reference comes through
+    6 um of poly into sg13g2_inv_1 and also clocks a flop like the divider's edge flop, as in the restart
+    deck. Align rises again 0.6 ns after the latest reference edge of the sweep and stays high for 1 ns,
+    which clears a pulse that the reference opened, even one that a flop on the edge of its recovery time
+    opened late. clk_div is held low through a kit buffer.
+    """
+    edge, latest = 50e-12, max(offsets_s)
+    cycle = latest + 1.6e-9
+    align, reference = ["0 {vdd}"], ["0 {vdd}"]
+    for index, offset in enumerate(offsets_s):
+        fall = 0.25e-9 + index * cycle
+        rise = fall + latest + 0.6e-9
+        align += [f"{fall:.6e} {{vdd}}", f"{fall + edge:.6e} 0", f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}"]
+        # the reference source falls, so ref rises behind the inverter
+        edge_at = fall + offset
+        reference += [f"{edge_at:.6e} {{vdd}}", f"{edge_at + 2 * edge:.6e} 0", f"{edge_at + 0.4e-9:.6e} 0",
+                      f"{edge_at + 0.4e-9 + 2 * edge:.6e} {{vdd}}"]
+    stop = len(offsets_s) * cycle
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Valign align_source 0 pwl(" + " ".join(align) + ")",
+        "Xalign_drive align align_source vdd 0 sg13g2_buf_1",
+        "Xalign_load align_sense align vdd 0 sg13g2_buf_1",
+        "Vref ref_source 0 pwl(" + " ".join(reference) + ")",
+        "Xref_series ref_source ref_series 0 rsil w=1u l=6u",
+        "Xref_drive ref ref_series vdd 0 sg13g2_inv_1",
+        "Xref_load ref_load ref_load_n ref vdd 0 vdd 0 sg13g2_dfrbp_1",
+        "Vdiv div_source 0 0",
+        "Xdiv_drive div div_source vdd 0 sg13g2_buf_1",
+        "Xdetector ref div align up down vdd 0 pfd",
+        ".control", "set num_threads=1", "set filetype=binary", f"tran 10p {stop:.6e}",
+        f"write {name}.raw v(align) v(ref) v(up)", "rusage all", ".endc",
+    ]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_dfrbp_1"]), f"{name}.raw"

@@ -87,9 +87,9 @@ def run_model(setting):
 def model_fits(setting):
     import model_fits
 
-    # skip the DCO's phase noise and start-up, which only the model bench's jitter and acquisition need
+    # skip the DCO's phase noise, start-up and divider restart, which only the model bench's cases need
     say("agreement: fitting the blocks")
-    return model_fits.measure(setting, phase_noise_at_tt=False, start_up=False)
+    return model_fits.measure(setting, phase_noise_at_tt=False, start_up=False, restart=False)
 
 
 def agreement(params, setting, settling):

@@ -9,6 +9,7 @@ import bridge_fit
 import converter_fit
 import dco_fit
 import phase_noise
+import restart_fit
 from model.parameters import TARGET_HZ, Parameters
 
 def say(text):
@@ -22,11 +23,12 @@ def report(name, value):
 
 # Corner fit
 
-def measure(setting, phase_noise_at_tt=True, start_up=True):
+def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     """Parameters of the loop model at the setting's corner, every figure from this corner's runs
 
     Without start_up the start-up run, several minutes of CPU, is left out, and the parameters start the DCO
-    at enable with no source for dco_start_s.
+    at enable with no source for dco_start_s. Without restart the divider restart runs are left out, and the
+    model restarts the divider with no delay and no release after align.
     """
     sources = {}
     # Step the temperature inward from the corner, so the second run stays within -40 to 125 C
@@ -61,6 +63,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True):
             temperature_job = pool.submit(dco_fit.dco_run, setting, "fit_dco_temperature", [(centre, dco_fit.FINE_MID)],
                                           3.202e-9, 0.8e-9, temperature)
             update_job = pool.submit(dco_fit.update_run, setting, centre)
+            restart_job = pool.submit(restart_fit.restart_run, setting) if restart else None
             phase_noise_job = pool.submit(phase_noise.measure, setting, (centre, dco_fit.FINE_MID)) \
                 if phase_noise_at_tt and setting.corner == "tt" else None
 
@@ -69,6 +72,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True):
             fine_hz = fine_job.result()
             warm_hz = temperature_job.result()[centre, dco_fit.FINE_MID]
             update_shifts = update_job.result()
+            restarted = restart_job.result() if restart_job else None
             start = start_job.result() if start_job else None
             converter = converter_job.result()
             bridge = bridge_job.result()
@@ -176,6 +180,31 @@ def measure(setting, phase_noise_at_tt=True, start_up=True):
         report(f"noise_behind_{state}_nv_rthz", estimate[2] * 1e9)
     report("modulator_noise_estimate_urad", noise_rad * 1e6)
 
+    # fit the divider restart
+    if restarted:
+        sources["restart_delay_s"] = (f"fit_restart: {len(restarted['restarts'])} restarts of the TSPC divider on the "
+                                      f"divider bench's hook-up at reference phases across a 2.4 GHz period; the "
+                                      f"middle of the fixed delays that fit every restart, within "
+                                      f"{restarted['bound_s'] * 1e12:.0f} ps")
+        sources["clear_release_s"] = ("fit_restart, the fall of align after the first rise from a kit sg13g2_dfrbp_1 "
+                                      "on the logic's clock root through sg13g2_buf_1, and fit_release, the least "
+                                      "offset from that fall to a reference edge that the PFD takes; the logic's "
+                                      "clock tree is not in it")
+        for restart, wait in zip(restarted["restarts"], restarted["waits_s"]):
+            paired = "the next reference edge" if restart["opened"] else "the one after"
+            say(f"restart at 2.4 GHz phase {restart['clock_phase']:.2f}: first rise {restart['delay_s'] * 1e9:.3f} ns "
+                f"after the reference edge (wait {wait * 1e12:.0f} ps), align down {restart['align_fall_s'] * 1e12:.0f} ps "
+                f"after it; the first pulse pairs {paired}, clk_div {restart['first_error_s'] * 1e9:+.3f} ns")
+        errors = [restart["first_error_s"] for restart in restarted["restarts"]]
+        report("restart_delay_ns", restarted["fixed_s"] * 1e9)
+        report("restart_delay_bound_ps", restarted["bound_s"] * 1e12)
+        report("restart_shortest_ns", min(restart["delay_s"] for restart in restarted["restarts"]) * 1e9)
+        report("restart_longest_ns", max(restart["delay_s"] for restart in restarted["restarts"]) * 1e9)
+        report("restart_align_fall_ps", restarted["align_fall_s"] * 1e12)
+        report("restart_clear_release_ps", restarted["release_s"] * 1e12)
+        report("restart_first_error_low_ns", min(errors) * 1e9)
+        report("restart_first_error_high_ns", max(errors) * 1e9)
+
     # total the fits' CPU
     cpu = sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_"))
     report("cpu_s", cpu)
@@ -189,4 +218,6 @@ def measure(setting, phase_noise_at_tt=True, start_up=True):
         modulator_noise_rad_rms=noise_rad, update_phase_step_s=update["disturbances_s"][1],
         update_carry_step_s=update["disturbances_s"][0], bridge_tc_ppm_per_c=bridge_tc,
         dco_start_s=start["start_s"] if start else 0.0,
+        restart_delay_s=restarted["fixed_s"] if restarted else 0.0,
+        clear_release_s=restarted["release_s"] if restarted else 0.0,
         phase_noise_dbc_hz=dict(phase_noise_dbc_hz), sources=sources)

@@ -43,6 +43,7 @@ class LoopBench:
         self.timeout_high = False
         self.mod_clk = 0
         self.rise_times = []
+        self.align_rise = -math.inf
 
         # Records per reference cycle
         self.times = []
@@ -117,7 +118,7 @@ class LoopBench:
             if time == self.next_reference:
                 self.reference_edge(time)
             elif self.divider.holding:
-                self.divider.restart(time, self.detector)
+                self.divider.time_out(time)
                 self.hold_start = None
                 self.write("timeout", 1)
                 self.timeout_high = True
@@ -243,19 +244,27 @@ class LoopBench:
         divider.next_count = first_count + DIVIDE * done
         divider.high = False
 
+    # PFD clear: align high, and for clear_release_s after the rising edge at which the logic drops it
+    def clear(self, time):
+        return bool(self.read("align")) or time < self.align_rise + self.params.clear_release_s
+
     # Reference edge: prescaler, PFD and a held divider's restart
     def reference_edge(self, time):
         self.write("ref_in", 1)
         self.reference_high = True
         self.reference_rise = time
         self.next_reference = self.reference.next_edge(time)
-        early = False
         if self.divider.holding:
-            early = self.divider.restart(time, self.detector)
+            self.divider.restart(time)
             self.hold_start = None
-        result = None if early else self.detector.reference_edge(time, self.read("align"))
+        result = self.detector.reference_edge(time, self.clear(time))
         if result is not None:
             self.convert(time, result)
+
+        # Correct the PFD outputs set at the rising edge, as a cleared edge opens no pulse
+        if self.divider.high:
+            self.write("up", int(self.detector.up))
+            self.write("down", int(self.detector.down))
 
     def convert(self, time, result):
         count, positive = result
@@ -273,7 +282,10 @@ class LoopBench:
             self.reference_high = False
         self.divider.toggle()
         self.rise_times.append(time)
-        result = self.detector.divider_edge(time, self.read("align"))
+        clear = self.clear(time)
+        if self.read("align"):
+            self.align_rise = time
+        result = self.detector.divider_edge(time, clear)
         if result is not None:
             self.convert(time, result)
 
@@ -302,9 +314,8 @@ class LoopBench:
         update = min(rise + self.params.code_update_s, time)
         self.oscillator.retune(max(update, self.oscillator.time), bank, fine)
 
-        if align:
-            self.divider.armed = True
-        elif self.timeout_high:
+        self.divider.align_at_fall(bool(align))
+        if not align and self.timeout_high:
             self.write("timeout", 0)
             self.timeout_high = False
         self.write("clk_div", 0)

@@ -50,8 +50,11 @@ class Parameters:
     bridge_tc_ppm_per_c: float = 0.0
     dco_start_s: float = 0.0
 
-    # Restarting reference edge to the first clk_div rise, before the wait for a 2.4 GHz edge
+    # Divider restart: the first clk_div rise is the first 2.4 GHz edge of the output at least restart_delay_s
+    # after the restarting reference edge, and the PFD stays clear for clear_release_s after the rise that
+    # drops align
     restart_delay_s: float = 0.0
+    clear_release_s: float = 0.0
 
     # Output edge shift of the fine-code carry from 255 to 256, all nine bits toggling (s)
     update_carry_step_s: float = 0.0

@@ -65,6 +65,7 @@ class Divider:
         self.high = False
         self.holding = False
         self.armed = False
+        self.seen = False
         self.restart_offset_s = None
 
     # Next edge time of clk_div
@@ -73,6 +74,11 @@ class Divider:
             return math.inf
         return self.oscillator.reach(self.next_count)
 
+    # Align at a falling edge arms the hold only once while it stays high, as the divider's seen flop does
+    def align_at_fall(self, align):
+        self.armed = align and not self.seen
+        self.seen = align
+
     # Toggle the output; a falling edge with align armed holds the output low
     def toggle(self):
         self.high = not self.high
@@ -80,28 +86,39 @@ class Divider:
         if not self.high and self.armed:
             self.holding = True
 
-    # Restart on a reference edge: the first rise comes after the fixed restart delay and the wait for the
-    # next 2.4 GHz edge, or at a set first phase error. A negative error puts the first rise just ahead of
-    # the next reference edge, with the restarting edge's PFD pulse cleared.
-    def restart(self, time, detector):
+    # Next count on the output's 2.4 GHz grid, two DCO cycles a period in step with clk_div, at or after a count
+    def grid_after(self, count):
+        return self.next_count + 2 * math.ceil((count - self.next_count) / 2)
+
+    # Output phase, which lags the tank by the code updates' summed edge shift
+    def output_phase(self, time):
         oscillator = self.oscillator
         oscillator.advance(time)
+        return oscillator.phase - oscillator.delay_s * oscillator.frequency
 
-        # Count from the output's phase, which lags the tank by the code updates' summed edge shift
-        output = oscillator.phase - oscillator.delay_s * oscillator.frequency
+    # Restart on a reference edge: the first rise is the first 2.4 GHz edge restart_delay_s or more after it.
+    # A set first phase error instead places the rise that far after the edge, or when negative that far
+    # ahead of the next one.
+    def restart(self, time):
+        output = self.output_phase(time)
+        frequency = self.oscillator.frequency
         error = self.restart_offset_s
-        early = error is not None and error < 0
         if error is None:
-            wait = 2 * math.ceil(output / 2) - output
-            error = oscillator.params.restart_delay_s + wait / oscillator.frequency
-        elif early:
-            error += DIVIDE / oscillator.frequency
-            detector.up = detector.down = False
-        self.next_count = output + error * oscillator.frequency
+            self.next_count = self.grid_after(output + self.oscillator.params.restart_delay_s * frequency)
+        elif error < 0:
+            self.next_count = output + (error + DIVIDE / frequency) * frequency
+        else:
+            self.next_count = output + error * frequency
         self.restart_offset_s = None
         self.holding = False
         self.armed = False
-        return early
+
+    # Restart with no reference edge, on the first 2.4 GHz edge after the hold timer's end
+    def time_out(self, time):
+        self.next_count = self.grid_after(self.output_phase(time))
+        self.restart_offset_s = None
+        self.holding = False
+        self.armed = False
 
 
 class Reference:

@@ -109,10 +109,124 @@ def test_restart_follows_the_delayed_output(params):
     assert oscillator.delay_s == pytest.approx(20000 * 0.13e-12, rel=1e-9)
     edge = 20000e-9 + 3e-9
     divider.holding = True
-    divider.restart(edge, PhaseDetector(oscillator.params))
+    divider.restart(edge)
     assert 0.0 <= divider.next_edge() - edge <= 2 / oscillator.frequency
     divider.restart_offset_s = 417e-12
     divider.holding = True
-    divider.restart(edge + 1e-6, PhaseDetector(oscillator.params))
+    divider.restart(edge + 1e-6)
     assert divider.next_edge() - (edge + 1e-6) == pytest.approx(417e-12, abs=1e-15)
 
+
+def test_restart_rises_on_the_output_grid_after_the_fixed_delay(params):
+    print("a restart 5.7 ns long rises on the next 2.4 GHz edge of clk_div's own grid, within 417 ps more")
+    params = dataclasses.replace(params, restart_delay_s=5.7e-9)
+    clock = 2 / Oscillator(params, 36, 290).frequency
+    for shift in (0.0, 0.3 * clock, 0.6 * clock):
+        oscillator = Oscillator(params, 36, 290)
+        divider = Divider(oscillator, first_rise=1e-9)
+        grid = divider.next_edge()
+        edge = 100e-9 + shift
+        divider.holding = True
+        divider.restart(edge)
+        rise = divider.next_edge()
+        assert 5.7e-9 <= rise - edge < 5.7e-9 + clock
+        assert rise - edge == pytest.approx(5.7e-9 + (grid - edge - 5.7e-9) % clock, abs=1e-15)
+
+
+def test_time_out_rises_on_the_output_grid(params):
+    print("a restart with no reference edge rises on the first 2.4 GHz edge after the timer, with no fixed delay")
+    params = dataclasses.replace(params, restart_delay_s=5.7e-9)
+    oscillator = Oscillator(params, 36, 290)
+    divider = Divider(oscillator, first_rise=1e-9)
+    clock = 2 / oscillator.frequency
+    grid = divider.next_edge()
+    divider.holding = True
+    divider.time_out(50e-9)
+    rise = divider.next_edge()
+    assert 0.0 <= rise - 50e-9 < clock
+    assert (rise - grid) / clock == pytest.approx(round((rise - grid) / clock), abs=1e-6)
+
+
+
+class Handle:
+    def __init__(self, value=0):
+        self.value = value
+
+
+class AlignLogic:
+    """Ports of the logic with only the sequencer's align: high from a chosen rise to the fourth rise after"""
+
+    def __init__(self, first):
+        for name in ("clk_div", "ref_in", "therm", "sign", "done", "up", "down", "mod_bit", "timeout",
+                     "bank", "fine", "align", "mod_clk", "mode", "locked"):
+            setattr(self, name, Handle())
+        self.bank.value, self.fine.value = 36, 290
+        self.first = first
+        self.rises = 0
+        self.count = 0
+
+    def rise(self):
+        self.rises += 1
+        if self.rises == self.first:
+            self.align.value, self.count = 1, 0
+        elif self.align.value:
+            self.count += 1
+            if self.count == 4:
+                self.align.value = 0
+
+
+def restart_in_bench(params, offset_s=None, stop=300e-9):
+    """Edges of a LoopBench around one restart; returns the reference edge, the rises and the first error"""
+    from model.bench import LoopBench
+
+    logic = AlignLogic(first=20)
+    bench = LoopBench(logic, params)
+    bench.reference.present(0.0, phase_s=0.5e-9)
+    bench.next_reference = bench.reference.next_edge(0.0)
+    bench.divider.restart_offset_s = offset_s
+    while True:
+        time = min(bench.divider.next_edge(), bench.next_reference)
+        if time > stop:
+            break
+        if time == bench.next_reference:
+            bench.reference_edge(time)
+        elif not bench.divider.high:
+            bench.rising_edge(time)
+            logic.rise()
+        else:
+            bench.falling_edge(time)
+    rises = bench.rise_times
+    held = rises[19] + 16 / bench.oscillator.frequency
+    restarting = bench.reference.next_edge(held)
+    after = [rise for rise in rises if rise > restarting]
+    released = after[3] + params.clear_release_s
+    errors = [lateness for when, lateness in bench.errors if when > released]
+    return restarting, after, errors[0]
+
+
+@pytest.mark.parametrize("release_s, opened", [(0.3e-9, True), (1.2e-9, False)])
+def test_first_error_after_a_restart_pairs_as_the_release_allows(params, release_s, opened):
+    print(f"a 5.7 ns restart with the PFD clear {release_s * 1e9:.1f} ns past align's fall pairs "
+          f"the {'fourth' if opened else 'fifth'} reference edge with the fifth rise")
+    params = dataclasses.replace(params, restart_delay_s=5.7e-9, clear_release_s=release_s)
+    period = 1 / 150e6
+    restarting, rises, error = restart_in_bench(params)
+    clock = 64 / params.bank_hz[36]
+    assert 5.7e-9 <= rises[0] - restarting < 5.7e-9 + 1.01 * clock
+    paired = restarting + (4 if opened else 5) * period
+    assert error == pytest.approx(rises[4] - paired, abs=1e-15)
+    assert (error > 5e-9) if opened else (-1e-9 < error < 0)
+
+
+@pytest.mark.parametrize("release_s, opened", [(0.3e-9, False), (0.05e-9, True)])
+def test_early_set_error_needs_the_clear_to_outlast_it(params, release_s, opened):
+    print(f"a restart set 100 ps early reads -100 ps only if the PFD stays clear past the next reference edge "
+          f"(release {release_s * 1e12:.0f} ps)")
+    params = dataclasses.replace(params, clear_release_s=release_s)
+    period = 1 / 150e6
+    restarting, rises, error = restart_in_bench(params, offset_s=-100e-12)
+    assert error == pytest.approx(rises[4] - restarting - (4 if opened else 5) * period, abs=1e-15)
+    if opened:
+        assert error > 6e-9
+    else:
+        assert error == pytest.approx(-100e-12, abs=1e-12)
