@@ -396,4 +396,5 @@ def clear_release(setting, name, offsets_s):
         ".control", "set num_threads=1", "set filetype=binary", f"tran 10p {stop:.6e}",
         f"write {name}.raw v(align) v(ref) v(up)", "rusage all", ".endc",
     ]
-    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_dfrbp_1"]), f"{name}.raw"
+    cells = ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_dfrbp_1"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, cells), f"{name}.raw"

@@ -19,6 +19,12 @@ GRID_TOLERANCE_S = CLOCK_S / 20
 RELEASE_TOLERANCE_S = 25e-12
 
 
+def run_time(vectors):
+    if "time" not in vectors:
+        raise MeasureError("the run saved no time vector")
+    return vectors["time"]
+
+
 def first_after(edges, time, what):
     later = edges[edges > time]
     if not len(later):
@@ -41,9 +47,10 @@ def restart_edges(vectors, vdd):
     positive when clk_div is late. opened tells whether the first reference edge after the first rise
     opened it. Times after the first rise are counted from it.
     """
-    time = vectors["time"]
+    time = run_time(vectors)
     half = vdd / 2
-    rises = {node: crossings(time, node_voltage(vectors, node), half, "rise") for node in ("clk", "ref", "out", "up", "down")}
+    rises = {node: crossings(time, node_voltage(vectors, node), half, "rise")
+             for node in ("clk", "ref", "out", "up", "down")}
     falls = {node: crossings(time, node_voltage(vectors, node), half, "fall") for node in ("out", "align")}
     hold = first_after(falls["out"], time[0], "falling clk_div edge")
     reference = first_after(rises["ref"], hold, "reference edge after the hold")
@@ -70,7 +77,7 @@ def release_window(vectors, vdd, count):
     up above mid-supply 10 ps before that rise marks the edge as taken. Every offset up to the window must
     leave up low and every later one set it.
     """
-    time = vectors["time"]
+    time = run_time(vectors)
     half = vdd / 2
     align = node_voltage(vectors, "align")
     falls = crossings(time, align, half, "fall")

@@ -75,6 +75,10 @@ def test_restart_needs_every_node_and_the_whole_run():
     with pytest.raises(MeasureError):
         restart_fit.restart_edges(vectors, VDD)
     vectors = restart_vectors()
+    del vectors["time"]
+    with pytest.raises(MeasureError):
+        restart_fit.restart_edges(vectors, VDD)
+    vectors = restart_vectors()
     vectors["v(out)"][5000] = np.nan
     with pytest.raises(MeasureError):
         restart_fit.restart_edges(vectors, VDD)
