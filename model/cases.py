@@ -263,8 +263,12 @@ async def holdover_event(bench, params, event, rng):
 async def learn(dut, params, job, rng):
     settings = host_settings(params, job)
     bench = await begin(dut, params, job, settings)
-    start = 2e-6
-    bench.reference.present(start, phase_s=start + rng.random() * PERIOD)
+    if job.get("start_locked"):
+        # Start in Lock with the reference on the divider's first rise, as the transistor runs start
+        bench.reference.present(0.0, phase_s=params.dco_start_s + 1e-9)
+    else:
+        start = 2e-6
+        bench.reference.present(start, phase_s=start + rng.random() * PERIOD)
     bench.refresh_reference()
     if not await run_until(bench, locked_now, 100e-6):
         raise RuntimeError("the loop did not lock before the holdover cases")

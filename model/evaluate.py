@@ -103,10 +103,12 @@ def loop_jobs(params):
     duration = REFERENCE_AT_S + 25e-6
     jobs = [{"kind": "trimmed_step", "name": "bandwidth_step", "settle_cycles": 400, "step_s": SMALL_STEP_S,
              "cycles": STEP_CYCLES, "locked_cycles": LOCKED_CYCLES, "seed": 3}]
+    # Step the reference phase by an eighth of a reference period and of a 2.4 GHz period, because an eighth
+    # of the reference period alone is two 2.4 GHz periods, and every restart would then meet one phase
     for seed in range(8):
         jobs.append({"kind": "acquire", "name": f"stored_phase{seed}", "seed": 10 + seed, "trim": True,
-                     "reference_s": REFERENCE_AT_S, "reference_phase_s": seed / 8 / REFERENCE_HZ,
-                     "duration_s": duration})
+                     "reference_s": REFERENCE_AT_S,
+                     "reference_phase_s": seed / 8 * (1 / REFERENCE_HZ + 2 / TARGET_HZ), "duration_s": duration})
     jobs += [
         {"kind": "acquire", "name": "bank_one_up", "bank": bank + 1, "fine": fine, "trim": True,
          "reference_s": REFERENCE_AT_S, "duration_s": duration},
@@ -161,9 +163,11 @@ def holdover_jobs(params):
         start = recentre_start(params)
     except ValueError as error:
         start = {"error": str(error)}
+    # The re-centring chains start in Lock on their codes, so that the first Pull-in's slew cannot move the
+    # bank before the ramp; their relocks after the loss still go through the divider restart
     for cycles in (1, 6, 11, 16):
         jobs.append(dict(start, kind="holdover_chain", name=f"recentre_{cycles}", seed=20 + cycles,
-                         recenter_cycles=cycles))
+                         recenter_cycles=cycles, start_locked=True))
     return jobs
 
 
