@@ -150,6 +150,16 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **CML divider over its card limit while the bias starts.** The same ten-cycle run took the CML divider transistor `xdivider.xqs5` to Vce 1.709 V, a margin of −0.109 V. The peak came at 1.7 ns, while the bias was still starting: with `ibias_div` at 1.0 V instead of 1.37 V the clock pair's tail node sits at 0.14 V and the slave's tail switch takes almost all of vcc less one Vbe. After 30 ns the peak Vce is 1.50 V. With the bias started, the ten-cycle run no longer begins in that state. The divider's stress while the bias is off or starting is not checked by any bench and stands on `signoff/pending`.
 
+## Divider restart in the model
+
+**The first clk_div rise after a restart comes about 1 ns ahead of the next reference edge.** The model used to place the first rise at the restarting reference edge plus the wait for a 2.4 GHz edge, with no delay fitted, so every relock started within one 2.4 GHz period. The model bench now fits the restart with decks of its own on the divider bench's hook-up (`fit_restart`, four restarts across a 2.4 GHz period, align from a kit flop on the logic's clock root; `fit_release`, the PFD's release after align falls). At tt the fixed delay is 5.547 ns (the four delays 5.60 to 5.91 ns) and the release 528 ps; at slow 5.709 ns (5.76 to 6.07 ns, as the divider bench's 5.76 to 6.15 ns) and 766 ps (model bench runs on the restart fit's branch). Each restarted rise therefore comes 0.6 to 1.1 ns before its reference edge. The PFD, released before the fourth reference edge after the restart, pairs that edge with the next rise, so the first word after every restart reads clk_div about 5.6 ns late and saturates. Pull-in then pulls the phase the long way round: at tt every relock and acquisition takes 11 to 17 µs, a reference returning within 200 ppm moves the output 6326 ppm, and a relock steps the period by up to 0.76 % (model bench at tt of this landing). The fix belongs in the divider and the sequencer: the first rise must land within one 2.4 GHz period after a reference edge, and a first word out of range must be answered by a second restart one cycle shorter or longer. Until then `holdover`, `holdover_step`, `phase_lock` and the project's relock rows stand on `signoff/pending` with these figures.
+
+**The model restarted up to four times per entry.** The model armed the divider's hold at every falling clk_div edge while align was high, so one entry to Pull-in restarted the divider up to four times, and only the first restart took a case's set offset. The −417, 0 and +417 ps dropout cases therefore all reached the PFD with the same error. The hold is now armed once per align, as the divider's `seen` flop does, and a pytest case covers it.
+
+**Eight reference phases were one.** The stored-codes acquisition cases stepped the reference phase by an eighth of a reference period, 833 ps, which is exactly two 2.4 GHz periods, so all eight restarts met the same 2.4 GHz phase. The phase now steps by an eighth of a reference period plus an eighth of a 2.4 GHz period.
+
+**The re-centring cases could not start.** With the true restart, the first Pull-in's slew moved the bank before the temperature ramp began, and the four re-centring cases stopped with "the bank re-centred before the ramp", which left the holdover rows without a figure. These chains now start in Lock on their codes, with the reference on the divider's first rise, as the transistor runs start. Their relocks after the loss still go through the restart.
+
 ## Planted faults
 
 **The gain calibration hides a slip in the fine gain.** A fine bank drawn with the wrong unit count moves the fine gain, but within a quarter to four times its nominal the calibration trims the loop back to about 1 MHz, and beyond that it raises `cal_error` and the host's gains, taken from the corner's fitted gain, give about 1 MHz again. A fault meant to move the bandwidth through the fine gain alone therefore leaves the row met. Fine bit 8 drawn with 512 units a side (`tests/faults/fine_msb_units.patch`) moves the loop through the code update instead: the fitted disturbance of one update grows from 0.13 ps to −4.1 ps at tt and −5.1 ps at fast. On patched copies of an earlier commit, before the start-up fit and the re-centring cases taken from the fits, the model's bandwidth fell to 0.547 MHz at fast and stayed met at tt (0.854 MHz) and slow (1.218 MHz). On a patched copy of this landing (model bench at fast) it is 0.736 MHz at fast, under the 0.75 MHz limit by 2 %, and at slow 1.136 MHz, met; the run at fast gave a holdover period step of 2.49 % in every loss, 11 of its 25 losses did not relock, and the re-centring cases could not run, so the holdover rows have no figure. The fault was entered (`fails = "spec:bandwidth"`) for the `.ci/run` of commit 4094dc1 and caught there: at tt the model's phase-step response was not that of a stable loop, so the row had no figure, and at fast it read 0.736 MHz; but signoff ran its model bench at every corner after every bench, tt and slow at once and fast only when tt had ended, and the faults took 26 minutes of a 121.7-minute run. It is left out until the model bench is shorter. A weighting error that lowers the frequency past about 64 codes, such as bit 7 drawn at bit 8's count, stops the update fit instead of moving a row.
