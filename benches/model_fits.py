@@ -129,19 +129,46 @@ def measure(setting, phase_noise_at_tt=True, start_up=True):
     # fit the converter
     tdc_range = converter_fit.converter_range(setting.cells)
     widths = ", ".join(f"{width * 1e12:+.0f}" for width in converter_fit.TDC_WIDTHS_S)
+    tdc_table = converter["table"]
+    boundaries, first = tdc_table["boundaries_s"], tdc_table["first_word"]
+    last = first + len(boundaries) - 1
     if phase_noise_dbc_hz:
         sources["phase_noise_dbc_hz"] = phase_noise_dbc_hz.source
     sources["tdc_step_s"] = f"fit_tdc: least squares over conversions of {widths} ps at the PFD inputs, as transistors"
     sources["tdc_offset_s"] = ("fit_tdc, as the step; word = round((t_div - t_ref + offset) / step), positive when "
                                "clk_div is late")
     sources["tdc_range_codes"] = "the converter's thermometer outputs in the netlist"
-    for width, word in converter["found"]:
+    sources["tdc_boundaries_s"] = (f"fit_tdc_pass0 to fit_tdc_pass{len(converter['counts']) - 1}: "
+                                   f"{sum(converter['counts'])} conversions of the PFD and converter as transistors, "
+                                   f"nominal; each boundary of words {first:+d} to {last:+d} the middle of the widths "
+                                   f"read on either side, within {converter_fit.FAR_BRACKET_S * 1e12:g} ps "
+                                   f"({converter_fit.NEAR_BRACKET_S * 1e12:g} ps for words "
+                                   f"{converter_fit.NEAR_WORDS[0]:+d} to {converter_fit.NEAR_WORDS[-1]:+d}); "
+                                   "steps of tdc_step_s beyond")
+    sources["tdc_sign_boundary_s"] = ("fit_tdc passes: middle of the widest width read negative and the narrowest "
+                                      f"read positive, within {converter_fit.NEAR_BRACKET_S * 1e12:g} ps")
+    for width, word, *_ in converter["found"]:
         say(f"conversion of {width * 1e12:+.1f} ps: word {word:+d}")
+    for word, boundary, (below, above) in zip(range(first, last + 1), boundaries, tdc_table["brackets_s"]):
+        say(f"boundary of word {word:+d}: {boundary * 1e12:+.2f} ps, read {below * 1e12:+.2f} and {above * 1e12:+.2f} ps")
+    say(f"sign boundary {converter['sign_s'] * 1e12:+.2f} ps, read {converter['sign_bracket_s'][0] * 1e12:+.2f} and "
+        f"{converter['sign_bracket_s'][1] * 1e12:+.2f} ps")
+    widest, widest_word = converter_fit.widest_bracket(tdc_table)
     report("tdc_step_ps", converter["step_s"] * 1e12)
     report("tdc_step_positive_ps", converter["steps"]["positive"] * 1e12)
     report("tdc_step_across_ps", converter["steps"]["across"] * 1e12)
     report("tdc_offset_ps", converter["offset_s"] * 1e12)
     report("tdc_range_codes", tdc_range)
+    report("tdc_zero_bin_ps", (boundaries[1 - first] - boundaries[-first]) * 1e12)
+    report("tdc_first_negative_ps", boundaries[-first] * 1e12)
+    report("tdc_first_positive_ps", boundaries[1 - first] * 1e12)
+    report("tdc_sign_boundary_ps", converter["sign_s"] * 1e12)
+    report("tdc_table_step_ps", (boundaries[-1] - boundaries[1 - first]) / (last - 1) * 1e12)
+    report("tdc_widest_bracket_ps", widest * 1e12)
+    report("tdc_widest_bracket_word", widest_word)
+    report("tdc_conversions", sum(converter["counts"]))
+    report("tdc_done_ns", converter["latency_s"] * 1e9)
+    report("tdc_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_tdc")))
 
     # fit the bridge and modulator
     sources["bridge_rad_per_frac"] = ("fit_bridge: .ac from the bridge drivers' outputs to the bridge outputs, "
@@ -184,6 +211,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True):
         bank_hz=table, fine_hz_per_code=dco_fit.fine_gains(table, centre, gain), curvature_hz=curvature,
         dco_tc_ppm_per_c=tc, code_update_s=register_s + update["delay_s"],
         tdc_step_s=converter["step_s"], tdc_offset_s=converter["offset_s"], tdc_range_codes=tdc_range,
+        tdc_boundaries_s=boundaries, tdc_first_word=first, tdc_sign_boundary_s=converter["sign_s"],
         bridge_balance_hz=bridge["balance_hz"] * bridge_fit.DRIVE_DIVIDE, bridge_rad_per_frac=bridge["slope"],
         modulator_gain_per_rad=modulator["gain"], modulator_offset=modulator["offset"],
         modulator_noise_rad_rms=noise_rad, update_phase_step_s=update["disturbances_s"][1],

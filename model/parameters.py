@@ -46,6 +46,13 @@ class Parameters:
     # Known converter dither, peak to peak (s); zero while the digital subtraction is not built
     tdc_dither_s: float = 0.0
 
+    # Measured TDC: the signed word steps from k - 1 to k at t_div - t_ref = tdc_boundaries_s[k - tdc_first_word],
+    # a zero count reads positive above tdc_sign_boundary_s, and beyond the table the steps are tdc_step_s.
+    # An empty table leaves the uniform converter above.
+    tdc_boundaries_s: tuple = ()
+    tdc_first_word: int = 0
+    tdc_sign_boundary_s: float = 0.0
+
     # Drift of the bridge balance per degree, and the DCO's start: enable to the tank at 90 % of its amplitude
     bridge_tc_ppm_per_c: float = 0.0
     dco_start_s: float = 0.0

@@ -1,5 +1,6 @@
 """Loop physics"""
 
+import bisect
 import math
 import random
 
@@ -174,11 +175,33 @@ class PhaseDetector:
 
     def __init__(self, params, seed=2):
         self.params = params
+        self.edges = self.boundaries(params)
         self.up = False
         self.down = False
         self.opened = 0.0
         self.last_lateness = 0.0
         self.random = random.Random(seed)
+
+    # Boundaries of words -range + 1 to +range: the measured table, then steps of tdc_step_s out to either end
+    @staticmethod
+    def boundaries(params):
+        table = tuple(params.tdc_boundaries_s)
+        if not table:
+            return ()
+        first, last, top = params.tdc_first_word, params.tdc_first_word + len(table) - 1, params.tdc_range_codes
+        if not all(math.isfinite(edge) for edge in table) or any(b <= a for a, b in zip(table, table[1:])):
+            raise ValueError(f"TDC boundaries must be finite and rise strictly: {table}")
+        if first > 0 or last < 1:
+            raise ValueError(f"a TDC table of words {first:+d} to {last:+d} does not hold both edges of the zero bin")
+        if first - 1 < -top or last > top:
+            raise ValueError(f"a TDC table of words {first:+d} to {last:+d} runs past the range of {top} codes")
+        if not table[-first] <= params.tdc_sign_boundary_s <= table[1 - first]:
+            raise ValueError(f"the sign boundary {params.tdc_sign_boundary_s:.3g} s lies outside the zero bin")
+        if not params.tdc_step_s > 0:
+            raise ValueError(f"the TDC step {params.tdc_step_s!r} s is not positive")
+        below = [table[0] - params.tdc_step_s * count for count in range(first + top - 1, 0, -1)]
+        above = [table[-1] + params.tdc_step_s * count for count in range(1, top - last + 1)]
+        return tuple(below) + table + tuple(above)
 
     # Clock edges set up (reference) and down (clk_div); both set resets them, and so does align
     def reference_edge(self, time, clear=False):
@@ -208,13 +231,19 @@ class PhaseDetector:
         self.up = self.down = False
         return self.convert(lateness)
 
-    # word = round((t_div - t_ref + offset + dither) / step), clipped to the range
+    # Without a table, word = round((t_div - t_ref + offset + dither) / step), clipped to the range. With one,
+    # word = -range + (boundaries at or below t_div - t_ref + dither), and a zero count reads positive above
+    # the sign boundary.
     def convert(self, lateness_s):
         p = self.params
         dither = p.tdc_dither_s * (self.random.random() - 0.5) if p.tdc_dither_s else 0.0
-        measured = lateness_s + p.tdc_offset_s + dither
-        count = min(p.tdc_range_codes, int(round(abs(measured) / p.tdc_step_s)))
-        return count, measured > 0
+        if not self.edges:
+            measured = lateness_s + p.tdc_offset_s + dither
+            count = min(p.tdc_range_codes, int(round(abs(measured) / p.tdc_step_s)))
+            return count, measured > 0
+        measured = lateness_s + dither
+        word = bisect.bisect_right(self.edges, measured) - p.tdc_range_codes
+        return abs(word), word > 0 or (word == 0 and measured > p.tdc_sign_boundary_s)
 
 
 class Modulator:

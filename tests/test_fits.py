@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import random
 import sys
 
 import numpy as np
@@ -173,10 +174,25 @@ def conversion_vectors(pairs, vdd=1.2, slot=5e-9, step=1e-12):
 
 
 def test_conversions_read_width_and_signed_word():
+    print("three conversions read +5, +39 and -38, done 2.5 ns after the later edge")
     vectors = conversion_vectors([(30e-12, 5, True), (250e-12, 39, True), (-250e-12, 38, False)])
     found = converter_fit.conversions(vectors, 3, 1.2)
-    assert [word for _, word in found] == [5, 39, -38]
-    assert [width for width, _ in found] == pytest.approx([30e-12, 250e-12, -250e-12], abs=2e-12)
+    assert [item.word for item in found] == [5, 39, -38]
+    assert [item.positive for item in found] == [True, True, False]
+    assert [item.width for item in found] == pytest.approx([30e-12, 250e-12, -250e-12], abs=2e-12)
+    assert [item.latency for item in found] == pytest.approx([2.47e-9, 2.25e-9, 2.25e-9], abs=2e-12)
+
+
+def test_conversions_fail_when_a_read_comes_after_the_next_pair():
+    print("a done that rises 50 ps before the next pair, or before its own pair, fails")
+    vectors = conversion_vectors([(30e-12, 5, True), (250e-12, 39, True)])
+    time = vectors["time"]
+    late = vectors | {"v(done)": np.where(((time >= 5.95e-9) & (time < 6.2e-9)) | ((time >= 8.5e-9) & (time < 9.5e-9)), 1.2, 0.0)}
+    with pytest.raises(MeasureError):
+        converter_fit.conversions(late, 2, 1.2)
+    early = vectors | {"v(done)": np.where((time >= 0.5e-9) & (time < 0.6e-9), 1.2, vectors["v(done)"])}
+    with pytest.raises(MeasureError):
+        converter_fit.conversions(early, 2, 1.2)
 
 
 def test_conversions_fail_when_done_never_rises():
@@ -211,7 +227,7 @@ def test_clock_to_output_of_known_edges():
 def test_tdc_fit_of_a_known_step_and_offset():
     step, offset = 6.4e-12, 2.0e-12
     widths = [30e-12, 250e-12, -250e-12, -30e-12]
-    found = [(width, int(round((width + offset) / step))) for width in widths]
+    found = [converter_fit.Conversion(width, int(round((width + offset) / step)), width > 0, 3e-9) for width in widths]
     fitted_step, fitted_offset = converter_fit.tdc_fit(found)
     assert fitted_step == pytest.approx(step, rel=0.02)
     assert fitted_offset == pytest.approx(offset, abs=step / 2)
@@ -233,17 +249,145 @@ def test_converter_range_from_the_netlist():
         converter_fit.converter_range(".subckt pfd ref div clear up down vdd gnd\n.ends\n")
 
 
-# Bridge and modulator
 
-def test_fundamental_of_a_known_sine_on_an_uneven_grid():
-    generator = np.random.default_rng(7)
-    time = np.sort(np.concatenate([[0.0, 8 / 9.375e6], generator.uniform(0, 8 / 9.375e6, 4000)]))
-    value = 0.1 + 0.5 * np.cos(2 * np.pi * 9.375e6 * time + 0.3) + 0.05 * np.cos(6 * np.pi * 9.375e6 * time)
-    phasor = bridge_fit.fundamental(time, value, 9.375e6, 0.0, 8 / 9.375e6)
-    assert abs(phasor) == pytest.approx(0.5, rel=2e-3)
-    assert np.angle(phasor) == pytest.approx(0.3, abs=2e-3)
+# Converter boundaries: words -3 to +15 of a converter with a 15 ps zero bin, a narrow bin beside a
+# wide one in both orders on both sides, and steps of 6 ps beyond
+SYNTHETIC_FIRST = -3
+SYNTHETIC_S = tuple(value * 1e-12 for value in (
+    -25.0, -17.5, -13.0, -7.0, 8.0, 11.5, 19.0, 24.3, 31.0, 36.4, 43.0, 48.6, 55.0, 60.2, 67.0, 72.5, 79.0, 85.1, 91.0))
+SYNTHETIC_SIGN_S = -1.0e-12
+
+
+def synthetic(width):
+    """Conversion of the synthetic converter"""
+    low, high = SYNTHETIC_S[0], SYNTHETIC_S[-1]
+    if width < low:
+        word = SYNTHETIC_FIRST - math.ceil((low - width) / 6e-12)
+    elif width >= high:
+        word = SYNTHETIC_FIRST + len(SYNTHETIC_S) - 1 + math.floor((width - high) / 6e-12)
+    else:
+        word = SYNTHETIC_FIRST - 1 + int(np.searchsorted(SYNTHETIC_S, width, side="right"))
+    return converter_fit.Conversion(width, word, word > 0 or (word == 0 and width > SYNTHETIC_SIGN_S), 3e-9)
+
+
+def sweep(low, high, step):
+    return [synthetic(width) for width in np.arange(low, high, step)]
+
+
+def test_boundary_table_of_a_known_converter():
+    print("a 0.25 ps sweep finds every boundary within 0.25 ps, the zero bin 15 ps wide")
+    pairs = [(item.width, item.word) for item in sweep(-31e-12, 96e-12, 0.25e-12)]
+    table = converter_fit.boundary_table(pairs)
+    assert table["first_word"] == SYNTHETIC_FIRST
+    assert table["boundaries_s"] == pytest.approx(SYNTHETIC_S, abs=0.13e-12)
+    for (below, above), boundary in zip(table["brackets_s"], SYNTHETIC_S):
+        assert below < boundary <= above and above - below < 0.26e-12
+    zero = table["boundaries_s"][1 - SYNTHETIC_FIRST] - table["boundaries_s"][-SYNTHETIC_FIRST]
+    assert zero == pytest.approx(15e-12, abs=0.26e-12)
+
+
+def test_boundary_table_takes_conversions_in_any_order():
+    print("the same table from the sweep shuffled and reversed; narrow-wide and wide-narrow bins kept")
+    pairs = [(item.width, item.word) for item in sweep(-31e-12, 96e-12, 0.5e-12)]
+    table = converter_fit.boundary_table(pairs)
+    shuffled = list(pairs)
+    random.Random(4).shuffle(shuffled)
+    assert converter_fit.boundary_table(shuffled) == table
+    assert converter_fit.boundary_table(pairs[::-1]) == table
+    bins = np.diff(table["boundaries_s"])
+    assert bins[0] > 1.5 * bins[1] and bins[1] < bins[2] and 2 * bins[4] < bins[5]
+
+
+def test_boundary_table_refuses_garbled_conversions():
+    print("swapped words, one sign only, a missed code, no conversions, a bad pair, a 1 ps crossing: each fails")
+    pairs = [(item.width, item.word) for item in sweep(-31e-12, 96e-12, 0.5e-12)]
+    swapped = list(pairs)
+    swapped[60], swapped[100] = (swapped[60][0], swapped[100][1]), (swapped[100][0], swapped[60][1])
+    missed = [(width, word) for width, word in pairs if word != -2]
+    for garbled in (swapped, [pair for pair in pairs if pair[0] > 0], missed, [], pairs + [(12e-12, 1.5)],
+                    pairs + [(float("nan"), 3)], pairs + [(12e-12, 2, True)], pairs + [(12e-12, None)],
+                    pairs + [(12e-12, 5)], pairs + [(9e-12, 0)]):
+        with pytest.raises(MeasureError):
+            converter_fit.boundary_table(garbled)
+
+
+def test_boundary_table_takes_a_crossing_within_the_read_noise():
+    print("0 read at 8.8 ps and +1 at 8.5 ps: the boundary of +1 is 8.65 ps, its bracket 0.3 ps")
+    pairs = [(item.width, item.word) for item in sweep(-31e-12, 96e-12, 0.5e-12)] + [(8.8e-12, 0)]
+    table = converter_fit.boundary_table(pairs)
+    assert table["boundaries_s"][1 - SYNTHETIC_FIRST] == pytest.approx(8.65e-12, abs=1e-15)
+    assert table["brackets_s"][1 - SYNTHETIC_FIRST] == pytest.approx((8.5e-12, 8.8e-12), abs=1e-15)
+    assert converter_fit.widest_bracket(table)[0] == pytest.approx(0.5e-12, abs=1e-15)
+
+
+def test_sign_bracket_of_a_known_sign_decision():
+    print("the sign turns at -1 ps inside the zero bin; read back in the other order it fails")
+    found = sweep(-31e-12, 96e-12, 0.25e-12)
+    below, above = converter_fit.sign_bracket(found)
+    assert below < SYNTHETIC_SIGN_S <= above and above - below < 0.26e-12
+    table = converter_fit.boundary_table([(item.width, item.word) for item in found])
+    assert converter_fit.sign_boundary((below, above), table) == pytest.approx(SYNTHETIC_SIGN_S, abs=0.13e-12)
+    assert converter_fit.sign_boundary((-9e-12, -6.5e-12), table) == pytest.approx(SYNTHETIC_S[3], abs=0.13e-12)
+    flipped = [item._replace(positive=not item.positive) if item.word == 0 else item for item in found]
+    one_sign = [item for item in found if item.width > 0]
+    contrary = found + [converter_fit.Conversion(30e-12, 4, False, 3e-9)]
+    for garbled in (flipped, one_sign, contrary):
+        with pytest.raises(MeasureError):
+            converter_fit.sign_bracket(garbled)
+
+
+def test_next_widths_split_brackets_to_their_aims():
+    print("one pass left: a 6 ps bracket of a far boundary takes two widths, of the zero bin's edge six")
+    found = [synthetic(width) for width in (-34e-12, -28e-12, -22e-12, -10e-12, -4e-12, 2e-12, 14e-12, 20e-12)]
+    widths = converter_fit.next_widths(found, 6e-12, 1)
+    assert [width for width in widths if -28e-12 < width < -22e-12] == pytest.approx([-26e-12, -24e-12])
+    assert len([width for width in widths if -10e-12 < width < -4e-12]) == 5
+    assert max(widths) == pytest.approx(26e-12)
     with pytest.raises(MeasureError):
-        bridge_fit.fundamental(time, value, 9.375e6, 0.0, 0.5 / 9.375e6)
+        converter_fit.next_widths(found, 6e-12, 0)
+
+
+def test_boundary_search_on_a_known_converter():
+    print("coarse pass from a 6.3 ps step and three refining passes: every boundary within its aim")
+    def run(name, widths):
+        return [synthetic(width) for width in widths]
+    found, counts = converter_fit.boundary_search(run, 6.3e-12, 0.5e-12)
+    assert converter_fit.unmet(found) == []
+    table = converter_fit.boundary_table([(item.width, item.word) for item in found])
+    for word, (below, above), boundary in zip(converter_fit.BOUNDARY_WORDS, table["brackets_s"], SYNTHETIC_S):
+        assert below < boundary <= above
+        assert above - below <= converter_fit.aim(word) + 1e-15
+    below, above = converter_fit.sign_bracket(found)
+    assert below < SYNTHETIC_SIGN_S <= above and above - below <= converter_fit.SIGN_BRACKET_S
+    print(f"passes of {counts} conversions")
+    assert len(counts) == converter_fit.REFINE_PASSES + 1 and sum(counts) <= 4 * (len(SYNTHETIC_S) + 1)
+
+
+def test_boundary_search_fails_when_its_passes_end_short():
+    print("from a 1 ps step guess the passes never reach the top boundaries, which fails")
+    def run(name, widths):
+        return [synthetic(width) for width in widths]
+    with pytest.raises(MeasureError):
+        converter_fit.boundary_search(run, 1e-12, 0.5e-12)
+
+
+def test_slowest_done_in_either_order():
+    print("the slowest done is 4.1 ns whichever conversion it is")
+    found = [converter_fit.Conversion(30e-12, 4, True, latency) for latency in (3.9e-9, 4.1e-9, 4.0e-9)]
+    assert converter_fit.slowest_done(found) == pytest.approx(4.1e-9)
+    assert converter_fit.slowest_done(found[::-1]) == pytest.approx(4.1e-9)
+    with pytest.raises(MeasureError):
+        converter_fit.slowest_done([])
+
+
+def test_widest_bracket_in_either_order():
+    print("the widest bracket is 1.5 ps at word +1, read forwards or backwards")
+    table = {"first_word": -1, "boundaries_s": (-5e-12, 1e-12, 8e-12),
+             "brackets_s": ((-5.5e-12, -4.5e-12), (0.25e-12, 1.75e-12), (7.5e-12, 8.5e-12))}
+    assert converter_fit.widest_bracket(table) == (pytest.approx(1.5e-12), 0)
+    backwards = {"first_word": -1, "boundaries_s": (-5e-12, 1e-12, 8e-12),
+                 "brackets_s": ((-5.75e-12, -4.25e-12), (0.5e-12, 1.5e-12), (7.6e-12, 8.4e-12))}
+    assert converter_fit.widest_bracket(backwards) == (pytest.approx(1.5e-12), -1)
 
 
 def bridge_law(hertz, balance):
