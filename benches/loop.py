@@ -12,12 +12,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from loop_decks import CONFIGURATION, DIVIDE, TARGET_HZ
 from loop_measures import step_error_pct
-from loop_runs import bias_start, closest, fit, fll_run, logic_power, presets, settling_run, ten_cycle_run, whole_run
+from loop_runs import (bias_start, closest, fit, fll_run, logic_power, presets, reference_delay, settling_run,
+                       ten_cycle_run, whole_run)
 from measure import MeasureError, stays_within
 from spice import Failure, Setting, say
 
 LOCK_CODES = 4
 LOCK_CYCLES = 64
+# Phase step at the detector's inputs, the reference ahead of clk_div
 STEP_S = 100e-12
 
 # Length of the settling run, 104 reference cycles: the step settles within about 40 cycles at slow, and
@@ -128,10 +130,25 @@ def report_ten_cycles(ten, chip_fine):
     converted = [word for word in ten["words"] if word != 0]
     sign_right = int(bool(converted) and all(word > 0 for word in converted) and moved > 0)
     report("ten_cycle_count_ok", counted)
+    if ten["step_s"] is None:
+        say(f"ten-cycle step: no figure, {ten['step_error']}")
+    else:
+        report("ten_cycle_step_ps", ten["step_s"] * 1e12, "ps")
     report("ten_cycle_first_word", converted[0] if converted else 0, "codes")
     report("ten_cycle_fine_move", moved, "codes")
     report("ten_cycle_sign_ok", sign_right)
     return counted and sign_right
+
+
+def aim_delay(job):
+    """The reference path's delay, or none where its run failed, so that the transistor runs still go on"""
+    try:
+        delay = job.result()
+    except (Failure, MeasureError) as error:
+        say(f"reference path: no delay ({error}); the reference is aimed from its source's edge")
+        return 0.0
+    report("reference_delay_ps", delay * 1e12, "ps")
+    return delay
 
 
 def report_presets(bank, chip_fine, free_hz, gain):
@@ -166,10 +183,13 @@ def main():
         if arguments.whole:
             table, banks = fit(setting)
             bank, fine = closest(table, TARGET_HZ, banks)
-            bias = bias_start(setting)
-            chip_fine, free_hz, gain, clock = presets(setting, bank, fine, bias)
+            with ThreadPoolExecutor(1) as pool:
+                delay_job = pool.submit(reference_delay, setting)
+                bias = bias_start(setting)
+                chip_fine, free_hz, gain, clock_edge = presets(setting, bank, fine, bias)
+                delay = aim_delay(delay_job)
             report_presets(bank, chip_fine, free_hz, gain)
-            whole = whole_run(setting, bank, chip_fine, bias, clock, STEP_S, 1.5e-6)
+            whole = whole_run(setting, bank, chip_fine, bias, clock_edge, delay, STEP_S, 1.5e-6)
             say(f"whole-loop words {whole['words']}")
             report("locked", stays_within(whole["words"], LOCK_CODES, LOCK_CYCLES))
             cpu_times(setting)
@@ -181,18 +201,23 @@ def main():
             bank, fine = closest(table, TARGET_HZ, banks)
             say(f"fitted preset bank {bank} fine {fine}")
 
-            # start the settling run, the longest, beside the chip runs; the model's block fits, which
-            # the agreement needs at the end, start after it, so that they do not delay it
+            # start the settling run, the longest, beside the chip runs
             settling_job = pool.submit(settling_run, setting, table, bank, fine, STEP_S, SETTLING_S)
+
+            # preset from free-running runs of the chip deck, with the bias settled, and time the
+            # reference path beside them
+            delay_job = pool.submit(reference_delay, setting)
+            bias = bias_start(setting)
+            chip_fine, free_hz, gain, clock_edge = presets(setting, bank, fine, bias)
+            report_presets(bank, chip_fine, free_hz, gain)
+            delay = aim_delay(delay_job)
+
+            # Start the model's block fits only now. The agreement needs them after the settling run, and
+            # beside the free-running runs they would slow the presets that the ten-cycle run waits for
             fits_job = pool.submit(model_fits, setting)
 
-            # preset from free-running runs of the chip deck, with the bias settled
-            bias = bias_start(setting)
-            chip_fine, free_hz, gain, clock = presets(setting, bank, fine, bias)
-            report_presets(bank, chip_fine, free_hz, gain)
-
             # run ten reference cycles on transistors alone
-            ten = ten_cycle_run(setting, bank, chip_fine, bias, clock, STEP_S)
+            ten = ten_cycle_run(setting, bank, chip_fine, bias, clock_edge, delay, STEP_S)
             settling = settling_job.result()
 
         # judge lock

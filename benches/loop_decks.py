@@ -252,6 +252,25 @@ def bias_deck(setting):
     return "\n".join(lines) + "\n"
 
 
+def reference_deck(setting, first_edge_s, stop_s):
+    """The reference path into the detector and the divider, as in the chip deck, with the divider's clock held low"""
+    lines = supplies(setting, analog=False) + reference(first_edge_s)
+    lines += [
+        "Vdigital vdd_digital 0 pwl(0 0 0.1n 0 0.4n {vdd})",
+        "* held inputs through kit buffers, as the logic and the converter drive them in the chip deck",
+        "Xalign align 0 bench 0 sg13g2_buf_1",
+        "Xclock24 clock24 0 bench 0 sg13g2_buf_1",
+        "* the two blocks whose inputs load ref",
+        "Xtspc clock24 ref align clk_div timeout vdd_digital 0 tspc_divider",
+        "Xwire_clk_div clk_div 0 cparasitic c=10f",
+        "Xpfd ref clk_div align up down vdd_digital 0 pfd",
+        ".option klu",
+        ".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop_s:.6e} 0 4p", "rusage all",
+        "write reference.raw v(ref) v(reference_source)", ".endc",
+    ]
+    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_buf_4"])
+
+
 def start_levels(setting, bank, fine):
     """Levels of the nets that the logic drives, as they are from the first evaluation on"""
     levels = {"bandgap_enable": setting.vdd, "align": 0.0, "drive": 0.0, "phase0": 0.0, "phase1": 0.0, "mod_clk": 0.0}

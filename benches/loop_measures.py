@@ -35,6 +35,48 @@ def phase_errors(reference_edges, clock_edges):
     return clock_edges, clock_edges - nearest
 
 
+def edge_times(edges, name):
+    """Edge times as a rising 1-D array, with at least one edge"""
+    times = np.asarray(edges, dtype=float)
+    if times.ndim != 1 or len(times) == 0:
+        raise MeasureError(f"the run shows no {name} edges")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError(f"a {name} edge time is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"the {name} edges are not in time order")
+    return times
+
+
+def first_step(reference_edges, clock_edges, period_s):
+    """The first reference edge against the divided-clock edge nearest it (positive: clock late)"""
+    reference = edge_times(reference_edges, "reference")
+    clock = edge_times(clock_edges, "divided-clock")
+    step = clock[np.abs(clock - reference[0]).argmin()] - reference[0]
+    if not abs(step) < period_s / 2:
+        raise MeasureError(f"no divided-clock edge within half a cycle of the first reference edge at "
+                           f"{reference[0] * 1e9:.3f} ns")
+    return float(step)
+
+
+def path_delay(source_s, edges, period_s):
+    """Delay from a source's edge to the first edge at or after it"""
+    times = edge_times(edges, "output")
+    later = times[times >= source_s]
+    if len(later) == 0 or not later[0] - source_s < period_s / 2:
+        raise MeasureError(f"no output edge within half a cycle after the source's edge at {source_s * 1e9:.3f} ns")
+    return float(later[0] - source_s)
+
+
+def edge_at_code(code, first_code, first_edge_s, second_code, second_edge_s):
+    """Edge time at a fine code, on the straight line through two runs' edges"""
+    if first_code == second_code:
+        raise MeasureError(f"two runs at the same fine code {first_code} give no slope")
+    if not (math.isfinite(first_edge_s) and math.isfinite(second_edge_s)):
+        raise MeasureError("an edge time is not finite")
+    slope = (second_edge_s - first_edge_s) / (second_code - first_code)
+    return first_edge_s + slope * (code - first_code)
+
+
 def words_per_cycle(changes, clock_edges, word_bus, fine_bus, delay_s):
     """The captured TDC word and the fine code a delay after each clock edge but the last"""
     words, fines = [], []

@@ -8,15 +8,20 @@ import numpy as np
 
 from devices import flatten, margins, nodes_of, read_subcircuits
 from loop_decks import (DIVIDE, FINE_TOP, IP_INSTANCES, REFERENCE_S, ROOT, TARGET_HZ, bias_deck, chip_deck,
-                        code_list, dco_deck, fll_deck, logic_output, settling_deck)
-from loop_measures import (clock_frequency, cycle_counts, edges, fine_preset, frequency_settling, nearest_code,
-                           phase_errors, read_codes, read_record, readings, tank_rises, tuning_table, words_per_cycle)
+                        code_list, dco_deck, fll_deck, logic_output, reference_deck, settling_deck)
+from loop_measures import (clock_frequency, cycle_counts, edge_at_code, edges, fine_preset, first_step,
+                           frequency_settling, nearest_code, path_delay, phase_errors, read_codes, read_record,
+                           readings, tank_rises, tuning_table, words_per_cycle)
 from measure import MeasureError, supply_power
 from spice import Failure, ngspice, say
 from waveforms import node_voltage, read_raw
 
 WORD_BUS = code_list("word", 8)
 FINE_BUS = code_list("fine", 9)
+
+# The chip deck's divided clock rises once as its divider powers up (0.53 ns in the free-running runs at tt),
+# so the runs are aimed at the next edge
+FIRST_USABLE_S = 1.5e-9
 
 
 def measure_dco(setting, codes, name, parts=3):
@@ -141,17 +146,44 @@ def presets(setting, bank, fine, bias):
         if not low_fine - 16 <= preset <= high_fine + 16:
             raise Failure(f"the preset fine code {preset} still lies outside the runs at {low_fine} and {high_fine}")
 
-    # The first edges move by well under a picosecond across 64 codes, so the nearest run's edges serve
-    clock = runs[min(runs, key=lambda code: abs(code - preset))][1]
-    return preset, hertz, gain, clock
+    # Take the first usable edge at the preset on the line through the two runs. At tt the free-running
+    # runs at fine 252 and 316 put it 9.9 ps apart, and the ten-cycle run at fine 291 put it within 0.2 ps
+    # of that line
+    clock_edge = edge_at_code(preset, low_fine, first_usable(runs[low_fine][1]), high_fine,
+                              first_usable(runs[high_fine][1]))
+    say(f"first usable divided-clock edge at fine {preset}: {clock_edge * 1e9:.4f} ns")
+    return preset, hertz, gain, clock_edge
 
 
-def ten_cycle_run(setting, bank, fine, bias, clock, step_s):
-    """Transistors alone, started in lock with the reference leading by the step"""
-    usable = clock[clock > 1.5e-9]
+def first_usable(clock):
+    usable = clock[clock > FIRST_USABLE_S]
     if len(usable) == 0:
         raise Failure("no divided-clock edge in the free-running run")
-    reference_edge = usable[0] - step_s
+    return float(usable[0])
+
+
+def reference_delay(setting):
+    """Delay from the reference source's edge to ref, through the chip deck's source, poly and kit buffer"""
+    # At tt this run gave 82.84 ps and the ten-cycle run 82.82 ps, so the ten-cycle run is aimed by it
+    first_edge = 2e-9
+    ngspice(setting, "reference", reference_deck(setting, first_edge, first_edge + 0.6e-9))
+    vectors = read_raw(setting.folder / "reference.raw")
+    try:
+        delay = path_delay(first_edge, edges(vectors, "ref", setting.vdd / 2), REFERENCE_S)
+    except MeasureError as error:
+        raise Failure(f"reference path: {error}") from None
+    say(f"reference path delay {delay * 1e12:.1f} ps")
+    return delay
+
+
+def aimed_reference(clock_edge, delay, step_s):
+    """Source edge that puts ref the step ahead of the divided clock at the detector"""
+    return clock_edge - delay - step_s
+
+
+def ten_cycle_run(setting, bank, fine, bias, clock_edge, delay, step_s):
+    """Transistors alone, started in lock with the reference leading by the step at the detector"""
+    reference_edge = aimed_reference(clock_edge, delay, step_s)
     stop = reference_edge + 10 * REFERENCE_S + 1e-9
 
     # save every node of the IP's devices for the stress check
@@ -163,6 +195,13 @@ def ten_cycle_run(setting, bank, fine, bias, clock, step_s):
     # count tank cycles and read the words from the reference's first edge on
     vectors = read_raw(setting.folder / "ten_cycles.raw")
     clock_edges, errors = loop_errors(setting, vectors)
+
+    # measure the step at the detector's inputs; a run without it still gives the other figures
+    try:
+        step = first_step(edges(vectors, "ref", setting.vdd / 2), clock_edges, REFERENCE_S)
+        step_error = None
+    except MeasureError as error:
+        step, step_error = None, str(error)
     keep = clock_edges > reference_edge
     clock_edges, errors = clock_edges[keep], errors[keep]
     counts = cycle_counts(tank_rises(vectors), clock_edges)
@@ -174,15 +213,12 @@ def ten_cycle_run(setting, bank, fine, bias, clock, step_s):
     power = supply_power(currents, {"vdd": setting.vdd, "vcc": setting.vcc, "digital": setting.vdd})
     stress = margins(devices, {node: node_voltage(vectors, node) for node in nodes_of(devices)})
     return {"counts": counts, "words": words, "fines": fines, "errors": errors, "power_w": power, "currents": currents,
-            "stress": stress, "devices": len(devices), "vcd": files}
+            "stress": stress, "devices": len(devices), "vcd": files, "step_s": step, "step_error": step_error}
 
 
-def whole_run(setting, bank, fine, bias, clock, step_s, stop_s):
+def whole_run(setting, bank, fine, bias, clock_edge, delay, step_s, stop_s):
     """Every block as transistors for the whole settling time"""
-    usable = clock[clock > 1.5e-9]
-    if len(usable) == 0:
-        raise Failure("no divided-clock edge in the free-running run")
-    reference_edge = usable[0] - step_s
+    reference_edge = aimed_reference(clock_edge, delay, step_s)
     deck, files = chip_deck(setting, bank, fine, bias, reference_edge, True, stop_s, [], "whole")
     ngspice(setting, "whole", deck)
     vectors = read_raw(setting.folder / "whole.raw")

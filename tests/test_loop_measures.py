@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from loop_measures import (clock_frequency, cycle_counts, fine_preset, frequency_settling, nearest_code, phase_errors,
-                           read_codes, readings, step_error_pct, tuning_table, words_per_cycle)
+from loop_measures import (clock_frequency, cycle_counts, edge_at_code, fine_preset, first_step, frequency_settling,
+                           nearest_code, path_delay, phase_errors, read_codes, readings, step_error_pct, tuning_table,
+                           words_per_cycle)
 from measure import MeasureError
 
 PERIOD = 1 / 150e6
@@ -35,6 +36,60 @@ def test_phase_error_needs_edges():
         phase_errors([], [1e-9, 2e-9])
     with pytest.raises(MeasureError):
         phase_errors([1e-9], [1e-9])
+
+
+def test_first_step_is_the_late_clock_against_the_first_reference_edge():
+    reference = 2e-9 + np.arange(3) * PERIOD
+    # a power-up edge long before the reference, then the clock 100 ps late
+    clock = np.array([0.53e-9, 2.1e-9, 2.1e-9 + PERIOD])
+    assert first_step(reference, clock, PERIOD) == pytest.approx(100e-12, abs=1e-18)
+    assert first_step(clock[1:], reference, PERIOD) == pytest.approx(-100e-12, abs=1e-18)
+    assert first_step(reference, np.array([1.93e-9, 1.93e-9 + PERIOD]), PERIOD) == pytest.approx(-70e-12, abs=1e-18)
+
+
+def test_first_step_takes_the_nearest_clock_edge_in_either_order():
+    reference = np.array([2e-9, 2e-9 + PERIOD])
+    assert first_step(reference, [2e-9 - 30e-12, 2e-9 + 50e-12], PERIOD) == pytest.approx(-30e-12, abs=1e-18)
+    assert first_step(reference, [2e-9 - 50e-12, 2e-9 + 30e-12], PERIOD) == pytest.approx(30e-12, abs=1e-18)
+
+
+def test_first_step_rejects_missing_or_garbled_edges():
+    with pytest.raises(MeasureError):
+        first_step([], [2e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        first_step([2e-9], [], PERIOD)
+    with pytest.raises(MeasureError):
+        first_step([2e-9], [np.nan], PERIOD)
+    with pytest.raises(MeasureError):
+        first_step([2e-9 + PERIOD, 2e-9], [2.1e-9], PERIOD)
+    # the only clock edge more than half a cycle away
+    with pytest.raises(MeasureError):
+        first_step([2e-9], [2e-9 + 0.6 * PERIOD], PERIOD)
+
+
+def test_path_delay_from_the_source_edge():
+    # a power-up edge before the source's edge is not the one it drives
+    assert path_delay(2e-9, [0.53e-9, 2.0828e-9, 2.0828e-9 + PERIOD], PERIOD) == pytest.approx(82.8e-12, abs=1e-18)
+    assert path_delay(2e-9, [2.0414e-9], PERIOD) == pytest.approx(41.4e-12, abs=1e-18)
+    with pytest.raises(MeasureError):
+        path_delay(2e-9, [0.53e-9, 1.9e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        path_delay(2e-9, [2e-9 + 0.6 * PERIOD], PERIOD)
+    with pytest.raises(MeasureError):
+        path_delay(2e-9, [np.inf], PERIOD)
+    with pytest.raises(MeasureError):
+        path_delay(2e-9, [], PERIOD)
+
+
+def test_edge_at_code_on_the_line_through_two_runs():
+    # 64 codes apart, the faster run's edge 10 ps earlier
+    assert edge_at_code(291, 252, 6.6106e-9, 316, 6.6006e-9) == pytest.approx(6.6106e-9 - 39 / 64 * 10e-12, abs=1e-18)
+    assert edge_at_code(291, 316, 6.6006e-9, 252, 6.6106e-9) == pytest.approx(6.6106e-9 - 39 / 64 * 10e-12, abs=1e-18)
+    assert edge_at_code(316, 252, 6.6106e-9, 316, 6.6006e-9) == pytest.approx(6.6006e-9, abs=1e-18)
+    with pytest.raises(MeasureError):
+        edge_at_code(291, 252, 6.6106e-9, 252, 6.6006e-9)
+    with pytest.raises(MeasureError):
+        edge_at_code(291, 252, np.nan, 316, 6.6006e-9)
 
 
 def test_words_and_fine_codes_per_cycle():
