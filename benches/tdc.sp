@@ -14,55 +14,62 @@ Vernier TDC bins
 * power
 Vdd vdd 0 {vdd}
 
-* reference and divided clock: a rising edge every 5 ns (8 ns before the long conversion, so the
-* lines are idle when it starts), the divided clock later by the swept width,
-* both through 6 um of poly resistor and a kit buffer, so the detector sees real edges
+* reference and divided clock: a rising edge every 4.3 ns, the divided clock later by the swept
+* width, both through 6 um of poly resistor and a kit buffer, so the detector sees real edges.
+* At slow, nominal, done rose 3.69 to 3.71 ns after up, the front end was idle 3.6 ns after the
+* reference edge and the lines and samplers 5.03 to 5.06 ns after it, while the next conversion's
+* edges reach the lines 1.06 ns after its own reference edge. The slot keeps one conversion in the
+* lines at a time with 0.3 ns to spare. That covers the fallback stop edge of a conversion whose
+* latch cannot decide, 0.2 ns behind a steered one, and mismatch: in sample 2 at slow the lines
+* were idle 5.00 to 5.04 ns after the reference edge, with at least 0.33 ns to spare.
+* The long conversion's taps are the first crossings of each node after it starts, so it waits
+* 5.5 ns, until every node is idle.
 Vref ref_source 0 pwl(
 + 0 0
 + 1.0000n 0 1.0500n {vdd} 3.5000n {vdd} 3.5500n 0
-+ 6.0000n 0 6.0500n {vdd} 8.5000n {vdd} 8.5500n 0
-+ 11.0000n 0 11.0500n {vdd} 13.5000n {vdd} 13.5500n 0
-+ 16.0000n 0 16.0500n {vdd} 18.5000n {vdd} 18.5500n 0
-+ 21.0000n 0 21.0500n {vdd} 23.5000n {vdd} 23.5500n 0
-+ 26.0000n 0 26.0500n {vdd} 28.5000n {vdd} 28.5500n 0
-+ 31.0000n 0 31.0500n {vdd} 33.5000n {vdd} 33.5500n 0
-+ 36.0000n 0 36.0500n {vdd} 38.5000n {vdd} 38.5500n 0
-+ 41.0000n 0 41.0500n {vdd} 43.5000n {vdd} 43.5500n 0
-+ 46.0000n 0 46.0500n {vdd} 48.5000n {vdd} 48.5500n 0
-+ 51.0000n 0 51.0500n {vdd} 53.5000n {vdd} 53.5500n 0
-+ 56.0000n 0 56.0500n {vdd} 58.5000n {vdd} 58.5500n 0
-+ 61.0000n 0 61.0500n {vdd} 63.5000n {vdd} 63.5500n 0
-+ 66.0000n 0 66.0500n {vdd} 68.5000n {vdd} 68.5500n 0
-+ 71.0000n 0 71.0500n {vdd} 73.5000n {vdd} 73.5500n 0
-+ 76.0000n 0 76.0500n {vdd} 78.5000n {vdd} 78.5500n 0
-+ 81.0000n 0 81.0500n {vdd} 83.5000n {vdd} 83.5500n 0
-+ 86.0000n 0 86.0500n {vdd} 88.5000n {vdd} 88.5500n 0
-+ 91.0000n 0 91.0500n {vdd} 93.5000n {vdd} 93.5500n 0
-+ 96.0000n 0 96.0500n {vdd} 98.5000n {vdd} 98.5500n 0
-+ 104.0000n 0 104.0500n {vdd} 106.5000n {vdd} 106.5500n 0)
++ 5.3000n 0 5.3500n {vdd} 7.8000n {vdd} 7.8500n 0
++ 9.6000n 0 9.6500n {vdd} 12.1000n {vdd} 12.1500n 0
++ 13.9000n 0 13.9500n {vdd} 16.4000n {vdd} 16.4500n 0
++ 18.2000n 0 18.2500n {vdd} 20.7000n {vdd} 20.7500n 0
++ 22.5000n 0 22.5500n {vdd} 25.0000n {vdd} 25.0500n 0
++ 26.8000n 0 26.8500n {vdd} 29.3000n {vdd} 29.3500n 0
++ 31.1000n 0 31.1500n {vdd} 33.6000n {vdd} 33.6500n 0
++ 35.4000n 0 35.4500n {vdd} 37.9000n {vdd} 37.9500n 0
++ 39.7000n 0 39.7500n {vdd} 42.2000n {vdd} 42.2500n 0
++ 44.0000n 0 44.0500n {vdd} 46.5000n {vdd} 46.5500n 0
++ 48.3000n 0 48.3500n {vdd} 50.8000n {vdd} 50.8500n 0
++ 52.6000n 0 52.6500n {vdd} 55.1000n {vdd} 55.1500n 0
++ 56.9000n 0 56.9500n {vdd} 59.4000n {vdd} 59.4500n 0
++ 61.2000n 0 61.2500n {vdd} 63.7000n {vdd} 63.7500n 0
++ 65.5000n 0 65.5500n {vdd} 68.0000n {vdd} 68.0500n 0
++ 69.8000n 0 69.8500n {vdd} 72.3000n {vdd} 72.3500n 0
++ 74.1000n 0 74.1500n {vdd} 76.6000n {vdd} 76.6500n 0
++ 78.4000n 0 78.4500n {vdd} 80.9000n {vdd} 80.9500n 0
++ 82.7000n 0 82.7500n {vdd} 85.2000n {vdd} 85.2500n 0
++ 88.2000n 0 88.2500n {vdd} 90.7000n {vdd} 90.7500n 0)
 Vdiv div_source 0 pwl(
 + 0 0
 + 1.0000n 0 1.0500n {vdd} 3.5000n {vdd} 3.5500n 0
-+ 6.0010n 0 6.0510n {vdd} 8.5000n {vdd} 8.5500n 0
-+ 11.0030n 0 11.0530n {vdd} 13.5000n {vdd} 13.5500n 0
-+ 16.0050n 0 16.0550n {vdd} 18.5000n {vdd} 18.5500n 0
-+ 21.0070n 0 21.0570n {vdd} 23.5000n {vdd} 23.5500n 0
-+ 26.0090n 0 26.0590n {vdd} 28.5000n {vdd} 28.5500n 0
-+ 31.0110n 0 31.0610n {vdd} 33.5000n {vdd} 33.5500n 0
-+ 36.0130n 0 36.0630n {vdd} 38.5000n {vdd} 38.5500n 0
-+ 41.0150n 0 41.0650n {vdd} 43.5000n {vdd} 43.5500n 0
-+ 46.0170n 0 46.0670n {vdd} 48.5000n {vdd} 48.5500n 0
-+ 51.0190n 0 51.0690n {vdd} 53.5000n {vdd} 53.5500n 0
-+ 56.0210n 0 56.0710n {vdd} 58.5000n {vdd} 58.5500n 0
-+ 61.0230n 0 61.0730n {vdd} 63.5000n {vdd} 63.5500n 0
-+ 66.0250n 0 66.0750n {vdd} 68.5000n {vdd} 68.5500n 0
-+ 71.0270n 0 71.0770n {vdd} 73.5000n {vdd} 73.5500n 0
-+ 76.0290n 0 76.0790n {vdd} 78.5000n {vdd} 78.5500n 0
-+ 81.0310n 0 81.0810n {vdd} 83.5000n {vdd} 83.5500n 0
-+ 86.0330n 0 86.0830n {vdd} 88.5000n {vdd} 88.5500n 0
-+ 91.0350n 0 91.0850n {vdd} 93.5000n {vdd} 93.5500n 0
-+ 96.0370n 0 96.0870n {vdd} 98.5000n {vdd} 98.5500n 0
-+ 104.7000n 0 104.7500n {vdd} 106.5000n {vdd} 106.5500n 0)
++ 5.3010n 0 5.3510n {vdd} 7.8000n {vdd} 7.8500n 0
++ 9.6030n 0 9.6530n {vdd} 12.1000n {vdd} 12.1500n 0
++ 13.9050n 0 13.9550n {vdd} 16.4000n {vdd} 16.4500n 0
++ 18.2070n 0 18.2570n {vdd} 20.7000n {vdd} 20.7500n 0
++ 22.5090n 0 22.5590n {vdd} 25.0000n {vdd} 25.0500n 0
++ 26.8110n 0 26.8610n {vdd} 29.3000n {vdd} 29.3500n 0
++ 31.1130n 0 31.1630n {vdd} 33.6000n {vdd} 33.6500n 0
++ 35.4150n 0 35.4650n {vdd} 37.9000n {vdd} 37.9500n 0
++ 39.7170n 0 39.7670n {vdd} 42.2000n {vdd} 42.2500n 0
++ 44.0190n 0 44.0690n {vdd} 46.5000n {vdd} 46.5500n 0
++ 48.3210n 0 48.3710n {vdd} 50.8000n {vdd} 50.8500n 0
++ 52.6230n 0 52.6730n {vdd} 55.1000n {vdd} 55.1500n 0
++ 56.9250n 0 56.9750n {vdd} 59.4000n {vdd} 59.4500n 0
++ 61.2270n 0 61.2770n {vdd} 63.7000n {vdd} 63.7500n 0
++ 65.5290n 0 65.5790n {vdd} 68.0000n {vdd} 68.0500n 0
++ 69.8310n 0 69.8810n {vdd} 72.3000n {vdd} 72.3500n 0
++ 74.1330n 0 74.1830n {vdd} 76.6000n {vdd} 76.6500n 0
++ 78.4350n 0 78.4850n {vdd} 80.9000n {vdd} 80.9500n 0
++ 82.7370n 0 82.7870n {vdd} 85.2000n {vdd} 85.2500n 0
++ 88.9000n 0 88.9500n {vdd} 90.7000n {vdd} 90.7500n 0)
 Xref_series ref_source ref_series 0 rsil w=1u l=6u
 Xdiv_series div_source div_series 0 rsil w=1u l=6u
 Xref_drive ref ref_series vdd 0 sg13g2_buf_1
@@ -152,7 +159,7 @@ Xload_done done 0 cparasitic c=10f
 
 .control
 set num_threads=1
-tran 1p 112n 0 10p
+tran 1p 94.2n 0 10p
 let half = v(vdd)[0] / 2
 let conversions = 20
 let stages = 64
@@ -168,8 +175,9 @@ let q = 0
 let c = 0
 
 * the swept conversions: width at the detector's outputs and the count of ones when done rises.
-* done is looked for only within the conversion's own 5 ns, so a conversion without done fails the
-* run rather than shifting every later reading by one conversion.
+* done is looked for only within 4.5 ns of the conversion's own up edge, before the next conversion's
+* done can come, so a conversion without done fails the run rather than shifting every later reading
+* by one conversion.
 while i < conversions
   let n = i + 1
   meas tran tu when v(up)=$&half rise=$&n
@@ -227,23 +235,24 @@ let w = (td - tu) * 1e12
 echo long_width_ps = $&w
 echo > tdc_taps.txt
 * times from the long conversion's reference edge, so that the digits that echo prints resolve
-* about 0.1 ps rather than 1 ps
+* about 0.01 ps. meas keeps seven significant digits, so the long conversion must stay below
+* 100 ns; at 104 ns it gave taps in 0.1 ps steps.
 let k = 0
 while k < stages
   let n = k + 3
   let m = k + 2
-  meas tran ts when v(xdut.start$&n)=$&half cross=1 td=103.9n
-  meas tran tf when v(xdut.stop$&m)=$&half cross=1 td=103.9n
-  let ts = ts - 104e-9
-  let tf = tf - 104e-9
+  meas tran ts when v(xdut.start$&n)=$&half cross=1 td=88.1n
+  meas tran tf when v(xdut.stop$&m)=$&half cross=1 td=88.1n
+  let ts = ts - 88.2e-9
+  let tf = tf - 88.2e-9
   echo $&k $&ts $&tf >> tdc_taps.txt
   let k = k + 1
 end
-meas tran ts when v(xdut.start3)=$&half cross=1 td=103.9n
-meas tran tf when v(xdut.start66)=$&half cross=1 td=103.9n
+meas tran ts when v(xdut.start3)=$&half cross=1 td=88.1n
+meas tran tf when v(xdut.start66)=$&half cross=1 td=88.1n
 let t = (tf - ts) / 63 * 1e12
 echo start_stage_ps = $&t
-let t = td + 7e-9
+let t = td + 4.5e-9
 meas tran tdone when v(done)=$&half rise=1 from=$&td to=$&t
 let t = (tdone - td) * 1e9
 echo conversion_ns = $&t
