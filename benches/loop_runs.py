@@ -196,7 +196,7 @@ def ten_cycle_run(setting, bank, fine, bias, clock_edge, delay, step_s):
     vectors = read_raw(setting.folder / "ten_cycles.raw")
     clock_edges, errors = loop_errors(setting, vectors)
 
-    # measure the step at the detector's inputs; a run without it still gives the other figures
+    # Measure the step at the detector's inputs. A run whose edges give none still gives the other figures
     try:
         step = first_step(edges(vectors, "ref", setting.vdd / 2), clock_edges, REFERENCE_S)
         step_error = None
