@@ -14,9 +14,9 @@ from waveforms import node_voltage, read_raw
 
 TDC_WIDTHS_S = (30e-12, 250e-12, -250e-12)
 
-# Boundary k is the width at which the signed word steps from k - 1 to k. The table runs from the
-# boundary of word -4 to that of word +15, so it holds the bins of Lock at zero and about ten codes up.
-BOUNDARY_WORDS = range(-3, 16)
+# Boundary k is the width at which the signed word steps from k - 1 to k. The table holds the bins of
+# words -4 to +4, which Lock uses while it sits at zero (the lock detector's window is four codes).
+BOUNDARY_WORDS = range(-3, 6)
 NEAR_WORDS = range(-1, 3)
 FAR_BRACKET_S = 2e-12
 NEAR_BRACKET_S = 1e-12

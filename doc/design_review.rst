@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). The first closed loop added F1 to F5, and the revised plan G1 to G5. This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). The first closed loop added F1 to F5, the revised plan G1 to G5, and the review of the model and corners M1 to M8. This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Outside Lock nothing re-centres the fine code, so a stored code near an end strands Pull-in after a temperature change.
      - breaks phase lock
      - Re-centring acts in Acquire, Pull-in and Lock; the learned codes are held within half a bank step of mid-range.
-     - The model's ``fine_low_end_cold``, ``fine_high_end_hot`` and ``reference_at_enable`` cases; ``phase_lock``. After a restart for a reference out of range, Pull-in now lets saturated words drive the filter, and ``fine_high_end_hot`` locks at fast in 9.3 µs (model, hand run on the fits of the previous ``.ci/run``).
+     - The model's ``fine_low_end_cold``, ``fine_high_end_hot`` and ``reference_at_enable`` cases, now judged by the project's ``off_trim_lock`` row. After a restart for a reference out of range, Pull-in now lets saturated words drive the filter, and ``fine_high_end_hot`` locks at fast in 9.3 µs (model, hand run on the fits of the previous ``.ci/run``).
    * - G4
      - A reference that returns 0.5 % off qualifies and is followed for the rest of the holdover.
      - breaks holdover
@@ -167,3 +167,43 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - breaks holdover
      - The input-referred noise is estimated from .noise of the bridge and the first integrator in each chopper state, folded by the demodulation.
      - The ``model`` bench prints ``fit_modulator_noise_estimate_urad`` (468 µrad a bit at tt, an estimate) and uses it in the holdover cases.
+   * - M1
+     - The loop locks in the converter's bin around zero, about 14 ps at tt against a 5.9 ps step, and the ``tdc`` bench sweeps positive widths only, so ``tdc_step`` never measured that bin.
+     - ``tdc_step`` counted met without its widest bin
+     - Open: the ``tdc`` bench's sweep through zero in both signs, Lock moved about 10 codes off zero, and the sign path matched; ``tdc_zero_bin`` and ``tdc_offset_mismatch`` stand on ``signoff/pending``. The model's own converter fit (M8) now measures the zero bin at every corner, nominal.
+     - Not yet covered by the ``tdc`` bench. The model bench prints ``fit_tdc_zero_bin_ps`` at each corner.
+   * - M2
+     - The dither moves the fine code, so it modulates the ADC's clock at 75 MHz; with it off, the limit cycle gives 1.69 ps.
+     - breaks ``jitter``
+     - Open: a ``reference_dither`` cell at the converter's input, subtracted in codes; ``tdc_dither`` and ``jitter`` stand on ``signoff/pending``.
+     - Not yet covered; ``jitter`` at tt prints the estimate with the dither off.
+   * - M3
+     - The P limit and the bank step in codes assume the typical 5.9 ps converter step.
+     - breaks ``holdover_step`` at slow and the logic bench's ±40 % cases
+     - Open: the converter's step measured by code density on a new part and the bank step fed forward; ``gain_trim`` and ``logic_bench`` stand on ``signoff/pending``.
+     - Not yet covered; the logic bench's ±40 % cases print the misses.
+   * - M4
+     - A restart can leave the first word outside the converter's range, and the model timed the restart from the reference edge with no delay.
+     - breaks ``holdover``
+     - The model's half is built: the model bench fits the restart at each corner with decks of its own (``fit_restart``, four restarts across a 2.4 GHz period, and ``fit_release``, the PFD's release after align falls), and the model takes the delay and the release. The fit shows that every restarted rise comes 0.6 to 1.1 ns ahead of its reference edge, so every first word after a restart saturates (``doc/failures.md``). Open: the divider's restart and a second restart one cycle shorter or longer.
+     - The model bench's ``fit_restart_delay_ns`` and the rows ``holdover``, ``holdover_step``, ``phase_lock`` and ``phase_relock`` at every corner, all on ``signoff/pending`` with their figures.
+   * - M5
+     - A fine-code carry from 255 to 256 shifts the output by 1.1 to 1.7 ps against 21 to 49 fs for one bit.
+     - ``holdover_step``, ``spur``
+     - Open: the fine drivers sized to their bits' loads; ``fine_carry`` stands on ``signoff/pending``.
+     - The model bench's update fit prints ``fit_update_carry_step_fs`` at every corner.
+   * - M6
+     - The sign-off had no CPU budget, and the model-row fault was left out for time.
+     - model-row fault left out; no room for the layout
+     - The locked rows are listed longest bench first; the plan shares out 500 CPU-minutes; the model-row fault ``fine_msb_units`` is entered against ``bandwidth``; the ``dco`` bench measures six cycles a code and the ``tdc`` bench spaces its conversions 4.3 ns apart.
+     - The wall time and CPU of ``.ci/run`` on a clean clone, bench by bench in ``doc/cpu_time.rst``.
+   * - M7
+     - ``phase_lock`` took the worst of every relock, outside its own condition.
+     - the acquisition row read the relocks' figure
+     - ``phase_lock`` takes the acquisitions with the stored setpoint loaded, no reference at enable and at the trim's temperature. The relocks after a holdover, the new part, the ramp and the acquisitions away from the trim have rows of their own in ``signoff/avert.toml`` (``phase_relock``, ``new_part_lock``, ``ramp_lock``, ``off_trim_lock``), held to the same 10 µs.
+     - Those five rows at every corner; ``tests/test_model_harness.py`` checks which case feeds which row.
+   * - M8
+     - The model's quantizer was a uniform step, so its bin around zero was one step wide where the converter's is about 2.4 steps.
+     - ``jitter`` and ``agreement`` rested on another converter
+     - The model bench's converter fit finds the boundaries of words −3 to +5 (the bins −4 to +4 that Lock uses at zero) and the sign decision by conversions of the transistor PFD and TDC at the corner, nominal, and the model's converter takes that table, with uniform steps beyond it.
+     - ``tests/test_quantizer.py`` on a known table; ``jitter`` at tt and ``agreement`` at every corner.

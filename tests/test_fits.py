@@ -256,6 +256,7 @@ SYNTHETIC_FIRST = -3
 SYNTHETIC_S = tuple(value * 1e-12 for value in (
     -25.0, -17.5, -13.0, -7.0, 8.0, 11.5, 19.0, 24.3, 31.0, 36.4, 43.0, 48.6, 55.0, 60.2, 67.0, 72.5, 79.0, 85.1, 91.0))
 SYNTHETIC_SIGN_S = -1.0e-12
+SYNTHETIC_WORDS = range(SYNTHETIC_FIRST, SYNTHETIC_FIRST + len(SYNTHETIC_S))
 
 
 def synthetic(width):
@@ -277,7 +278,7 @@ def sweep(low, high, step):
 def test_boundary_table_of_a_known_converter():
     print("a 0.25 ps sweep finds every boundary within 0.25 ps, the zero bin 15 ps wide")
     pairs = [(item.width, item.word) for item in sweep(-31e-12, 96e-12, 0.25e-12)]
-    table = converter_fit.boundary_table(pairs)
+    table = converter_fit.boundary_table(pairs, SYNTHETIC_WORDS)
     assert table["first_word"] == SYNTHETIC_FIRST
     assert table["boundaries_s"] == pytest.approx(SYNTHETIC_S, abs=0.13e-12)
     for (below, above), boundary in zip(table["brackets_s"], SYNTHETIC_S):

@@ -23,7 +23,7 @@ errors = phase_step(params, folder)      # phase error per reference cycle after
 | DCO | f = (bank_hz[b] + fine_hz_per_code[b] (c − 256) + curvature_hz (c − 256)²)(1 + TC (T − T_fit)); a new code reaches the tank code_update_s after the rising clk_div edge, and a code change delays the output by update_phase_step_s |
 | Dividers | clk_div rises every 32 DCO cycles; at the first falling edge with align high it holds low, and it restarts on the first 2.4 GHz edge of its own grid at least restart_delay_s after the next reference edge, or on the first one 26.7 ns after the hold; the PFD stays clear for clear_release_s after the rising edge at which align falls, so the first pulse after a restart opens on the first edge after that |
 | PFD | up set by the reference, down by clk_div, both cleared when both are set and held clear while align is high; the pulse still open at the falling clk_div edge drives up or down into the logic |
-| TDC | word = (boundaries at or below t_div − t_ref + dither) − range, counting the fitted boundaries of words −3 to +15 and then one every step out to ±range. count = \|word\|, and sign is set for a positive word or for a zero word above the sign boundary. Parameters without a table keep count = min(range, round(\|t_div − t_ref + offset + dither\| / step)), sign set when the clock is late. done comes at the next falling clk_div edge |
+| TDC | word = (boundaries at or below t_div − t_ref + dither) − range, counting the fitted boundaries of words −3 to +5 and then one every step out to ±range. count = \|word\|, and sign is set for a positive word or for a zero word above the sign boundary. Parameters without a table keep count = min(range, round(\|t_div − t_ref + offset + dither\| / step)), sign set when the clock is late. done comes at the next falling clk_div edge |
 | Bridge | φ = bridge_rad_per_frac (f / f_balance − 1), with f the mean over the last bit period |
 | Modulator | second-order one-bit loop on mean = offset + gain (φ + n), n white with modulator_noise_rad_rms per bit |
 
