@@ -18,20 +18,22 @@ TDC_WIDTHS_S = (30e-12, 250e-12, -250e-12)
 # words -4 to +4, which Lock uses while it sits at zero (the lock detector's window is four codes).
 BOUNDARY_WORDS = range(-3, 6)
 NEAR_WORDS = range(-1, 3)
-FAR_BRACKET_S = 2e-12
+FAR_BRACKET_S = 3e-12
 NEAR_BRACKET_S = 1e-12
 SIGN_BRACKET_S = 2e-12
 
 # Search plan. A conversion narrows one boundary, and in runs of this fit alone on the schematic each
-# took about 11 s of CPU at slow and 9 s at tt, so the search spends three or four on each boundary:
-# a coarse pass one step apart from the three-point fit, then three passes that split every bracket
-# wider than its aim into as many parts as reach the aim in the passes left (2 ps, and 1 ps for the
-# zero bin's edges and their neighbours'). Those runs took 924 s of CPU at slow and 717 s at tt. The
-# sign decision only names the sign of a zero count, which the logic does not use, so it gets 2 ps.
+# took about 11 s of CPU at slow and 9 s at tt, so the search spends two or three on each boundary:
+# a coarse pass one step apart from the three-point fit, then two passes that split every bracket
+# wider than its aim into as many parts as reach the aim in the passes left (3 ps, and 1 ps for the
+# zero bin's edges and their neighbours'). With words -3 to +15 and three passes to 2 ps the search took
+# 924 s of CPU at slow and 717 s at tt, and with words -3 to +5 still 489 s at slow, more than the
+# model bench's share of the sign-off allows. The sign decision only names the sign of a zero count,
+# which the logic does not use, so it gets 2 ps.
 # A pass runs in up to two decks side by side, one for every eight conversions or part, because each
 # deck repeats its first width once unread: in a tt run on the schematic the first conversion from the
 # operating point read a code low.
-REFINE_PASSES = 3
+REFINE_PASSES = 2
 DECKS = 2
 DECK_CONVERSIONS = 8
 

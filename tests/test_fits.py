@@ -338,10 +338,10 @@ def test_sign_bracket_of_a_known_sign_decision():
 
 
 def test_next_widths_split_brackets_to_their_aims():
-    print("one pass left: a 6 ps bracket of a far boundary takes two widths, of the zero bin's edge six")
+    print("one pass left: a 6 ps bracket of a far boundary takes one width, of the zero bin's edge five")
     found = [synthetic(width) for width in (-34e-12, -28e-12, -22e-12, -10e-12, -4e-12, 2e-12, 14e-12, 20e-12)]
     widths = converter_fit.next_widths(found, 6e-12, 1)
-    assert [width for width in widths if -28e-12 < width < -22e-12] == pytest.approx([-26e-12, -24e-12])
+    assert [width for width in widths if -28e-12 < width < -22e-12] == pytest.approx([-25e-12])
     assert len([width for width in widths if -10e-12 < width < -4e-12]) == 5
     assert max(widths) == pytest.approx(26e-12)
     with pytest.raises(MeasureError):
@@ -349,7 +349,7 @@ def test_next_widths_split_brackets_to_their_aims():
 
 
 def test_boundary_search_on_a_known_converter():
-    print("coarse pass from a 6.3 ps step and three refining passes: every boundary within its aim")
+    print("coarse pass from a 6.3 ps step and two refining passes: every boundary within its aim")
     def run(name, widths):
         return [synthetic(width) for width in widths]
     found, counts = converter_fit.boundary_search(run, 6.3e-12, 0.5e-12)
