@@ -146,7 +146,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A restart after a dropout puts the P path at its 0.1 % limit, and the output peaks about 1270 ppm off.
      - breaks holdover
      - The first word after the restart is held as an offset and bled away one code every 32 updates; the P limit is 0.05 % of frequency with its change between updates limited as well, in codes of the measured fine gain.
-     - The model's dropout cases of 10, 50 and 150 µs with restart errors across ±417 ps; the smoke bench's hitless-return case. The worst dropout reads 929.3 ppm at tt, 1077.5 ppm at slow and 972.9 ppm at fast (model bench of the ``.ci/run`` of commit 4094dc1), so ``holdover`` is not met at slow. The dropout chain stops after a third failure to relock, leaving the holdover rows without a figure; no clean run restarted it.
+     - The model's dropout cases of 10, 50 and 150 µs with restart errors across ±417 ps; the smoke bench's hitless-return case. With the restart taken from its own fit (M4), every relock starts from a saturated word, and ``holdover`` reads 6296, 4827 and 5623 ppm at tt, slow and fast (model bench of the ``.ci/run`` of commit 47b7f03); before that fit, on a model that started every relock within one 2.4 GHz period, the worst dropout read 929.3, 1077.5 and 972.9 ppm (``.ci/run`` of commit 4094dc1). The dropout chain stops after a third failure to relock, leaving the holdover rows without a figure; no clean run restarted it.
    * - G2
      - A second loss during Pull-in lets saturated words drive the DCO until the loss is confirmed.
      - breaks holdover
@@ -186,7 +186,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A restart can leave the first word outside the converter's range, and the model timed the restart from the reference edge with no delay.
      - breaks ``holdover``
      - The model's half is built: the model bench fits the restart at each corner with decks of its own (``fit_restart``, four restarts across a 2.4 GHz period, and ``fit_release``, the PFD's release after align falls), and the model takes the delay and the release. The fit shows that every restarted rise comes 0.6 to 1.1 ns ahead of its reference edge, so every first word after a restart saturates (``doc/failures.md``). Open: the divider's restart and a second restart one cycle shorter or longer.
-     - The model bench's ``fit_restart_delay_ns`` and the rows ``holdover``, ``holdover_step``, ``phase_lock`` and ``phase_relock`` at every corner, all on ``signoff/pending`` with their figures.
+     - The model bench's ``fit_restart_delay_ns`` (5.547, 5.709 and 5.342 ns at tt, slow and fast in the ``.ci/run`` of commit 47b7f03) and the rows ``holdover``, ``holdover_step``, ``phase_lock`` and ``phase_relock`` at every corner, all on ``signoff/pending`` with their figures.
    * - M5
      - A fine-code carry from 255 to 256 shifts the output by 1.1 to 1.7 ps against 21 to 49 fs for one bit.
      - ``holdover_step``, ``spur``
@@ -196,14 +196,14 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The sign-off had no CPU budget, and the model-row fault was left out for time.
      - model-row fault left out; no room for the layout
      - The locked rows are listed longest bench first; the plan shares out 500 CPU-minutes; the model-row fault ``fine_msb_units`` is entered against ``bandwidth``; the ``dco`` bench measures six cycles a code and the ``tdc`` bench spaces its conversions 4.3 ns apart.
-     - The wall time and CPU of ``.ci/run`` on a clean clone, bench by bench in ``doc/cpu_time.rst``.
+     - The wall time and CPU of ``.ci/run`` on a clean clone, bench by bench in ``doc/cpu_time.rst``: 59.0 minutes and 396.6 CPU-minutes for commit 47b7f03, all three faults caught. The ``model`` bench is over its share (``model_cpu`` on ``signoff/pending``).
    * - M7
      - ``phase_lock`` took the worst of every relock, outside its own condition.
      - the acquisition row read the relocks' figure
      - ``phase_lock`` takes the acquisitions with the stored setpoint loaded, no reference at enable and at the trim's temperature. The relocks after a holdover, the new part, the ramp and the acquisitions away from the trim have rows of their own in ``signoff/avert.toml`` (``phase_relock``, ``new_part_lock``, ``ramp_lock``, ``off_trim_lock``), held to the same 10 µs.
-     - Those five rows at every corner; ``tests/test_model_harness.py`` checks which case feeds which row.
+     - Those five rows print a figure at every corner in the ``.ci/run`` of commit 47b7f03, all missed because of the restart (M4); ``tests/test_model_harness.py`` checks which case feeds which row.
    * - M8
      - The model's quantizer was a uniform step, so its bin around zero was one step wide where the converter's is about 2.4 steps.
      - ``jitter`` and ``agreement`` rested on another converter
      - The model bench's converter fit finds the boundaries of words −3 to +5 (the bins −4 to +4 that Lock uses at zero) and the sign decision by conversions of the transistor PFD and TDC at the corner, nominal, and the model's converter takes that table, with uniform steps beyond it.
-     - ``tests/test_quantizer.py`` on a known table; ``jitter`` at tt and ``agreement`` at every corner.
+     - ``tests/test_quantizer.py`` on a known table; ``jitter`` at tt (3.98 ps, missed) and ``agreement`` at every corner (3.05, 3.55 and 4.96 %), in the ``.ci/run`` of commit 47b7f03.

@@ -22,12 +22,12 @@ Every figure below is from the schematic (no block is drawn yet) or from the loo
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
-| DCO range, lowest to highest frequency | 4.282 to 5.344 GHz; 4.074 to 5.106 GHz; 4.510 to 5.591 GHz | tt; slow; fast | schematic, `make bench NAME=dco` at tt and slow; fast through `benches/crossings.toml` (same corner, 40-minute limit) |
-| DCO bank overlap; fine range | 282 %, 224 %, 346 %; 3.82, 3.24, 4.46 bank steps | tt, slow, fast | schematic, the same runs |
+| DCO range, lowest to highest frequency | 4.282 to 5.344 GHz; 4.074 to 5.106 GHz; 4.510 to 5.592 GHz | tt; slow; fast | schematic, `dco` bench of the `.ci/run` of commit 47b7f03 (period over six cycles a code) |
+| DCO bank overlap; fine range | 282 %, 224 %, 346 %; 3.82, 3.24, 4.46 bank steps | tt, slow, fast | schematic, the same runs for the overlap; the fine range from `make bench NAME=dco` of an earlier landing (ten cycles a code) |
 | DCO fine step near 4.8 GHz | 119.5 kHz (bank 36), 114.7 kHz (bank 49), 121.2 kHz (bank 20) | tt, slow, fast | schematic, the same runs |
 | DCO smallest stress margin, free-running at the lowest and highest code | 0.264 V, 0.363 V, 0.134 V (cascode Vce at the highest code) | tt, slow, fast | schematic, 10 ns free runs of the `dco` bench's fixture |
-| TDC widest bin under mismatch (`tdc_step`) | 9.97 to 11.0 ps over the 10 fixed-seed samples | slow | schematic, `tdc` bench of the `.ci/run` of commit 4094dc1 |
-| TDC nominal widest bin; mean step | 6.6 ps, 5.88 ps; 8.1 ps, 7.92 ps | tt; slow | schematic, `make bench NAME=tdc` at tt and slow with `--samples 0` |
+| TDC widest bin under mismatch (`tdc_step`) | 10.0 to 11.01 ps over the 10 fixed-seed samples; the bin around zero is not swept yet | slow | schematic, `tdc` bench of the `.ci/run` of commit 47b7f03 (conversions 4.3 ns apart) |
+| TDC nominal widest bin; mean step | 6.6 ps, 5.88 ps; 8.11 ps, 7.92 ps | tt; slow | schematic, `make bench NAME=tdc` with `--samples 0`, tt on an earlier landing's deck (5 ns apart), slow on this landing's deck (4.3 ns apart; 8.10 ps on the earlier deck) |
 | TDC conversion, second edge to done, 700 ps width | 2.66 ns; 3.73 ns | tt; slow | schematic, the same runs |
 | Reference loss at the converter: done after the last edge; decoder word | 4.09 ns; −64, saturated | tt | schematic, `make bench NAME=reference_loss CORNER=tt` (PFD and TDC as transistors, the logic under d_cosim) |
 | PFD reset pulse | 315.7 ps; 438.6 ps | fast; tt | schematic, `signoff sim signoff/avert.toml pfd` at fast and tt, with the clear input of the previous landing; fast again in the `.ci/run` of commit 4094dc1, the same figure |
@@ -40,22 +40,28 @@ Every block's shortest bench also ran at the crossings of the specification's ra
 
 ### Loop model
 
-The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The figures below are from `signoff sim signoff/avert.toml model` at each corner on commit 3cd2fce, run twice at fast with the same figures, and the `.ci/run` of commit 4094dc1 gave the same figures at every corner. The `.ci/run` of commit 7fe9818 gave slightly different model figures, because its start-up run was seeded by a noise source that does not repeat (see `doc/failures.md`). Every case runs with the gain calibration on and the TDC dither off.
+The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The converter in the model takes the boundaries that its own fit finds at the corner, and the divider restart takes the delay and the PFD's release that its own restart fit finds. The figures below are from the model bench of the `.ci/run` of commit 47b7f03 at each corner. Every case runs with the gain calibration on and the TDC dither off.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
 | Fitted TDC step; fine gain; DCO temperature coefficient | 5.89 ps, 118.9 kHz, −30.7 ppm/°C | tt | schematic block fits of the model bench |
+| Converter's bin around zero: first negative and positive boundary; sign decision | −6.54 and +7.23 ps (13.8 ps wide), −0.90 ps; −1.40 and +3.50 ps (4.9 ps), −0.32 ps; −5.73 and +6.08 ps (11.8 ps), −0.44 ps | tt; slow; fast | schematic, `fit_tdc` passes: conversions of the PFD and TDC as transistors, nominal, words −4 to +4 to 1 ps near zero and 3 ps beyond |
+| Divider restart: fixed delay from the reference edge to the first clk_div rise; PFD release after align falls | 5.547 ns, 528 ps; 5.709 ns, 766 ps; 5.342 ns, 397 ps | tt; slow; fast | schematic, `fit_restart` (four restarts across a 2.4 GHz period) and `fit_release` |
 | Fitted bridge slope; modulator gain; modulator noise a bit | −0.672 rad per unit frequency; −1.28 a rad; 468 µrad (estimate from .noise) | tt | schematic block fits of the model bench |
-| DCO start after enable, to 90 % of the settled swing; bias within 1 % | 100.4 ns, 124.5 ns; 166.5 ns, 219.6 ns; 62.3 ns, 77.9 ns | tt; slow; fast | schematic, the model bench's `fit_startup` and `fit_bias` runs (bandgap from its off state, the DCO core with its coil and loads, the tank seeded by the coil's thermal noise) |
-| Bandwidth; peaking after gain trim | 1.006 MHz, 1.22 dB; 0.935 MHz, 1.13 dB; 0.973 MHz, 0.72 dB | tt; slow; fast | model on the corner's fits |
-| Reference spur | −101.4 dBc; −93.8 dBc; −103.1 dBc | tt; slow; fast | model, from the code sequence and the tank's measured phase step of one code update |
-| Random jitter, 10 kHz to 50 MHz (estimate) | 1.71 ps: DCO 0.07, TDC 0.25, reference 0.06 (assumed −150 dBc/Hz source floor), limit cycle 1.69 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity |
-| DCO phase noise (estimate) | −100.0, −120.0, −140.0 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks (model bench of the `.ci/run` of commit 4094dc1) |
+| DCO start after enable, to 90 % of the settled swing | 100.4 ns; 166.5 ns; 62.3 ns | tt; slow; fast | schematic, the model bench's `fit_startup` and `fit_bias` runs (bandgap from its off state, the DCO core with its coil and loads, the tank seeded by the coil's thermal noise) |
+| Bandwidth; peaking after gain trim | 0.862 MHz, 0.92 dB; 0.935 MHz, 1.16 dB; 0.835 MHz, 1.16 dB | tt; slow; fast | model on the corner's fits |
+| Reference spur | −108.9 dBc; −90.2 dBc; −111.0 dBc | tt; slow; fast | model, from the code sequence and the tank's measured phase step of one code update |
+| Random jitter, 10 kHz to 50 MHz (estimate) | 3.98 ps: DCO 0.08, TDC 0.23, reference 0.05 (assumed −150 dBc/Hz source floor), limit cycle in the bin around zero 3.97 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity |
+| DCO phase noise (estimate) | −100.0, −120.0, −140.0 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks |
 | Acquisition, enable to within 0.5 % with the stored setpoint, worst case | 0.101 µs; 0.167 µs; 0.063 µs | tt; slow; fast | model, from the fitted DCO start |
-| Phase lock from qualification, worst case | 6.91 µs (a new part with no stored setpoint); 11.96 µs (−40 to 125 °C ramp); 11.68 µs (a new part) | tt; slow; fast | model |
-| Holdover, worst case | 955.1 ppm (a reference returning within 200 ppm); 1077.5 ppm (dropout of 10 µs, −417 ps); 972.9 ppm (dropout of 50 µs, −417 ps) | tt; slow; fast | model |
-| Holdover period step, worst case | 0.113 %; 0.604 % (a loss 16 cycles after a bank re-centring); 0.076 % | tt; slow; fast | model |
-| Holdover with a 10 °C drift (stretch) | 282 ppm; 609 ppm; 52 ppm | tt; slow; fast | model |
+| Phase lock from qualification, stored setpoint, at the trim's temperature (`phase_lock`) | 15.90 µs; 15.86 µs; 13.89 µs | tt; slow; fast | model |
+| Relock after a holdover (`phase_relock`); new part (`new_part_lock`) | 27.30 µs, 17.22 µs; 14.27 µs, 21.09 µs; 18.42 µs, 20.06 µs | tt; slow; fast | model |
+| −40 to 125 °C ramp (`ramp_lock`); stored codes near an end 50 °C off, or the reference at enable (`off_trim_lock`) | 16.04 µs, 15.90 µs; 23.41 µs, 19.21 µs; 11.72 µs, 18.18 µs | tt; slow; fast | model |
+| Holdover, worst case | 6296 ppm; 4827 ppm; 5623 ppm (each a reference returning within 200 ppm) | tt; slow; fast | model |
+| Holdover period step, worst case | 0.760 % (late last edge); 0.540 %; 0.975 % | tt; slow; fast | model |
+| Holdover with a 10 °C drift (stretch) | 296 ppm; 633 ppm; 31 ppm | tt; slow; fast | model |
+
+Every lock and relock time and the holdover rows are set by the divider restart. Each restarted clk_div rise comes 0.6 to 1.1 ns ahead of its reference edge, so the first word after every restart saturates and Pull-in pulls the phase the long way round (`doc/failures.md`). The rows stand on `signoff/pending` until the restart is mended in the divider and the sequencer.
 
 ![Phase noise by source](doc/phase_noise.png)
 
@@ -63,18 +69,18 @@ The plot is drawn by `model/noise.py` in the `model` bench of an earlier `.ci/ru
 
 ### Closed loop
 
-The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The settling run fires its clock 35 ps early so that the step at the PFD comes near 100 ps, and lasts 104 reference cycles. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock with the reference 100 ps early. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows.
+The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The settling run fires its clock 35 ps early so that the step at the PFD comes near 100 ps, and lasts 104 reference cycles. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock. Its reference source fires early by the reference path's delay, timed in a short run with the chip deck's loads, so that the detector sees a 100 ps step, which the run's own edges show. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows. The figures are from the `loop` bench of the `.ci/run` of commit 47b7f03.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
-| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 291, 4.80004 GHz, 123.0 kHz a code; 49, 324, 4.80005 GHz, 119.2 kHz; 20, 311, 4.80006 GHz, 125.6 kHz | tt; slow; fast | schematic, `loop` bench of the `.ci/run` of commit 4094dc1 |
-| Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 106.0 ps, 2 codes, 1; 119.5 ps, 3 codes, 1; 85.3 ps, 1 code, 1 | tt; slow; fast | schematic and behavioural DCO, the same runs |
-| Ten-cycle transistor run: DCO cycles per reference cycle; first word; fine code move | 32 in each cycle, +5, +11 codes; 32 in each cycle, +1, +3 codes; 32 in each cycle, +10, +20 codes | tt; slow; fast | schematic, the same runs |
+| Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 291, 4.80004 GHz, 123.0 kHz a code; 49, 324, 4.80005 GHz, 119.2 kHz; 20, 311, 4.80006 GHz, 125.6 kHz | tt; slow; fast | schematic |
+| Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 106.0 ps, 2 codes, 1; 119.5 ps, 3 codes, 1; 85.3 ps, 1 code, 1 | tt; slow; fast | schematic and behavioural DCO |
+| Ten-cycle transistor run: reference path delay; step at the detector; DCO cycles per reference cycle; first word; fine code move | 82.8 ps, 99.85 ps, 32 in each cycle, +19, +32 codes; 106.4 ps, 99.98 ps, 32, +16, +26 codes; 67.7 ps, 100.11 ps, 32, +23, +42 codes | tt; slow; fast | schematic |
 | `locked` (settling and ten-cycle runs together) | 1; 1; 1 | tt; slow; fast | the same runs |
-| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.11 mW + 12.61 mW = 68.7 mW; 47.70 mW + 12.42 mW = 60.1 mW; 60.03 mW + 12.93 mW = 73.0 mW | tt; slow; fast | schematic; the logic's power is OpenSTA on the run's own port activity |
-| Stress: smallest margin of any device voltage to its card limit, 1721 devices | 0.098 V (TDC sampler 45, NMOS Vdb 1.502 V); 0.185 V (TDC sampler 36, NMOS Vds 1.415 V); 0.023 V (TDC sampler 43, NMOS Vdb 1.577 V) | tt; slow; fast | schematic, the same runs |
-| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 3.41 %; 5.59 %; 5.57 % | tt; slow; fast | model, given the run's first phase error as its step, and schematic, the same runs |
-| Transistor FLL: error at start, last time outside 0.5 %, final error | −1.50 %, 62.1 µs, −450 ppm (mean of the last 10 µs) | tt | `make fll`: bridge and modulator as transistors, DCO and dividers behavioural |
+| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.18 mW + 12.90 mW = 69.1 mW; 47.73 mW + 12.57 mW = 60.3 mW; 59.95 mW + 13.26 mW = 73.2 mW | tt; slow; fast | schematic; the logic's power is OpenSTA on the run's own port activity |
+| Stress: smallest margin of any device voltage to its card limit, 1721 devices | 0.098 V (TDC sampler 36, NMOS Vds 1.502 V); 0.185 V (TDC sampler 36, NMOS Vds 1.415 V); 0.022 V (TDC sampler 41, NMOS Vdb 1.578 V) | tt; slow; fast | schematic |
+| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 3.05 %; 3.55 %; 4.96 % | tt; slow; fast | model with the corner's converter boundaries, given the run's first phase error as its step, and schematic |
+| Transistor FLL: error at start, last time outside 0.5 %, final error | −1.50 %, 62.1 µs, −450 ppm (mean of the last 10 µs) | tt | `make fll` of an earlier landing: bridge and modulator as transistors, DCO and dividers behavioural |
 
 The chip deck starts the bandgap's inner nodes at the levels of a 1 µs run of the bandgap alone at the same corner, because the operating point of the whole deck at fast and −40 °C leaves the bandgap off; see `doc/failures.md`.
 
@@ -86,22 +92,22 @@ The plot is from the settling run of the first closed loop at tt.
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Synthesised cells; area | 16,822 cells; 0.229 mm² | Yosys on the typical Liberty, `make -C logic synth` |
+| Synthesised cells; area | 16,044 cells; 0.221 mm² | Yosys on the typical Liberty, `make -C logic synth` in the `.ci/run` of commit 47b7f03 |
 | Pre-layout slack with a 5 % derate: setup; hold | +0.570 ns (slow), +3.152 ns (fast); +0.277 ns (slow), +0.118 ns (fast) | OpenSTA, `make -C logic timing` |
 | Power | 12.61 mW | OpenSTA with the ten-cycle run's activity at tt (above) |
 | Reset test: unknown outputs after reset | 0 | Icarus, `make -C logic reset` |
 | Smoke bench | 85 passed | Icarus, `make -C logic test` |
-| Logic bench around the model: failures | 12 (P limit, bank step and fitted β in the ±40 % gain cases; see `signoff/pending`) | cocotb and Icarus, `logic` bench of the `.ci/run` of commit 4094dc1 |
+| Logic bench around the model: failures | 12 (P limit, bank step and fitted β in the ±40 % gain cases; see `signoff/pending`) | cocotb and Icarus, `logic` bench of the `.ci/run` of commit 47b7f03 |
 
 ### Planted faults
 
-Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. Two are entered in `signoff/avert.toml`; the model-row fault is written and was caught in a `.ci/run`, but is not entered, because its model runs after every bench made that run 121.7 minutes long (`signoff/pending`, `doc/cpu_time.rst`). The fourth, in the layout, comes with the layout.
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug. Three are entered in `signoff/avert.toml`. The fourth, in the layout, comes with the layout.
 
 | Fault | Slip | Caught by | Figure on a patched copy |
 |---|---|---|---|
-| `fll_sign` (entered) | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails (`.ci/run` of commit 4094dc1) |
-| `pfd_clocks_crossed` (entered) | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps at fast (`.ci/run` of commit 4094dc1); small-offset gain −0.996 (pfd bench at fast on a patched copy) |
-| `fine_msb_units` (not entered) | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | at tt no bandwidth figure, the phase-step response not that of a stable loop, and 0.736 MHz at fast against 0.75 MHz (`.ci/run` of commit 4094dc1, where it was entered); met at slow, 1.136 MHz (model bench on a patched copy) |
+| `fll_sign` | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails (FLL bank and fine-step checks), `.ci/run` of commit 47b7f03 |
+| `pfd_clocks_crossed` | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps at fast (`.ci/run` of commit 47b7f03); small-offset gain −0.996 (pfd bench at fast on a patched copy, earlier landing) |
+| `fine_msb_units` | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | 1.337 MHz at tt and 1.660 MHz at fast against at most 1.25 MHz, met at slow with 0.981 MHz (model bench, `.ci/run` of commit 47b7f03) |
 
 ## Registers
 
@@ -165,7 +171,7 @@ The d_cosim wrapper `avert_cosim` leaves the SPI pins idle and presets the field
 
 ## Getting started
 
-You need the tools listed below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT`. Two commands do everything:
+You need the tools listed below on your PATH and the IHP SG13G2 kit under `$PDK_ROOT`. Two commands do everything, and both first install the pinned Python packages of `requirements.txt` (`make packages`, again only when that file changes):
 
 ```
 make loop     # closed loop at tt, drawing the lock transient into doc/lock_transient.png
@@ -173,7 +179,7 @@ make check    # measurement tests, the logic's smoke bench, then sign-off of eve
 make fll      # transistor FLL of the bridge and modulator at tt (about 30 minutes, outside CI)
 ```
 
-`.ci/run` installs the Python packages in `requirements.txt` and runs `make all` and `make check`.
+On 8 cores `make check` took 59 minutes in the `.ci/run` of commit 47b7f03, of which the sign-off's benches took 45 and its planted faults 13, and `make loop` takes about as long as the `loop` bench at tt there, 42 minutes, since its settling run is the longest thread (see `doc/cpu_time.rst`). `.ci/run` runs `make packages`, `make all` and `make check`.
 
 | Tool | Used for |
 |---|---|

@@ -102,6 +102,8 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **A coarser time step for the converter bench.** To shorten CI, the `tdc` deck was run with a 50 ps maximum time step in place of 10 ps (mismatch sample 1 at slow, 336 s of CPU against about 900 s in CI). The pulse widths at the detector's outputs for the first four conversions of the sweep then read 3.6, 4.0, 8.9 and 12.4 ps, where the 10 ps step reads 5.1, 5.9, 8.0 and 9.9 ps, and the counts no longer rose with the width, so the 10 ps step stays.
 
+**The ten-cycle run saw a step of 8 to 50 ps, not 100 ps.** The run fired the reference source 100 ps before the first clk_div edge of the nearest free-running run. The reference's own source, poly and kit buffer delay its edge at the detector by 82.8 ps at tt (106.4 ps at slow, 67.8 ps at fast), and the nearest run's clk_div edge lay up to 10 ps from the edge at the preset code, so the detector saw 20.9 ps at tt. The bench now times the reference path in a short run with the chip deck's loads on it, takes the clk_div edge at the preset code on the line through the two free-running runs, and fires the source that much earlier. It prints the step that the run's own ref and clk_div edges show (`ten_cycle_step_ps`): 99.85, 99.98 and 100.11 ps at tt, slow and fast, with first words of +19, +16 and +23 codes (ten-cycle runs of a driver outside signoff, on the schematic).
+
 ## Loop logic, second pass
 
 **First P step after Holdover left the offset out.** The P path's carry-save stage is a cycle ahead of the word register, so the first step after the restart missed the held phase offset. Pull-in now starts four cycles after the restart, once the offset is captured, with the offset row formed a cycle ahead.
@@ -141,6 +143,10 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **A start-up seed that did not repeat.** The start-up run first seeded the tank with a trnoise source, which ngspice does not repeat from run to run even with a fixed seed. The fitted start at fast moved from 62.30 ns to 62.35 ns between a `signoff sim` run and the `.ci/run` of commit 7fe9818, and that 50 ps shift of every event in the model's cases moved the worst holdover at fast from 972 ppm to 1121 ppm, at tt from 1034 ppm to 929 ppm, and the bandwidth at fast from 0.977 to 1.011 MHz. The seed is now a trrandom source, which repeats. The holdover figure's swing under so small a shift also says that its worst case is not yet found by the cases' fixed phases.
 
 **Fine-code carry disturbs the tank.** The carry from 255 to 256 shifts the output by 1.1 to 1.7 ps against 21 to 49 fs for a one-bit update, because the nine bits switch unequal varactor loads from equal drivers. The model applies the carry's step on each carry; sizing each bit's driver to its load is not done yet.
+
+**The converter fit took more CPU than the model bench's share.** The boundary search of words −3 to +15, refined in three passes to 2 ps (1 ps for the zero bin's edges), took 963 s of CPU at slow and 717 s at tt, and the model bench at tt rose from 9.5 to 21.7 CPU-minutes; the loop bench's agreement fits and the model-row fault run the same search. The table now holds words −3 to +5, the bins that Lock uses while it sits at zero, and the outer boundaries are refined to 3 ps in two passes. Run alone at each corner beside the other two, the search took 404 s of CPU at tt, 552 s at slow and 314 s at fast. When Lock moves off zero the table must grow with it.
+
+**The true converter doubles the jitter estimate.** With the model's converter taken from the fitted boundaries, the jitter estimate at tt rose from 1.709 ps to 3.90 ps, nearly all of it the limit cycle in the 13.7 ps bin around zero where the loop locks (model bench at tt on the converter fit's branch). This is the finding that Lock must sit in ordinary vernier bins with a dither at the converter's input; it is not fixed yet and `jitter` stands on `signoff/pending`.
 
 ## Closed loop at fast
 

@@ -12,6 +12,8 @@ figures = evaluate(params, folder)       # figures of the model rows, and figure
 errors = phase_step(params, folder)      # phase error per reference cycle after a 100 ps step
 ```
 
+The corner's parameters come from `benches/model_fits.py`, which runs the block decks in ngspice (one module a block: `dco_fit`, `converter_fit`, `restart_fit`, `bridge_fit` and `phase_noise`) and hands the model a plain `Parameters`. Nothing in `model/` drives ngspice or imports from `benches/`.
+
 `evaluate` shares the cases out between four Icarus sessions, longest first, and runs them side by side (`AVERT_MODEL_SESSIONS` sets fewer on a shared machine). Its result maps each row to its figure; `figures.cases` holds one line a case and `figures.cpu_s` the simulators' CPU time, and the lines are also written to `model_cases.txt` in the folder. A row whose cases could not run, or ran without the trim they assume (no learned setpoint, no finished gain calibration), is returned as NaN, and the case lines say why.
 
 `phase_step` starts in Lock on the preset codes with the register block's reset gains and with calibration and dither off. Pass `registers={"gain_p_mant": 26, ...}` with the field names of `model/registers.py` to match the settings of a transistor run.
