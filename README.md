@@ -179,7 +179,7 @@ make check    # measurement tests, the logic's smoke bench, then sign-off of eve
 make fll      # transistor FLL of the bridge and modulator at tt (about 30 minutes, outside CI)
 ```
 
-On 8 cores `make check` took 59 minutes in the `.ci/run` of commit 47b7f03, of which the sign-off's benches took 45 and its planted faults 13, and `make loop` takes about as long as the `loop` bench at tt there, 42 minutes, since its settling run is the longest thread (see `doc/cpu_time.rst`). `.ci/run` runs `make packages`, `make all` and `make check`.
+On 8 cores `make check` took 59 minutes in the `.ci/run` of commit 47b7f03, of which the sign-off's benches took 45 and its planted faults 13, `make loop` runs the `loop` bench at tt alone, which took 42 minutes there beside the other benches; `make loop` itself was not timed on this landing (see `doc/cpu_time.rst`). `.ci/run` runs `make packages`, `make all` and `make check`.
 
 | Tool | Used for |
 |---|---|
