@@ -16,6 +16,11 @@ FAST_MARGIN_CYCLES = 8    # event-driven cycles kept before a reference edge
 FAST_MINIMUM_CYCLES = 64
 
 
+# First clk_div rise after enable, a nanosecond after the tank starts
+def first_rise_s(params):
+    return params.dco_start_s + 1e-9
+
+
 class LoopBench:
     """One run of the loop: the model's edges drive the logic, its codes tune the model"""
 
@@ -23,7 +28,7 @@ class LoopBench:
         self.dut = dut
         self.params = params
         self.oscillator = Oscillator(params, bank if bank is not None else 36, fine if fine is not None else 256)
-        self.divider = Divider(self.oscillator, first_rise=params.dco_start_s + 1e-9)
+        self.divider = Divider(self.oscillator, first_rise=first_rise_s(params))
         self.reference = Reference()
         self.detector = PhaseDetector(params, seed=seed + 100)
         self.modulator = Modulator(params, seed=seed + 200)

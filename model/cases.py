@@ -7,7 +7,7 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from . import host, measure
-from .bench import LoopBench
+from .bench import LoopBench, first_rise_s
 from .parameters import REFERENCE_HZ, TARGET_HZ
 
 PERIOD = 1 / REFERENCE_HZ
@@ -265,7 +265,7 @@ async def learn(dut, params, job, rng):
     bench = await begin(dut, params, job, settings)
     if job.get("start_locked"):
         # Start in Lock with the reference on the divider's first rise, as the transistor runs start
-        bench.reference.present(0.0, phase_s=params.dco_start_s + 1e-9)
+        bench.reference.present(0.0, phase_s=first_rise_s(params))
     else:
         start = 2e-6
         bench.reference.present(start, phase_s=start + rng.random() * PERIOD)

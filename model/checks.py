@@ -5,6 +5,7 @@ import random
 import numpy as np
 
 from . import host, measure
+from .bench import first_rise_s
 from .cases import ACQUIRE, COARSE, LOCK, MODE_NAMES, PERIOD, PULL_IN, begin, locked_now, read_register, run_until
 from .parameters import TARGET_HZ
 
@@ -142,7 +143,7 @@ async def glitching_reference(dut, params, job):
 # Reference edges exactly on the clk_div edges: qualifies and locks
 async def zero_offset(dut, params, job):
     checks = []
-    bench, _, _ = await start_locked_loop(dut, params, job, reference_s=0.0, phase_s=1e-9 + params.dco_start_s)
+    bench, _, _ = await start_locked_loop(dut, params, job, reference_s=0.0, phase_s=first_rise_s(params))
     locked = await run_until(bench, locked_now, 80e-6)
     check(checks, "locks at zero phase offset", locked, f"mode {mode_name(bench.modes[-1])}")
     return {"checks": checks}
