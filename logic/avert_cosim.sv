@@ -8,7 +8,7 @@ module avert_cosim (
     output logic [31:0] dout0, dout1
 );
 
-    localparam int OUTPUTS = 51;
+    localparam int OUTPUTS = 53;
 
     // Spare nodes pad the last word of each vector.
     /* verilator lint_off UNUSEDSIGNAL */
@@ -55,13 +55,15 @@ module avert_cosim (
         .word            (dout[32:25]),
         .saturated       (dout[33]),
         .reading         (dout[49:34]),
-        .reading_valid   (dout[50])
+        .reading_valid   (dout[50]),
+        .dither_level    (dout[52:51])
     );
 
     // Preset the register file from the vector, as if the host had written it
     // with enable low. The runs leave the SPI pins idle, so the force holds the
-    // fields for the whole run. Calibration and dither stay off, so a run that
-    // starts in lock is not disturbed, and the Holdover gain keeps its reset value.
+    // fields for the whole run. Calibration stays off, so a run that starts in
+    // lock is not disturbed. The reference dither, the lock offset and the
+    // Holdover gain keep their reset values.
     // The force is repeated on every change of the vector, because a library built
     // with --timing took the vector's value at time zero only.
     always @(din) begin
@@ -80,7 +82,6 @@ module avert_cosim (
         force u_logic.u_registers.bank_step_fine    = din[150:142];
         force u_logic.u_registers.bank_half_step    = din[166:151];
         force u_logic.u_registers.calibrate         = 1'b0;
-        force u_logic.u_registers.dither            = 1'b0;
     end
 
 endmodule

@@ -31,8 +31,11 @@ module avert_logic #(
     output logic [7:0]  word,
     output logic        saturated,
     output logic [15:0] reading,
-    output logic        reading_valid
+    output logic        reading_valid,
+    output logic [1:0]  dither_level
 );
+
+    localparam logic [14:0] DITHER_SEED = 15'h2A5C;
 
     logic              start_locked;
     logic              stored_valid;
@@ -52,6 +55,9 @@ module avert_logic #(
     logic [7:0]        p_limit;
     logic [8:0]        bank_step_fine;
     logic [15:0]       bank_half_step;
+    logic [5:0]        lock_offset;
+    logic [14:0]       dither_lfsr;
+    logic [14:0]       dither_lfsr_next;
     logic              reset_n;
     logic              msb_sync;
     logic              qualified;
@@ -64,7 +70,9 @@ module avert_logic #(
     logic              captured_positive;
     logic              captured_full;
     logic              captured_empty;
-    logic signed [9:0] corrected_half;
+    logic [1:0]        captured_level;
+    logic signed [9:0] word_quarter;
+    logic signed [11:0] corrected_quarter;
     logic [8:0]        integral_code;
     logic signed [9:0] p_value;
     logic signed [9:0] p_upper;
@@ -108,7 +116,6 @@ module avert_logic #(
     logic [8:0]        learned_fine;
     logic              learned_valid;
     logic signed [6:0] dither_code;
-    logic              dither_raise;
     logic [4:0]        used_p_mant;
     logic [3:0]        used_p_shift;
     logic [4:0]        used_i_mant;
@@ -159,7 +166,8 @@ module avert_logic #(
         .fll_holdover_shift   (fll_holdover_shift),
         .p_limit              (p_limit),
         .bank_step_fine       (bank_step_fine),
-        .bank_half_step       (bank_half_step)
+        .bank_half_step       (bank_half_step),
+        .lock_offset          (lock_offset)
     );
 
     // Pass enable straight through, because clk_div only runs once the bandgap is on.
@@ -204,6 +212,21 @@ module avert_logic #(
         .done         (coarse_done)
     );
 
+    // Reference dither level, two fresh bits of x^15 + x^14 + 1 a cycle. It
+    // changes on the falling edge, so it has settled half a period before the
+    // comparison that it applies to.
+    assign dither_lfsr_next = {dither_lfsr[12:0], dither_lfsr[14] ^ dither_lfsr[13], dither_lfsr[13] ^ dither_lfsr[12]};
+
+    always_ff @(negedge clk_div or negedge reset_n) begin
+        if (!reset_n) begin
+            dither_lfsr  <= DITHER_SEED;
+            dither_level <= '0;
+        end else begin
+            dither_lfsr  <= dither_lfsr_next;
+            dither_level <= (lock_mode && dither) ? dither_lfsr_next[1:0] : 2'd0;
+        end
+    end
+
     // Phase path
     tdc_decoder u_decoder (
         .clk               (clk_div),
@@ -213,11 +236,14 @@ module avert_logic #(
         .done              (done),
         .up                (up),
         .down              (down),
+        .level             (dither_level),
         .captured_therm    (captured_therm),
         .captured_positive (captured_positive),
         .captured_full     (captured_full),
         .captured_empty    (captured_empty),
+        .captured_level    (captured_level),
         .word              (tdc_word),
+        .word_quarter      (word_quarter),
         .saturated         (saturated)
     );
 
@@ -229,7 +255,6 @@ module avert_logic #(
         .load              (load_filter),
         .load_code         (fine),
         .capture_offset    (capture_offset),
-        .dither_high       (dither_raise),
         .recenter_up       (recenter_up),
         .recenter_down     (recenter_down),
         .bank_step_fine    (used_bank_step),
@@ -237,8 +262,10 @@ module avert_logic #(
         .captured_positive (captured_positive),
         .captured_full     (captured_full),
         .captured_empty    (captured_empty),
-        .word              (tdc_word),
+        .captured_level    (captured_level),
+        .word_quarter      (word_quarter),
         .saturated         (saturated),
+        .lock_offset       (lock_offset),
         .p_mant            (used_p_mant),
         .p_shift           (used_p_shift),
         .i_mant            (used_i_mant),
@@ -252,7 +279,7 @@ module avert_logic #(
         .p_under           (p_under),
         .p_active          (p_active),
         .frozen            (frozen),
-        .corrected_half    (corrected_half)
+        .corrected_quarter (corrected_quarter)
     );
 
     lock_detector u_lock (
@@ -260,7 +287,7 @@ module avert_logic #(
         .reset_n    (reset_n),
         .run        (pi_run),
         .force_lock (force_lock),
-        .word       (corrected_half),
+        .word       (corrected_quarter),
         .saturated  (saturated),
         .locked     (locked)
     );
@@ -269,7 +296,6 @@ module avert_logic #(
         .clk            (clk_div),
         .reset_n        (reset_n),
         .run            (lock_mode && locked && calibrate),
-        .dither_enable  (lock_mode && locked && dither),
         .word           (tdc_word),
         .fine           (fine),
         .p_mant         (gain_p_mant),
@@ -279,7 +305,6 @@ module avert_logic #(
         .p_limit        (p_limit),
         .bank_step_fine (bank_step_fine),
         .dither_code    (dither_code),
-        .dither_raise   (dither_raise),
         .used_p_mant    (used_p_mant),
         .used_p_shift   (used_p_shift),
         .used_i_mant    (used_i_mant),

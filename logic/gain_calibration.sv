@@ -4,7 +4,6 @@ module gain_calibration (
     input  logic              clk,
     input  logic              reset_n,
     input  logic              run,
-    input  logic              dither_enable,
     input  logic signed [7:0] word,
     input  logic [8:0]        fine,
     input  logic [4:0]        p_mant,
@@ -14,7 +13,6 @@ module gain_calibration (
     input  logic [7:0]        p_limit,
     input  logic [8:0]        bank_step_fine,
     output logic signed [6:0] dither_code,
-    output logic              dither_raise,
     output logic [4:0]        used_p_mant,
     output logic [3:0]        used_p_shift,
     output logic [4:0]        used_i_mant,
@@ -33,7 +31,6 @@ module gain_calibration (
     // TDC code) reads 5786, and a reading outside a quarter to four times
     // that is an error.
     localparam logic [23:0] SCALE        = 24'd204800;
-    localparam logic [19:0] HALF_STEP    = 20'd102400;
     localparam logic [16:0] GAIN_LOW     = 17'd1446;
     localparam logic [16:0] GAIN_HIGH    = 17'd23144;
     localparam logic [4:0]  TARGET_P_MANT  = 5'd26;
@@ -62,7 +59,6 @@ module gain_calibration (
         DIVIDE_I,
         DIVIDE_LIMIT,
         DIVIDE_STEP,
-        DIVIDE_DITHER,
         FINISHED
     } calibration_state_t;
 
@@ -93,7 +89,6 @@ module gain_calibration (
     logic [23:0]        denominator;
     logic               divide_done;
     logic               overflow;
-    logic [5:0]         dither_amplitude;
 
     // Mantissa and shift of a gain divided by the measured gain
     function automatic logic [8:0] normalise(input logic [16:0] value, input logic [3:0] shift);
@@ -145,8 +140,6 @@ module gain_calibration (
             code_sum       <= '0;
             word_sum       <= '0;
             dither_code    <= '0;
-            dither_amplitude <= '0;
-            dither_raise   <= 1'b0;
             dividing       <= 1'b0;
             numerator      <= '0;
             denominator    <= '0;
@@ -285,27 +278,11 @@ module gain_calibration (
 
                 DIVIDE_STEP: if (divide_done) begin
                     used_bank_step <= (quotient > 17'd511) ? 9'd511 : quotient[8:0];
-                    state          <= DIVIDE_DITHER;
-                    dividing       <= 1'b1;
-                    numerator      <= {28'd0, HALF_STEP} + {33'd0, denominator[15:1]};
+                    calibrated     <= 1'b1;
+                    state          <= FINISHED;
                 end
 
-                // Codes that move the phase by half a TDC step in one cycle
-                DIVIDE_DITHER: if (divide_done) begin
-                    dither_amplitude <= (quotient > 17'd63) ? 6'd63 : quotient[5:0];
-                    calibrated       <= 1'b1;
-                    state            <= FINISHED;
-                end
-
-                // Alternate the phase by half a TDC step every cycle, at 75 MHz
-                // outside the jitter band. The filter subtracts it from the word.
-                default: begin
-                    dither_raise <= dither_enable && calibrated && !dither_raise;
-                    if (dither_enable && calibrated)
-                        dither_code <= dither_raise ? -$signed({1'b0, dither_amplitude}) : $signed({1'b0, dither_amplitude});
-                    else
-                        dither_code <= dither_raise ? -$signed({1'b0, dither_amplitude}) : 7'sd0;
-                end
+                default: ;
             endcase
         end
     end

@@ -5,13 +5,13 @@ module lock_detector (
     input  logic              reset_n,
     input  logic              run,
     input  logic              force_lock,
-    input  logic signed [9:0] word,
+    input  logic signed [11:0] word,
     input  logic              saturated,
     output logic              locked
 );
 
-    // Four TDC codes, in the filter's half codes
-    localparam logic signed [9:0] WINDOW = 10'sd8;
+    // Four TDC codes, in the filter's quarter codes
+    localparam logic signed [11:0] WINDOW = 12'sd16;
     localparam logic [5:0] LAST = 6'd63;
 
     logic [5:0] count;

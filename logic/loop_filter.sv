@@ -8,7 +8,6 @@ module loop_filter (
     input  logic              load,
     input  logic [8:0]        load_code,
     input  logic              capture_offset,
-    input  logic              dither_high,
     input  logic              recenter_up,
     input  logic              recenter_down,
     input  logic [8:0]        bank_step_fine,
@@ -16,8 +15,10 @@ module loop_filter (
     input  logic              captured_positive,
     input  logic              captured_full,
     input  logic              captured_empty,
-    input  logic signed [7:0] word,
+    input  logic [1:0]        captured_level,
+    input  logic signed [9:0] word_quarter,
     input  logic              saturated,
+    input  logic [5:0]        lock_offset,
     input  logic [4:0]        p_mant,
     input  logic [3:0]        p_shift,
     input  logic [4:0]        i_mant,
@@ -31,85 +32,93 @@ module loop_filter (
     output logic              p_under,
     output logic              p_active,
     output logic              frozen,
-    output logic signed [9:0] corrected_half
+    output logic signed [11:0] corrected_quarter
 );
 
     localparam int FRACTION = 16;
-    localparam logic signed [30:0] INTEGRAL_MAX = (31'sd512 <<< FRACTION) - 31'sd1;
-    localparam logic [4:0] BLEED_LAST = 5'd31;
+    localparam logic signed [32:0] INTEGRAL_MAX = (33'sd512 <<< FRACTION) - 33'sd1;
+    localparam logic [2:0] BLEED_LAST = 3'd7;
 
-    logic signed [14:0] p_row;
-    logic signed [14:0] p_offset;
+    logic signed [15:0] p_row;
+    logic signed [15:0] p_offset;
+    logic signed [15:0] p_level;
     logic        [63:0] p_select;
-    logic        [14:0] p_sum_next;
-    logic        [14:0] p_carry_next;
-    logic        [14:0] p_sum;
-    logic        [14:0] p_carry;
-    logic signed [14:0] p_rounded;
+    logic        [15:0] p_sum_next;
+    logic        [15:0] p_carry_next;
+    logic        [15:0] p_sum;
+    logic        [15:0] p_carry;
+    logic signed [15:0] p_rounded;
     logic signed [9:0]  p_previous;
     logic signed [9:0]  limit;
-    logic signed [25:0] upper_threshold;
-    logic signed [25:0] lower_threshold;
-    logic        [2:0]  dither_pipe;
-    logic signed [9:0]  word_offset;
-    logic signed [9:0]  i_word;
+    logic signed [27:0] upper_threshold;
+    logic signed [27:0] lower_threshold;
+    logic signed [10:0] word_offset;
+    logic signed [11:0] i_word;
     logic               i_update;
-    logic signed [14:0] row_raise;
-    logic signed [14:0] row_lower;
-    logic        [4:0]  half_shift_p;
-    logic        [4:0]  half_shift_i;
-    logic signed [7:0]  build_offset;
-    logic signed [7:0]  offset_next;
-    logic signed [12:0] p_correction;
-    logic signed [8:0]  offset_half;
-    logic        [4:0]  bleed_count;
-    logic signed [14:0] i_product;
-    logic signed [29:0] i_scaled;
-    logic signed [29:0] i_step_next;
-    logic signed [29:0] i_step;
-    logic signed [29:0] recenter_offset;
-    logic signed [29:0] i_addend;
-    logic signed [30:0] integral_sum;
+    logic signed [15:0] row_raise;
+    logic signed [15:0] row_lower;
+    logic signed [15:0] row_level [4];
+    logic        [4:0]  quarter_shift_p;
+    logic signed [7:0]  lock_quarter;
+    logic signed [9:0]  build_offset;
+    logic signed [9:0]  offset_next;
+    logic signed [10:0] offset_total;
+    logic signed [15:0] p_correction;
+    logic        [2:0]  bleed_count;
+    logic signed [17:0] i_product;
+    logic signed [31:0] i_scaled;
+    logic signed [31:0] i_step_next;
+    logic signed [31:0] i_step;
+    logic signed [31:0] recenter_offset;
+    logic signed [31:0] i_addend;
+    logic signed [32:0] integral_sum;
     logic        [24:0] integral;
     logic               update;
 
     assign frozen         = run && freeze_enable && saturated;
     assign update         = run && !frozen;
     assign p_active       = update;
-    // Both paths work in half TDC codes. A raised dither code brings the clock
-    // half a TDC code early, which the thermometer shows three cycles later.
-    // The offset and the dither are summed a cycle ahead of the word.
+
+    // Both paths work in quarter TDC codes, so the reference dither level
+    // that the decoder adds back is seen whole. The lock offset and the phase
+    // offset are summed a cycle ahead of the word.
+    assign lock_quarter = $signed({lock_offset, 2'b00});
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            dither_pipe   <= '0;
-            word_offset   <= '0;
-            half_shift_p  <= 5'd1;
-            half_shift_i  <= 5'd1;
-            row_raise     <= '0;
-            row_lower     <= '0;
+            word_offset     <= '0;
+            quarter_shift_p <= 5'd2;
+            row_raise       <= '0;
+            row_lower       <= '0;
+            row_level[0]    <= '0;
+            row_level[1]    <= '0;
+            row_level[2]    <= '0;
+            row_level[3]    <= '0;
         end else begin
-            dither_pipe   <= {dither_pipe[1:0], dither_high};
-            word_offset   <= $signed({load ? 8'sd0 : offset_next, 1'b0}) - $signed({9'd0, dither_pipe[2]});
-            half_shift_p  <= {1'b0, p_shift} + 5'd1;
-            half_shift_i  <= {1'b0, i_shift} + 5'd1;
-            row_raise     <= $signed({9'd0, p_mant, 1'b0});
-            row_lower     <= -$signed({9'd0, p_mant, 1'b0});
+            word_offset     <= 11'(lock_quarter) + 11'(load ? 10'sd0 : offset_next);
+            quarter_shift_p <= {1'b0, p_shift} + 5'd2;
+            row_raise       <= $signed({9'd0, p_mant, 2'b00});
+            row_lower       <= -$signed({9'd0, p_mant, 2'b00});
+            row_level[0]    <= '0;
+            row_level[1]    <= $signed({11'd0, p_mant});
+            row_level[2]    <= $signed({10'd0, p_mant, 1'b0});
+            row_level[3]    <= $signed({11'd0, p_mant}) + $signed({10'd0, p_mant, 1'b0});
         end
     end
 
-    assign corrected_half = $signed({word[7], word, 1'b0}) - word_offset;
+    assign corrected_quarter = 12'(word_quarter) - 12'(word_offset);
 
-    // Hold the first word after a restart from Holdover as a phase offset, and
-    // bleed it away one code every 32 updates, under 100 ppm of the period for
-    // any TDC step up to 20 ps
+    // Hold the first word after a restart from Holdover, less the lock offset,
+    // as a phase offset, and bleed it away a quarter code every 8 updates,
+    // under 100 ppm of the period for any TDC step up to 20 ps
     always_comb begin
         offset_next = build_offset;
         if (capture_offset)
-            offset_next = saturated ? 8'sd0 : word;
+            offset_next = saturated ? 10'sd0 : word_quarter - 10'(lock_quarter);
         else if (update && bleed_count == BLEED_LAST && build_offset > 0)
-            offset_next = build_offset - 8'sd1;
+            offset_next = build_offset - 10'sd1;
         else if (update && bleed_count == BLEED_LAST && build_offset < 0)
-            offset_next = build_offset + 8'sd1;
+            offset_next = build_offset + 10'sd1;
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -118,23 +127,24 @@ module loop_filter (
             bleed_count  <= '0;
             p_offset     <= '0;
         end else begin
-            build_offset <= load ? 8'sd0 : offset_next;
+            build_offset <= load ? 10'sd0 : offset_next;
             if (update)
-                bleed_count <= bleed_count + 5'd1;
-            p_offset     <= (15'sd1 <<< p_shift) - 15'(p_correction)
-                            + (dither_pipe[1] ? $signed({10'd0, p_mant}) : 15'sd0);
+                bleed_count <= bleed_count + 3'd1;
+            p_offset     <= (16'sd1 <<< ({1'b0, p_shift} + 5'd1)) - p_correction;
         end
     end
 
-    // Form the offset row a cycle ahead: the rounding constant less the phase
-    // offset and the TDC dither, in half codes. The offset row follows the
-    // offset a cycle late, which the sequencer allows for after a capture.
-    assign offset_half  = $signed({build_offset, 1'b0});
-    assign p_correction = $signed({1'b0, p_mant}) * 13'(offset_half);
+    // Form the offset row a cycle ahead: the rounding constant less the lock
+    // and phase offsets, in quarter codes. The offset row follows the offset a
+    // cycle late, which the sequencer allows for after a capture.
+    assign offset_total = 11'(lock_quarter) + 11'(build_offset);
+    assign p_correction = $signed({1'b0, p_mant}) * 16'(offset_total);
 
-    // Signed rows. A PFD pulse still open at mid-cycle forces the count.
+    // Signed rows, and the dither level's row. A PFD pulse still open at
+    // mid-cycle forces the count.
     always_comb begin
         p_row    = captured_positive ? row_raise : row_lower;
+        p_level  = row_level[captured_level];
         if (captured_empty)
             p_select = '0;
         else if (captured_full)
@@ -148,11 +158,12 @@ module loop_filter (
     // path short at the slow corner.
     weighted_count #(
         .BITS  (64),
-        .WIDTH (15)
+        .WIDTH (16)
     ) u_count (
         .select (p_select),
         .weight (p_row),
         .offset (p_offset),
+        .extra  (p_level),
         .sum    (p_sum_next),
         .carry  (p_carry_next)
     );
@@ -168,7 +179,7 @@ module loop_filter (
     end
 
     assign p_rounded = $signed(p_sum + p_carry);
-    assign p_value   = 10'(p_rounded >>> half_shift_p);
+    assign p_value   = 10'(p_rounded >>> quarter_shift_p);
 
     // Limit the step to the P limit, and its change from the last update to
     // the P limit too. The bounds come from registers and are compared before
@@ -177,10 +188,10 @@ module loop_filter (
         limit   = $signed({2'd0, p_limit});
         p_upper = (p_previous > 0) ? limit : p_previous + limit;
         p_lower = (p_previous < 0) ? -limit : p_previous - limit;
-        upper_threshold = 26'(p_upper + 10'sd1) <<< half_shift_p;
-        lower_threshold = 26'(p_lower) <<< half_shift_p;
-        p_over  = 26'(p_rounded) >= upper_threshold;
-        p_under = 26'(p_rounded) < lower_threshold;
+        upper_threshold = 28'(p_upper + 10'sd1) <<< quarter_shift_p;
+        lower_threshold = 28'(p_lower) <<< quarter_shift_p;
+        p_over  = 28'(p_rounded) >= upper_threshold;
+        p_under = 28'(p_rounded) < lower_threshold;
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -203,14 +214,16 @@ module loop_filter (
             i_word   <= '0;
             i_update <= 1'b0;
         end else begin
-            i_word   <= corrected_half;
+            i_word   <= corrected_quarter;
             i_update <= update;
         end
     end
 
+    // Shift left by two less than the fraction, which takes the quarter codes
+    // out exactly
     always_comb begin
-        i_product   = i_word * $signed({1'b0, i_mant});
-        i_scaled    = 30'((31'(i_product) <<< FRACTION) >>> half_shift_i);
+        i_product   = 18'(i_word) * $signed({13'd0, i_mant});
+        i_scaled    = (32'(i_product) <<< (FRACTION - 2)) >>> i_shift;
         i_step_next = i_update ? i_scaled : '0;
     end
 
@@ -223,7 +236,7 @@ module loop_filter (
 
     // Fold the re-centring step into the addend before the integrator add
     always_comb begin
-        recenter_offset = $signed({5'd0, bank_step_fine, 16'd0});
+        recenter_offset = $signed({7'd0, bank_step_fine, 16'd0});
         if (!run)
             i_addend = '0;
         else if (recenter_down)
@@ -232,7 +245,7 @@ module loop_filter (
             i_addend = i_step - recenter_offset;
         else
             i_addend = i_step;
-        integral_sum = $signed({6'd0, integral}) + {{1{i_addend[29]}}, i_addend};
+        integral_sum = $signed({8'd0, integral}) + {i_addend[31], i_addend};
     end
 
     // Clamp the integrator to the fine range

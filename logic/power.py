@@ -13,7 +13,8 @@ DEFAULT_ACTIVITY = 0.1
 
 # Register fields that the run's vector presets: (address, lsb). The replay
 # writes them over SPI when resetb first rises, with enable held low, as the
-# d_cosim wrapper presets them; calibration and dither stay off.
+# d_cosim wrapper presets them. Calibration stays off, and the reference dither,
+# the lock offset and the Holdover gain keep their reset values.
 PRESET_FIELDS = {
     "start_locked": (0x00, 0), "stored_valid": (0x00, 1), "stored_setpoint": (0x01, 0),
     "stored_fine": (0x02, 0), "stored_bank": (0x02, 9), "gain_p_mant": (0x03, 0), "gain_p_shift": (0x03, 8),
@@ -21,6 +22,7 @@ PRESET_FIELDS = {
     "p_limit": (0x07, 0), "bank_step_fine": (0x08, 0), "bank_half_step": (0x09, 0),
 }
 HOLDOVER_GAIN_WORD = (0x06, (7 << 8) | 16)
+DITHER_BIT = 1 << 3
 
 # Names of the vector that a bench records under the register field's name
 ALIASES = {"fll_mant": "fll_acquire_mant", "fll_shift": "fll_acquire_shift"}
@@ -177,7 +179,7 @@ CHECKED_OUTPUTS = ("mode", "locked", "bank", "fine")
 
 def preset_words(ports, vector):
     """Register words that hold the run's preset fields, from one input vector."""
-    words = {0x00: 0, HOLDOVER_GAIN_WORD[0]: HOLDOVER_GAIN_WORD[1]}
+    words = {0x00: DITHER_BIT, HOLDOVER_GAIN_WORD[0]: HOLDOVER_GAIN_WORD[1]}
     for direction, name, width, lsb in ports:
         if direction == "in" and name in PRESET_FIELDS:
             address, shift = PRESET_FIELDS[name]

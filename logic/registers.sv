@@ -43,7 +43,8 @@ module registers (
     output logic [3:0]  fll_holdover_shift,
     output logic [7:0]  p_limit,
     output logic [8:0]  bank_step_fine,
-    output logic [15:0] bank_half_step
+    output logic [15:0] bank_half_step,
+    output logic [5:0]  lock_offset
 );
 
     localparam int STATUS_BITS = 89;
@@ -89,7 +90,7 @@ module registers (
             start_locked       <= 1'b0;
             stored_valid       <= 1'b0;
             calibrate          <= 1'b1;
-            dither             <= 1'b0;
+            dither             <= 1'b1;
             stored_setpoint    <= 16'd16384;
             stored_bank        <= 6'd32;
             stored_fine        <= 9'd256;
@@ -104,6 +105,7 @@ module registers (
             p_limit            <= 8'd24;
             bank_step_fine     <= 9'd168;
             bank_half_step     <= 16'd46;
+            lock_offset        <= 6'd10;
         end else if (count == 5'd23 && !command[23] && !enable) begin
             case (command[22:16])
                 7'h00: begin
@@ -136,6 +138,7 @@ module registers (
                 7'h07: p_limit        <= command[7:0];
                 7'h08: bank_step_fine <= command[8:0];
                 7'h09: bank_half_step <= command[15:0];
+                7'h0A: lock_offset    <= command[5:0];
                 default: ;
             endcase
         end
@@ -181,6 +184,7 @@ module registers (
             7'h07: read_data = {8'd0, p_limit};
             7'h08: read_data = {7'd0, bank_step_fine};
             7'h09: read_data = bank_half_step;
+            7'h0A: read_data = {10'd0, lock_offset};
             7'h10: read_data = {9'd0, status_flags};
             7'h11: read_data = status_words[0];
             7'h12: read_data = status_codes;

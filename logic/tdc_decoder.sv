@@ -8,11 +8,14 @@ module tdc_decoder (
     input  logic              done,
     input  logic              up,
     input  logic              down,
+    input  logic [1:0]        level,
     output logic [63:0]       captured_therm,
     output logic              captured_positive,
     output logic              captured_full,
     output logic              captured_empty,
+    output logic [1:0]        captured_level,
     output logic signed [7:0] word,
+    output logic signed [9:0] word_quarter,
     output logic              saturated
 );
 
@@ -25,6 +28,8 @@ module tdc_decoder (
     logic       down_q;
     logic [6:0] count;
     logic [6:0] magnitude_next;
+    logic [1:0] level_compared;
+    logic [1:0] word_level;
 
     // Hold the converter's decisions from its done strobe. The arbiters keep
     // them only until the converter resets, and done comes about 3 ns after the
@@ -52,15 +57,27 @@ module tdc_decoder (
         end
     end
 
-    // Capture the previous comparison
+    // Take the reference dither level at the comparison's own edge. The
+    // level changes on the falling edge before it, so it is stable here.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            level_compared <= '0;
+        else
+            level_compared <= level;
+    end
+
+    // Capture the previous comparison. A saturated or forced word keeps no
+    // dither correction, so its level is dropped here, a cycle before the word.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             captured_therm <= '0;
+            captured_level <= '0;
             sign_q         <= 1'b0;
             up_q           <= 1'b0;
             down_q         <= 1'b0;
         end else begin
             captured_therm <= therm_held;
+            captured_level <= (up_late || down_late || &therm_held) ? 2'd0 : level_compared;
             sign_q         <= sign_held;
             up_q           <= up_late;
             down_q         <= down_late;
@@ -88,16 +105,22 @@ module tdc_decoder (
             magnitude_next = count;
     end
 
-    // Register the word beside its saturation flag
+    // Register the word beside its saturation flag and dither level
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            word      <= '0;
-            saturated <= 1'b0;
+            word       <= '0;
+            word_level <= '0;
+            saturated  <= 1'b0;
         end else begin
-            word      <= captured_positive ? $signed({1'b0, magnitude_next})
-                                           : -$signed({1'b0, magnitude_next});
-            saturated <= up_q || down_q || count[6];
+            word       <= captured_positive ? $signed({1'b0, magnitude_next})
+                                            : -$signed({1'b0, magnitude_next});
+            word_level <= captured_level;
+            saturated  <= up_q || down_q || count[6];
         end
     end
+
+    // Add the level back in quarter codes. Level k delayed the reference by k
+    // quarter codes and lowered the word by as much.
+    assign word_quarter = {word, word_level};
 
 endmodule

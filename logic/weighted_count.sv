@@ -7,11 +7,12 @@ module weighted_count #(
     input  logic [BITS-1:0]  select,
     input  logic [WIDTH-1:0] weight,
     input  logic [WIDTH-1:0] offset,
+    input  logic [WIDTH-1:0] extra,
     output logic [WIDTH-1:0] sum,
     output logic [WIDTH-1:0] carry
 );
 
-    localparam int ROWS = BITS + 1;
+    localparam int ROWS = BITS + 2;
 
     function automatic int rows_after(input int rows, input int levels);
         int count = rows;
@@ -41,7 +42,8 @@ module weighted_count #(
             for (genvar i = 0; i < BITS; i++) begin : g_row
                 assign rows[i] = select[i] ? weight : '0;
             end
-            assign rows[BITS] = offset;
+            assign rows[BITS]     = offset;
+            assign rows[BITS + 1] = extra;
         end else begin : g_next
             localparam int PREVIOUS = rows_after(ROWS, level - 1);
             for (genvar g = 0; g < PREVIOUS / 3; g++) begin : g_adder

@@ -142,7 +142,7 @@ def test_every_top_port_is_listed(sources):
     wrapper, top, ports, registers = sources
     listed = {line.split()[1] for line in ports.splitlines()}
     assert {name for _, name, _ in top_ports(top)} - set(SPI_TIES) - {"miso"} <= listed
-    assert len(top_ports(top)) == 29
+    assert len(top_ports(top)) == 30
 
 
 def test_swapped_lines_fail(sources):

@@ -38,12 +38,13 @@ module smoke_bench;
     logic        saturated;
     logic [15:0] reading;
     logic        reading_valid;
+    logic [1:0]  dither_level;
 
     // Register contents written at each start
     logic        start_locked = 1'b0;
     logic        stored_valid = 1'b0;
     logic        calibrate = 1'b0;
-    logic        dither = 1'b0;
+    logic        dither = 1'b1;
     logic [5:0]  stored_bank = 6'd32;
     logic [8:0]  stored_fine = 9'd256;
     logic [15:0] stored_setpoint = 16'd16384;
@@ -58,6 +59,7 @@ module smoke_bench;
     logic [7:0]  p_limit = 8'd47;
     logic [8:0]  bank_step_fine = 9'd168;
     logic [15:0] bank_half_step = 16'd46;
+    logic [5:0]  lock_offset = 6'd10;
 
     avert_logic dut (.*);
 
@@ -78,6 +80,12 @@ module smoke_bench;
     string vcd_file = "";
     real reference_delay = 0.0;
     real tdc_step = 7.0;
+    bit  recording = 1'b0;
+    int  comparison_levels[$];
+    int  comparison_words[$];
+    real comparison_phases[$];
+    int  decoded_words[$];
+    bit  decoded_saturated[$];
 
     task automatic check(input string label, input bit ok, input string detail);
         if (ok) begin
@@ -153,28 +161,45 @@ module smoke_bench;
         timeout = 1'b0;
     end
 
-    // Phase detector and TDC model
+    // Phase detector and TDC model. The reference dither cell delays the
+    // reference edge by a quarter TDC step per level, so a later reference
+    // lowers the word. The level is the one held at the comparison's edge.
     always @(posedge clk_div) begin
         real now;
         real lead;
         real lag;
+        real delay;
+        real phase;
         int  codes;
+        int  level;
         now = $realtime;
+        level = dither_level;
         if (loop_model && reference_running) begin
+            delay = real'(level) * tdc_step / 4.0;
             lead = now - last_reference;
             lag  = last_reference + reference_period - now;
-            #2000.0;
-            if (lead <= lag) begin
-                codes = $rtoi(lead / tdc_step + 0.5);
-                sign  = 1'b1;
-            end else begin
-                codes = $rtoi(lag / tdc_step + 0.5);
-                sign  = 1'b0;
+            phase = (lead - delay <= lag + delay) ? lead - delay : -(lag + delay);
+            codes = $rtoi(((phase < 0.0) ? -phase : phase) / tdc_step + 0.5);
+            if (recording) begin
+                comparison_levels.push_back(level);
+                comparison_words.push_back((phase < 0.0) ? -codes : codes);
+                comparison_phases.push_back(((lead <= lag) ? lead : -lag) / tdc_step);
             end
+            #2000.0;
+            sign  = (phase >= 0.0);
             therm = (codes >= 64) ? '1 : (64'd1 << codes) - 64'd1;
             down  = 1'b0;
         end else if (loop_model) begin
             down = 1'b1;
+        end
+    end
+
+    // Corrected words, read just after each rising edge while recording
+    always @(posedge clk_div) begin
+        if (recording) begin
+            #1.0;
+            decoded_words.push_back($signed(dut.word_quarter));
+            decoded_saturated.push_back(saturated);
         end
     end
 
@@ -247,6 +272,7 @@ module smoke_bench;
         spi_write(7'h07, {8'd0, p_limit});
         spi_write(7'h08, {7'd0, bank_step_fine});
         spi_write(7'h09, bank_half_step);
+        spi_write(7'h0A, {10'd0, lock_offset});
     endtask
 
     task automatic start(input bit locked_start);
@@ -286,7 +312,9 @@ module smoke_bench;
         spi_read(7'h07, value);
         check("P limit reset value", value == 16'd24, $sformatf("read %0d", value));
         spi_read(7'h00, value);
-        check("control resets with start-in-lock and dither off", value == 16'b0100, $sformatf("read %0b", value));
+        check("control resets with calibrate and dither on", value == 16'b1100, $sformatf("read %0b", value));
+        spi_read(7'h0A, value);
+        check("lock offset reset value", value == 16'd10, $sformatf("read %0d", value));
         spi_write(7'h01, 16'hA5C3);
         spi_read(7'h01, value);
         check("setpoint written and read back", value == 16'hA5C3 && dut.stored_setpoint == 16'hA5C3,
@@ -379,6 +407,8 @@ module smoke_bench;
         int integral_before;
         int integral_after;
         $display("-- start_locked and filter");
+        dither = 1'b0;
+        lock_offset = 6'd0;
         loop_model = 1'b0;
         reference_running = 1'b1;
         therm = '0;
@@ -461,6 +491,8 @@ module smoke_bench;
         repeat (4) @(posedge clk_div);
         stored_bank = 6'd32;
         stored_fine = 9'd256;
+        dither = 1'b1;
+        lock_offset = 6'd10;
     endtask
 
     // Bank re-centring and clamps in Lock
@@ -469,6 +501,8 @@ module smoke_bench;
         int last_fine;
         bit joint;
         $display("-- re-centring and clamps");
+        dither = 1'b0;
+        lock_offset = 6'd0;
         loop_model = 1'b0;
         reference_running = 1'b1;
         therm = '0;
@@ -514,6 +548,8 @@ module smoke_bench;
         apply_word(0);
         stored_bank = 6'd32;
         stored_fine = 9'd256;
+        dither = 1'b1;
+        lock_offset = 6'd10;
     endtask
 
     // Bridge drive, demodulator phases and modulator clock
@@ -605,6 +641,7 @@ module smoke_bench;
         int fine_last;
         bit saw_acquire;
         bit saw_pull_in;
+        int level_outside_lock;
         $display("-- closed loop");
         reference_running = 1'b1;
         frequency_offset = 2.0e-4;
@@ -619,14 +656,19 @@ module smoke_bench;
         saw_acquire = 1'b0;
         saw_pull_in = 1'b0;
         cycles = 0;
+        level_outside_lock = 0;
         while (mode != 3'd4 && cycles < 4000) begin
             @(posedge clk_div);
             saw_acquire |= (mode == 3'd1);
             saw_pull_in |= (mode == 3'd3);
             cycles++;
+            @(negedge clk_div);
+            #1.0 level_outside_lock += (mode != 3'd4 && dither_level != 2'd0);
         end
         check("enable to Lock through Acquire and Pull-in", mode == 3'd4 && saw_acquire && saw_pull_in && locked,
               $sformatf("mode %0d after %0d cycles", mode, cycles));
+        check("no reference dither before Lock", level_outside_lock == 0,
+              $sformatf("%0d cycles with a level outside Lock", level_outside_lock));
         check("divider restarted once", restart_count - restart_before >= 1 && !align,
               $sformatf("%0d restarts", restart_count - restart_before));
 
@@ -635,14 +677,14 @@ module smoke_bench;
         worst = 0;
         repeat (300) begin
             @(posedge clk_div);
-            if ($signed(word) > worst) worst = $signed(word);
-            if (-$signed(word) > worst) worst = -$signed(word);
+            if ($signed(word) - 10 > worst) worst = $signed(word) - 10;
+            if (10 - $signed(word) > worst) worst = 10 - $signed(word);
         end
         if (vcd_file != "") begin
             $display("recorded the closed-loop ports in %s", vcd_file);
             $finish;
         end
-        check("residual phase error", worst <= 4 && mode == 3'd4,
+        check("residual phase error about the lock offset of 10 codes", worst <= 4 && mode == 3'd4,
               $sformatf("worst %0d codes, fine %0d", worst, fine));
         check("integrator absorbed +200 ppm", dut.u_filter.integral_code >= 245 && dut.u_filter.integral_code <= 248,
               $sformatf("integral code %0d, expected about 246.5", dut.u_filter.integral_code));
@@ -878,6 +920,8 @@ module smoke_bench;
         int second;
         int third;
         $display("-- P slew limit");
+        dither = 1'b0;
+        lock_offset = 6'd0;
         loop_model = 1'b0;
         reference_running = 1'b1;
         apply_word(0);
@@ -892,6 +936,8 @@ module smoke_bench;
         check("P change limited between updates", first == 47 && second == 0 && third == -47,
               $sformatf("steps %0d, %0d, %0d", first, second, third));
         apply_word(0);
+        dither = 1'b1;
+        lock_offset = 6'd10;
     endtask
 
     // Holdover, its long qualification, the phase build-out and a second loss
@@ -951,16 +997,18 @@ module smoke_bench;
             if (int'(fine) - holdover_fine > worst) worst = int'(fine) - holdover_fine;
             if (holdover_fine - int'(fine) > worst) worst = holdover_fine - int'(fine);
         end
-        check("first word after the restart held as an offset", first_word >= 15 && first_word <= 25,
-              $sformatf("offset %0d codes", first_word));
+        check("first word after the restart held as an offset, less the lock offset",
+              first_word >= 4 * (15 - 10) && first_word <= 4 * (25 - 10),
+              $sformatf("offset %0d quarter codes", first_word));
         check("return from Holdover is hitless", worst <= 8,
               $sformatf("fine moved by %0d codes at most over 8 updates, a P step of 34 without the offset", worst));
         wait_mode(3'd4, 400, cycles);
         first_word = $signed(dut.u_filter.build_offset);
-        repeat (32 * 8) @(posedge clk_div);
-        check("offset bled one code every 32 updates",
-              first_word - $signed(dut.u_filter.build_offset) >= 7 && first_word - $signed(dut.u_filter.build_offset) <= 9,
-              $sformatf("offset %0d, %0d at Lock, after 256 updates", $signed(dut.u_filter.build_offset), first_word));
+        repeat (8 * 12) @(posedge clk_div);
+        check("offset bled a quarter code every 8 updates",
+              first_word - $signed(dut.u_filter.build_offset) >= 11 && first_word - $signed(dut.u_filter.build_offset) <= 13,
+              $sformatf("offset %0d, %0d at Lock, after 96 updates, in quarter codes",
+                        $signed(dut.u_filter.build_offset), first_word));
 
         // A second loss during Pull-in after a holdover returns to Holdover on the entry codes
         reference_running = 1'b0;
@@ -1043,16 +1091,172 @@ module smoke_bench;
         frequency_offset = 0.0;
     endtask
 
+    // Lock offset in the filter's arithmetic, with the dither off
+    task automatic lock_offset_cases();
+        int step;
+        int integral_before;
+        int integral_after;
+        int level_cycles;
+        $display("-- lock offset");
+        dither = 1'b0;
+        loop_model = 1'b0;
+        reference_running = 1'b1;
+        stored_bank = 6'd30;
+        stored_fine = 9'd200;
+        apply_word(0);
+        lock_offset = 6'd10;
+        start(1'b1);
+        apply_word(15);
+        repeat (5) @(posedge clk_div);
+        next_p_step(step);
+        #1.0 integral_before = dut.u_filter.integral;
+        @(posedge clk_div);
+        #1.0 integral_after = dut.u_filter.integral;
+        check("lock offset of +10 codes taken from the word in both paths",
+              step == 8 && integral_after - integral_before == ONE_STEP,
+              $sformatf("word 15: P step %0d, slope %0d, expected 8 and %0d", step, integral_after - integral_before, ONE_STEP));
+
+        lock_offset = 6'b111010;
+        start(1'b1);
+        apply_word(-1);
+        level_cycles = 0;
+        repeat (5) begin
+            @(negedge clk_div);
+            #1.0 level_cycles += (dither_level != 2'd0);
+        end
+        next_p_step(step);
+        #1.0 integral_before = dut.u_filter.integral;
+        @(posedge clk_div);
+        #1.0 integral_after = dut.u_filter.integral;
+        check("lock offset of -6 codes taken from the word in both paths",
+              step == 8 && integral_after - integral_before == ONE_STEP,
+              $sformatf("word -1: P step %0d, slope %0d, expected 8 and %0d", step, integral_after - integral_before, ONE_STEP));
+        repeat (200) begin
+            @(negedge clk_div);
+            #1.0 level_cycles += (dither_level != 2'd0);
+        end
+        check("no reference dither in Lock with the field off", mode == 3'd4 && level_cycles == 0,
+              $sformatf("%0d cycles with a level, mode %0d", level_cycles, mode));
+        apply_word(0);
+        repeat (4) @(posedge clk_div);
+        lock_offset = 6'd10;
+        dither = 1'b1;
+        stored_bank = 6'd32;
+        stored_fine = 9'd256;
+    endtask
+
+    // Mean corrected word in codes over a number of cycles in the closed loop
+    task automatic mean_corrected(input int count, output real mean);
+        real sum;
+        sum = 0.0;
+        repeat (count) begin
+            @(posedge clk_div);
+            #1.0 sum += real'($signed(dut.word_quarter)) / 4.0;
+        end
+        mean = sum / real'(count);
+    endtask
+
+    // Reference dither in the closed loop. The bench's converter sees the
+    // reference delayed by the level that the logic held at each comparison.
+    task automatic reference_dither_cases();
+        localparam int RECORDED = 3000;
+        int  used;
+        int  compared;
+        int  expected;
+        int  mismatches[3];
+        int  level_counts[4];
+        real error;
+        real worst_error[3];
+        real corrected_error;
+        real raw_error;
+        real mean;
+        $display("-- reference dither");
+        reference_running = 1'b1;
+        frequency_offset = 1.0e-4;
+        loop_model = 1'b1;
+        tdc_step = 6.0;
+        therm = '0;
+        start(1'b1);
+        repeat (2000) @(posedge clk_div);
+
+        // Record each comparison's level, raw word and phase, and each corrected word
+        comparison_levels.delete();
+        comparison_words.delete();
+        comparison_phases.delete();
+        decoded_words.delete();
+        decoded_saturated.delete();
+        @(negedge clk_div);
+        recording = 1'b1;
+        repeat (RECORDED) @(negedge clk_div);
+        recording = 1'b0;
+
+        // Compare the word registered at edge e with comparison e - 2, and
+        // with the levels of its neighbours, which the test must tell apart
+        compared = 0;
+        mismatches = '{0, 0, 0};
+        worst_error = '{0.0, 0.0, 0.0};
+        level_counts = '{0, 0, 0, 0};
+        corrected_error = 0.0;
+        raw_error = 0.0;
+        for (int e = 3; e < decoded_words.size() && e < comparison_words.size(); e++) begin
+            used = e - 2;
+            if (decoded_saturated[e])
+                continue;
+            compared++;
+            level_counts[comparison_levels[used]]++;
+            for (int shift = 1; shift <= 3; shift++) begin
+                expected = 4 * comparison_words[used] + comparison_levels[e - shift];
+                mismatches[shift - 1] += (decoded_words[e] != expected);
+                error = real'(expected) / 4.0 - comparison_phases[used];
+                if (error < 0.0) error = -error;
+                if (error > worst_error[shift - 1]) worst_error[shift - 1] = error;
+            end
+            corrected_error += real'(decoded_words[e]) / 4.0 - comparison_phases[used];
+            raw_error += real'(comparison_words[used]) - comparison_phases[used];
+        end
+        corrected_error = corrected_error / real'(compared);
+        raw_error = raw_error / real'(compared);
+        check("level sequence takes every value in Lock",
+              compared >= RECORDED - 10 && level_counts[0] >= compared / 5 && level_counts[1] >= compared / 5
+              && level_counts[2] >= compared / 5 && level_counts[3] >= compared / 5,
+              $sformatf("levels %0d %0d %0d %0d of %0d", level_counts[0], level_counts[1], level_counts[2],
+                        level_counts[3], compared));
+        check("corrected word adds back the level of its own comparison",
+              mismatches[1] == 0 && mismatches[0] > compared / 2 && mismatches[2] > compared / 2,
+              $sformatf("%0d mismatches, %0d and %0d with the level a cycle later or earlier",
+                        mismatches[1], mismatches[0], mismatches[2]));
+        check("corrected word within half a code of the phase at every comparison",
+              worst_error[1] <= 0.5 && worst_error[0] > 0.5 && worst_error[2] > 0.5,
+              $sformatf("worst %0.3f codes, %0.3f and %0.3f with the level a cycle later or earlier",
+                        worst_error[1], worst_error[0], worst_error[2]));
+        check("corrected word unbiased where the raw word reads 3/8 code low",
+              corrected_error >= -0.125 && corrected_error <= 0.125 && raw_error >= -0.5 && raw_error <= -0.25,
+              $sformatf("mean error %0.3f codes corrected, %0.3f raw", corrected_error, raw_error));
+        mean_corrected(1000, mean);
+        check("loop settles with the corrected word at the lock offset of +10 codes",
+              mean >= 9.75 && mean <= 10.25 && locked, $sformatf("mean %0.3f codes", mean));
+
+        // A negative lock offset puts clk_div ahead of the reference
+        lock_offset = 6'b111010;
+        start(1'b1);
+        repeat (2000) @(posedge clk_div);
+        mean_corrected(1000, mean);
+        check("loop settles with the corrected word at a lock offset of -6 codes",
+              mean >= -6.25 && mean <= -5.75 && locked, $sformatf("mean %0.3f codes", mean));
+        lock_offset = 6'd10;
+        tdc_step = 7.0;
+        loop_model = 1'b0;
+        frequency_offset = 0.0;
+    endtask
+
     // Gain calibration with a known code dither. The trimmed gains come from
     // the measured gain alone, so a host that wrote its own gains gets the same.
     task automatic calibration_cases(input real step, input bit expect_error, input bit with_dither,
                                      input bit host_gains);
         int cycles;
         int expected;
-        int amplitude;
-        int alternations;
+        int level_counts[4];
         int worst;
-        int last_fine;
         bit held;
         real used;
         real wanted;
@@ -1104,29 +1308,27 @@ module smoke_bench;
                   $sformatf("limit %0d, bank step %0d", dut.used_p_limit, dut.used_bank_step));
         end
 
-        // The TDC dither alternates the code by half a TDC step of phase, and the loop holds
+        // The reference dither takes every level after the calibration, and the loop holds
         if (with_dither) begin
-            amplitude = (102400 + dut.measured_gain / 2) / dut.measured_gain;
             repeat (600) @(posedge clk_div);
-            alternations = 0;
+            level_counts = '{0, 0, 0, 0};
             worst = 0;
             held = 1'b1;
-            @(negedge clk_div) last_fine = fine;
-            repeat (200) begin
+            repeat (400) begin
                 @(negedge clk_div);
-                if (int'(fine) - last_fine >= 2 * amplitude - 8 || last_fine - int'(fine) >= 2 * amplitude - 8)
-                    alternations++;
-                if ($signed(word) > worst) worst = $signed(word);
-                if (-$signed(word) > worst) worst = -$signed(word);
+                #1.0 level_counts[dither_level]++;
+                if ($signed(word) - 10 > worst) worst = $signed(word) - 10;
+                if (10 - $signed(word) > worst) worst = 10 - $signed(word);
                 held &= locked;
-                last_fine = fine;
             end
-            check("TDC dither alternates the code and the loop holds", alternations >= 180 && held && worst <= 4,
-                  $sformatf("%0d of 200 cycles alternate by about %0d codes, worst word %0d, locked %0b",
-                            alternations, 2 * amplitude, worst, held));
+            check("reference dither takes every level after the calibration and the loop holds",
+                  level_counts[0] >= 60 && level_counts[1] >= 60 && level_counts[2] >= 60 && level_counts[3] >= 60
+                  && held && worst <= 4,
+                  $sformatf("levels %0d %0d %0d %0d of 400, worst word %0d from the lock offset, locked %0b",
+                            level_counts[0], level_counts[1], level_counts[2], level_counts[3], worst, held));
         end
         calibrate = 1'b0;
-        dither = 1'b0;
+        dither = 1'b1;
         gain_p_mant = 5'd26;
         gain_p_shift = 4'd4;
         gain_i_mant = 5'd18;
@@ -1155,6 +1357,8 @@ module smoke_bench;
         decimator_cases();
         recentre_cases();
         slew_cases();
+        lock_offset_cases();
+        reference_dither_cases();
         holdover_cases();
         coarse_cases();
         calibration_cases(7.0, 1'b0, 1'b1, 1'b0);

@@ -140,7 +140,9 @@ def test_preset_words_from_the_vector():
               "fll_mant": 16, "fll_shift": 5, "bank_half_step": 46}
     vector = sum(value << lsb(name) for name, value in values.items())
     words = power.preset_words(PORTS, vector)
-    assert words[0x00] == 0b11
+
+    # Check the reference dither at its reset value and calibrate held off
+    assert words[0x00] == 0b1011
     assert words[0x02] == (36 << 9) | 290
     assert words[0x05] == (5 << 8) | 16
     assert words[0x07] == 47
@@ -152,4 +154,4 @@ def test_preset_words_keep_the_fields_apart():
     vector = (1 << lsb("stored_bank")) | (1 << lsb("stored_fine"))
     words = power.preset_words(PORTS, vector)
     assert words[0x02] == (1 << 9) | 1
-    assert words[0x00] == 0
+    assert words[0x00] == 0b1000
