@@ -35,13 +35,15 @@ all: lint cosim synth test
 cosim: $(BUILD)/avert_cosim.so
 
 # vlnggen names its output after the first .v argument, so the wrapper is
-# linked in under that suffix.
-$(BUILD)/avert_cosim.so: $(SOURCES) $(LOGIC)/avert_cosim.sv $(LOGIC)/cosim_ports.txt $(LOGIC)/check_cosim_build.py
+# linked in under that suffix. The register file sees no sclk edge in a run
+# and resetb starts low, so --x-initial-edge is needed for its reset to load
+# the fields that the wrapper does not preset.
+$(BUILD)/avert_cosim.so: $(SOURCES) $(LOGIC)/avert_cosim.sv $(LOGIC)/cosim_ports.txt $(LOGIC)/check_cosim_build.py $(LOGIC)/Makefile
 	@echo "building $@"
 	@mkdir -p $(BUILD)
 	@rm -rf $(BUILD)/avert_cosim_obj_dir $@
 	@ln -sf $(LOGIC)/avert_cosim.sv $(BUILD)/avert_cosim.v
-	cd $(BUILD) && ngspice vlnggen -- --top-module avert_cosim --build-jobs 2 \
+	cd $(BUILD) && ngspice vlnggen -- --top-module avert_cosim --x-initial-edge --build-jobs 2 \
 		$(SOURCES) avert_cosim.v > cosim_build.log 2>&1
 	@test -f $@ || { tail -20 $(BUILD)/cosim_build.log; exit 1; }
 	$(PYTHON) $(LOGIC)/check_cosim_build.py $(BUILD)/avert_cosim_obj_dir $(LOGIC)/avert_cosim.sv $(LOGIC)/cosim_ports.txt

@@ -25,6 +25,10 @@ CONFIG = {
     "p_limit": 47,
     "bank_step_fine": 168,
     "bank_half_step": 46,
+
+    # Hold the converter at the lock offset of +10 codes, strobed by done
+    "therm": (1 << 10) - 1,
+    "sign": 1,
 }
 
 WAVES = {
@@ -33,6 +37,7 @@ WAVES = {
     "resetb": f"pwl(0 0 20n 0 20.1n {VDD})",
     "enable": f"dc {VDD}",
     "mod_bit": f"dc {VDD}",
+    "done": f"pulse(0 {VDD} 3n 50p 50p 1n {PERIOD:.4f}n)",
 }
 
 
@@ -73,15 +78,16 @@ def write_deck(ports, library, deck, stop_us, vcd=""):
             analog_out.append(f"o_{name}_{bit}")
 
     measures = []
-    checks = [(0.5, name) for name in ("mode", "bank", "fine", "bandgap_enable")]
+    checks = [(0.5, name) for name in ("mode", "bank", "fine", "bandgap_enable", "dither_level")]
     checks += [(stop_us - 0.05, name) for name in ("mode", "locked", "bank", "fine", "reading")]
     for time_us, name in checks:
         width = next(p[2] for p in outputs if p[1] == name)
         for bit in range(width):
             tag = f"{name}_{bit}_at_{int(time_us * 1000)}ns"
             measures.append(f"meas tran {tag} find v(o_{name}_{bit}) at={time_us}u")
-    for name in ("align", "reading_valid"):
+    for name in ("align", "reading_valid", "dither_level"):
         measures.append(f"meas tran {name}_max max v(o_{name}_0)")
+    measures.append("meas tran dither_level_1_max max v(o_dither_level_1)")
     measures.append(
         "meas tran drive_period trig v(o_bridge_drive_0) val=0.6 rise=2 targ v(o_bridge_drive_0) val=0.6 rise=3"
     )
@@ -156,20 +162,25 @@ def main():
         ("stored bank from the preset", word(values, "bank", 6, 500), 33),
         ("stored fine from the preset", word(values, "fine", 9, 500), 250),
         ("bandgap_enable follows enable", word(values, "bandgap_enable", 1, 500), 1),
+        ("no reference dither in Acquire", word(values, "dither_level", 2, 500), 0),
         ("bridge_drive period in ns", round(values["drive_period"] * 1e9, 1), round(16 * PERIOD, 1)),
         ("align raised on Pull-in", int(values["align_max"] > VDD / 2), 1),
         ("mode Lock at the end", word(values, "mode", 3, late), 4),
         ("locked at the end", word(values, "locked", 1, late), 1),
         ("bank held in Lock", word(values, "bank", 6, late), 33),
-        ("fine from mid-range after the bank search", word(values, "fine", 9, late), 256),
+        ("fine from mid-range, raised by the fixed word's dither mean of 3/8 code", word(values, "fine", 9, late),
+         range(256 + 12, 256 + 23)),
         ("reading_valid pulsed", int(values["reading_valid_max"] > VDD / 2), 1),
+        ("dither_level bit 0 raised in Lock", int(values["dither_level_max"] > VDD / 2), 1),
+        ("dither_level bit 1 raised in Lock", int(values["dither_level_1_max"] > VDD / 2), 1),
         ("reading of an all-ones bitstream", word(values, "reading", 16, late), 32768),
     ]
     failures = 0
     for label, got, expected in cases:
-        ok = got == expected
+        ok = got in expected if isinstance(expected, range) else got == expected
         failures += not ok
-        print(f"{'PASS' if ok else 'FAIL'} {label}: {got} (expected {expected})")
+        shown = f"{expected.start} to {expected.stop - 1}" if isinstance(expected, range) else expected
+        print(f"{'PASS' if ok else 'FAIL'} {label}: {got} (expected {shown})")
     print(f"{len(cases) - failures} passed, {failures} failed")
     return 1 if failures else 0
 

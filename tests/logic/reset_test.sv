@@ -9,7 +9,7 @@ module reset_test;
     localparam int  RESET_CYCLES     = 8;
     localparam int  RUN_CYCLES       = 400;
     localparam int  SETTLE_CYCLES    = 4;
-    localparam int  OUTPUT_BITS      = 52;
+    localparam int  OUTPUT_BITS      = 54;
 
     logic        clk_div;
     logic        ref_in;
@@ -40,6 +40,7 @@ module reset_test;
     logic        saturated;
     logic [15:0] reading;
     logic        reading_valid;
+    logic [1:0]  dither_level;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown;
@@ -48,7 +49,7 @@ module reset_test;
     avert_logic dut (.*);
 
     assign outputs = {miso, bank, fine, align, bridge_drive, phase0, phase1, mod_clk, bandgap_enable, mode,
-                      locked, word, saturated, reading, reading_valid};
+                      locked, word, saturated, reading, reading_valid, dither_level};
 
     // Clocks
     initial begin
