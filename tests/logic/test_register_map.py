@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 from model import registers  # noqa: E402
 
 SOURCE = ROOT / "logic" / "registers.sv"
+DOCUMENT = ROOT / "logic" / "registers.md"
+ROW = re.compile(r"^\| (0x[0-9A-Fa-f]+) \| `(\w+)` \| (\d+)(?::(\d+))? \| (\d+|-) \| (read/write|read) \| (.+) \|$")
 
 
 def written_fields(text):
@@ -87,3 +89,57 @@ def test_fields_do_not_overlap():
             assert used & field.mask == 0, field.name
             used |= field.mask
             assert field.lsb + field.width <= 16
+
+
+def document_errors(text):
+    """Differences between the register table of the user guide and the map."""
+    errors = []
+    listed = set()
+    for line in text.splitlines():
+        if not line.startswith("| 0x"):
+            continue
+        match = ROW.match(line)
+        if not match:
+            raise ValueError(f"unreadable register row: {line!r}")
+        address, name, msb, lsb, reset, access, meaning = match.groups()
+        low = int(lsb) if lsb else int(msb)
+        if name not in registers.BY_NAME:
+            errors.append(f"{name} is not in the map")
+            continue
+        listed.add(name)
+        field = registers.field(name)
+        if (int(address, 16), low, int(msb) - low + 1) != (field.address, field.lsb, field.width):
+            errors.append(f"{name} sits elsewhere in the map")
+        if (access == "read/write") != field.writable:
+            errors.append(f"{name} has another access in the map")
+        if field.writable and (reset == "-" or int(reset) != field.reset):
+            errors.append(f"{name} resets to {reset} in the table, {field.reset} in the map")
+        if meaning.replace("`", "") != field.meaning:
+            errors.append(f"{name} is described differently")
+    errors += [f"{field.name} is missing from the table" for field in registers.FIELDS if field.name not in listed]
+    return errors
+
+
+@pytest.fixture(scope="module")
+def document():
+    return DOCUMENT.read_text()
+
+
+def test_document_matches_the_map(document):
+    assert document_errors(document) == []
+
+
+def test_document_check_sees_a_changed_reset(document):
+    changed = document.replace("| `lock_offset` | 5:0 | 10 |", "| `lock_offset` | 5:0 | 12 |")
+    assert changed != document
+    assert any("lock_offset" in error for error in document_errors(changed))
+
+
+def test_document_check_sees_a_missing_row(document):
+    shorter = "\n".join(line for line in document.splitlines() if "`dither`" not in line)
+    assert any("dither is missing" in error for error in document_errors(shorter))
+
+
+def test_document_check_rejects_a_garbled_row(document):
+    with pytest.raises(ValueError):
+        document_errors(document + "\n| 0x0B | lock_window | 3:0 |\n")
