@@ -125,14 +125,14 @@ A status word that changes during a frame can be read torn, since its bits are s
 
 ### Register map
 
-Words 0x00 to 0x09 hold the configuration and read back what was written. Words 0x10 to 0x17 report the loop. Unlisted bits read as zero.
+Words 0x00 to 0x0A hold the configuration and read back what was written. Words 0x10 to 0x17 report the loop. Unlisted bits read as zero.
 
 | Address | Field | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
 | 0x00 | `start_locked` | 0 | 0 | read/write | enter Lock on the stored codes at enable, no restart (transistor runs) |
 | 0x00 | `stored_valid` | 1 | 0 | read/write | stored setpoint and codes are valid |
 | 0x00 | `calibrate` | 2 | 1 | read/write | run the gain calibration in Lock |
-| 0x00 | `dither` | 3 | 0 | read/write | TDC dither of half a TDC step at 75 MHz in Lock, once calibrated |
+| 0x00 | `dither` | 3 | 1 | read/write | drive `dither_level` with a pseudo-random level in Lock, which the decoder adds back in quarter codes |
 | 0x01 | `stored_setpoint` | 15:0 | 16384 | read/write | bridge setpoint, 32768 per unit bit mean |
 | 0x02 | `stored_fine` | 8:0 | 256 | read/write | fine code that goes with the setpoint |
 | 0x02 | `stored_bank` | 14:9 | 32 | read/write | bank code that goes with the setpoint |
@@ -147,6 +147,7 @@ Words 0x00 to 0x09 hold the configuration and read back what was written. Words 
 | 0x07 | `p_limit` | 7:0 | 24 | read/write | P limit in fine codes, 0.05 % of frequency, used until the calibration sets its own |
 | 0x08 | `bank_step_fine` | 8:0 | 168 | read/write | bank step in fine codes, used until the calibration sets its own |
 | 0x09 | `bank_half_step` | 15:0 | 46 | read/write | half a bank step in bridge reading units |
+| 0x0A | `lock_offset` | 5:0 | 10 | read/write | converter word at which the loop settles, two's complement codes, subtracted from every word |
 | 0x10 | `mode` | 2:0 | - | read | 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock, 5 Holdover |
 | 0x10 | `locked` | 3 | - | read | lock detector |
 | 0x10 | `cal_error` | 4 | - | read | measured gain outside 1446 to 23144, a quarter to four times the typical part's, written gains kept |
@@ -163,11 +164,19 @@ Words 0x00 to 0x09 hold the configuration and read back what was written. Words 
 | 0x16 | `used_p_limit` | 7:0 | - | read | P limit in fine codes in use |
 | 0x17 | `used_bank_step` | 8:0 | - | read | bank step in fine codes in use |
 
+### Reference dither and lock offset
+
+In Lock, with `dither` set, the output `dither_level[1:0]` carries a new pseudo-random level on every falling edge of `clk_div`. The level selects the load of the reference buffer ahead of the PFD, and level k delays the reference by about k quarters of a converter step, which lowers the word. The decoder adds k quarter codes back to the word of the comparison made at the next rising edge, so the filter and the lock detector work on a word with two fractional bits. A saturated word, or one forced by a PFD pulse still open at mid-cycle, gets no correction. Outside Lock, or with `dither` clear, the level is 0.
+
+The filter subtracts `lock_offset` from every word in every mode, in the proportional and the integral path, so the loop settles with the converter word at `lock_offset` rather than at zero. A positive offset puts `clk_div` later than the reference. The lock detector, the phase offset held after a restart from Holdover and its bleed all see the word less `lock_offset` and plus the dither level. Saturation and the range checks use the raw word.
+
+### Gains and learning
+
 Mode codes are 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock and 5 Holdover. The gains in use follow the written gains until the gain calibration succeeds, and keep them when it flags `cal_error`. A successful calibration sets the P and I gains, the P limit and the bank step from the measured gain alone, taking the typical TDC step of 5.9 ps for the last two. To keep a learned setpoint, read `learned_setpoint` and the learned codes while locked, then write them to words 0x01 and 0x02 and set `stored_valid` before the next enable.
 
 ### Co-simulation
 
-The d_cosim wrapper `avert_cosim` leaves the SPI pins idle and presets the fields listed in `cosim_ports.txt` from its input vector, as if the host had written them with `enable` low. It holds `calibrate` and `dither` off, and the Holdover FLL gain at its reset value. The power replay in `power.py` writes the same fields over SPI when `resetb` first rises.
+The d_cosim wrapper `avert_cosim` leaves the SPI pins idle and presets the fields listed in `cosim_ports.txt` from its input vector, as if the host had written them with `enable` low. It holds `calibrate` off. The reference dither, the lock offset and the Holdover FLL gain keep their reset values, and `dither_level` is an output of the wrapper. The power replay in `power.py` writes the same fields over SPI when `resetb` first rises.
 
 ## Getting started
 
