@@ -165,12 +165,44 @@ def supply_power(currents, volts):
     return total
 
 
-def tdc_bins(taps, bounds, stages=64):
-    """Widths of the converter's bins, from measured boundaries where both ends were measured
+def word_boundaries(conversions):
+    """{word k: (boundary, below, above)} from (width, signed word) conversions in any order
 
-    taps holds (stage, start time, stop time) rows; a stage's boundary is predicted at start minus stop.
-    bounds holds (stage, boundary) rows measured by sweeping the pulse width.
-    Returns (widths, measured flags).
+    Boundary k is the width at which the word steps from k - 1 to k, placed in the middle of the two
+    neighbouring widths that read below k and at or above it. A word that falls as the width rises fails.
+    """
+    rows = []
+    for row in conversions:
+        if len(row) != 2:
+            raise MeasureError(f"{row!r} is not a (width, word) pair")
+        width, word = float(row[0]), row[1]
+        if not math.isfinite(width) or not math.isfinite(float(word)) or word != int(word):
+            raise MeasureError(f"conversion {row!r} has no finite width and whole word")
+        rows.append((width, int(word)))
+    if len(rows) < 2:
+        raise MeasureError(f"{len(rows)} conversions, so no boundary")
+    rows.sort()
+    found = {}
+    for (width, word), (next_width, next_word) in zip(rows, rows[1:]):
+        if next_word < word:
+            raise MeasureError(f"word {word:+d} at {width * 1e12:.3f} ps but {next_word:+d} at {next_width * 1e12:.3f} ps")
+        if next_word > word and next_width == width:
+            raise MeasureError(f"words {word:+d} and {next_word:+d} at one width, {width * 1e12:.3f} ps")
+        for step in range(word + 1, next_word + 1):
+            found[step] = ((width + next_width) / 2, width, next_width)
+    if not found:
+        raise MeasureError("every conversion read one word, so no boundary")
+    return found
+
+
+def tdc_bins(taps, bounds, stages=64):
+    """{word: (width, measured)} of the converter's bins of words -(stages - 1) to stages - 1
+
+    taps holds (stage, start time, stop time) rows of one long positive conversion, and stage k's boundary
+    is predicted at start minus stop. Both signs use the same lines and samplers, so bin -w is predicted
+    as wide as bin +w. bounds holds (word, boundary) rows of one run of words that takes in both edges
+    of the zero bin; boundary k is the width at which the signed word steps from k - 1 to k. A bin is
+    measured when both its edges are, and the zero bin only ever is.
     """
     predicted = {}
     for stage, start, stop in taps:
@@ -182,20 +214,34 @@ def tdc_bins(taps, bounds, stages=64):
     if len(predicted) != stages:
         missing = sorted(set(range(stages)) - set(predicted))
         raise MeasureError(f"{len(missing)} stages have no tap row, first {missing[0]}")
+
     measured = {}
-    for stage, boundary in bounds:
-        if stage != int(stage) or int(stage) not in predicted:
-            raise MeasureError(f"boundary row for unknown stage {stage}")
-        measured[int(stage)] = boundary
-    widths, flags = [], []
-    for stage in range(stages - 1):
-        if stage in measured and stage + 1 in measured:
-            widths.append(measured[stage + 1] - measured[stage])
-            flags.append(True)
-        else:
-            widths.append(predicted[stage + 1] - predicted[stage])
-            flags.append(False)
-    if min(widths) <= 0:
-        worst = int(np.argmin(widths))
-        raise MeasureError(f"bin {worst} has no width ({widths[worst]:.3g} s), a missing code")
-    return widths, flags
+    for word, boundary in bounds:
+        if word != int(word) or not -stages < word <= stages:
+            raise MeasureError(f"boundary row for word {word} is outside {1 - stages}..{stages}")
+        if int(word) in measured:
+            raise MeasureError(f"word {int(word)} has two boundary rows")
+        if not math.isfinite(boundary):
+            raise MeasureError(f"boundary of word {int(word)} is not finite")
+        measured[int(word)] = boundary
+    if 0 not in measured or 1 not in measured:
+        raise MeasureError("both edges of the zero bin (boundaries 0 and +1) must be measured")
+    words = sorted(measured)
+    if words != list(range(words[0], words[-1] + 1)):
+        gap = next(word for word in range(words[0], words[-1] + 1) if word not in measured)
+        raise MeasureError(f"no boundary for word {gap:+d} inside the measured run")
+    for word in words[1:]:
+        if measured[word] < measured[word - 1]:
+            raise MeasureError(f"boundary {word:+d} lies below boundary {word - 1:+d}")
+
+    bins = {}
+    for word in range(1 - stages, stages):
+        if word in measured and word + 1 in measured:
+            bins[word] = (measured[word + 1] - measured[word], True)
+        elif word:
+            size = abs(word)
+            bins[word] = (predicted[size] - predicted[size - 1], False)
+    for word, (width, measured_bin) in bins.items():
+        if width <= 0 and not measured_bin:
+            raise MeasureError(f"bin {word:+d} has no width ({width:.3g} s), a missing code")
+    return bins

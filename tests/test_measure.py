@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, bin_widths, code_density, crossings, dco_coverage, frequency, period, tdc_bins,
-                     read_table, stays_within, supply_power, widest_bin)
+                     read_table, stays_within, supply_power, widest_bin, word_boundaries)
 
 
 def sine(hertz, cycles=20, points=64, phase=0.0):
@@ -185,7 +185,7 @@ def test_supply_power_sign_and_sum():
         supply_power({"vcc": float("nan")}, {"vcc": 2.5})
 
 
-# Converter bins from taps and boundaries
+# Converter bins from conversions, boundaries and taps
 
 def taps_for(steps):
     """Tap rows whose predicted boundaries rise by the given steps"""
@@ -197,39 +197,107 @@ def taps_for(steps):
     return rows
 
 
-def test_tdc_bins_from_taps_alone():
+# boundaries -2 to +4 of a converter with a 13 ps zero bin set off towards positive widths
+KNOWN = [(-2, -19e-12), (-1, -12e-12), (0, -4e-12), (1, 9e-12), (2, 16e-12), (3, 24e-12), (4, 31e-12)]
+
+
+def converter(width, bounds=KNOWN):
+    """Word of the known converter at a width inside its boundaries"""
+    return max(word for word, boundary in bounds if width >= boundary) if width >= bounds[0][1] else bounds[0][0] - 1
+
+
+def test_boundaries_of_a_known_converter_in_either_order():
+    widths = np.arange(-21.5e-12, 33e-12, 1e-12)
+    rows = [(width, converter(width)) for width in widths]
+    for order in (rows, list(reversed(rows))):
+        print(f"{len(order)} conversions 1 ps apart")
+        found = word_boundaries(order)
+        assert sorted(found) == [-2, -1, 0, 1, 2, 3, 4]
+        for word, boundary in KNOWN:
+            assert found[word][0] == pytest.approx(boundary, abs=0.5e-12)
+            assert found[word][1] < boundary <= found[word][2]
+
+
+def test_two_boundaries_in_one_bracket_share_it():
+    found = word_boundaries([(0.0, 0), (3e-12, 2), (6e-12, 3)])
+    assert found[1] == found[2] == (1.5e-12, 0.0, 3e-12)
+    assert found[3][0] == pytest.approx(4.5e-12)
+
+
+def test_boundaries_reject_falling_words_and_bad_rows():
+    print("word falls as the width rises")
+    with pytest.raises(MeasureError):
+        word_boundaries([(0.0, 0), (2e-12, 1), (4e-12, 0), (6e-12, 1)])
+    print("one conversion, one word, an empty list, a fractional word, a width that is not finite")
+    for rows in ([(0.0, 0)], [(0.0, 1), (5e-12, 1)], [], [(0.0, 0), (2e-12, 1.5)], [(float("nan"), 0), (2e-12, 1)]):
+        with pytest.raises(MeasureError):
+            word_boundaries(rows)
+    print("two words at one width")
+    with pytest.raises(MeasureError):
+        word_boundaries([(1e-12, 0), (1e-12, 1)])
+
+
+def test_zero_bin_and_unequal_bins_are_measured():
+    bins = tdc_bins(taps_for([7e-12] * 63), KNOWN)
+    print({word: round(width * 1e12, 3) for word, (width, measured) in bins.items() if measured})
+    assert bins[0] == (pytest.approx(13e-12), True)
+    assert bins[-1] == (pytest.approx(8e-12), True)
+    assert bins[1] == (pytest.approx(7e-12), True)
+    assert bins[2] == (pytest.approx(8e-12), True)
+    assert bins[-2] == (pytest.approx(7e-12), True)
+    assert bins[4] == (pytest.approx(7e-12), False)
+    assert bins[-3] == (pytest.approx(7e-12), False)
+    assert sum(measured for _, measured in bins.values()) == 6
+    assert len(bins) == 127
+
+
+def test_swapped_sign_moves_the_wide_bin():
+    mirrored = sorted((1 - word, -boundary) for word, boundary in KNOWN)
+    bins = tdc_bins(taps_for([7e-12] * 63), mirrored)
+    assert bins[0][0] == pytest.approx(13e-12)
+    assert bins[1][0] == pytest.approx(8e-12) and bins[-1][0] == pytest.approx(7e-12)
+    assert bins[-2][0] == pytest.approx(8e-12) and bins[2][0] == pytest.approx(7e-12)
+
+
+def test_widest_bin_is_found_in_either_order():
+    for wide, wider in ((10, 50), (50, 10)):
+        steps = [7e-12] * 63
+        steps[wide - 1] = 15e-12
+        steps[wider - 1] = 17e-12
+        bins = tdc_bins(taps_for(steps), KNOWN)
+        widest = max(bins, key=lambda word: bins[word][0])
+        print(f"bins {wide} (15 ps) and {wider} (17 ps): widest {widest:+d}")
+        assert abs(widest) == wider
+        assert bins[widest] == (pytest.approx(17e-12), False)
+        assert bins[-wide][0] == pytest.approx(15e-12)
+    for narrow, wide in ((-1, 1), (1, -1)):
+        bounds = dict(KNOWN)
+        bounds[narrow + (narrow > 0)] += 2e-12 if narrow > 0 else -2e-12
+        bins = tdc_bins(taps_for([7e-12] * 63), sorted(bounds.items()))
+        print(f"measured bin {narrow:+d} 2 ps wider")
+        assert bins[narrow][0] > bins[wide][0]
+
+
+def test_bins_reject_a_gap_falling_boundaries_and_missing_input():
+    taps = taps_for([7e-12] * 63)
+    print("a gap at word +2")
+    with pytest.raises(MeasureError):
+        tdc_bins(taps, [row for row in KNOWN if row[0] != 2])
+    print("boundaries +2 and +3 swapped")
+    swapped = dict(KNOWN)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    with pytest.raises(MeasureError):
+        tdc_bins(taps, sorted(swapped.items()))
+    print("no boundaries, no zero bin edge, a word twice, a word beyond the lines")
+    for bounds in ([], KNOWN[3:], KNOWN + [(2, 17e-12)], KNOWN + [(65, 1e-9)]):
+        with pytest.raises(MeasureError):
+            tdc_bins(taps, bounds)
+    print("a tap row missing, a stage twice, a predicted bin of no width")
+    with pytest.raises(MeasureError):
+        tdc_bins(taps[:-1], KNOWN)
+    with pytest.raises(MeasureError):
+        tdc_bins(taps + [(3, 0.0, 0.0)], KNOWN)
     steps = [7e-12] * 63
-    steps[20] = 9.5e-12
-    widths, measured = tdc_bins(taps_for(steps), [])
-    assert max(widths) == pytest.approx(9.5e-12)
-    assert int(np.argmax(widths)) == 20
-    assert not any(measured)
-
-
-def test_measured_boundaries_replace_the_prediction_in_either_order():
-    steps = [7e-12] * 63
-    steps[20] = 9.5e-12
-    bounds = [(20, 140e-12), (21, 152e-12)]
-    for rows in (bounds, list(reversed(bounds))):
-        widths, measured = tdc_bins(taps_for(steps), rows)
-        assert widths[20] == pytest.approx(12e-12)
-        assert measured[20] and not measured[19]
-        assert max(widths) == pytest.approx(12e-12)
-
-
-def test_one_measured_end_keeps_the_prediction():
-    widths, measured = tdc_bins(taps_for([7e-12] * 63), [(5, 0.0)])
-    assert widths[5] == pytest.approx(7e-12) and not measured[5]
-
-
-def test_tdc_bins_reject_gaps_and_missing_codes():
+    steps[30] = -1e-12
     with pytest.raises(MeasureError):
-        tdc_bins(taps_for([7e-12] * 63)[:-1], [])
-    steps = [7e-12] * 63
-    steps[3] = -1e-12
-    with pytest.raises(MeasureError):
-        tdc_bins(taps_for(steps), [])
-    with pytest.raises(MeasureError):
-        tdc_bins(taps_for([7e-12] * 63), [(70, 0.0)])
-    with pytest.raises(MeasureError):
-        tdc_bins(taps_for([7e-12] * 63) + [(3, 0.0, 0.0)], [])
+        tdc_bins(taps_for(steps), KNOWN)
