@@ -1,12 +1,17 @@
-Vernier TDC bins
-* A first conversion with the two edges together checks that done still comes where the sign
-* latch cannot decide. Nineteen conversions then sweep the width of the up pulse from 1 ps to 37 ps
-* in 2 ps steps, which places the boundaries near zero, where the converter's two input edges are
-* closest; a last conversion of 700 ps runs both lines to the end and gives the arrival times at
-* every stage, from which every other bin is predicted. The same lines measure both signs, but the
-* steering front end takes a different path for each; only positive widths are swept here.
-* Writes tdc_taps.txt (stage, start arrival, stop arrival) and tdc_bounds.txt (stage, measured
-* boundary); benches/tdc_post.py prints step_ps, the widest bin.
+Vernier TDC bins through zero
+* Conversions through zero in both signs place the boundaries of words -2 to +15 at the slow
+* corner: the zero bin, where the sign latch and the lines' first stages meet, and the bins that
+* Lock uses around word +10. A long conversion of 700 ps runs both lines to the end, and its arrival
+* times at every stage predict the bins beyond.
+* Sweep: a first pass 6 ps apart from -40 to +140 ps, then a second pass that splits each bracket
+* holding one of those boundaries in halves, or in thirds where it holds an edge of the zero bin, so
+* that a boundary is placed within 1.5 ps, and within 1 ps at the zero bin. Under mismatch the kit
+* buffers and the detector alone moved the width at the detector's outputs by -3.5 to +7.8 ps from
+* the source's (schematic sweeps of samples 2, 5 and 8 at slow, run while this deck was written), and
+* a single sweep at that resolution over that spread takes about 72 conversions against 54 here.
+* Writes tdc_conversions.txt (width at the detector's outputs, signed word) and tdc_taps.txt (stage,
+* start arrival, stop arrival); benches/tdc_post.py finds the boundaries and prints step_ps, the
+* widest bin, and zero_bin_ps.
 
 .include integration.spice
 .option klu
@@ -14,62 +19,91 @@ Vernier TDC bins
 * power
 Vdd vdd 0 {vdd}
 
-* reference and divided clock: a rising edge every 4.3 ns, the divided clock later by the swept
-* width, both through 6 um of poly resistor and a kit buffer, so the detector sees real edges.
-* At slow, nominal, done rose 3.69 to 3.71 ns after up, the front end was idle 3.6 ns after the
-* reference edge and the lines and samplers 5.03 to 5.06 ns after it, while the next conversion's
-* edges reach the lines 1.06 ns after its own reference edge. The slot keeps one conversion in the
-* lines at a time with 0.3 ns to spare. That covers the fallback stop edge of a conversion whose
-* latch cannot decide, 0.2 ns behind a steered one, and mismatch: in sample 2 at slow the lines
-* were idle 5.00 to 5.04 ns after the reference edge, with at least 0.33 ns to spare.
-* The long conversion's taps are the first crossings of each node after it starts, so it waits
-* 5.5 ns, until every node is idle.
+* delay of the divided clock after the reference in each slot: a first conversion from the operating
+* point, which is not read, the long conversion, then the first pass; the second pass sets them again
+.param
++ w1=0p w2=700p w3=-40p w4=-34p w5=-28p w6=-22p w7=-16p w8=-10p
++ w9=-4p w10=2p w11=8p w12=14p w13=20p w14=26p w15=32p w16=38p
++ w17=44p w18=50p w19=56p w20=62p w21=68p w22=74p w23=80p w24=86p
++ w25=92p w26=98p w27=104p w28=110p w29=116p w30=122p w31=128p w32=134p
++ w33=140p
+
+* reference and divided clock: a rising edge every 4.3 ns, both through 6 um of poly resistor and a
+* kit buffer, so the detector sees real edges. At slow, nominal, the lines and samplers were idle
+* 5.03 to 5.06 ns after the reference edge and the next conversion's edges reach the lines 1.06 ns
+* after its own, so the slot keeps one conversion in the lines at a time with 0.3 ns to spare. The
+* long conversion's taps are its first crossings from 0.3 ns after its reference edge, so the slot
+* before it is 5 ns and its own 5.5 ns, and every node is idle when they are read.
 Vref ref_source 0 pwl(
 + 0 0
 + 1.0000n 0 1.0500n {vdd} 3.5000n {vdd} 3.5500n 0
-+ 5.3000n 0 5.3500n {vdd} 7.8000n {vdd} 7.8500n 0
-+ 9.6000n 0 9.6500n {vdd} 12.1000n {vdd} 12.1500n 0
-+ 13.9000n 0 13.9500n {vdd} 16.4000n {vdd} 16.4500n 0
-+ 18.2000n 0 18.2500n {vdd} 20.7000n {vdd} 20.7500n 0
-+ 22.5000n 0 22.5500n {vdd} 25.0000n {vdd} 25.0500n 0
-+ 26.8000n 0 26.8500n {vdd} 29.3000n {vdd} 29.3500n 0
-+ 31.1000n 0 31.1500n {vdd} 33.6000n {vdd} 33.6500n 0
-+ 35.4000n 0 35.4500n {vdd} 37.9000n {vdd} 37.9500n 0
-+ 39.7000n 0 39.7500n {vdd} 42.2000n {vdd} 42.2500n 0
-+ 44.0000n 0 44.0500n {vdd} 46.5000n {vdd} 46.5500n 0
-+ 48.3000n 0 48.3500n {vdd} 50.8000n {vdd} 50.8500n 0
-+ 52.6000n 0 52.6500n {vdd} 55.1000n {vdd} 55.1500n 0
-+ 56.9000n 0 56.9500n {vdd} 59.4000n {vdd} 59.4500n 0
-+ 61.2000n 0 61.2500n {vdd} 63.7000n {vdd} 63.7500n 0
-+ 65.5000n 0 65.5500n {vdd} 68.0000n {vdd} 68.0500n 0
-+ 69.8000n 0 69.8500n {vdd} 72.3000n {vdd} 72.3500n 0
-+ 74.1000n 0 74.1500n {vdd} 76.6000n {vdd} 76.6500n 0
-+ 78.4000n 0 78.4500n {vdd} 80.9000n {vdd} 80.9500n 0
-+ 82.7000n 0 82.7500n {vdd} 85.2000n {vdd} 85.2500n 0
-+ 88.2000n 0 88.2500n {vdd} 90.7000n {vdd} 90.7500n 0)
++ 6.0000n 0 6.0500n {vdd} 8.5000n {vdd} 8.5500n 0
++ 11.5000n 0 11.5500n {vdd} 14.0000n {vdd} 14.0500n 0
++ 15.8000n 0 15.8500n {vdd} 18.3000n {vdd} 18.3500n 0
++ 20.1000n 0 20.1500n {vdd} 22.6000n {vdd} 22.6500n 0
++ 24.4000n 0 24.4500n {vdd} 26.9000n {vdd} 26.9500n 0
++ 28.7000n 0 28.7500n {vdd} 31.2000n {vdd} 31.2500n 0
++ 33.0000n 0 33.0500n {vdd} 35.5000n {vdd} 35.5500n 0
++ 37.3000n 0 37.3500n {vdd} 39.8000n {vdd} 39.8500n 0
++ 41.6000n 0 41.6500n {vdd} 44.1000n {vdd} 44.1500n 0
++ 45.9000n 0 45.9500n {vdd} 48.4000n {vdd} 48.4500n 0
++ 50.2000n 0 50.2500n {vdd} 52.7000n {vdd} 52.7500n 0
++ 54.5000n 0 54.5500n {vdd} 57.0000n {vdd} 57.0500n 0
++ 58.8000n 0 58.8500n {vdd} 61.3000n {vdd} 61.3500n 0
++ 63.1000n 0 63.1500n {vdd} 65.6000n {vdd} 65.6500n 0
++ 67.4000n 0 67.4500n {vdd} 69.9000n {vdd} 69.9500n 0
++ 71.7000n 0 71.7500n {vdd} 74.2000n {vdd} 74.2500n 0
++ 76.0000n 0 76.0500n {vdd} 78.5000n {vdd} 78.5500n 0
++ 80.3000n 0 80.3500n {vdd} 82.8000n {vdd} 82.8500n 0
++ 84.6000n 0 84.6500n {vdd} 87.1000n {vdd} 87.1500n 0
++ 88.9000n 0 88.9500n {vdd} 91.4000n {vdd} 91.4500n 0
++ 93.2000n 0 93.2500n {vdd} 95.7000n {vdd} 95.7500n 0
++ 97.5000n 0 97.5500n {vdd} 100.0000n {vdd} 100.0500n 0
++ 101.8000n 0 101.8500n {vdd} 104.3000n {vdd} 104.3500n 0
++ 106.1000n 0 106.1500n {vdd} 108.6000n {vdd} 108.6500n 0
++ 110.4000n 0 110.4500n {vdd} 112.9000n {vdd} 112.9500n 0
++ 114.7000n 0 114.7500n {vdd} 117.2000n {vdd} 117.2500n 0
++ 119.0000n 0 119.0500n {vdd} 121.5000n {vdd} 121.5500n 0
++ 123.3000n 0 123.3500n {vdd} 125.8000n {vdd} 125.8500n 0
++ 127.6000n 0 127.6500n {vdd} 130.1000n {vdd} 130.1500n 0
++ 131.9000n 0 131.9500n {vdd} 134.4000n {vdd} 134.4500n 0
++ 136.2000n 0 136.2500n {vdd} 138.7000n {vdd} 138.7500n 0
++ 140.5000n 0 140.5500n {vdd} 143.0000n {vdd} 143.0500n 0)
 Vdiv div_source 0 pwl(
 + 0 0
-+ 1.0000n 0 1.0500n {vdd} 3.5000n {vdd} 3.5500n 0
-+ 5.3010n 0 5.3510n {vdd} 7.8000n {vdd} 7.8500n 0
-+ 9.6030n 0 9.6530n {vdd} 12.1000n {vdd} 12.1500n 0
-+ 13.9050n 0 13.9550n {vdd} 16.4000n {vdd} 16.4500n 0
-+ 18.2070n 0 18.2570n {vdd} 20.7000n {vdd} 20.7500n 0
-+ 22.5090n 0 22.5590n {vdd} 25.0000n {vdd} 25.0500n 0
-+ 26.8110n 0 26.8610n {vdd} 29.3000n {vdd} 29.3500n 0
-+ 31.1130n 0 31.1630n {vdd} 33.6000n {vdd} 33.6500n 0
-+ 35.4150n 0 35.4650n {vdd} 37.9000n {vdd} 37.9500n 0
-+ 39.7170n 0 39.7670n {vdd} 42.2000n {vdd} 42.2500n 0
-+ 44.0190n 0 44.0690n {vdd} 46.5000n {vdd} 46.5500n 0
-+ 48.3210n 0 48.3710n {vdd} 50.8000n {vdd} 50.8500n 0
-+ 52.6230n 0 52.6730n {vdd} 55.1000n {vdd} 55.1500n 0
-+ 56.9250n 0 56.9750n {vdd} 59.4000n {vdd} 59.4500n 0
-+ 61.2270n 0 61.2770n {vdd} 63.7000n {vdd} 63.7500n 0
-+ 65.5290n 0 65.5790n {vdd} 68.0000n {vdd} 68.0500n 0
-+ 69.8310n 0 69.8810n {vdd} 72.3000n {vdd} 72.3500n 0
-+ 74.1330n 0 74.1830n {vdd} 76.6000n {vdd} 76.6500n 0
-+ 78.4350n 0 78.4850n {vdd} 80.9000n {vdd} 80.9500n 0
-+ 82.7370n 0 82.7870n {vdd} 85.2000n {vdd} 85.2500n 0
-+ 88.9000n 0 88.9500n {vdd} 90.7000n {vdd} 90.7500n 0)
++ {1.0000n+w1} 0 {1.0500n+w1} {vdd} 3.5000n {vdd} 3.5500n 0
++ {6.0000n+w2} 0 {6.0500n+w2} {vdd} 8.5000n {vdd} 8.5500n 0
++ {11.5000n+w3} 0 {11.5500n+w3} {vdd} 14.0000n {vdd} 14.0500n 0
++ {15.8000n+w4} 0 {15.8500n+w4} {vdd} 18.3000n {vdd} 18.3500n 0
++ {20.1000n+w5} 0 {20.1500n+w5} {vdd} 22.6000n {vdd} 22.6500n 0
++ {24.4000n+w6} 0 {24.4500n+w6} {vdd} 26.9000n {vdd} 26.9500n 0
++ {28.7000n+w7} 0 {28.7500n+w7} {vdd} 31.2000n {vdd} 31.2500n 0
++ {33.0000n+w8} 0 {33.0500n+w8} {vdd} 35.5000n {vdd} 35.5500n 0
++ {37.3000n+w9} 0 {37.3500n+w9} {vdd} 39.8000n {vdd} 39.8500n 0
++ {41.6000n+w10} 0 {41.6500n+w10} {vdd} 44.1000n {vdd} 44.1500n 0
++ {45.9000n+w11} 0 {45.9500n+w11} {vdd} 48.4000n {vdd} 48.4500n 0
++ {50.2000n+w12} 0 {50.2500n+w12} {vdd} 52.7000n {vdd} 52.7500n 0
++ {54.5000n+w13} 0 {54.5500n+w13} {vdd} 57.0000n {vdd} 57.0500n 0
++ {58.8000n+w14} 0 {58.8500n+w14} {vdd} 61.3000n {vdd} 61.3500n 0
++ {63.1000n+w15} 0 {63.1500n+w15} {vdd} 65.6000n {vdd} 65.6500n 0
++ {67.4000n+w16} 0 {67.4500n+w16} {vdd} 69.9000n {vdd} 69.9500n 0
++ {71.7000n+w17} 0 {71.7500n+w17} {vdd} 74.2000n {vdd} 74.2500n 0
++ {76.0000n+w18} 0 {76.0500n+w18} {vdd} 78.5000n {vdd} 78.5500n 0
++ {80.3000n+w19} 0 {80.3500n+w19} {vdd} 82.8000n {vdd} 82.8500n 0
++ {84.6000n+w20} 0 {84.6500n+w20} {vdd} 87.1000n {vdd} 87.1500n 0
++ {88.9000n+w21} 0 {88.9500n+w21} {vdd} 91.4000n {vdd} 91.4500n 0
++ {93.2000n+w22} 0 {93.2500n+w22} {vdd} 95.7000n {vdd} 95.7500n 0
++ {97.5000n+w23} 0 {97.5500n+w23} {vdd} 100.0000n {vdd} 100.0500n 0
++ {101.8000n+w24} 0 {101.8500n+w24} {vdd} 104.3000n {vdd} 104.3500n 0
++ {106.1000n+w25} 0 {106.1500n+w25} {vdd} 108.6000n {vdd} 108.6500n 0
++ {110.4000n+w26} 0 {110.4500n+w26} {vdd} 112.9000n {vdd} 112.9500n 0
++ {114.7000n+w27} 0 {114.7500n+w27} {vdd} 117.2000n {vdd} 117.2500n 0
++ {119.0000n+w28} 0 {119.0500n+w28} {vdd} 121.5000n {vdd} 121.5500n 0
++ {123.3000n+w29} 0 {123.3500n+w29} {vdd} 125.8000n {vdd} 125.8500n 0
++ {127.6000n+w30} 0 {127.6500n+w30} {vdd} 130.1000n {vdd} 130.1500n 0
++ {131.9000n+w31} 0 {131.9500n+w31} {vdd} 134.4000n {vdd} 134.4500n 0
++ {136.2000n+w32} 0 {136.2500n+w32} {vdd} 138.7000n {vdd} 138.7500n 0
++ {140.5000n+w33} 0 {140.5500n+w33} {vdd} 143.0000n {vdd} 143.0500n 0)
 Xref_series ref_source ref_series 0 rsil w=1u l=6u
 Xdiv_series div_source div_series 0 rsil w=1u l=6u
 Xref_drive ref ref_series vdd 0 sg13g2_buf_1
@@ -159,36 +193,38 @@ Xload_done done 0 cparasitic c=10f
 
 .control
 set num_threads=1
-tran 1p 94.2n 0 10p
-let half = v(vdd)[0] / 2
-let conversions = 20
 let stages = 64
-let widths = vector(conversions) * 0
-let counts = vector(conversions) * 0
-let i = 0
-let k = 0
+let half = 0
 let n = 0
+let k = 0
 let t = 0
+let tu = 0
+let td = 0
 let tdone = 0
 let w = 0
 let q = 0
 let c = 0
 
-* the swept conversions: width at the detector's outputs and the count of ones when done rises.
-* done is looked for only within 4.5 ns of the conversion's own up edge, before the next conversion's
-* done can come, so a conversion without done fails the run rather than shifting every later reading
-* by one conversion.
-while i < conversions
-  let n = i + 1
+* first pass. Each conversion gives the width at the detector's outputs and the signed count 100 ps
+* after done. done is looked for only within 4.5 ns of the conversion's first edge, so a conversion
+* without done fails the run rather than shifting every later reading by one conversion.
+tran 1p 145.1n 0 10p
+let coarse = vector(31) * 6e-12 - 40e-12
+let words = vector(31) * 0
+let half = v(vdd)[0] / 2
+echo > tdc_conversions.txt
+let n = 3
+let last = 31 + 2
+while n <= last
+  meas tran w trig v(up) val=$&half rise=$&n targ v(down) val=$&half rise=$&n
   meas tran tu when v(up)=$&half rise=$&n
   meas tran td when v(down)=$&half rise=$&n
-  let t = tu + 4.5e-9
-  let tdone = 0
-  meas tran tdone when v(done)=$&half rise=1 from=$&tu to=$&t
-  if tdone < tu
-    echo tdc: conversion $&n gave no done
+  let t = tu
+  if td < tu
+    let t = td
   end
-  let widths[i] = td - tu
+  let tdone = t + 4.5e-9
+  meas tran tdone when v(done)=$&half rise=1 from=$&t to=$&tdone
   let t = tdone + 100e-12
   let c = 0
   let k = 0
@@ -201,61 +237,127 @@ while i < conversions
   end
   meas tran q find v(sign) at=$&t
   if q < half
-    echo tdc: conversion $&n came out negative for a positive width
     let c = -c
   end
-  let counts[i] = c
-  let w = widths[i] * 1e12
-  echo tdc: width $&w ps count $&c
-  let i = i + 1
+  let words[n - 3] = c
+  echo $&w $&c >> tdc_conversions.txt
+  let w = w * 1e12
+  echo tdc: width $&w ps word $&c
+  let n = n + 1
 end
-
-* measured boundaries: where the count steps up between two neighbouring widths. A boundary below
-* the first width (the count there is already above zero) is not measured.
-echo > tdc_bounds.txt
-let i = 1
-let bins = 0
-while i < conversions
-  let c = counts[i - 1]
-  while c < counts[i]
-    let t = (widths[i - 1] + widths[i]) / 2
-    echo $&c $&t >> tdc_bounds.txt
-    let bins = bins + 1
-    let c = c + 1
-  end
-  let i = i + 1
-end
-echo bounds_measured = $&bins
 
 * the long conversion: arrival at each sampler's inputs (stage k reads start node k+3 and stop
-* node k+2: two lead stages, and the start line one node later)
-meas tran tu when v(up)=$&half rise=21
-meas tran td when v(down)=$&half rise=21
+* node k+2: two lead stages, and the start line one node later), from its reference edge
+meas tran tu when v(up)=$&half rise=2
+meas tran td when v(down)=$&half rise=2
 let w = (td - tu) * 1e12
 echo long_width_ps = $&w
 echo > tdc_taps.txt
-* times from the long conversion's reference edge, so that the digits that echo prints resolve
-* about 0.01 ps. meas keeps seven significant digits, so the long conversion must stay below
-* 100 ns; at 104 ns it gave taps in 0.1 ps steps.
 let k = 0
 while k < stages
   let n = k + 3
   let m = k + 2
-  meas tran ts when v(xdut.start$&n)=$&half cross=1 td=88.1n
-  meas tran tf when v(xdut.stop$&m)=$&half cross=1 td=88.1n
-  let ts = ts - 88.2e-9
-  let tf = tf - 88.2e-9
+  meas tran ts when v(xdut.start$&n)=$&half cross=1 td=6.3000n
+  meas tran tf when v(xdut.stop$&m)=$&half cross=1 td=6.3000n
+  let ts = ts - 6.0000e-9
+  let tf = tf - 6.0000e-9
   echo $&k $&ts $&tf >> tdc_taps.txt
   let k = k + 1
 end
-meas tran ts when v(xdut.start3)=$&half cross=1 td=88.1n
-meas tran tf when v(xdut.start66)=$&half cross=1 td=88.1n
+meas tran ts when v(xdut.start3)=$&half cross=1 td=6.3000n
+meas tran tf when v(xdut.start66)=$&half cross=1 td=6.3000n
 let t = (tf - ts) / 63 * 1e12
 echo start_stage_ps = $&t
 let t = td + 4.5e-9
 meas tran tdone when v(done)=$&half rise=1 from=$&td to=$&t
 let t = (tdone - td) * 1e9
 echo conversion_ns = $&t
+
+* second pass: split each bracket of the first pass that holds a boundary of words -2 to +15, in
+* thirds where it holds boundary 0 or +1 (the zero bin's edges), else in halves. A first pass that
+* reads more than 24 conversions' worth of brackets leaves the rest at 6 ps, which the post reports.
+let plan = vector(24) * 0
+let count = 0
+let i = 0
+while i < 31 - 1
+  let low = words[i] + 1
+  let high = words[i + 1]
+  let split = 0
+  if high >= low
+    if high >= -2
+      if low <= 15
+        let split = 2
+        if low <= 1
+          if high >= 0
+            let split = 3
+          end
+        end
+      end
+    end
+  end
+  let j = 1
+  while j < split
+    if count < 24
+      let plan[count] = coarse[i] + (coarse[i + 1] - coarse[i]) * j / split
+      let count = count + 1
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+echo second_pass_conversions = $&count
+if count > 0
+  alterparam w1 = 0
+  let j = 0
+  while j < count
+    let n = j + 2
+    let w = plan[j]
+    alterparam w$&n = $&w
+    let j = j + 1
+  end
+  let t = 11.5000e-9 + 4.3e-9 * (count - 2) + 4.6e-9
+  if count < 2
+    let t = 6.0000e-9 + 4.6e-9
+  end
+  set stop2 = "$&t"
+  set second = "$&count"
+  reset
+  tran 1p $stop2 0 10p
+  let half = v(vdd)[0] / 2
+  let count = $second
+  let stages = 64
+  let n = 2
+  let last = count + 1
+  while n <= last
+    meas tran w trig v(up) val=$&half rise=$&n targ v(down) val=$&half rise=$&n
+    meas tran tu when v(up)=$&half rise=$&n
+    meas tran td when v(down)=$&half rise=$&n
+    let t = tu
+    if td < tu
+      let t = td
+    end
+    let tdone = t + 4.5e-9
+    meas tran tdone when v(done)=$&half rise=1 from=$&t to=$&tdone
+    let t = tdone + 100e-12
+    let c = 0
+    let k = 0
+    while k < stages
+      meas tran q find v(therm$&k) at=$&t
+      if q > half
+        let c = c + 1
+      end
+      let k = k + 1
+    end
+    meas tran q find v(sign) at=$&t
+    if q < half
+      let c = -c
+    end
+    echo $&w $&c >> tdc_conversions.txt
+    let w = w * 1e12
+    echo tdc: width $&w ps word $&c
+    let n = n + 1
+  end
+end
 rusage all
 .endc
 .end
