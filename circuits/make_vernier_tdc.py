@@ -86,36 +86,49 @@ XMP1 y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMP2 y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends
 
-* Three-input NOR, the same cell in the start and the stop path; b and c are the time-out and
-* fallback inputs. 2.4 um PMOS in the stack of three end the pulse as fast as a NOR2's 1.6 um
-.subckt tdc_nor3 a b c y vdd gnd
-XMN1 y a gnd gnd sg13_lv_nmos w=0.8u l=0.13u
-XMN2 y b gnd gnd sg13_lv_nmos w=0.8u l=0.13u
-XMN3 y c gnd gnd sg13_lv_nmos w=0.8u l=0.13u
-XMP1 n1 c vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-XMP2 n2 b n1 vdd sg13_lv_pmos w=2.4u l=0.13u
-XMP3 y a n2 vdd sg13_lv_pmos w=2.4u l=0.13u
+* NAND of the fallback stop edge
+.subckt tdc_nand2_fallback a b y vdd gnd
+XMN1 y a n1 gnd sg13_lv_nmos w=0.5u l=0.13u
+XMN2 n1 b gnd gnd sg13_lv_nmos w=1u l=0.13u
+XMP1 y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMP2 y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* gate capacitor on the stack node, which both inputs falling together at the detector's reset
+* kicked 0.3 V below ground at fast
+XMC vdd n1 vdd vdd sg13_lv_pmos w=1u l=0.5u
 .ends
 
-* Two-input NOR of the time-out and the sign clock
+* Three-input NOR, the same cell in the start and the stop path; b and c are the time-out and
+* fallback inputs. A delay difference between the start and the stop cell widens the zero bin by
+* twice as much, so their devices are twice the first design's width
+.subckt tdc_nor3 a b c y vdd gnd
+XMN1 y a gnd gnd sg13_lv_nmos w=1.6u l=0.13u
+XMN2 y b gnd gnd sg13_lv_nmos w=1.6u l=0.13u
+XMN3 y c gnd gnd sg13_lv_nmos w=1.6u l=0.13u
+XMP1 n1 c vdd vdd sg13_lv_pmos w=4.8u l=0.13u
+XMP2 n2 b n1 vdd sg13_lv_pmos w=4.8u l=0.13u
+XMP3 y a n2 vdd sg13_lv_pmos w=4.8u l=0.13u
+.ends
+
+* Two-input NOR of the time-out and the sign clock; the outer PMOS is the narrower one, so that a
+* rising b cannot kick the stack node far above vdd while a is high
 .subckt tdc_nor2 a b y vdd gnd
 XMN1 y a gnd gnd sg13_lv_nmos w=0.8u l=0.13u
 XMN2 y b gnd gnd sg13_lv_nmos w=0.8u l=0.13u
-XMP1 n1 b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMP1 n1 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMP2 y a n1 vdd sg13_lv_pmos w=1.6u l=0.13u
 .ends
 
 * AND-OR-invert, y = !(a1 & s1 | a2 & s2); the data inputs a1 and a2 sit next to the output in
 * their stacks, the selects below them, so a selected data edge sees the same path in either stack
 .subckt tdc_aoi22 a1 s1 a2 s2 y vdd gnd
-XMN1 y a1 n1 gnd sg13_lv_nmos w=1u l=0.13u
-XMN2 n1 s1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMN3 y a2 n2 gnd sg13_lv_nmos w=1u l=0.13u
-XMN4 n2 s2 gnd gnd sg13_lv_nmos w=1u l=0.13u
-XMP1 p1 a1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMP2 p1 s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMP3 y a2 p1 vdd sg13_lv_pmos w=1u l=0.13u
-XMP4 y s2 p1 vdd sg13_lv_pmos w=1u l=0.13u
+XMN1 y a1 n1 gnd sg13_lv_nmos w=2u l=0.13u
+XMN2 n1 s1 gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMN3 y a2 n2 gnd sg13_lv_nmos w=2u l=0.13u
+XMN4 n2 s2 gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMP1 p1 a1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMP2 p1 s1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMP3 y a2 p1 vdd sg13_lv_pmos w=2u l=0.13u
+XMP4 y s2 p1 vdd sg13_lv_pmos w=2u l=0.13u
 .ends
 
 * Slow inverter for the time-out chain: long channels, 0.15 um wide, about 200 ps a stage at tt
@@ -137,11 +150,12 @@ def main():
     ports = " ".join(f"therm{bit}" for bit in reversed(range(stages)))
     lines = [CELLS, f".subckt vernier_tdc up down {ports} sign done vdd gnd",
              "+ start_wn=1.8u start_wp=4.4u start_l=0.155u stop_wn=2.4u stop_wp=3.9u stop_l=0.13u",
-             "+ trim_wn=0.22u trim_wp=0.35u trim_l=0.2u drive_wn=1.25u drive_wp=2u start_drive_wn=1.25u start_drive_wp=2u",
+             "+ trim_wn=0.44u trim_wp=0.7u trim_l=0.33u drive_wn=1.25u drive_wp=2u start_drive_wn=1.25u start_drive_wp=2u",
              "* start_l: the longer channel makes the start stage one step slower than the stop stage",
              "* start_wn, stop_wn: NMOS of 0.28 and 0.31 um2 keep the Vt spread near 7 mV, so a bin spreads about 1 ps",
              "* start_wp: equalises the rising and falling steps; stop_wp: the stop line's rising edge as fast as its falling",
-             "* start_drive: the same inverter as the stop path's first driver; trim_l: puts the first boundary at half a step at slow",
+             "* start_drive: the same inverter as the stop path's first driver",
+             "* trim: four times the first design's area at about its delay, for less mismatch; trim_l sets the zero bin's edges at slow",
              ""]
     lines += [
         "* Inputs: equal inverters, so up and down see the same load",
@@ -151,30 +165,32 @@ def main():
         "* Sign: mutual exclusion of up and down; sign_n falls when up came first, sign_m when down did",
         "Xsign_a up sign_m sign_n vdd gnd tdc_nand2",
         "Xsign_b down sign_n sign_m vdd gnd tdc_nand2",
-        "Xup_won sign_n up_won vdd gnd tdc_inv wn=0.5u wp=0.8u",
-        "Xdown_won sign_m down_won vdd gnd tdc_inv wn=0.5u wp=0.8u",
+        "Xup_won sign_n up_won vdd gnd tdc_inv wn=1u wp=1.6u",
+        "Xdown_won sign_m down_won vdd gnd tdc_inv wn=1u wp=1.6u",
         "",
-        "* Both inputs delayed by seven inverters (about 170 ps at tt), longer than the latch takes to",
-        "* decide for widths down to about a picosecond, so that the steering below is set before",
-        "* either edge reaches it",
+        "* Both inputs delayed by seven inverters, longer than the latch takes to decide for widths down",
+        "* to about a picosecond, so that the steering below is set before either edge reaches it. A",
+        "* difference between the two chains moves the zero bin along the width axis, so their devices",
+        "* have three times the first design's area. up_won and down_won drive the larger selects.",
     ]
     for name in ("up", "down"):
-        lines += chain(f"{name}_b", f"{name}_d", f"{name}_d", 7, "tdc_inv wn=0.5u wp=0.8u")
+        lines += chain(f"{name}_b", f"{name}_d", f"{name}_d", 7, "tdc_inv wn=1.5u wp=2.4u")
     lines += [
         "",
         "* Steering: the edge that came first goes to the start line and the other to the stop line,",
         "* each through its own AND-OR-invert input, so neither line's edge depends on the other input",
-        "* (a NAND and a NOR of up and down, tried first, compress widths under about 20 ps)",
+        "* (a NAND and a NOR of up and down, tried first, compress widths under about 20 ps). The AOI",
+        "* and the inverters after it are larger than in the first design for the same reason as the NOR.",
         "Xsteer_start up_d up_won down_d down_won first_b vdd gnd tdc_aoi22",
         "Xsteer_stop down_d up_won up_d down_won second_b vdd gnd tdc_aoi22",
-        "Xfirst first_b first vdd gnd tdc_inv wn=0.5u wp=0.8u",
-        "Xsecond second_b second vdd gnd tdc_inv wn=0.5u wp=0.8u",
+        "Xfirst first_b first vdd gnd tdc_inv wn=1.5u wp=2.4u",
+        "Xsecond second_b second vdd gnd tdc_inv wn=1.5u wp=2.4u",
         "",
         "* Fallback stop edge: both delayed inputs high, five inverters after the steered stop edge.",
         "* Within a picosecond of zero width the latch at slow can stay near mid-supply until the",
         "* detector resets, and then neither edge is steered. This edge still launches the stop line,",
         "* so done rises and the word is zero; it never leads a steered stop edge.",
-        "Xboth up_d down_d both_n vdd gnd tdc_nand2",
+        "Xboth up_d down_d both_n vdd gnd tdc_nand2_fallback",
     ]
     lines += chain("both_n", "both_d", "both", 5, "tdc_inv wn=0.3u wp=0.5u")
     lines += [
