@@ -398,3 +398,54 @@ def clear_release(setting, name, offsets_s):
     ]
     cells = ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_dfrbp_1"]
     return "\n".join(lines) + "\n" + kit_cells(setting, cells), f"{name}.raw"
+
+
+# Reference dither
+
+def dither(setting, name, order, edges, period_s=3.5e-9):
+    """The reference dither cell into the PFD's ref input and its wire, as in the reference_dither bench
+
+    The reference and the divided clock, 60 ps later, rise every period through 6 um of poly and a kit
+    buffer. The levels follow order, edges reference edges each, and the bits change half a period before
+    a level's first edge, as the logic's falling-edge flop changes them, through kit buffers.
+    """
+    rise = 50e-12
+    first = 1e-9
+    count = len(order) * edges
+    bits = []
+    for bit in range(2):
+        level = (order[0] >> bit) & 1
+        points = [f"0 {{vdd*{level}}}"]
+        for slot, value in enumerate(order[1:], 1):
+            new = (value >> bit) & 1
+            if new != level:
+                change = first + slot * edges * period_s - period_s / 2
+                points.append(f"{change:.6e} {{vdd*{level}}} {change + rise:.6e} {{vdd*{new}}}")
+                level = new
+        bits.append("pwl(" + " ".join(points) + ")")
+    stop = first + count * period_s
+    lines = [
+        ".option klu", "Vdd vdd 0 {vdd}",
+        f"Vref ref_source 0 pulse(0 {{vdd}} {first:.6e} {rise:.0e} {rise:.0e} {period_s / 2 - rise:.6e} {period_s:.6e})",
+        f"Vdiv div_source 0 pulse(0 {{vdd}} {first + 60e-12:.6e} {rise:.0e} {rise:.0e} {period_s / 2 - rise:.6e} "
+        f"{period_s:.6e})",
+        "Xref_series ref_source ref_series 0 rsil w=1u l=6u",
+        "Xdiv_series div_source div_series 0 rsil w=1u l=6u",
+        "Xref_drive ref_in ref_series vdd 0 sg13g2_buf_1",
+        "Xdiv_drive div div_series vdd 0 sg13g2_buf_1",
+        f"Vdither0 dither0_source 0 {bits[0]}",
+        f"Vdither1 dither1_source 0 {bits[1]}",
+        "Xdither0_drive dither0 dither0_source vdd 0 sg13g2_buf_1",
+        "Xdither1_drive dither1 dither1_source vdd 0 sg13g2_buf_1",
+        "Xdither ref_in dither1 dither0 ref vdd 0 reference_dither",
+        "Xref_wire ref 0 cparasitic c=5f",
+        "Xpfd ref div 0 up down vdd 0 pfd",
+        "Xup_load up_sense up vdd 0 sg13g2_inv_2",
+        "Xdown_load down_sense down vdd 0 sg13g2_inv_2",
+        "Xup_wire up 0 cparasitic c=5f",
+        "Xdown_wire down 0 cparasitic c=5f",
+        ".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop:.6e} 0 5p",
+        f"write {name}.raw v(ref_in) v(ref) v(dither0) v(dither1)", "rusage all", ".endc",
+    ]
+    cells = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_dfrbp_1", "sg13g2_a21oi_1"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, cells), f"{name}.raw"
