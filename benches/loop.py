@@ -10,16 +10,16 @@ import numpy as np
 # the loop model is a package at the project root
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from loop_decks import CONFIGURATION, DIVIDE, TARGET_HZ
+from loop_decks import CONFIGURATION, DIVIDE, LOCK_OFFSET, TARGET_HZ
 from loop_measures import step_error_pct
-from loop_runs import (bias_start, closest, fit, fll_run, logic_power, presets, reference_delay, settling_run,
-                       ten_cycle_run, whole_run)
+from loop_runs import (bias_start, closest, fit, fll_run, lock_point, logic_power, presets, reference_delay,
+                       settling_run, ten_cycle_run, whole_run)
 from measure import MeasureError, stays_within
 from spice import Failure, Setting, say
 
 LOCK_CODES = 4
 LOCK_CYCLES = 64
-# Phase step at the detector's inputs, the reference ahead of clk_div
+# Phase step at the detector's inputs from the lock point, the reference ahead of clk_div
 STEP_S = 100e-12
 
 # Length of the settling run, 104 reference cycles: the step settles within about 40 cycles at slow, and
@@ -42,6 +42,10 @@ def cpu_times(setting):
             say(f"CPU {name}: {cpu:.1f} s for {points} points, {cpu / points * 1e3:.3f} ms per point")
 
 
+def from_lock(words):
+    return [word - LOCK_OFFSET for word in words]
+
+
 def plot(settling, path, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -52,13 +56,13 @@ def plot(settling, path, corner):
     axes[0].set_ylabel("clk_div - ref (ps)")
     axes[0].grid(True)
     axes[1].step(settling["time"] * 1e6, settling["words"], where="post")
-    axes[1].axhspan(-LOCK_CODES, LOCK_CODES, color="green", alpha=0.15)
+    axes[1].axhspan(LOCK_OFFSET - LOCK_CODES, LOCK_OFFSET + LOCK_CODES, color="green", alpha=0.15)
     axes[1].set_ylabel("TDC word (codes)")
     axes[1].set_xlabel("time (us)")
     axes[1].grid(True)
-    step_ps = settling["error_s"][0] * 1e12
-    figure.suptitle(f"Settling run at {corner}: reference edge {step_ps:.0f} ps early; behavioural DCO and dividers,\n"
-                    "transistor PFD and TDC, logic under d_cosim", fontsize=10)
+    step_ps = (settling["error_s"][0] - settling["lock_s"]) * 1e12
+    figure.suptitle(f"Settling run at {corner}: reference edge {step_ps:.0f} ps early from lock; behavioural DCO and "
+                    "dividers,\ntransistor dither cell, PFD and TDC, logic under d_cosim", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -70,6 +74,7 @@ def run_model(setting):
 
     say("model: fitting the blocks")
     params = model_fits.measure(setting)
+    dither_delays(setting, params)
     say("model: evaluating the loop")
     figures = model.evaluate(params, setting.folder)
     if not figures:
@@ -86,22 +91,33 @@ def run_model(setting):
     return params
 
 
+def dither_delays(setting, params):
+    """The reference dither cell's four delays at this corner, where the block fits left them out"""
+    import dither_fit
+
+    if not getattr(params, "dither_delays_s", ()):
+        params.dither_delays_s = dither_fit.dither_run(setting)
+        say("dither delays (ps) " + " ".join(f"{delay * 1e12:.2f}" for delay in params.dither_delays_s))
+
+
 def model_fits(setting):
     import model_fits
 
     # skip the DCO's phase noise, start-up and divider restart, which only the model bench's cases need
     say("agreement: fitting the blocks")
-    return model_fits.measure(setting, phase_noise_at_tt=False, start_up=False, restart=False)
+    params = model_fits.measure(setting, phase_noise_at_tt=False, start_up=False, restart=False)
+    dither_delays(setting, params)
+    return params
 
 
 def agreement(params, setting, settling):
     """The model's phase error per cycle after the step against the settling run's, on this corner's fits"""
     import model
 
-    # The model takes the step that the run's PFD saw, its first phase error, since the two kit buffers of
-    # the clock and reference paths do not delay their edges equally
+    # The model takes the step that the run's PFD saw from the lock point, its first phase error less the lock
+    # point, since the two kit buffers of the clock and reference paths do not delay their edges equally
     cycles = len(settling["error_s"])
-    step = float(settling["error_s"][0])
+    step = float(settling["error_s"][0] - settling["lock_s"])
     predicted = np.asarray(model.phase_step(params, setting.folder, step_s=step, cycles=cycles,
                                             registers=PHASE_STEP_REGISTERS), dtype=float)
     say(f"model phase errors (ps) {np.round(predicted * 1e12, 1).tolist()}")
@@ -111,29 +127,32 @@ def agreement(params, setting, settling):
 def report_settling(setting, settling):
     say(f"settling words {settling['words']}")
     say(f"settling phase errors (ps) {np.round(settling['error_s'] * 1e12, 1).tolist()}")
-    settled = stays_within(settling["words"], LOCK_CODES, LOCK_CYCLES)
+    settled = stays_within(from_lock(settling["words"]), LOCK_CODES, LOCK_CYCLES)
     report("settling_cycles", len(settling["words"]))
+    report("settling_lock_point_ps", settling["lock_s"] * 1e12, "ps")
     report("settling_first_error_ps", settling["error_s"][0] * 1e12, "ps")
     report("settling_last_error_ps", settling["error_s"][-1] * 1e12, "ps")
-    report("settling_worst_word_late", max(abs(word) for word in settling["words"][-LOCK_CYCLES:]), "codes")
+    report("settling_worst_word_late", max(abs(word) for word in from_lock(settling["words"][-LOCK_CYCLES:])), "codes")
     report("settling_locked", int(settled))
     plot(settling, setting.folder / "lock_transient.png", setting.corner)
     return settled
 
 
 def report_ten_cycles(ten, chip_fine):
-    say(f"ten-cycle counts {ten['counts']}, words {ten['words']}, fine codes {ten['fines']}")
+    say(f"ten-cycle counts {ten['counts']}, words {ten['words']}, dither levels {ten['levels']}, "
+        f"fine codes {ten['fines']}")
     counted = int(len(ten["counts"]) >= 10 and all(count == DIVIDE for count in ten["counts"]))
     moved = ten["fines"][-1] - chip_fine
     # The first words after reset are zero while the logic's capture pipeline fills; every word after
-    # that must show the late clock (positive), and the fine code must have risen
+    # that must show the clock later than at lock (above the lock offset), and the fine code must have risen
     converted = [word for word in ten["words"] if word != 0]
-    sign_right = int(bool(converted) and all(word > 0 for word in converted) and moved > 0)
+    sign_right = int(bool(converted) and all(word > LOCK_OFFSET for word in converted) and moved > 0)
     report("ten_cycle_count_ok", counted)
     if ten["step_s"] is None:
         say(f"ten-cycle step: no figure, {ten['step_error']}")
     else:
         report("ten_cycle_step_ps", ten["step_s"] * 1e12, "ps")
+        report("ten_cycle_first_level", ten["first_level"])
     report("ten_cycle_first_word", converted[0] if converted else 0, "codes")
     report("ten_cycle_fine_move", moved, "codes")
     report("ten_cycle_sign_ok", sign_right)
@@ -141,14 +160,21 @@ def report_ten_cycles(ten, chip_fine):
 
 
 def aim_delay(job):
-    """The reference path's delay, or none where its run failed, so that the transistor runs still go on"""
+    """The reference path's delays, or none where its run failed, so that the transistor runs still go on"""
     try:
         delay = job.result()
     except (Failure, MeasureError) as error:
         say(f"reference path: no delay ({error}); the reference is aimed from its source's edge")
-        return 0.0
-    report("reference_delay_ps", delay * 1e12, "ps")
+        return {"ref_s": 0.0, "detector_s": 0.0, "cell_s": 0.0}
+    report("reference_delay_ps", delay["ref_s"] * 1e12, "ps")
+    report("dither_cell_delay_ps", delay["cell_s"] * 1e12, "ps")
     return delay
+
+
+def report_lock(lock):
+    report("lock_point_ps", lock["lock_s"] * 1e12, "ps")
+    report("converter_step_ps", lock["step_s"] * 1e12, "ps")
+    return lock
 
 
 def report_presets(bank, chip_fine, free_hz, gain):
@@ -183,41 +209,47 @@ def main():
         if arguments.whole:
             table, banks = fit(setting)
             bank, fine = closest(table, TARGET_HZ, banks)
-            with ThreadPoolExecutor(1) as pool:
+            with ThreadPoolExecutor(2) as pool:
                 delay_job = pool.submit(reference_delay, setting)
+                lock_job = pool.submit(lock_point, setting)
                 bias = bias_start(setting)
                 chip_fine, free_hz, gain, clock_edge = presets(setting, bank, fine, bias)
                 delay = aim_delay(delay_job)
+                lock = report_lock(lock_job.result())
             report_presets(bank, chip_fine, free_hz, gain)
-            whole = whole_run(setting, bank, chip_fine, bias, clock_edge, delay, STEP_S, 1.5e-6)
+            whole = whole_run(setting, bank, chip_fine, bias, clock_edge, delay["detector_s"], lock, STEP_S, 1.5e-6)
             say(f"whole-loop words {whole['words']}")
-            report("locked", stays_within(whole["words"], LOCK_CODES, LOCK_CYCLES))
+            report("locked", stays_within(from_lock(whole["words"]), LOCK_CODES, LOCK_CYCLES))
             cpu_times(setting)
             return 0
 
         with ThreadPoolExecutor(3) as pool:
+            # time the reference path and find the lock point beside the DCO fit, since the settling run
+            # is aimed by both
+            delay_job = pool.submit(reference_delay, setting)
+            lock_job = pool.submit(lock_point, setting)
+
             # fit the DCO on the dco bench's hookup
             table, banks = fit(setting)
             bank, fine = closest(table, TARGET_HZ, banks)
             say(f"fitted preset bank {bank} fine {fine}")
+            delay = aim_delay(delay_job)
+            lock = report_lock(lock_job.result())
 
             # start the settling run, the longest, beside the chip runs
-            settling_job = pool.submit(settling_run, setting, table, bank, fine, STEP_S, SETTLING_S)
+            settling_job = pool.submit(settling_run, setting, table, bank, fine, STEP_S, SETTLING_S, lock, delay)
 
-            # preset from free-running runs of the chip deck, with the bias settled, and time the
-            # reference path beside them
-            delay_job = pool.submit(reference_delay, setting)
+            # preset from free-running runs of the chip deck, with the bias settled
             bias = bias_start(setting)
             chip_fine, free_hz, gain, clock_edge = presets(setting, bank, fine, bias)
             report_presets(bank, chip_fine, free_hz, gain)
-            delay = aim_delay(delay_job)
 
             # Start the model's block fits only now. The agreement needs them after the settling run, and
             # beside the free-running runs they would slow the presets that the ten-cycle run waits for
             fits_job = pool.submit(model_fits, setting)
 
             # run ten reference cycles on transistors alone
-            ten = ten_cycle_run(setting, bank, chip_fine, bias, clock_edge, delay, STEP_S)
+            ten = ten_cycle_run(setting, bank, chip_fine, bias, clock_edge, delay["detector_s"], lock, STEP_S)
             settling = settling_job.result()
 
         # judge lock

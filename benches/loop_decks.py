@@ -20,6 +20,9 @@ CONFIGURATION = {
     "fll_mant": 16, "fll_shift": 5, "p_limit": 47, "bank_step_fine": 168, "bank_half_step": 46,
 }
 
+# lock_offset's reset value, which the wrapper keeps: Lock settles with the converter word here
+LOCK_OFFSET = 10
+
 # Logic output delay, clock to pin, from the kit's typical flop and an output buffer
 LOGIC_DELAY_S = 300e-12
 CLOCK_PATH_EXCESS_S = 35e-12
@@ -28,7 +31,9 @@ THERM = [f"therm{bit}" for bit in range(64)]
 CONVERTER_INPUTS = {"clk_div_0": "clk_div", "ref_in_0": "ref", "resetb_0": "resetb", "sign_0": "sign", "done_0": "done",
                     "up_0": "up", "down_0": "down", **{f"therm_{bit}": f"therm{bit}" for bit in range(64)}}
 CODE_OUTPUTS = {**{f"bank_{bit}": f"bank{bit}" for bit in range(6)}, **{f"fine_{bit}": f"fine{bit}" for bit in range(9)}}
-IP_INSTANCES = ("xbandgap", "xcoil", "xdco", "xdivider", "xconverter", "xtspc", "xpfd", "xtdc", "xbuffer", "xbridge", "xmodulator")
+DITHER_OUTPUTS = {f"dither_level_{bit}": f"dither{bit}" for bit in range(2)}
+IP_INSTANCES = ("xbandgap", "xcoil", "xdco", "xdivider", "xconverter", "xtspc", "xdither", "xpfd", "xtdc", "xbuffer",
+                "xbridge", "xmodulator")
 
 
 def bits_of(value, width):
@@ -90,13 +95,16 @@ def reset_release():
 
 
 def converter(supply="vdd"):
-    """PFD and TDC, with the wire load of each converter output into the logic
+    """Reference dither, PFD and TDC, with the wire load of each converter output into the logic
 
-    The TDC's samplers hold their decisions on dynamic nodes, which have no operating point with the
-    supply at zero, so the TDC is on vdd from the start even where the PFD powers up from its own ramp.
-    The logic's align clears the PFD across the divider restart.
+    The reference reaches the PFD through the dither cell, whose bits the logic drives, while the divider
+    and the logic take it before the cell. The TDC's samplers hold their decisions on dynamic nodes, which
+    have no operating point with the supply at zero, so the TDC is on vdd from the start even where the PFD
+    powers up from its own ramp. The logic's align clears the PFD across the divider restart.
     """
-    lines = ["* phase detector and converter", f"Xpfd ref clk_div align up down {supply} 0 pfd",
+    lines = ["* reference dither", f"Xdither ref dither1 dither0 ref_pfd {supply} 0 reference_dither",
+             "Xwire_ref_pfd ref_pfd 0 cparasitic c=5f",
+             "* phase detector and converter", f"Xpfd ref_pfd clk_div align up down {supply} 0 pfd",
              "Xtdc up down " + " ".join(reversed(THERM)) + " sign done vdd 0 vernier_tdc"]
     lines += [f"Xwire_{name} {name} 0 cparasitic c=5f" for name in THERM + ["sign", "done"]]
     return lines
@@ -187,9 +195,11 @@ def clock_library(setting, table, first_edge_s, preset_hz, run):
     # vlnggen names its library after the first .v file
     shutil.copy(ROOT / "benches/loop_cosim.sv", folder / "loop_cosim.v")
     sources = sorted(str(path) for path in (ROOT / "logic").glob("*.sv"))
+    # The register file sees no sclk edge in a run and resetb starts low, so --x-initial-edge is needed for
+    # its reset to load the fields that the wrapper does not preset, as in the logic's own build
     say(f"building the logic with the behavioural clock for {run}")
     with open(folder / "build.log", "w") as stream:
-        subprocess.run(["ngspice", "--", "vlnggen", "--timing", "--no-sched-zero-delay", "-Wno-fatal", "-I.",
+        subprocess.run(["ngspice", "--", "vlnggen", "--timing", "--no-sched-zero-delay", "--x-initial-edge", "-Wno-fatal", "-I.",
                         "--top-module", "loop_cosim", *sources, "clock_model.sv", "loop_cosim.v"],
                        cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     built = folder / "loop_cosim.so"
@@ -219,25 +229,29 @@ def dco_deck(setting, codes):
     return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_inv_2"])
 
 
-def settling_deck(setting, table, bank, fine, step_s, stop_s):
-    """Behavioural DCO and dividers, transistor PFD and TDC, the logic under d_cosim"""
+def settling_deck(setting, table, bank, fine, step_s, stop_s, lock_s=0.0, cell_s=0.0):
+    """Behavioural DCO and dividers, transistor dither cell, PFD and TDC, the logic under d_cosim
+
+    clk_div's first edge comes step_s behind the lock point lock_s; cell_s is the dither cell's delay at
+    level 0, which only the detector's reference carries.
+    """
     first_reference = 2e-9
     lines = supplies(setting, analog=False) + reference(first_reference) + reset_release() + bridges(setting)
     ties = {"enable": 1, "start_locked": 1, "stored_setpoint": 0, "mod_bit": 0, "timeout": 0}
     # The model's edge crosses mid-supply a quarter of the bridge's rise after it fires. Fire it 35 ps earlier
     # too, since the clock's kit buffer, driven from the bridge's 50 ps edge, brought clk_div 20 to 54 ps
     # later than the reference's buffer brought ref (settling runs at fast and slow, 0.8 us runs)
-    library = clock_library(setting, table, first_reference + step_s - 12.5e-12 - CLOCK_PATH_EXCESS_S,
+    library = clock_library(setting, table, first_reference + cell_s + lock_s + step_s - 12.5e-12 - CLOCK_PATH_EXCESS_S,
                             tuned(table, bank, fine), "settling")
-    lines += logic(setting, CONVERTER_INPUTS | {"clk_div_0": None}, ties, {"align_0": "align"},
+    lines += logic(setting, CONVERTER_INPUTS | {"clk_div_0": None}, ties, {"align_0": "align"} | DITHER_OUTPUTS,
                    {"stored_bank": bank, "stored_fine": fine}, library)
     lines += ["* divided clock into the converter through a kit buffer", "Aclock_out [model_clock] [clock_logic] from_logic",
               "Xclock clk_div clock_logic bench 0 sg13g2_buf_4"]
     lines += converter()
-    lines += [".ic v(align)=0", ".option klu"]
+    lines += [".ic v(align)=0 v(dither0)=0 v(dither1)=0", ".option klu"]
     recording, files = record(setting, "settling")
     lines += [".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop_s:.6e} 0 100p", "rusage all",
-              "write settling.raw v(ref) v(clk_div)", *recording, ".endc"]
+              "write settling.raw v(ref) v(ref_pfd) v(clk_div)", *recording, ".endc"]
     return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_buf_4"]), files
 
 
@@ -253,27 +267,33 @@ def bias_deck(setting):
 
 
 def reference_deck(setting, first_edge_s, stop_s):
-    """The reference path into the detector and the divider, as in the chip deck, with the divider's clock held low"""
+    """The reference path into the divider, and through the dither cell at level 0 into the detector, as in the
+    chip deck, with the divider's clock held low"""
     lines = supplies(setting, analog=False) + reference(first_edge_s)
     lines += [
         "Vdigital vdd_digital 0 pwl(0 0 0.1n 0 0.4n {vdd})",
         "* held inputs through kit buffers, as the logic and the converter drive them in the chip deck",
         "Xalign align 0 bench 0 sg13g2_buf_1",
         "Xclock24 clock24 0 bench 0 sg13g2_buf_1",
-        "* the two blocks whose inputs load ref",
+        "Xdither0 dither0 0 bench 0 sg13g2_buf_1",
+        "Xdither1 dither1 0 bench 0 sg13g2_buf_1",
+        "* the blocks whose inputs load ref, and the detector behind the dither cell",
         "Xtspc clock24 ref align clk_div timeout vdd_digital 0 tspc_divider",
         "Xwire_clk_div clk_div 0 cparasitic c=10f",
-        "Xpfd ref clk_div align up down vdd_digital 0 pfd",
+        "Xdither ref dither1 dither0 ref_pfd vdd_digital 0 reference_dither",
+        "Xwire_ref_pfd ref_pfd 0 cparasitic c=5f",
+        "Xpfd ref_pfd clk_div align up down vdd_digital 0 pfd",
         ".option klu",
         ".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop_s:.6e} 0 4p", "rusage all",
-        "write reference.raw v(ref) v(reference_source)", ".endc",
+        "write reference.raw v(ref) v(ref_pfd) v(reference_source)", ".endc",
     ]
     return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_buf_4"])
 
 
 def start_levels(setting, bank, fine):
     """Levels of the nets that the logic drives, as they are from the first evaluation on"""
-    levels = {"bandgap_enable": setting.vdd, "align": 0.0, "drive": 0.0, "phase0": 0.0, "phase1": 0.0, "mod_clk": 0.0}
+    levels = {"bandgap_enable": setting.vdd, "align": 0.0, "drive": 0.0, "phase0": 0.0, "phase1": 0.0, "mod_clk": 0.0,
+              "dither0": 0.0, "dither1": 0.0}
     levels |= {f"bank{bit}": setting.vdd * level for bit, level in enumerate(bits_of(bank, 6))}
     levels |= {f"fine{bit}": setting.vdd * level for bit, level in enumerate(bits_of(fine, 9))}
     return levels
@@ -285,8 +305,9 @@ def chip_deck(setting, bank, fine, bias, reference_edge_s, present, stop_s, save
     bias holds the bandgap's settled inner levels, which the run starts from as a part enabled long before.
     """
     inputs = CONVERTER_INPUTS | {"mod_bit_0": "bit", "timeout_0": "timeout"}
-    driven = CODE_OUTPUTS | {"align_0": "align", "bridge_drive_0": "drive", "phase0_0": "phase0", "phase1_0": "phase1",
-                             "mod_clk_0": "mod_clk", "bandgap_enable_0": "bandgap_enable"}
+    driven = CODE_OUTPUTS | DITHER_OUTPUTS | {"align_0": "align", "bridge_drive_0": "drive", "phase0_0": "phase0",
+                                              "phase1_0": "phase1", "mod_clk_0": "mod_clk",
+                                              "bandgap_enable_0": "bandgap_enable"}
     lines = supplies(setting) + reference(reference_edge_s, present) + reset_release() + bridges(setting)
     # The divider, PFD and TDC power up from their own vdd ramp, since dynamic and bistable nodes give the
     # operating point no unique solution; they draw from vdd like the rest
@@ -320,7 +341,7 @@ def chip_deck(setting, bank, fine, bias, reference_edge_s, present, stop_s, save
         ".ic " + " ".join(f"v(xbandgap.{net})={level:.4g}" for net, level in bias.items()),
         ".option klu",
     ]
-    vectors = ["v(ref)", "v(clk_div)", "v(tank_p)", "v(tank_n)", "i(vvdd)", "i(vvcc)", "i(vdigital)"] + [f"v({node})" for node in saved]
+    vectors = ["v(ref)", "v(ref_pfd)", "v(clk_div)", "v(tank_p)", "v(tank_n)", "i(vvdd)", "i(vvcc)", "i(vdigital)"] + [f"v({node})" for node in saved]
     lines += [".save " + " ".join(vectors[start:start + 16]) for start in range(0, len(vectors), 16)]
     recording, files = record(setting, name)
     lines += [".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop_s:.6e} 0 4p", "rusage all",

@@ -58,6 +58,18 @@ def first_step(reference_edges, clock_edges, period_s):
     return float(step)
 
 
+def step_from_lock(seen_s, lock_s, level, converter_step_s, levels=4):
+    """Step of a comparison from the lock point: t(clk_div) - t(ref) at the detector less the lock point, plus
+    the comparison's dither level in quarters of the converter step, as the decoder adds it back"""
+    if isinstance(level, bool) or not isinstance(level, (int, np.integer)) or not 0 <= level < levels:
+        raise MeasureError(f"dither level {level!r} is not one of 0 to {levels - 1}")
+    if not converter_step_s > 0:
+        raise MeasureError(f"the converter step {converter_step_s!r} is not positive")
+    if not (math.isfinite(seen_s) and math.isfinite(lock_s)):
+        raise MeasureError("a step or the lock point is not finite")
+    return float(seen_s - lock_s + level * converter_step_s / levels)
+
+
 def path_delay(source_s, edges, period_s):
     """Delay from a source's edge to the first edge at or after it"""
     times = edge_times(edges, "output")

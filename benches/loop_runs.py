@@ -6,18 +6,21 @@ import subprocess
 
 import numpy as np
 
+import converter_fit
+import fit_decks
 from devices import flatten, margins, nodes_of, read_subcircuits
-from loop_decks import (DIVIDE, FINE_TOP, IP_INSTANCES, REFERENCE_S, ROOT, TARGET_HZ, bias_deck, chip_deck,
-                        code_list, dco_deck, fll_deck, logic_output, reference_deck, settling_deck)
+from loop_decks import (DIVIDE, FINE_TOP, IP_INSTANCES, LOCK_OFFSET, REFERENCE_S, ROOT, TARGET_HZ, bias_deck,
+                        chip_deck, code_list, dco_deck, fll_deck, logic_output, reference_deck, settling_deck)
 from loop_measures import (clock_frequency, cycle_counts, edge_at_code, edges, fine_preset, first_step,
                            frequency_settling, nearest_code, path_delay, phase_errors, read_codes, read_record,
-                           readings, tank_rises, tuning_table, words_per_cycle)
+                           readings, step_from_lock, tank_rises, tuning_table, words_per_cycle)
 from measure import MeasureError, supply_power
 from spice import Failure, ngspice, say
-from waveforms import node_voltage, read_raw
+from waveforms import bus_at, node_voltage, read_raw
 
 WORD_BUS = code_list("word", 8)
 FINE_BUS = code_list("fine", 9)
+LEVEL_BUS = code_list("dither_level", 2)
 
 # The chip deck's divided clock rises once as its divider powers up (0.53 ns in the free-running runs at tt),
 # so the runs are aimed at the next edge
@@ -68,7 +71,8 @@ def closest(table, hertz, banks):
 
 
 def loop_errors(setting, vectors):
-    return phase_errors(edges(vectors, "ref", setting.vdd / 2), edges(vectors, "clk_div", setting.vdd / 2))
+    """Divided-clock edges and their phase errors against the reference at the detector, behind the dither cell"""
+    return phase_errors(edges(vectors, "ref_pfd", setting.vdd / 2), edges(vectors, "clk_div", setting.vdd / 2))
 
 
 def cycle_words(setting, files, clock_edges):
@@ -76,13 +80,14 @@ def cycle_words(setting, files, clock_edges):
     return words_per_cycle(read_record(setting.folder, files), clock_edges, WORD_BUS, FINE_BUS, REFERENCE_S / 2)
 
 
-def settling_run(setting, table, bank, fine, step_s, stop_s):
-    deck, files = settling_deck(setting, table, bank, fine, step_s, stop_s)
+def settling_run(setting, table, bank, fine, step_s, stop_s, lock, path):
+    deck, files = settling_deck(setting, table, bank, fine, step_s, stop_s, lock["lock_s"], path["cell_s"])
     ngspice(setting, "settling", deck)
     vectors = read_raw(setting.folder / "settling.raw")
     clock_edges, errors = loop_errors(setting, vectors)
     words, fines = cycle_words(setting, files, clock_edges)
-    return {"time": clock_edges[:-1], "error_s": errors[:-1], "words": words, "fines": fines, "vcd": files}
+    return {"time": clock_edges[:-1], "error_s": errors[:-1], "words": words, "fines": fines, "vcd": files,
+            "lock_s": lock["lock_s"]}
 
 
 def chip_devices(setting, deck):
@@ -163,27 +168,45 @@ def first_usable(clock):
 
 
 def reference_delay(setting):
-    """Delay from the reference source's edge to ref, through the chip deck's source, poly and kit buffer"""
-    # At tt this run gave 82.84 ps and the ten-cycle run 82.82 ps, so the ten-cycle run is aimed by it
+    """Delays from the reference source's edge to ref, through the chip deck's source, poly and kit buffer,
+    and on to the detector through the dither cell at level 0 ({"ref_s", "detector_s", "cell_s"})"""
+    # Before the dither cell, at tt this run gave 82.84 ps to ref and the ten-cycle run 82.82 ps, so the
+    # ten-cycle run is aimed by it
     first_edge = 2e-9
     ngspice(setting, "reference", reference_deck(setting, first_edge, first_edge + 0.6e-9))
     vectors = read_raw(setting.folder / "reference.raw")
     try:
-        delay = path_delay(first_edge, edges(vectors, "ref", setting.vdd / 2), REFERENCE_S)
+        ref = path_delay(first_edge, edges(vectors, "ref", setting.vdd / 2), REFERENCE_S)
+        detector = path_delay(first_edge, edges(vectors, "ref_pfd", setting.vdd / 2), REFERENCE_S)
     except MeasureError as error:
         raise Failure(f"reference path: {error}") from None
-    say(f"reference path delay {delay * 1e12:.1f} ps")
-    return delay
+    if not detector > ref:
+        raise Failure(f"reference path: the detector's edge at {detector * 1e12:.1f} ps comes before ref's")
+    say(f"reference path delay {ref * 1e12:.1f} ps to ref, {detector * 1e12:.1f} ps to the detector")
+    return {"ref_s": ref, "detector_s": detector, "cell_s": detector - ref}
 
 
-def aimed_reference(clock_edge, delay, step_s):
-    """Source edge that puts ref the step ahead of the divided clock at the detector"""
-    return clock_edge - delay - step_s
+def lock_point(setting):
+    """Lock point at the detector, t(clk_div) - t(ref) at the middle of word LOCK_OFFSET's bin, from the
+    converter fit's three-point deck and its uniform step ({"lock_s", "step_s"})"""
+    widths = (converter_fit.TDC_WIDTHS_S[0],) + converter_fit.TDC_WIDTHS_S
+    deck, file = fit_decks.converter(setting, "lock_point", widths)
+    ngspice(setting, "lock_point", deck)
+    found = converter_fit.conversions(read_raw(setting.folder / file), len(widths), setting.vdd)[1:]
+    step, offset = converter_fit.tdc_fit(found)
+    lock = LOCK_OFFSET * step - offset
+    say(f"converter step {step * 1e12:.3f} ps, offset {offset * 1e12:.3f} ps, lock point {lock * 1e12:.2f} ps")
+    return {"lock_s": lock, "step_s": step}
 
 
-def ten_cycle_run(setting, bank, fine, bias, clock_edge, delay, step_s):
-    """Transistors alone, started in lock with the reference leading by the step at the detector"""
-    reference_edge = aimed_reference(clock_edge, delay, step_s)
+def aimed_reference(clock_edge, delay, lock_s, step_s):
+    """Source edge that puts the detector's reference, at dither level 0, the step ahead of the lock point"""
+    return clock_edge - lock_s - delay - step_s
+
+
+def ten_cycle_run(setting, bank, fine, bias, clock_edge, delay, lock, step_s):
+    """Transistors alone, started in lock with the reference leading the lock point by the step at the detector"""
+    reference_edge = aimed_reference(clock_edge, delay, lock["lock_s"], step_s)
     stop = reference_edge + 10 * REFERENCE_S + 1e-9
 
     # save every node of the IP's devices for the stress check
@@ -196,29 +219,39 @@ def ten_cycle_run(setting, bank, fine, bias, clock_edge, delay, step_s):
     vectors = read_raw(setting.folder / "ten_cycles.raw")
     clock_edges, errors = loop_errors(setting, vectors)
 
-    # Measure the step at the detector's inputs. A run whose edges give none still gives the other figures
+    # Measure the step at the detector's inputs from the lock point, with the first comparison's dither level
+    # added back as the decoder adds it, in quarters of the converter step. A run whose edges give none
+    # still gives the other figures
+    changes = read_record(setting.folder, files)
     try:
-        step = first_step(edges(vectors, "ref", setting.vdd / 2), clock_edges, REFERENCE_S)
+        detector_edges = edges(vectors, "ref_pfd", setting.vdd / 2)
+        seen = first_step(detector_edges, clock_edges, REFERENCE_S)
+        level = bus_at(changes, LEVEL_BUS, detector_edges[0])
+        step = step_from_lock(seen, lock["lock_s"], level, lock["step_s"])
         step_error = None
+        say(f"ten-cycle first comparison: clk_div {seen * 1e12:.2f} ps behind the detector's reference at dither "
+            f"level {level}, lock point {lock['lock_s'] * 1e12:.2f} ps")
     except MeasureError as error:
-        step, step_error = None, str(error)
+        step, level, step_error = None, None, str(error)
     keep = clock_edges > reference_edge
     clock_edges, errors = clock_edges[keep], errors[keep]
     counts = cycle_counts(tank_rises(vectors), clock_edges)
-    words, fines = cycle_words(setting, files, clock_edges)
+    words, fines = words_per_cycle(changes, clock_edges, WORD_BUS, FINE_BUS, REFERENCE_S / 2)
+    levels = [bus_at(changes, LEVEL_BUS, edge) for edge in clock_edges[:-1]]
 
     # average the supply currents over the last five reference cycles
     window = vectors["time"] > vectors["time"][-1] - 5 * REFERENCE_S
     currents = {name: float(np.mean(vectors[f"i(v{name})"][window])) for name in ("vdd", "vcc", "digital")}
     power = supply_power(currents, {"vdd": setting.vdd, "vcc": setting.vcc, "digital": setting.vdd})
     stress = margins(devices, {node: node_voltage(vectors, node) for node in nodes_of(devices)})
-    return {"counts": counts, "words": words, "fines": fines, "errors": errors, "power_w": power, "currents": currents,
-            "stress": stress, "devices": len(devices), "vcd": files, "step_s": step, "step_error": step_error}
+    return {"counts": counts, "words": words, "fines": fines, "levels": levels, "errors": errors, "power_w": power,
+            "currents": currents, "stress": stress, "devices": len(devices), "vcd": files, "step_s": step,
+            "first_level": level, "step_error": step_error}
 
 
-def whole_run(setting, bank, fine, bias, clock_edge, delay, step_s, stop_s):
+def whole_run(setting, bank, fine, bias, clock_edge, delay, lock, step_s, stop_s):
     """Every block as transistors for the whole settling time"""
-    reference_edge = aimed_reference(clock_edge, delay, step_s)
+    reference_edge = aimed_reference(clock_edge, delay, lock["lock_s"], step_s)
     deck, files = chip_deck(setting, bank, fine, bias, reference_edge, True, stop_s, [], "whole")
     ngspice(setting, "whole", deck)
     vectors = read_raw(setting.folder / "whole.raw")

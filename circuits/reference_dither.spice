@@ -8,13 +8,13 @@
 Xbuffer ref ref_in vdd gnd sg13g2_buf_2
 
 * pass gate controls
-Xinvert0 dither0_b dither0 vdd gnd sg13g2_inv_1
-Xinvert1 dither1_b dither1 vdd gnd sg13g2_inv_1
+Xinvert0 dither0_b dither0 vdd gnd sg13g2_inv_1                        ; smallest, it drives one p-side gate
+Xinvert1 dither1_b dither1 vdd gnd sg13g2_inv_1                        ; smallest, it drives two p-side gates
 
 * Each load is a unit of pass gate and MOS capacitor, one for bit 0 and two for bit 1, so the pass gates'
 * own capacitance is binary weighted with the rest. The capacitor's gate sits at vdd and its channel on
 * the load, so it is inverted while ref rises through mid-supply. The pass gate has both sides, since an
-* n-side alone opens near mid-supply and would lose the load just at the crossing the detector times.
+* n-side alone turns off as ref nears vdd less a threshold, close to the crossing that the detector times.
 
 * bit 0
 XMpass0n ref dither0 load0 gnd sg13_lv_nmos w=0.15u l=0.13u          ; narrowest active width

@@ -50,3 +50,17 @@ def test_reference_run_loads_ref_as_the_chip_deck_does(tmp_path):
     print("\n".join(reference_loads(replica)))
     assert len(reference_loads(replica)) == 5
     assert reference_loads(replica) == reference_loads(chip)
+
+
+def test_detector_takes_the_reference_through_the_dither_cell(tmp_path):
+    setting = chip_setting(tmp_path)
+    chip, _ = chip_deck(setting, 36, 291, {"a": 0.709}, 6.5e-9, True, 80e-9, [], "ten_cycles")
+    lines = {line.split()[0]: line.split() for line in chip.split("\n") if line[:1] in ("X", "A")}
+    print(" ".join(lines["Xdither"]), "|", " ".join(lines["Xpfd"]))
+    assert lines["Xdither"][1:5] == ["ref", "dither1", "dither0", "ref_pfd"]
+    assert lines["Xpfd"][1:3] == ["ref_pfd", "clk_div"]
+    assert lines["Xtspc"][2] == "ref"
+    # each bit comes from its own dither_level output through a kit buffer
+    for bit in (0, 1):
+        assert lines[f"Adrive_dither_level_{bit}"][1:3] == [f"[q_dither_level_{bit}]", f"[dither{bit}_logic]"]
+        assert lines[f"Xdrive_dither_level_{bit}"][1:3] == [f"dither{bit}", f"dither{bit}_logic"]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from loop_measures import (clock_frequency, cycle_counts, edge_at_code, fine_preset, first_step, frequency_settling,
+from loop_measures import (step_from_lock, clock_frequency, cycle_counts, edge_at_code, fine_preset, first_step, frequency_settling,
                            nearest_code, path_delay, phase_errors, read_codes, readings, step_error_pct, tuning_table,
                            words_per_cycle)
 from measure import MeasureError
@@ -211,3 +211,24 @@ def test_step_error_rejects_mismatched_or_bad_input():
         step_error_pct([], [], 100e-12)
     with pytest.raises(MeasureError):
         step_error_pct([1e-12], [1e-12], 0.0)
+
+
+def test_step_from_lock_known():
+    # clk_div 157.2 ps behind the reference at level 0, lock point 57.2 ps: a 100 ps step
+    assert step_from_lock(157.2e-12, 57.2e-12, 0, 6e-12) == pytest.approx(100e-12)
+    # level 2 delays the reference by half a step, which the decoder adds back
+    assert step_from_lock(154.2e-12, 57.2e-12, 2, 6e-12) == pytest.approx(100e-12)
+    assert step_from_lock(57.2e-12, 157.2e-12, 3, 6e-12) == pytest.approx(-95.5e-12)
+
+
+@pytest.mark.parametrize("level", [-1, 4, 1.5, True, None])
+def test_step_from_lock_bad_level(level):
+    with pytest.raises(MeasureError):
+        step_from_lock(157e-12, 57e-12, level, 6e-12)
+
+
+def test_step_from_lock_bad_inputs():
+    with pytest.raises(MeasureError):
+        step_from_lock(157e-12, 57e-12, 1, 0.0)
+    with pytest.raises(MeasureError):
+        step_from_lock(float("nan"), 57e-12, 1, 6e-12)
