@@ -19,6 +19,7 @@ module clock_model (input [16:0] din, output [0:0] dout);
   logic out = 1'b0;
   logic holding = 1'b0;
   logic armed = 1'b0;
+  logic align_seen = 1'b0;
   assign dout[0] = out;
 
   function automatic real tuned(input logic [5:0] b, input logic [8:0] f);
@@ -44,12 +45,20 @@ module clock_model (input [16:0] din, output [0:0] dout);
   endtask
 
   // Track the codes
+  // The build's --x-initial-edge fires these blocks at time zero, before the delayed codes and align have
+  // left zero. The preset frequency therefore holds until the codes first change, and a restart is armed
+  // only by align rising from a low that was seen, since a time-zero edge armed one in a tt settling run.
   always @(bank or fine) begin
-    advance();
-    frequency = tuned(bank, fine);
+    if ($realtime > 0) begin
+      advance();
+      frequency = tuned(bank, fine);
+    end
   end
 
-  always @(posedge align) armed = 1'b1;
+  always @(align) begin
+    if (align && !align_seen) armed = 1'b1;
+    align_seen = align;
+  end
 
   always @(posedge reference) begin
     if (holding) restart();

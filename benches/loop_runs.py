@@ -22,6 +22,11 @@ WORD_BUS = code_list("word", 8)
 FINE_BUS = code_list("fine", 9)
 LEVEL_BUS = code_list("dither_level", 2)
 
+# Widths asked of the lock point's conversions, the first repeated once unread as in the converter fit. The
+# fit takes the widths that land at the detector, and these still give two positive and one negative where
+# the deck's reference comes through the dither cell some 70 ps late
+LOCK_WIDTHS_S = (100e-12, 250e-12, -150e-12)
+
 # The chip deck's divided clock rises once as its divider powers up (0.53 ns in the free-running runs at tt),
 # so the runs are aimed at the next edge
 FIRST_USABLE_S = 1.5e-9
@@ -187,9 +192,9 @@ def reference_delay(setting):
 
 
 def lock_point(setting):
-    """Lock point at the detector, t(clk_div) - t(ref) at the middle of word LOCK_OFFSET's bin, from the
-    converter fit's three-point deck and its uniform step ({"lock_s", "step_s"})"""
-    widths = (converter_fit.TDC_WIDTHS_S[0],) + converter_fit.TDC_WIDTHS_S
+    """Lock point at the detector, t(clk_div) - t(ref) at the middle of word LOCK_OFFSET's bin, from three
+    conversions of the converter fit's deck and their uniform step ({"lock_s", "step_s"})"""
+    widths = (LOCK_WIDTHS_S[0],) + LOCK_WIDTHS_S
     deck, file = fit_decks.converter(setting, "lock_point", widths)
     ngspice(setting, "lock_point", deck)
     found = converter_fit.conversions(read_raw(setting.folder / file), len(widths), setting.vdd)[1:]
