@@ -45,16 +45,13 @@ module clock_model (input [16:0] din, output [0:0] dout);
   endtask
 
   // Track the codes
-  // The build's --x-initial-edge fires these blocks at time zero, before the delayed codes and align have
-  // left zero. The preset frequency therefore holds until the codes first change, and a restart is armed
-  // only by align rising from a low that was seen, since a time-zero edge armed one in a tt settling run.
   always @(bank or fine) begin
-    if ($realtime > 0) begin
-      advance();
-      frequency = tuned(bank, fine);
-    end
+    advance();
+    frequency = tuned(bank, fine);
   end
 
+  // Arm a restart only on align rising from a low that was seen, because with the build's --x-initial-edge
+  // a time-zero edge armed one in a tt settling run and put clk_div 0.74 ns late after its first cycle
   always @(align) begin
     if (align && !align_seen) armed = 1'b1;
     align_seen = align;
