@@ -19,6 +19,7 @@ module clock_model (input [16:0] din, output [0:0] dout);
   logic out = 1'b0;
   logic holding = 1'b0;
   logic armed = 1'b0;
+  logic align_seen = 1'b0;
   assign dout[0] = out;
 
   function automatic real tuned(input logic [5:0] b, input logic [8:0] f);
@@ -49,7 +50,12 @@ module clock_model (input [16:0] din, output [0:0] dout);
     frequency = tuned(bank, fine);
   end
 
-  always @(posedge align) armed = 1'b1;
+  // Arm a restart only on align rising from a low that was seen, because with the build's --x-initial-edge
+  // a time-zero edge armed one in a tt settling run and put clk_div 0.74 ns late after its first cycle
+  always @(align) begin
+    if (align && !align_seen) armed = 1'b1;
+    align_seen = align;
+  end
 
   always @(posedge reference) begin
     if (holding) restart();
