@@ -126,10 +126,15 @@ def test_missing_node_fails():
         dither_fit.edge_readings({"v(ref)": vectors["v(ref)"]}, VDD)
 
 
-def test_garbled_raw_fails():
-    # the file is the reference_dither bench's raw file at tt cut after 3000 bytes
+def test_garbled_raw_fails(tmp_path):
+    # write a raw file of five vectors and 13242 points that stops inside its second point
+    header = ("Title: * truncated\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 5\n"
+              "No. Points: 13242\nVariables:\n\t0\ttime\ttime\n\t1\tv(ref_in)\tvoltage\n"
+              "\t2\tv(ref)\tvoltage\n\t3\tv(dither0)\tvoltage\n\t4\tv(dither1)\tvoltage\nBinary:\n")
+    path = tmp_path / "truncated.raw"
+    path.write_bytes(header.encode() + bytes(5 * 8 + 12))
     with pytest.raises(ValueError):
-        read_raw("tests/cases/dither_truncated.raw")
+        read_raw(str(path))
 
 
 def test_deck_bits_follow_levels():
