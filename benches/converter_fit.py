@@ -14,28 +14,28 @@ from waveforms import node_voltage, read_raw
 
 TDC_WIDTHS_S = (30e-12, 250e-12, -250e-12)
 
-# Boundary k is the width at which the signed word steps from k - 1 to k. The table holds the bins of
-# words -4 to +4, which Lock uses while it sits at zero (the lock detector's window is four codes).
-BOUNDARY_WORDS = range(-3, 6)
-NEAR_WORDS = range(-1, 3)
-FAR_BRACKET_S = 3e-12
+# Boundary k is the width at which the signed word steps from k - 1 to k. The table holds the zero bin and
+# the bins from it up to word +15, because Lock sits 10 codes above zero, the dither spans under one step
+# below that and the loop wanders a few codes.
+BOUNDARY_WORDS = range(0, 16)
+NEAR_WORDS = (0, 1, 9, 10, 11)
+FAR_BRACKET_S = 4e-12
 NEAR_BRACKET_S = 1e-12
 SIGN_BRACKET_S = 2e-12
 
-# Search plan. A conversion narrows one boundary, and in runs of this fit alone on the schematic each
-# took about 11 s of CPU at slow and 9 s at tt, so the search spends two or three on each boundary:
-# a coarse pass one step apart from the three-point fit, then two passes that split every bracket
-# wider than its aim into as many parts as reach the aim in the passes left (3 ps, and 1 ps for the
-# zero bin's edges and their neighbours'). With words -3 to +15 and three passes to 2 ps the search took
-# 924 s of CPU at slow and 717 s at tt, and with words -3 to +5 still 489 s at slow, more than the
-# model bench's share of the sign-off allows. The sign decision only names the sign of a zero count,
-# which the logic does not use, so it gets 2 ps.
-# A pass runs in up to two decks side by side, one for every eight conversions or part, because each
+# Search plan. A conversion narrows every boundary that it falls beside, and in runs of this fit alone on the
+# schematic each took about 11 s of CPU at slow and 9 s at tt. A coarse sweep at FAR_BRACKET_S places every
+# ordinary bin, and two passes then split only the brackets of the zero bin's edges, of Lock's bins and of
+# the sign to their aims. Words -3 to +5 with a sweep one step apart and two passes to 3 ps took 349 to
+# 648 s of CPU a corner in a loaded .ci/run. The sign decision only names the sign of a zero count, which the logic does
+# not use, so it gets 2 ps.
+# A pass runs in up to two decks side by side, one for every sixteen conversions or part, because each
 # deck repeats its first width once unread: in a tt run on the schematic the first conversion from the
 # operating point read a code low.
+COARSE_SPACING_S = FAR_BRACKET_S
 REFINE_PASSES = 2
 DECKS = 2
-DECK_CONVERSIONS = 8
+DECK_CONVERSIONS = 16
 
 # Pairs of a pass come this long after the slowest done of the three-point deck. In a slow run on the
 # schematic a conversion near the sign decision's boundary took 0.12 ns more.
@@ -196,11 +196,12 @@ def aim(word):
     return NEAR_BRACKET_S if word in NEAR_WORDS else FAR_BRACKET_S
 
 
-def coarse_widths(step, offset, words=BOUNDARY_WORDS):
-    """Widths a step apart, from a step below the uniform guess of the lowest boundary to half a step above the highest"""
+def coarse_widths(step, offset, words=BOUNDARY_WORDS, spacing=COARSE_SPACING_S):
+    """Widths at most `spacing` apart, from a step below the uniform guess of the lowest boundary to a step
+    above the highest, since the zero bin is wider than the others"""
     low = (words[0] - 1.5) * step - offset
-    high = words[-1] * step - offset
-    return list(np.linspace(low, high, math.ceil((high - low) / step) + 1))
+    high = (words[-1] + 0.5) * step - offset
+    return list(np.linspace(low, high, math.ceil((high - low) / spacing) + 1))
 
 
 def next_widths(found, step, passes_left, words=BOUNDARY_WORDS):

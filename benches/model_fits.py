@@ -11,6 +11,7 @@ import dco_fit
 import phase_noise
 import restart_fit
 from model.parameters import TARGET_HZ, Parameters
+from model.physics import lock_step_s
 
 def say(text):
     print(f"fits: {text}", file=sys.stderr, flush=True)
@@ -147,7 +148,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
                                    f"nominal; each boundary of words {first:+d} to {last:+d} the middle of the widths "
                                    f"read on either side, within {converter_fit.FAR_BRACKET_S * 1e12:g} ps "
                                    f"({converter_fit.NEAR_BRACKET_S * 1e12:g} ps for words "
-                                   f"{converter_fit.NEAR_WORDS[0]:+d} to {converter_fit.NEAR_WORDS[-1]:+d}); "
+                                   f"{', '.join(f'{word:+d}' for word in converter_fit.NEAR_WORDS)}); "
                                    "steps of tdc_step_s beyond")
     sources["tdc_sign_boundary_s"] = ("fit_tdc passes: middle of the widest width read negative and the narrowest "
                                       f"read positive, within {converter_fit.NEAR_BRACKET_S * 1e12:g} ps")
@@ -173,6 +174,8 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     report("tdc_conversions", sum(converter["counts"]))
     report("tdc_done_ns", converter["latency_s"] * 1e9)
     report("tdc_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_tdc")))
+    report("tdc_search_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items()
+                                   if name.startswith("fit_tdc_pass")))
 
     # fit the bridge and modulator
     sources["bridge_rad_per_frac"] = ("fit_bridge: .ac from the bridge drivers' outputs to the bridge outputs, "
@@ -235,7 +238,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     # total the fits' CPU
     cpu = sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_"))
     report("cpu_s", cpu)
-    return Parameters(
+    params = Parameters(
         corner=setting.corner, temp_c=setting.temp,
         bank_hz=table, fine_hz_per_code=dco_fit.fine_gains(table, centre, gain), curvature_hz=curvature,
         dco_tc_ppm_per_c=tc, code_update_s=register_s + update["delay_s"],
@@ -249,3 +252,5 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
         restart_delay_s=restarted["fixed_s"] if restarted else 0.0,
         clear_release_s=restarted["release_s"] if restarted else 0.0,
         phase_noise_dbc_hz=dict(phase_noise_dbc_hz), sources=sources)
+    report("tdc_lock_step_ps", lock_step_s(params) * 1e12)
+    return params

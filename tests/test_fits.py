@@ -290,11 +290,11 @@ def test_boundary_table_of_a_known_converter():
 def test_boundary_table_takes_conversions_in_any_order():
     print("the same table from the sweep shuffled and reversed; narrow-wide and wide-narrow bins kept")
     pairs = [(item.width, item.word) for item in sweep(-31e-12, 96e-12, 0.5e-12)]
-    table = converter_fit.boundary_table(pairs)
+    table = converter_fit.boundary_table(pairs, SYNTHETIC_WORDS)
     shuffled = list(pairs)
     random.Random(4).shuffle(shuffled)
-    assert converter_fit.boundary_table(shuffled) == table
-    assert converter_fit.boundary_table(pairs[::-1]) == table
+    assert converter_fit.boundary_table(shuffled, SYNTHETIC_WORDS) == table
+    assert converter_fit.boundary_table(pairs[::-1], SYNTHETIC_WORDS) == table
     bins = np.diff(table["boundaries_s"])
     assert bins[0] > 1.5 * bins[1] and bins[1] < bins[2] and 2 * bins[4] < bins[5]
 
@@ -309,13 +309,13 @@ def test_boundary_table_refuses_garbled_conversions():
                     pairs + [(float("nan"), 3)], pairs + [(12e-12, 2, True)], pairs + [(12e-12, None)],
                     pairs + [(12e-12, 5)], pairs + [(9e-12, 0)]):
         with pytest.raises(MeasureError):
-            converter_fit.boundary_table(garbled)
+            converter_fit.boundary_table(garbled, SYNTHETIC_WORDS)
 
 
 def test_boundary_table_takes_a_crossing_within_the_read_noise():
     print("0 read at 8.8 ps and +1 at 8.5 ps: the boundary of +1 is 8.65 ps, its bracket 0.3 ps")
     pairs = [(item.width, item.word) for item in sweep(-31e-12, 96e-12, 0.5e-12)] + [(8.8e-12, 0)]
-    table = converter_fit.boundary_table(pairs)
+    table = converter_fit.boundary_table(pairs, SYNTHETIC_WORDS)
     assert table["boundaries_s"][1 - SYNTHETIC_FIRST] == pytest.approx(8.65e-12, abs=1e-15)
     assert table["brackets_s"][1 - SYNTHETIC_FIRST] == pytest.approx((8.5e-12, 8.8e-12), abs=1e-15)
     assert converter_fit.widest_bracket(table)[0] == pytest.approx(0.5e-12, abs=1e-15)
@@ -326,7 +326,7 @@ def test_sign_bracket_of_a_known_sign_decision():
     found = sweep(-31e-12, 96e-12, 0.25e-12)
     below, above = converter_fit.sign_bracket(found)
     assert below < SYNTHETIC_SIGN_S <= above and above - below < 0.26e-12
-    table = converter_fit.boundary_table([(item.width, item.word) for item in found])
+    table = converter_fit.boundary_table([(item.width, item.word) for item in found], SYNTHETIC_WORDS)
     assert converter_fit.sign_boundary((below, above), table) == pytest.approx(SYNTHETIC_SIGN_S, abs=0.13e-12)
     assert converter_fit.sign_boundary((-9e-12, -6.5e-12), table) == pytest.approx(SYNTHETIC_S[3], abs=0.13e-12)
     flipped = [item._replace(positive=not item.positive) if item.word == 0 else item for item in found]
@@ -338,30 +338,46 @@ def test_sign_bracket_of_a_known_sign_decision():
 
 
 def test_next_widths_split_brackets_to_their_aims():
-    print("one pass left: a 6 ps bracket of a far boundary takes one width, of the zero bin's edge five")
-    found = [synthetic(width) for width in (-34e-12, -28e-12, -22e-12, -10e-12, -4e-12, 2e-12, 14e-12, 20e-12)]
+    print("one pass left: a 6 ps bracket of a far boundary takes one width, of the zero bin's edge and of Lock's five")
+    found = [synthetic(width) for width in (-10e-12, -4e-12, 2e-12, 14e-12, 20e-12, 26e-12, 32e-12, 38e-12, 44e-12,
+                                            50e-12, 56e-12, 62e-12, 68e-12, 74e-12, 80e-12, 86e-12, 92e-12)]
     widths = converter_fit.next_widths(found, 6e-12, 1)
-    assert [width for width in widths if -28e-12 < width < -22e-12] == pytest.approx([-25e-12])
+    assert [width for width in widths if 20e-12 < width < 26e-12] == pytest.approx([23e-12])
     assert len([width for width in widths if -10e-12 < width < -4e-12]) == 5
-    assert max(widths) == pytest.approx(26e-12)
+    assert len([width for width in widths if 62e-12 < width < 68e-12]) == 5
+    assert len([width for width in widths if 80e-12 < width < 86e-12]) == 1
+    assert min(widths) > -10e-12 and max(widths) < 92e-12
     with pytest.raises(MeasureError):
         converter_fit.next_widths(found, 6e-12, 0)
 
 
+def test_coarse_widths_span_the_table_at_the_spacing():
+    print("a 6 ps step and 1 ps offset: widths 4 ps apart or less from -10 ps to 92 ps")
+    widths = converter_fit.coarse_widths(6e-12, 1e-12)
+    assert widths[0] == pytest.approx(-10e-12) and widths[-1] == pytest.approx(92e-12)
+    assert max(np.diff(widths)) <= converter_fit.COARSE_SPACING_S + 1e-18
+    assert len(widths) == math.ceil(102 / 4) + 1
+
+
 def test_boundary_search_on_a_known_converter():
-    print("coarse pass from a 6.3 ps step and two refining passes: every boundary within its aim")
+    print("coarse sweep from a 6.3 ps step and two refining passes: every boundary within its aim")
     def run(name, widths):
         return [synthetic(width) for width in widths]
     found, counts = converter_fit.boundary_search(run, 6.3e-12, 0.5e-12)
     assert converter_fit.unmet(found) == []
     table = converter_fit.boundary_table([(item.width, item.word) for item in found])
-    for word, (below, above), boundary in zip(converter_fit.BOUNDARY_WORDS, table["brackets_s"], SYNTHETIC_S):
+    assert table["first_word"] == 0 and len(table["boundaries_s"]) == 16
+    known = SYNTHETIC_S[-SYNTHETIC_FIRST:]
+    for word, (below, above), boundary in zip(converter_fit.BOUNDARY_WORDS, table["brackets_s"], known):
         assert below < boundary <= above
         assert above - below <= converter_fit.aim(word) + 1e-15
+    near = [above - below for word, (below, above) in zip(converter_fit.BOUNDARY_WORDS, table["brackets_s"])
+            if word in (0, 1, 9, 10, 11)]
+    assert len(near) == 5 and max(near) <= 1e-12 + 1e-15
     below, above = converter_fit.sign_bracket(found)
     assert below < SYNTHETIC_SIGN_S <= above and above - below <= converter_fit.SIGN_BRACKET_S
     print(f"passes of {counts} conversions")
-    assert len(counts) == converter_fit.REFINE_PASSES + 1 and sum(counts) <= 4 * (len(SYNTHETIC_S) + 1)
+    assert len(counts) == converter_fit.REFINE_PASSES + 1 and sum(counts) <= 45
 
 
 def test_boundary_search_fails_when_its_passes_end_short():
