@@ -30,7 +30,7 @@ class LoopBench:
         self.oscillator = Oscillator(params, bank if bank is not None else 36, fine if fine is not None else 256)
         self.divider = Divider(self.oscillator, first_rise=first_rise_s(params))
         self.reference = Reference()
-        self.detector = PhaseDetector(params, seed=seed + 100)
+        self.detector = PhaseDetector(params)
         self.modulator = Modulator(params, seed=seed + 200)
         self.now = 0.0
         self.now_fs = 0
@@ -68,7 +68,7 @@ class LoopBench:
         self.written = {}
         self.handles = {name: getattr(dut, name) for name in
                         ("clk_div", "ref_in", "therm", "sign", "done", "up", "down", "mod_bit", "timeout",
-                         "bank", "fine", "align", "mod_clk", "mode", "locked")}
+                         "bank", "fine", "align", "mod_clk", "mode", "locked", "dither_level")}
 
     # Drive a port, skipping a value it already holds
     def write(self, name, value):
@@ -262,7 +262,7 @@ class LoopBench:
         if self.divider.holding:
             self.divider.restart(time)
             self.hold_start = None
-        result = self.detector.reference_edge(time, self.clear(time))
+        result = self.detector.reference_edge(time, self.clear(time), self.read("dither_level"))
         if result is not None:
             self.convert(time, result)
 

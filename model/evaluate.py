@@ -39,6 +39,9 @@ def load_parameters(path):
     data = {key: value for key, value in data.items() if not key.startswith("_")}
     for key in ("bank_hz", "fine_hz_per_code"):
         data[key] = {int(code): float(value) for code, value in data[key].items()}
+    for key in ("tdc_boundaries_s", "dither_delays_s"):
+        if key in data:
+            data[key] = tuple(float(value) for value in data[key])
     data["phase_noise_dbc_hz"] = {float(offset): float(value)
                                   for offset, value in data.get("phase_noise_dbc_hz", {}).items()}
     return Parameters(**data)
@@ -271,6 +274,9 @@ def _noise_figures(params, step, fit, folder, lines):
         return figures
     try:
         figures["spur_dbc"] = float(noise.spur_dbc(params, list(step["fine_codes"])))
+        codes = np.array(step["fine_codes"])
+        lines.append(f"spur: the fine code changed in {np.count_nonzero(np.diff(codes)) / (codes.size - 1):.1%} of "
+                     f"{codes.size} locked cycles, with the dither on")
     except ValueError as error:
         lines.append(f"spur not estimated: {error}")
     if params.phase_noise_dbc_hz:

@@ -68,7 +68,6 @@ def settings(params, stored=True, start_locked=False, bank=None, fine=None, setp
         "start_locked": int(start_locked),
         "stored_valid": int(stored),
         "calibrate": 1,
-        "dither": 0,
         "stored_setpoint": int(round(SETPOINT_SCALE * bit_mean(params, setpoint_hz, trim_c))),
         "stored_bank": bank,
         "stored_fine": fine,

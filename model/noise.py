@@ -4,7 +4,8 @@ import math
 
 import numpy as np
 
-from .parameters import DIVIDE, REFERENCE_HZ, TARGET_HZ
+from .parameters import DITHER_LEVELS, DIVIDE, REFERENCE_HZ, TARGET_HZ
+from .physics import lock_step_s
 
 BAND_HZ = (10e3, 50e6)
 REFERENCE_FLOOR_DBC_HZ = -150.0     # assumed 150 MHz source, flat over the band
@@ -78,6 +79,26 @@ def band_variance(sequence_s):
     return float(spectrum[inside].sum()), frequencies[inside], spectrum[inside] * count / REFERENCE_HZ
 
 
+def dither_residuals_s(delays_s, step_s):
+    """Phase left by each dither level once the decoder adds back k quarter codes: delay[k] - k * step / 4 (s)"""
+    step_s = _positive(step_s, "converter step")
+    try:
+        delays = np.array(delays_s, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError(f"the dither delays {delays_s!r} are not numbers") from None
+    if delays.shape != (DITHER_LEVELS,) or not np.all(np.isfinite(delays)):
+        raise NoiseError(f"the dither needs {DITHER_LEVELS} finite delays, level 0 first, not {delays_s!r}")
+    if delays[0] != 0:
+        raise NoiseError(f"the dither delays are relative to level 0, whose delay is {delays[0]!r}")
+    return delays - np.arange(DITHER_LEVELS) * step_s / 4
+
+
+def dither_variance(delays_s, step_s):
+    """Variance (s^2) of the residual over levels taken equally often; the mean is a fixed phase the loop takes up"""
+    residuals = dither_residuals_s(delays_s, step_s)
+    return float(np.mean((residuals - residuals.mean()) ** 2))
+
+
 def _integrate(frequencies, density):
     return float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequencies)))
 
@@ -86,11 +107,18 @@ def jitter_ps(params, step_response, locked_phase_s, plot_path=None):
     """Integrated random jitter at the output, 10 kHz to 50 MHz, an estimate: (total ps, {source: ps})
 
     step_response: output phase per reference cycle after a unit reference phase step, from the model run.
-    locked_phase_s: phase error per reference cycle in steady lock from the model run with both quantizers.
+    locked_phase_s: output phase error per reference cycle in steady lock from the model run with both
+    quantizers and the dither, at the DCO's clk_div, not at the dithered converter input.
     """
     frequencies = np.geomspace(*BAND_HZ, GRID_POINTS)
     response = loop_response(step_response, frequencies)
-    step_s = _positive(params.tdc_step_s, "TDC step")
+    try:
+        step_s = _positive(lock_step_s(params), "converter step of Lock's bins")
+    except ValueError as error:
+        raise NoiseError(str(error)) from None
+    if not params.dither_delays_s:
+        raise NoiseError("the dither delays are missing")
+    dither_s2 = dither_variance(params.dither_delays_s, step_s)
     locked = _sequence(locked_phase_s, "locked phase", 64)
     to_radians = (2 * np.pi * TARGET_HZ) ** 2
 
@@ -100,13 +128,16 @@ def jitter_ps(params, step_response, locked_phase_s, plot_path=None):
         "dco": free_running * np.abs(1 - response) ** 2,
         # subtractive dither leaves a white error of step^2/12 a sample
         "tdc": to_radians * step_s ** 2 / (6 * REFERENCE_HZ) * np.abs(response) ** 2,
+        # each level's delay less the quarter codes added back, a white error at the converter's input
+        "dither": to_radians * 2 * dither_s2 / REFERENCE_HZ * np.abs(response) ** 2,
         "reference": DIVIDE ** 2 * 2 * 10 ** (REFERENCE_FLOOR_DBC_HZ / 10) * np.abs(response) ** 2,
     }
     rms = {name: math.sqrt(_integrate(frequencies, density)) / (2 * np.pi * TARGET_HZ) * 1e12
            for name, density in densities.items()}
 
-    # The model's locked run already holds the TDC's and the fine code's quantization, so the TDC appears
-    # twice: once as white dithered noise through H and once in this pattern. The sum is the safe side.
+    # The model's locked run already holds the TDC's and the fine code's quantization and the dither's
+    # residual, so those appear twice: once as white noise through H and once in this pattern. The sum is
+    # the safe side.
     variance, cycle_frequencies, cycle_density = band_variance(locked)
     rms["limit_cycle"] = math.sqrt(variance) * 1e12
     total = math.sqrt(sum(value ** 2 for value in rms.values()))
@@ -125,7 +156,8 @@ def draw(path, frequencies, free_running, densities, cycle_frequencies, cycle_de
     figure, axes = plt.subplots(figsize=(7, 4.5))
     axes.semilogx(frequencies, 10 * np.log10(free_running / 2), color="0.6", linestyle="--",
                   label="DCO free-running")
-    names = {"dco": "DCO through 1 - H", "tdc": "TDC as white quantization, through H", "reference": "reference through H"}
+    names = {"dco": "DCO through 1 - H", "tdc": "TDC as white quantization, through H",
+             "dither": "dither residual, through H", "reference": "reference through H"}
     for name, density in densities.items():
         axes.semilogx(frequencies, 10 * np.log10(np.maximum(density, 1e-30) / 2),
                       label=f"{names[name]}: {rms[name]:.3f} ps")

@@ -7,6 +7,10 @@ DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 BRIDGE_DRIVE_HZ = REFERENCE_HZ / 16
 
+# Reset value of the logic's lock_offset register: Lock holds the word this many codes above zero
+LOCK_OFFSET_CODES = 10
+DITHER_LEVELS = 4
+
 
 # Every field is measured by the block fits of benches/model_fits.py at one corner, in SI units
 @dataclass
@@ -43,9 +47,6 @@ class Parameters:
     # Each figure's source run, printed with the model's results
     sources: dict = field(default_factory=dict)
 
-    # Known converter dither, peak to peak (s); zero while the digital subtraction is not built
-    tdc_dither_s: float = 0.0
-
     # Measured TDC: the signed word steps from k - 1 to k at t_div - t_ref = tdc_boundaries_s[k - tdc_first_word],
     # a zero count reads positive above tdc_sign_boundary_s, and beyond the table the steps are tdc_step_s.
     # An empty table leaves the uniform converter above.
@@ -65,4 +66,9 @@ class Parameters:
 
     # Output edge shift of the fine-code carry from 255 to 256, all nine bits toggling (s)
     update_carry_step_s: float = 0.0
+
+    # Reference dither: delay of the reference at the PFD for each dither_level, level 0 first and each
+    # relative to level 0 (s). The decoder adds level k back as k quarter codes. Empty when not fitted,
+    # which allows level 0 only.
+    dither_delays_s: tuple = ()
 

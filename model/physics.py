@@ -4,7 +4,7 @@ import bisect
 import math
 import random
 
-from .parameters import DIVIDE, REFERENCE_HZ
+from .parameters import DITHER_LEVELS, DIVIDE, LOCK_OFFSET_CODES, REFERENCE_HZ
 
 TIMEOUT_S = 26.7e-9    # divider restart without a reference edge
 
@@ -188,16 +188,17 @@ class Reference:
 
 
 class PhaseDetector:
-    """PFD of two flops with the vernier TDC on its pulse"""
+    """PFD of two flops with the vernier TDC on its pulse, behind the reference dither cell"""
 
-    def __init__(self, params, seed=2):
+    def __init__(self, params):
         self.params = params
         self.edges = self.boundaries(params)
+        self.delays = self.dither_delays(params)
         self.up = False
         self.down = False
         self.opened = 0.0
         self.last_lateness = 0.0
-        self.random = random.Random(seed)
+        self.reference_delay_s = 0.0
 
     # Boundaries of words -range + 1 to +range: the measured table, then steps of tdc_step_s out to either end
     @staticmethod
@@ -220,8 +221,33 @@ class PhaseDetector:
         above = [table[-1] + params.tdc_step_s * count for count in range(1, top - last + 1)]
         return tuple(below) + table + tuple(above)
 
-    # Clock edges set up (reference) and down (clk_div); both set resets them, and so does align
-    def reference_edge(self, time, clear=False):
+    # Dither delays by level, each relative to level 0
+    @staticmethod
+    def dither_delays(params):
+        delays = tuple(params.dither_delays_s)
+        if not delays:
+            return ()
+        if len(delays) != DITHER_LEVELS or not all(isinstance(value, (int, float)) and math.isfinite(value)
+                                                   for value in delays):
+            raise ValueError(f"the dither needs {DITHER_LEVELS} finite delays, level 0 first: {delays!r}")
+        if delays[0] != 0:
+            raise ValueError(f"the dither delays are relative to level 0, whose delay is {delays[0]!r}")
+        return delays
+
+    # Delay of the reference at the PFD for a dither level
+    def delay_of(self, level):
+        if level == 0:
+            return 0.0
+        if not self.delays:
+            raise ValueError(f"the logic set dither level {level} but the parameters have no dither delays")
+        if not 0 < level < DITHER_LEVELS:
+            raise ValueError(f"dither level {level} is outside 0 to {DITHER_LEVELS - 1}")
+        return self.delays[level]
+
+    # Clock edges set up (reference) and down (clk_div); both set resets them, and so does align. The
+    # reference edge arrives late by its dither level's delay.
+    def reference_edge(self, time, clear=False, level=0):
+        self.reference_delay_s = self.delay_of(level)
         return self._edge(time, True, clear)
 
     def divider_edge(self, time, clear=False):
@@ -246,21 +272,31 @@ class PhaseDetector:
         lateness = width if reference is False else -width
         self.last_lateness = lateness
         self.up = self.down = False
-        return self.convert(lateness)
+        return self.convert(lateness, self.reference_delay_s)
 
-    # Without a table, word = round((t_div - t_ref + offset + dither) / step), clipped to the range. With one,
-    # word = -range + (boundaries at or below t_div - t_ref + dither), and a zero count reads positive above
-    # the sign boundary.
-    def convert(self, lateness_s):
+    # lateness is t_div - t_ref at the dither cell's input, and the PFD sees it less the reference's delay.
+    # Without a table, word = round((lateness - delay + offset) / step), clipped to the range. With one,
+    # word = -range + (boundaries at or below lateness - delay), and a zero count reads positive above the
+    # sign boundary.
+    def convert(self, lateness_s, delay_s=0.0):
         p = self.params
-        dither = p.tdc_dither_s * (self.random.random() - 0.5) if p.tdc_dither_s else 0.0
+        measured = lateness_s - delay_s
         if not self.edges:
-            measured = lateness_s + p.tdc_offset_s + dither
+            measured += p.tdc_offset_s
             count = min(p.tdc_range_codes, int(round(abs(measured) / p.tdc_step_s)))
             return count, measured > 0
-        measured = lateness_s + dither
         word = bisect.bisect_right(self.edges, measured) - p.tdc_range_codes
         return abs(word), word > 0 or (word == 0 and measured > p.tdc_sign_boundary_s)
+
+
+# Mean width of the bins that Lock's dithered words fall in, lock_offset - 1 and lock_offset, from the
+# measured table; tdc_step_s without one
+def lock_step_s(params, offset=LOCK_OFFSET_CODES):
+    edges = PhaseDetector.boundaries(params)
+    if not edges:
+        return params.tdc_step_s
+    low = offset - 1 + params.tdc_range_codes - 1
+    return (edges[low + 2] - edges[low]) / 2
 
 
 class Modulator:

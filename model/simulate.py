@@ -75,7 +75,7 @@ def logic_ports():
         if match:
             ports.append((match.group(1), match.group(2) or "", match.group(3)))
     names = {name for _, _, name in ports}
-    if not {"clk_div", "mod_bit", "mod_clk", "bank", "fine"} <= names:
+    if not {"clk_div", "mod_bit", "mod_clk", "bank", "fine", "dither_level"} <= names:
         raise RuntimeError("avert_logic lacks a port that the model drives or reads")
     return ports
 

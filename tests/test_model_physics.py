@@ -158,7 +158,7 @@ class AlignLogic:
 
     def __init__(self, first):
         for name in ("clk_div", "ref_in", "therm", "sign", "done", "up", "down", "mod_bit", "timeout",
-                     "bank", "fine", "align", "mod_clk", "mode", "locked"):
+                     "bank", "fine", "align", "mod_clk", "mode", "locked", "dither_level"):
             setattr(self, name, Handle())
         self.bank.value, self.fine.value = 36, 290
         self.first = first

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from model.noise import NoiseError, jitter_ps, loop_response, spur_dbc
+from model.noise import NoiseError, dither_residuals_s, dither_variance, jitter_ps, loop_response, spur_dbc
 from model.parameters import DIVIDE, REFERENCE_HZ, TARGET_HZ
 from phase_noise import Spectrum, combine, fourier_fit, fourier_value, kick_response, read_density
 
@@ -34,8 +34,9 @@ def single_pole_integral(low, high, pole=POLE):
 
 def quiet(**changes):
     values = dict(corner="tt", tdc_step_s=1e-18, update_phase_step_s=1e-15,
-                  phase_noise_dbc_hz={1e3: -250.0, 1e8: -250.0})
+                  phase_noise_dbc_hz={1e3: -250.0, 1e8: -250.0}, tdc_boundaries_s=())
     values.update(changes)
+    values.setdefault("dither_delays_s", tuple(level * values["tdc_step_s"] / 4 for level in range(4)))
     return SimpleNamespace(**values)
 
 
@@ -62,6 +63,40 @@ def test_dithered_tdc_through_single_pole():
     _, rms = jitter_ps(quiet(tdc_step_s=step), single_pole_step(), np.zeros(256))
     expected = math.sqrt(step ** 2 / 12 / (REFERENCE_HZ / 2) * single_pole_integral(10e3, 50e6)) * 1e12
     assert rms["tdc"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_dither_residual_through_single_pole():
+    print("a 6 ps step with levels 0, 2, 3 and 5 ps leaves 0, 0.5, 0 and 0.5 ps, a variance of 0.0625 ps^2")
+    step = 6e-12
+    params = quiet(tdc_step_s=step, dither_delays_s=(0.0, 2e-12, 3e-12, 5e-12))
+    _, rms = jitter_ps(params, single_pole_step(), np.zeros(256))
+    expected = math.sqrt(0.0625e-24 / (REFERENCE_HZ / 2) * single_pole_integral(10e3, 50e6)) * 1e12
+    assert rms["dither"] == pytest.approx(expected, rel=2e-3)
+    assert jitter_ps(quiet(tdc_step_s=step), single_pole_step(), np.zeros(256))[1]["dither"] == 0
+
+
+def test_dither_residuals_of_known_levels():
+    print("quarter steps leave nothing; the levels reversed leave 0, 3, 0 and -3 ps; half the step leaves a ramp")
+    step = 6e-12
+    assert dither_residuals_s((0.0, 1.5e-12, 3e-12, 4.5e-12), step) == pytest.approx([0.0] * 4, abs=1e-24)
+    assert dither_residuals_s((0.0, 4.5e-12, 3e-12, 1.5e-12), step) == pytest.approx([0.0, 3e-12, 0.0, -3e-12])
+    assert dither_variance((0.0, 4.5e-12, 3e-12, 1.5e-12), step) == pytest.approx(4.5e-24)
+    assert dither_variance((0.0, 2e-12, 3e-12, 5e-12), step) == pytest.approx(0.0625e-24)
+    assert dither_variance((0.0, 0.75e-12, 1.5e-12, 2.25e-12), step) == pytest.approx(
+        np.var([0.0, 0.75e-12, 1.5e-12, 2.25e-12]))
+
+
+def test_dither_inputs_that_fail():
+    print("dither delays missing, short, not finite, not from level 0, not numbers, or a step that is not positive")
+    for delays in ((), (0.0, 1e-12, 2e-12), (0.0, 1e-12, math.nan, 3e-12), (1e-12, 2e-12, 3e-12, 4e-12),
+                   (0.0, "1p", 2e-12, 3e-12), None):
+        with pytest.raises(NoiseError):
+            dither_residuals_s(delays, 6e-12)
+    for step in (0.0, -6e-12, math.inf, None):
+        with pytest.raises(NoiseError):
+            dither_variance((0.0, 1.5e-12, 3e-12, 4.5e-12), step)
+    with pytest.raises(NoiseError):
+        jitter_ps(quiet(dither_delays_s=()), single_pole_step(), np.zeros(256))
 
 
 def test_dco_is_high_passed_not_low_passed():

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.evaluate import load_parameters  # noqa: E402
-from model.physics import PhaseDetector  # noqa: E402
+from model.physics import PhaseDetector, lock_step_s  # noqa: E402
 
 PS = 1e-12
 
@@ -71,3 +71,44 @@ def test_garbled_tables_fail_at_construction(params):
                     {"tdc_step_s": 0.0}):
         with pytest.raises(ValueError):
             PhaseDetector(dataclasses.replace(params, **changes))
+
+
+def test_dither_delays_the_reference_and_lowers_the_word(params):
+    print("9 ps reads +1; level 3 delays the reference 4.8 ps to read 0; 13 ps at level 1 reads +1, at 0 +2")
+    dithered = dataclasses.replace(params, dither_delays_s=(0.0, 1.6 * PS, 3.2 * PS, 4.8 * PS))
+    detector = PhaseDetector(dithered)
+    assert detector.convert(9 * PS, detector.delay_of(3)) == (0, True)
+    assert detector.convert(13 * PS, detector.delay_of(1)) == (1, True)
+    assert detector.convert(13 * PS, detector.delay_of(0)) == (2, True)
+    print("a pulse opened by clk_div 13 ps after the reference at level 2 reads +1 and records 13 ps")
+    detector.reference_edge(1e-9, level=2)
+    assert detector.divider_edge(1e-9 + 13 * PS) == (1, True)
+    assert detector.last_lateness == pytest.approx(13 * PS)
+
+
+def test_dither_levels_without_delays_fail(params):
+    print("level 0 needs no delays; level 1 without delays, level 4, or three delays fail")
+    undithered = dataclasses.replace(params, dither_delays_s=())
+    assert PhaseDetector(undithered).delay_of(0) == 0.0
+    with pytest.raises(ValueError):
+        PhaseDetector(undithered).delay_of(1)
+    dithered = dataclasses.replace(params, dither_delays_s=(0.0, 1.6 * PS, 3.2 * PS, 4.8 * PS))
+    with pytest.raises(ValueError):
+        PhaseDetector(dithered).delay_of(4)
+    for delays in ((0.0, 1.6 * PS, 3.2 * PS), (1.0 * PS, 1.6 * PS, 3.2 * PS, 4.8 * PS),
+                   (0.0, float("nan"), 3.2 * PS, 4.8 * PS)):
+        with pytest.raises(ValueError):
+            PhaseDetector(dataclasses.replace(params, dither_delays_s=delays))
+
+
+def test_lock_step_is_the_width_of_the_bins_around_the_offset(params):
+    print("bins +9 and +10 of 5 ps and 7 ps give 6 ps; a swapped pair too; no table gives tdc_step_s")
+    for bins in ((5.0, 7.0), (7.0, 5.0)):
+        edges = [-6.0 * PS] + [(8.0 + 6.0 * k) * PS for k in range(9)]
+        edges += [edges[-1] + bins[0] * PS]
+        edges += [edges[-1] + bins[1] * PS, edges[-1] + (bins[1] + 6.0) * PS]
+        measured = dataclasses.replace(params, tdc_boundaries_s=tuple(edges), tdc_first_word=0,
+                                       tdc_sign_boundary_s=0.0)
+        assert lock_step_s(measured) == pytest.approx(6 * PS)
+        assert lock_step_s(measured, offset=9) == pytest.approx((6 + bins[0]) / 2 * PS)
+    assert lock_step_s(dataclasses.replace(params, tdc_boundaries_s=())) == pytest.approx(6 * PS)
