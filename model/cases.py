@@ -85,7 +85,8 @@ async def phase_step(dut, params, job):
     if "host_gains" not in job:
         settings = {key: settings[key] for key in ("start_locked", "stored_valid", "stored_setpoint", "stored_bank",
                                                    "stored_fine")}
-    settings.update({"calibrate": 0, "dither": 0})
+    # Hold the calibration off, as the transistor runs' wrapper does, so that it does not disturb the step
+    settings.update({"calibrate": 0})
     settings.update(job.get("registers", {}))
     bench = await begin(dut, params, job, settings)
     first = 1e-9 + job.get("initial_phase_s", 0.0)

@@ -414,7 +414,7 @@ def evaluate(params: Parameters, folder: pathlib.Path) -> dict:
 
 # Phase error of clk_div against the reference (s, positive when the clock is late), one value per
 # reference cycle from the first comparison after the reference steps earlier by step_s. The loop starts
-# in Lock on the preset codes with calibration and dither off and the register block's reset gains;
+# in Lock on the preset codes with calibration off and the register block's reset gains, dither and offset;
 # registers overrides any field by its name in the register map, to match a transistor run's settings.
 def phase_step(params, folder, step_s=100e-12, cycles=120, registers=None):
     job = {"kind": "phase_step", "name": "phase_step", "settle_cycles": 400, "step_s": step_s, "cycles": cycles,

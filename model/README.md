@@ -16,7 +16,7 @@ The corner's parameters come from `benches/model_fits.py`, which runs the block 
 
 `evaluate` shares the cases out between four Icarus sessions, longest first, and runs them side by side (`AVERT_MODEL_SESSIONS` sets fewer on a shared machine). Its result maps each row to its figure; `figures.cases` holds one line a case and `figures.cpu_s` the simulators' CPU time, and the lines are also written to `model_cases.txt` in the folder. A row whose cases could not run, or ran without the trim they assume (no learned setpoint, no finished gain calibration), is returned as NaN, and the case lines say why.
 
-`phase_step` starts in Lock on the preset codes with the register block's reset gains and with calibration and dither off, as the transistor settling run does. Pass `registers={"gain_p_mant": 26, ...}` with the field names of `model/registers.py` to match the settings of a transistor run.
+`phase_step` starts in Lock on the preset codes with calibration off and the register block's reset gains, dither and lock offset, as the transistor runs' wrapper sets them. Pass `registers={"gain_p_mant": 26, ...}` with the field names of `model/registers.py` to match the settings of a transistor run.
 
 ## Equations
 
