@@ -92,8 +92,9 @@ def code_step(setting, name, bank, reference, schedule, stop_s, edge_s=50e-12):
 def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
     """PFD and vernier TDC converting one edge pair per slot; width is t(clk_div) - t(ref)
 
-    Both edges come through 6 um of poly and a kit buffer, and every converter output carries the
-    logic's flop input and wire, as in the tdc bench. A conversion runs both lines to their end, about
+    Both edges come through 6 um of poly and a kit buffer, the reference then through the reference_dither
+    cell at level 0 into the PFD, and every converter output carries the logic's flop input and wire, as
+    in the tdc bench. A conversion runs both lines to their end, about
     4.1 ns at slow, so the run stops conversion_s after the last pair. A copy of the divided clock's
     first edge, through its own poly and buffer so the detector's input is not loaded, clocks a kit
     flop of the code register into an output buffer.
@@ -113,8 +114,9 @@ def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
         "Vdiv div_source 0 pwl(" + " ".join(divided) + ")",
         "Xref_series ref_source ref_series 0 rsil w=1u l=6u",
         "Xdiv_series div_source div_series 0 rsil w=1u l=6u",
-        "Xref_drive ref ref_series vdd 0 sg13g2_buf_1",
+        "Xref_drive ref_in ref_series vdd 0 sg13g2_buf_1",
         "Xdiv_drive div div_series vdd 0 sg13g2_buf_1",
+        "Xref_dither ref_in 0 0 ref vdd 0 reference_dither",
         "Xpfd ref div 0 up down vdd 0 pfd",
         "Xtdc up down " + " ".join(reversed(therm)) + " sign done vdd 0 vernier_tdc",
         *[f"Xload_{node} {node} 0 cparasitic c=3.5f" for node in therm + ["sign"]],
@@ -130,7 +132,8 @@ def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
         ".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop:.6e} 0 10p",
         f"write {name}.raw", "rusage all", ".endc",
     ]
-    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_dfrbp_1"]), f"{name}.raw"
+    cells = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbp_1"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, cells), f"{name}.raw"
 
 
 # Bridge and modulator

@@ -8,6 +8,7 @@ import numpy as np
 import bridge_fit
 import converter_fit
 import dco_fit
+import dither_fit
 import phase_noise
 import restart_fit
 from model.parameters import TARGET_HZ, Parameters
@@ -24,12 +25,13 @@ def report(name, value):
 
 # Corner fit
 
-def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
+def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True, dither=True):
     """Parameters of the loop model at the setting's corner, every figure from this corner's runs
 
     Without start_up the start-up run, several minutes of CPU, is left out, and the parameters start the DCO
     at enable with no source for dco_start_s. Without restart the divider restart runs are left out, and the
-    model restarts the divider with no delay and no release after align.
+    model restarts the divider with no delay and no release after align. Without dither the reference dither
+    cell is not run, and a model that meets a dither level other than 0 fails.
     """
     sources = {}
     # Step the temperature inward from the corner, so the second run stays within -40 to 125 C
@@ -65,6 +67,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
                                           3.202e-9, 0.8e-9, temperature)
             update_job = pool.submit(dco_fit.update_run, setting, centre)
             restart_job = pool.submit(restart_fit.restart_run, setting) if restart else None
+            dither_job = pool.submit(dither_fit.dither_run, setting) if dither else None
             phase_noise_job = pool.submit(phase_noise.measure, setting, (centre, dco_fit.FINE_MID)) \
                 if phase_noise_at_tt and setting.corner == "tt" else None
 
@@ -74,6 +77,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
             warm_hz = temperature_job.result()[centre, dco_fit.FINE_MID]
             update_shifts = update_job.result()
             restarted = restart_job.result() if restart_job else None
+            dither_delays = tuple(float(delay) for delay in dither_job.result()) if dither_job else ()
             start = start_job.result() if start_job else None
             converter = converter_job.result()
             bridge = bridge_job.result()
@@ -235,6 +239,17 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
         report("restart_first_error_low_ns", min(errors) * 1e9)
         report("restart_first_error_high_ns", max(errors) * 1e9)
 
+    # fit the reference dither
+    if dither_job:
+        sources["dither_delays_s"] = (f"fit_dither: the reference_dither cell driven through 6 um of poly and a kit "
+                                      f"buffer into the PFD's ref input and its wire, levels in the order "
+                                      f"{' '.join(str(level) for level in dither_fit.FIT_ORDER)}; the delay from ref_in "
+                                      f"to ref at each level less level 0's")
+        for level, delay in enumerate(dither_delays):
+            if level:
+                report(f"dither_level{level}_ps", delay * 1e12)
+        report("dither_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_dither")))
+
     # total the fits' CPU
     cpu = sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_"))
     report("cpu_s", cpu)
@@ -250,7 +265,11 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
         update_carry_step_s=update["disturbances_s"][0], bridge_tc_ppm_per_c=bridge_tc,
         dco_start_s=start["start_s"] if start else 0.0,
         restart_delay_s=restarted["fixed_s"] if restarted else 0.0,
-        clear_release_s=restarted["release_s"] if restarted else 0.0,
+        clear_release_s=restarted["release_s"] if restarted else 0.0, dither_delays_s=dither_delays,
         phase_noise_dbc_hz=dict(phase_noise_dbc_hz), sources=sources)
-    report("tdc_lock_step_ps", lock_step_s(params) * 1e12)
+    lock_step = lock_step_s(params)
+    report("tdc_lock_step_ps", lock_step * 1e12)
+    for level, delay in enumerate(dither_delays):
+        if level:
+            report(f"dither_residual{level}_ps", (delay - level * lock_step / 4) * 1e12)
     return params
