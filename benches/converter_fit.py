@@ -258,19 +258,20 @@ def clock_to_output(vectors, vdd):
     return float(output[0] - clock[0])
 
 
-def deck_run(setting, name, widths, latency):
+def deck_run(setting, name, widths, latency, lead):
     """Conversions of the widths in one deck, after an unread repeat of the first"""
     slot = latency + READ_MARGIN_S + max(abs(width) for width in widths)
-    deck, file = fit_decks.converter(setting, name, [widths[0]] + list(widths), slot, slot)
+    deck, file = fit_decks.converter(setting, name, [widths[0]] + list(widths), slot, slot, lead)
     ngspice(setting, name, deck)
     return conversions(read_raw(setting.folder / file), len(widths) + 1, setting.vdd)[1:]
 
 
-def pass_run(setting, name, widths, latency):
+def pass_run(setting, name, widths, latency, lead):
     decks = min(DECKS, math.ceil(len(widths) / DECK_CONVERSIONS))
     chunks = [list(chunk) for chunk in np.array_split(sorted(widths), decks)]
     with ThreadPoolExecutor(decks) as pool:
-        jobs = [pool.submit(deck_run, setting, f"{name}_{index}", chunk, latency) for index, chunk in enumerate(chunks)]
+        jobs = [pool.submit(deck_run, setting, f"{name}_{index}", chunk, latency, lead)
+                for index, chunk in enumerate(chunks)]
         return [item for job in jobs for item in job.result()]
 
 
@@ -294,10 +295,12 @@ def boundary_search(run, step, offset):
     return found, counts
 
 
-def converter_run(setting):
+def converter_run(setting, lead):
+    """Step, offset, boundaries and timing of the converter; lead is the reference_dither cell's delay at
+    level 0, by which the reference source leads the widths asked for"""
     # three-point step and offset, the register flop and the slowest done
     widths = (TDC_WIDTHS_S[0],) + TDC_WIDTHS_S
-    deck, file = fit_decks.converter(setting, "fit_tdc", widths)
+    deck, file = fit_decks.converter(setting, "fit_tdc", widths, lead_s=lead)
     ngspice(setting, "fit_tdc", deck)
     vectors = read_raw(setting.folder / file)
     found = conversions(vectors, len(widths), setting.vdd)[1:]
@@ -305,9 +308,10 @@ def converter_run(setting):
     latency = slowest_done(found)
 
     # boundaries through zero and the bins of Lock
-    searched, counts = boundary_search(lambda name, widths: pass_run(setting, name, widths, latency), step, offset)
+    searched, counts = boundary_search(lambda name, widths: pass_run(setting, name, widths, latency, lead), step,
+                                       offset)
     table = boundary_table([(item.width, item.word) for item in searched])
     bracket = sign_bracket(searched)
-    return {"found": found, "step_s": step, "offset_s": offset, "steps": sign_steps(found),
+    return {"found": found, "step_s": step, "offset_s": offset, "steps": sign_steps(found), "lead_s": lead,
             "register_s": clock_to_output(vectors, setting.vdd), "latency_s": latency, "table": table,
             "sign_s": sign_boundary(bracket, table), "sign_bracket_s": bracket, "counts": counts}

@@ -89,12 +89,13 @@ def code_step(setting, name, bank, reference, schedule, stop_s, edge_s=50e-12):
 
 # Converter
 
-def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
-    """PFD and vernier TDC converting one edge pair per slot; width is t(clk_div) - t(ref)
+def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9, lead_s=0.0):
+    """PFD and vernier TDC converting one edge pair per slot; width is t(clk_div) - t(ref) at the PFD
 
     Both edges come through 6 um of poly and a kit buffer, the reference then through the reference_dither
     cell at level 0 into the PFD, and every converter output carries the logic's flop input and wire, as
-    in the tdc bench. A conversion runs both lines to their end, about
+    in the tdc bench. The reference source leads by lead_s, the cell's own delay, so that the widths land
+    near those asked for. A conversion runs both lines to their end, about
     4.1 ns at slow, so the run stops conversion_s after the last pair. A copy of the divided clock's
     first edge, through its own poly and buffer so the detector's input is not loaded, clocks a kit
     flop of the code register into an output buffer.
@@ -103,7 +104,7 @@ def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
     reference, divided = ["0 0"], ["0 0"]
     for index, width in enumerate(widths):
         start = index * slot_s + 0.5e-9
-        for points, edge in ((reference, start + max(0.0, -width)), (divided, start + max(0.0, width))):
+        for points, edge in ((reference, start + max(0.0, -width) - lead_s), (divided, start + max(0.0, width))):
             points.append(f"{edge:.6e} 0 {edge + rise:.6e} {{vdd}} {start + slot_s / 2:.6e} {{vdd}} "
                           f"{start + slot_s / 2 + rise:.6e} 0")
     stop = (len(widths) - 1) * slot_s + 0.5e-9 + max(abs(width) for width in widths) + conversion_s

@@ -13,6 +13,7 @@ import phase_noise
 import restart_fit
 from model.parameters import TARGET_HZ, Parameters
 from model.physics import lock_step_s
+from waveforms import read_raw
 
 def say(text):
     print(f"fits: {text}", file=sys.stderr, flush=True)
@@ -25,13 +26,19 @@ def report(name, value):
 
 # Corner fit
 
-def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True, dither=True):
+def reference_lead(setting, dither_job):
+    """Delay of the reference_dither cell at level 0, ref_in to ref, from the dither fit's run"""
+    dither_job.result()
+    readings, _ = dither_fit.edge_readings(read_raw(setting.folder / "fit_dither.raw"), setting.vdd)
+    return float(np.mean([delay for level, delay in readings if level == 0]))
+
+
+def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     """Parameters of the loop model at the setting's corner, every figure from this corner's runs
 
     Without start_up the start-up run, several minutes of CPU, is left out, and the parameters start the DCO
     at enable with no source for dco_start_s. Without restart the divider restart runs are left out, and the
-    model restarts the divider with no delay and no release after align. Without dither the reference dither
-    cell is not run, and a model that meets a dither level other than 0 fails.
+    model restarts the divider with no delay and no release after align.
     """
     sources = {}
     # Step the temperature inward from the corner, so the second run stays within -40 to 125 C
@@ -40,11 +47,13 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True, dither
     with ThreadPoolExecutor(2) as pool:
         # A failed run drops the runs still queued, so the fault shows without waiting for them
         try:
-            # start the coarse DCO run beside the converter run
+            # start the dither and coarse DCO runs, then the converter run, which leads its reference by the
+            # dither cell's delay
             say(f"fitting the blocks at {setting.corner}, {setting.temp:g} C")
+            dither_job = pool.submit(dither_fit.dither_run, setting)
             coarse_job = pool.submit(dco_fit.dco_run, setting, "fit_dco_coarse", [(bank, dco_fit.FINE_MID) for bank in dco_fit.COARSE_BANKS],
                                      2.202e-9, 0.8e-9)
-            converter_job = pool.submit(converter_fit.converter_run, setting)
+            converter_job = pool.submit(lambda: converter_fit.converter_run(setting, reference_lead(setting, dither_job)))
 
             # centre the DCO runs on the bank nearest the target
             coarse = {bank: hertz for (bank, _), hertz in coarse_job.result().items()}
@@ -67,7 +76,6 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True, dither
                                           3.202e-9, 0.8e-9, temperature)
             update_job = pool.submit(dco_fit.update_run, setting, centre)
             restart_job = pool.submit(restart_fit.restart_run, setting) if restart else None
-            dither_job = pool.submit(dither_fit.dither_run, setting) if dither else None
             phase_noise_job = pool.submit(phase_noise.measure, setting, (centre, dco_fit.FINE_MID)) \
                 if phase_noise_at_tt and setting.corner == "tt" else None
 
@@ -77,7 +85,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True, dither
             warm_hz = temperature_job.result()[centre, dco_fit.FINE_MID]
             update_shifts = update_job.result()
             restarted = restart_job.result() if restart_job else None
-            dither_delays = tuple(float(delay) for delay in dither_job.result()) if dither_job else ()
+            dither_delays = tuple(float(delay) for delay in dither_job.result())
             start = start_job.result() if start_job else None
             converter = converter_job.result()
             bridge = bridge_job.result()
@@ -143,7 +151,8 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True, dither
     last = first + len(boundaries) - 1
     if phase_noise_dbc_hz:
         sources["phase_noise_dbc_hz"] = phase_noise_dbc_hz.source
-    sources["tdc_step_s"] = f"fit_tdc: least squares over conversions of {widths} ps at the PFD inputs, as transistors"
+    sources["tdc_step_s"] = (f"fit_tdc: least squares over conversions of about {widths} ps at the PFD inputs, as "
+                             f"transistors, the reference through the dither cell at level 0")
     sources["tdc_offset_s"] = ("fit_tdc, as the step; word = round((t_div - t_ref + offset) / step), positive when "
                                "clk_div is late")
     sources["tdc_range_codes"] = "the converter's thermometer outputs in the netlist"
@@ -177,6 +186,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True, dither
     report("tdc_widest_bracket_word", widest_word)
     report("tdc_conversions", sum(converter["counts"]))
     report("tdc_done_ns", converter["latency_s"] * 1e9)
+    report("tdc_reference_lead_ps", converter["lead_s"] * 1e12)
     report("tdc_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_tdc")))
     report("tdc_search_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items()
                                    if name.startswith("fit_tdc_pass")))
@@ -240,15 +250,14 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True, dither
         report("restart_first_error_high_ns", max(errors) * 1e9)
 
     # fit the reference dither
-    if dither_job:
-        sources["dither_delays_s"] = (f"fit_dither: the reference_dither cell driven through 6 um of poly and a kit "
-                                      f"buffer into the PFD's ref input and its wire, levels in the order "
-                                      f"{' '.join(str(level) for level in dither_fit.FIT_ORDER)}; the delay from ref_in "
-                                      f"to ref at each level less level 0's")
-        for level, delay in enumerate(dither_delays):
-            if level:
-                report(f"dither_level{level}_ps", delay * 1e12)
-        report("dither_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_dither")))
+    sources["dither_delays_s"] = (f"fit_dither: the reference_dither cell driven through 6 um of poly and a kit "
+                                  f"buffer into the PFD's ref input and its wire, levels in the order "
+                                  f"{' '.join(str(level) for level in dither_fit.FIT_ORDER)}; the delay from ref_in "
+                                  f"to ref at each level less level 0's")
+    for level, delay in enumerate(dither_delays):
+        if level:
+            report(f"dither_level{level}_ps", delay * 1e12)
+    report("dither_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_dither")))
 
     # total the fits' CPU
     cpu = sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_"))
