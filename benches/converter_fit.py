@@ -177,6 +177,19 @@ def widest_bracket(table):
     return widths[index], table["first_word"] + index
 
 
+def landing_error(found, asked):
+    """Mean of the widths read less those asked for, which must agree within READ_NOISE_S"""
+    if len(found) != len(asked) or not found:
+        raise MeasureError(f"{len(found)} conversions for {len(asked)} widths asked for")
+    errors = [item.width - width for item, width in zip(found, asked)]
+    if not all(math.isfinite(error) for error in errors):
+        raise MeasureError(f"a width landed at no finite distance from the one asked for: {errors}")
+    if max(errors) - min(errors) > READ_NOISE_S:
+        raise MeasureError("the widths landed " + ", ".join(f"{error * 1e12:+.2f}" for error in errors)
+                           + " ps from those asked for, not by one lead")
+    return float(np.mean(errors))
+
+
 def slowest_done(found):
     if not found:
         raise MeasureError("no conversions to time")
@@ -306,6 +319,11 @@ def converter_run(setting, lead):
     found = conversions(vectors, len(widths), setting.vdd)[1:]
     step, offset = tdc_fit(found)
     latency = slowest_done(found)
+
+    # Trim the lead by how far the three widths landed from those asked for. In a tt run on the schematic
+    # the cell's level-0 delay led the reference 9.7 ps too far, and the passes' widths, which split
+    # brackets of the widths read, then missed them.
+    lead -= landing_error(found, TDC_WIDTHS_S)
 
     # boundaries through zero and the bins of Lock
     searched, counts = boundary_search(lambda name, widths: pass_run(setting, name, widths, latency, lead), step,

@@ -388,6 +388,21 @@ def test_boundary_search_fails_when_its_passes_end_short():
         converter_fit.boundary_search(run, 1e-12, 0.5e-12)
 
 
+def test_landing_error_of_a_lead_that_is_too_long():
+    print("30, 250 and -250 ps read 9.7, 9.6 and 9.6 ps wide of the mark: the lead is 9.63 ps too long")
+    asked = (30e-12, 250e-12, -250e-12)
+    found = [converter_fit.Conversion(width + error, 1, width > 0, 3e-9)
+             for width, error in zip(asked, (9.7e-12, 9.6e-12, 9.6e-12))]
+    assert converter_fit.landing_error(found, asked) == pytest.approx(9.6333e-12, abs=1e-16)
+    early = [item._replace(width=item.width - 2 * 9.65e-12) for item in found]
+    assert converter_fit.landing_error(early, asked) == pytest.approx(-9.6667e-12, abs=1e-16)
+    swapped = [found[0], found[2], found[1]]
+    for garbled, widths in ((swapped, asked), (found[:2], asked), ([], ()),
+                            ([found[0]._replace(width=math.nan)] + found[1:], asked)):
+        with pytest.raises(MeasureError):
+            converter_fit.landing_error(garbled, widths)
+
+
 def test_slowest_done_in_either_order():
     print("the slowest done is 4.1 ns whichever conversion it is")
     found = [converter_fit.Conversion(30e-12, 4, True, latency) for latency in (3.9e-9, 4.1e-9, 4.0e-9)]
