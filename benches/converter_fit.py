@@ -219,7 +219,9 @@ def coarse_widths(step, offset, words=BOUNDARY_WORDS, spacing=COARSE_SPACING_S):
 
 def next_widths(found, step, passes_left, words=BOUNDARY_WORDS):
     """Widths of the next pass: a step past an end not reached yet, and inside every bracket wider than its
-    aim as many evenly spaced widths as reach the aim in the passes left"""
+    aim by more than READ_NOISE_S as many evenly spaced widths as reach the aim in the passes left. The
+    widths land a few tenths of a picosecond from those asked for (up to 0.43 ps in the coarse sweep of a
+    tt run on the schematic), which alone must not split a bracket."""
     if passes_left < 1:
         raise MeasureError("no pass is left")
     brackets = word_brackets([(item.width, item.word) for item in found], words)
@@ -235,7 +237,7 @@ def next_widths(found, step, passes_left, words=BOUNDARY_WORDS):
     sign = sign_bracket(found)
     aims[sign] = min(aims.get(sign, math.inf), SIGN_BRACKET_S)
     for (below, above), target in aims.items():
-        if above - below > target:
+        if above - below > target + READ_NOISE_S:
             parts = max(2, math.ceil(((above - below) / target) ** (1 / passes_left) - 1e-9))
             widths.update(below + (above - below) * part / parts for part in range(1, parts))
     return sorted(widths)
