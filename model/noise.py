@@ -172,7 +172,7 @@ def draw(path, frequencies, free_running, densities, cycle_frequencies, cycle_de
         means.append(cycle_density[chosen].mean())
     if centres:
         axes.semilogx(centres, 10 * np.log10(np.maximum(means, 1e-30) / 2), "o-", markersize=3,
-                      label=f"locked quantization pattern: {rms['limit_cycle']:.3f} ps")
+                      label=f"locked output phase of the model run: {rms['limit_cycle']:.3f} ps")
     axes.set_xlim(*BAND_HZ)
     axes.set_ylim(-170, -70)
     axes.set_xlabel("offset from 4.8 GHz (Hz)")

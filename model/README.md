@@ -30,7 +30,7 @@ The corner's parameters come from `benches/model_fits.py`, which runs the block 
 | Bridge | φ = bridge_rad_per_frac (f / f_balance − 1), with f the mean over the last bit period |
 | Modulator | second-order one-bit loop on mean = offset + gain (φ + n), n white with modulator_noise_rad_rms per bit |
 
-The phase error in every result is t_div − t_ref in seconds at the dither cell's input, positive when the clock is late, one value per conversion. It is the output's own phase, without the dither's delay.
+The phase error in every result is t_div − t_ref in seconds, positive when the clock is late, one value per conversion. It is the output's own phase and leaves out the dither's delay, which only the converter sees.
 
 ## Cases
 
