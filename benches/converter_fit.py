@@ -221,7 +221,9 @@ def next_widths(found, step, passes_left, words=BOUNDARY_WORDS):
     """Widths of the next pass: a step past an end not reached yet, and inside every bracket wider than its
     aim by more than READ_NOISE_S as many evenly spaced widths as reach the aim in the passes left. The
     widths land a few tenths of a picosecond from those asked for (up to 0.43 ps in the coarse sweep of a
-    tt run on the schematic), which alone must not split a bracket."""
+    tt run on the schematic), which alone must not split a bracket. A bracket that two words share holds
+    a word no conversion read, so it is split to NEAR_BRACKET_S: in a fast run on the schematic the 4 ps
+    sweep stepped over words +2, +4 and +6, whose bins are narrower."""
     if passes_left < 1:
         raise MeasureError("no pass is left")
     brackets = word_brackets([(item.width, item.word) for item in found], words)
@@ -234,6 +236,8 @@ def next_widths(found, step, passes_left, words=BOUNDARY_WORDS):
             widths.add(max(item.width for item in found) + step)
         else:
             aims[below, above] = min(aims.get((below, above), math.inf), aim(word))
+    shared = [bracket for bracket in aims if list(brackets.values()).count(bracket) > 1]
+    aims.update((bracket, NEAR_BRACKET_S) for bracket in shared)
     sign = sign_bracket(found)
     aims[sign] = min(aims.get(sign, math.inf), SIGN_BRACKET_S)
     for (below, above), target in aims.items():
@@ -247,7 +251,8 @@ def unmet(found, words=BOUNDARY_WORDS):
     """Boundaries (and the sign) whose brackets are still wider than their aims"""
     brackets = word_brackets([(item.width, item.word) for item in found], words)
     wide = [f"{word:+d}" for word, (below, above) in brackets.items()
-            if below is None or above is None or above - below > aim(word) + READ_NOISE_S]
+            if below is None or above is None or above - below > aim(word) + READ_NOISE_S
+            or list(brackets.values()).count((below, above)) > 1]
     below, above = sign_bracket(found)
     if above - below > SIGN_BRACKET_S + READ_NOISE_S:
         wide.append("sign")

@@ -351,6 +351,23 @@ def test_next_widths_split_brackets_to_their_aims():
         converter_fit.next_widths(found, 6e-12, 0)
 
 
+def test_next_widths_split_a_bracket_that_hides_a_word():
+    print("+1 at 11.5 ps and +3 at 15.3 ps hide the 3 ps bin of +2: two passes left split it in two, one in four")
+    edges = [value * 1e-12 for value in (-7.0, 8.0, 12.0, 15.0, 19.0, 25.0)]
+
+    def conversion(width):
+        word = int(np.searchsorted(edges, width, side="right")) - 1
+        return converter_fit.Conversion(width, word, word > 0 or (word == 0 and width > -1e-12), 3e-9)
+    found = [conversion(value * 1e-12) for value in (-10.0, -4.0, 2.0, 9.0, 11.5, 15.3, 20.0, 24.0, 28.0)]
+    assert [item.word for item in found[4:6]] == [1, 3]
+    words = range(0, 6)
+    assert [width for width in converter_fit.next_widths(found, 6e-12, 2, words) if 11.5e-12 < width < 15.3e-12] == \
+        pytest.approx([13.4e-12], abs=1e-16)
+    assert len([width for width in converter_fit.next_widths(found, 6e-12, 1, words)
+                if 11.5e-12 < width < 15.3e-12]) == 3
+    assert {"+2", "+3"} <= set(converter_fit.unmet(found, words))
+
+
 def test_coarse_widths_span_the_table_at_the_spacing():
     print("a 6 ps step and 1 ps offset: widths 4 ps apart or less from -10 ps to 92 ps")
     widths = converter_fit.coarse_widths(6e-12, 1e-12)
