@@ -27,8 +27,9 @@ SIGN_BRACKET_S = 2e-12
 # schematic each took about 11 s of CPU at slow and 9 s at tt. A coarse sweep at FAR_BRACKET_S places every
 # ordinary bin, and two passes then split only the brackets of the zero bin's edges, of Lock's bins and of
 # the sign to their aims. Words -3 to +5 with a sweep one step apart and two passes to 3 ps took 349 to
-# 648 s of CPU a corner in a loaded .ci/run. The sign decision only names the sign of a zero count, which the logic does
-# not use, so it gets 2 ps.
+# 648 s of CPU a corner in a loaded .ci/run. Words 0 to +15 took 519 s at tt (37 conversions), 661 s at
+# slow (47) and 482 s at fast (38) in signoff sim runs of the model bench beside other runs. The sign
+# decision only names the sign of a zero count, which the logic does not use, so it gets 2 ps.
 # A pass runs in up to two decks side by side, one for every sixteen conversions or part, because each
 # deck repeats its first width once unread: in a tt run on the schematic the first conversion from the
 # operating point read a code low.
