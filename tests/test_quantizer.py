@@ -112,3 +112,10 @@ def test_lock_step_is_the_width_of_the_bins_around_the_offset(params):
         assert lock_step_s(measured) == pytest.approx(6 * PS)
         assert lock_step_s(measured, offset=9) == pytest.approx((6 + bins[0]) / 2 * PS)
     assert lock_step_s(dataclasses.replace(params, tdc_boundaries_s=())) == pytest.approx(6 * PS)
+
+
+def test_lock_offset_is_the_register_reset():
+    print("the model's lock offset is the reset value of lock_offset, 10 codes")
+    from model.parameters import LOCK_OFFSET_CODES
+    from model.registers import BY_NAME
+    assert LOCK_OFFSET_CODES == BY_NAME["lock_offset"].reset == 10
