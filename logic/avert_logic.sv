@@ -71,6 +71,7 @@ module avert_logic #(
     logic              captured_full;
     logic              captured_empty;
     logic [1:0]        captured_level;
+    logic              captured_saturated;
     logic signed [9:0] word_quarter;
     logic signed [11:0] corrected_quarter;
     logic [8:0]        integral_code;
@@ -242,6 +243,7 @@ module avert_logic #(
         .captured_full     (captured_full),
         .captured_empty    (captured_empty),
         .captured_level    (captured_level),
+        .captured_saturated (captured_saturated),
         .word              (tdc_word),
         .word_quarter      (word_quarter),
         .saturated         (saturated)
@@ -263,6 +265,7 @@ module avert_logic #(
         .captured_full     (captured_full),
         .captured_empty    (captured_empty),
         .captured_level    (captured_level),
+        .captured_saturated (captured_saturated),
         .word_quarter      (word_quarter),
         .saturated         (saturated),
         .lock_offset       (lock_offset),

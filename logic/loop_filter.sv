@@ -16,6 +16,7 @@ module loop_filter (
     input  logic              captured_full,
     input  logic              captured_empty,
     input  logic [1:0]        captured_level,
+    input  logic              captured_saturated,
     input  logic signed [9:0] word_quarter,
     input  logic              saturated,
     input  logic [5:0]        lock_offset,
@@ -53,11 +54,13 @@ module loop_filter (
     logic signed [27:0] upper_threshold;
     logic signed [27:0] lower_threshold;
     logic signed [10:0] word_offset;
+    logic signed [9:0]  phase_offset;
     logic signed [11:0] i_word;
     logic               i_update;
     logic signed [15:0] row_raise;
     logic signed [15:0] row_lower;
     logic signed [15:0] row_level [4];
+    logic signed [15:0] row_lock;
     logic        [4:0]  quarter_shift_p;
     logic signed [7:0]  lock_quarter;
     logic signed [9:0]  build_offset;
@@ -87,6 +90,7 @@ module loop_filter (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             word_offset     <= '0;
+            phase_offset    <= '0;
             quarter_shift_p <= 5'd2;
             row_raise       <= '0;
             row_lower       <= '0;
@@ -94,8 +98,10 @@ module loop_filter (
             row_level[1]    <= '0;
             row_level[2]    <= '0;
             row_level[3]    <= '0;
+            row_lock        <= '0;
         end else begin
             word_offset     <= 11'(lock_quarter) + 11'(load ? 10'sd0 : offset_next);
+            phase_offset    <= load ? 10'sd0 : offset_next;
             quarter_shift_p <= {1'b0, p_shift} + 5'd2;
             row_raise       <= $signed({9'd0, p_mant, 2'b00});
             row_lower       <= -$signed({9'd0, p_mant, 2'b00});
@@ -103,10 +109,15 @@ module loop_filter (
             row_level[1]    <= $signed({11'd0, p_mant});
             row_level[2]    <= $signed({10'd0, p_mant, 1'b0});
             row_level[3]    <= $signed({11'd0, p_mant}) + $signed({10'd0, p_mant, 1'b0});
+            row_lock        <= $signed({1'b0, p_mant}) * 16'(lock_quarter);
         end
     end
 
-    assign corrected_quarter = 12'(word_quarter) - 12'(word_offset);
+    // A saturated word gives only the sign of an error beyond the converter's
+    // range, so it enters both paths as full scale from the lock point, without
+    // the lock offset. Less the offset, Pull-in would slew at 54 codes one way
+    // and 74 the other, which keeps it from settling after a divider restart.
+    assign corrected_quarter = 12'(word_quarter) - (saturated ? 12'(phase_offset) : 12'(word_offset));
 
     // Hold the first word after a restart from Holdover, less the lock offset,
     // as a phase offset, and bleed it away a quarter code every 8 updates,
@@ -140,11 +151,12 @@ module loop_filter (
     assign offset_total = 11'(lock_quarter) + 11'(build_offset);
     assign p_correction = $signed({1'b0, p_mant}) * 16'(offset_total);
 
-    // Signed rows, and the dither level's row. A PFD pulse still open at
-    // mid-cycle forces the count.
+    // Signed rows, and the dither level's row, which gives the lock offset
+    // back to a saturated word. A PFD pulse still open at mid-cycle forces the
+    // count.
     always_comb begin
         p_row    = captured_positive ? row_raise : row_lower;
-        p_level  = row_level[captured_level];
+        p_level  = captured_saturated ? row_lock : row_level[captured_level];
         if (captured_empty)
             p_select = '0;
         else if (captured_full)

@@ -14,6 +14,7 @@ module tdc_decoder (
     output logic              captured_full,
     output logic              captured_empty,
     output logic [1:0]        captured_level,
+    output logic              captured_saturated,
     output logic signed [7:0] word,
     output logic signed [9:0] word_quarter,
     output logic              saturated
@@ -70,17 +71,19 @@ module tdc_decoder (
     // dither correction, so its level is dropped here, a cycle before the word.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            captured_therm <= '0;
-            captured_level <= '0;
-            sign_q         <= 1'b0;
-            up_q           <= 1'b0;
-            down_q         <= 1'b0;
+            captured_therm     <= '0;
+            captured_level     <= '0;
+            captured_saturated <= 1'b0;
+            sign_q             <= 1'b0;
+            up_q               <= 1'b0;
+            down_q             <= 1'b0;
         end else begin
-            captured_therm <= therm_held;
-            captured_level <= (up_late || down_late || &therm_held) ? 2'd0 : level_compared;
-            sign_q         <= sign_held;
-            up_q           <= up_late;
-            down_q         <= down_late;
+            captured_therm     <= therm_held;
+            captured_level     <= (up_late || down_late || &therm_held) ? 2'd0 : level_compared;
+            captured_saturated <= up_late || down_late || &therm_held;
+            sign_q             <= sign_held;
+            up_q               <= up_late;
+            down_q             <= down_late;
         end
     end
 

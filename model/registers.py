@@ -42,7 +42,7 @@ FIELDS = (
     Field("p_limit", 0x07, 0, 8, 24, True, "P limit in fine codes, 0.05 % of frequency, used until the calibration sets its own"),
     Field("bank_step_fine", 0x08, 0, 9, 168, True, "bank step in fine codes, used until the calibration sets its own"),
     Field("bank_half_step", 0x09, 0, 16, 46, True, "half a bank step in bridge reading units"),
-    Field("lock_offset", 0x0A, 0, 6, 10, True, "converter word at which the loop settles, two's complement codes, subtracted from every word"),
+    Field("lock_offset", 0x0A, 0, 6, 10, True, "converter word at which the loop settles, two's complement codes, subtracted from every unsaturated word"),
     Field("mode", 0x10, 0, 3, 0, False, "0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock, 5 Holdover"),
     Field("locked", 0x10, 3, 1, 0, False, "lock detector"),
     Field("cal_error", 0x10, 4, 1, 0, False, "measured gain outside 1446 to 23144, a quarter to four times the typical part's, written gains kept"),

@@ -1097,6 +1097,10 @@ module smoke_bench;
         int integral_before;
         int integral_after;
         int level_cycles;
+        int raised_word;
+        int lowered_word;
+        int raised_p;
+        int lowered_p;
         $display("-- lock offset");
         dither = 1'b0;
         loop_model = 1'b0;
@@ -1115,6 +1119,20 @@ module smoke_bench;
         check("lock offset of +10 codes taken from the word in both paths",
               step == 8 && integral_after - integral_before == ONE_STEP,
               $sformatf("word 15: P step %0d, slope %0d, expected 8 and %0d", step, integral_after - integral_before, ONE_STEP));
+
+        // Saturated words enter both paths as full scale, with no lock offset
+        apply_word(64);
+        repeat (4) @(posedge clk_div);
+        #1.0 raised_word = $signed(dut.u_filter.corrected_quarter);
+        raised_p = $signed(dut.u_filter.p_value);
+        apply_word(-64);
+        repeat (4) @(posedge clk_div);
+        #1.0 lowered_word = $signed(dut.u_filter.corrected_quarter);
+        lowered_p = $signed(dut.u_filter.p_value);
+        check("saturated words of either sign without the lock offset",
+              raised_word == 256 && lowered_word == -256 && raised_p == 104 && lowered_p == -104,
+              $sformatf("word +64: %0d quarter codes, P %0d; word -64: %0d quarter codes, P %0d; expected 256, 104, -256, -104",
+                        raised_word, raised_p, lowered_word, lowered_p));
 
         lock_offset = 6'b111010;
         start(1'b1);

@@ -38,7 +38,7 @@ Words 0x00 to 0x0A hold the configuration and read back what was written. Words 
 | 0x07 | `p_limit` | 7:0 | 24 | read/write | P limit in fine codes, 0.05 % of frequency, used until the calibration sets its own |
 | 0x08 | `bank_step_fine` | 8:0 | 168 | read/write | bank step in fine codes, used until the calibration sets its own |
 | 0x09 | `bank_half_step` | 15:0 | 46 | read/write | half a bank step in bridge reading units |
-| 0x0A | `lock_offset` | 5:0 | 10 | read/write | converter word at which the loop settles, two's complement codes, subtracted from every word |
+| 0x0A | `lock_offset` | 5:0 | 10 | read/write | converter word at which the loop settles, two's complement codes, subtracted from every unsaturated word |
 | 0x10 | `mode` | 2:0 | - | read | 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock, 5 Holdover |
 | 0x10 | `locked` | 3 | - | read | lock detector |
 | 0x10 | `cal_error` | 4 | - | read | measured gain outside 1446 to 23144, a quarter to four times the typical part's, written gains kept |
@@ -59,7 +59,7 @@ Words 0x00 to 0x0A hold the configuration and read back what was written. Words 
 
 In Lock, with `dither` set, the output `dither_level[1:0]` carries a new pseudo-random level on every falling edge of `clk_div`. The level selects the load of the reference buffer ahead of the PFD, and level k delays the reference by about k quarters of a converter step, which lowers the word. The decoder adds k quarter codes back to the word of the comparison made at the next rising edge, so the filter and the lock detector work on a word with two fractional bits. A saturated word, or one forced by a PFD pulse still open at mid-cycle, gets no correction. Outside Lock, or with `dither` clear, the level is 0.
 
-The filter subtracts `lock_offset` from every word in every mode, in the proportional and the integral path, so the loop settles with the converter word at `lock_offset` rather than at zero. A positive offset puts `clk_div` later than the reference. The lock detector, the phase offset held after a restart from Holdover and its bleed all see the word less `lock_offset` and plus the dither level. Saturation and the range checks use the raw word.
+The filter subtracts `lock_offset` from every unsaturated word in every mode, in the proportional and the integral path, so the loop settles with the converter word at `lock_offset` rather than at zero. A positive offset puts `clk_div` later than the reference. A saturated or forced word enters both paths as plus or minus 64 codes less only the phase offset, because it gives only the sign of an error beyond the converter's range. Pull-in then slews equally fast either way. The lock detector, the phase offset held after a restart from Holdover and its bleed all see the word less `lock_offset` and plus the dither level. Saturation and the range checks use the raw word.
 
 ## Gains and learning
 
