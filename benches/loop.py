@@ -77,13 +77,19 @@ def run_model(setting):
     for line in figures.cases:
         say(f"model: {line}")
 
-    # A row whose cases did not meet their conditions prints no figure, so signoff fails that row alone
+    # A lock row whose case never locked prints that case's length, a lower bound, so that the row fails on
+    # its figure and the others are still judged. A row that could not be measured prints no figure, and the
+    # bench fails.
+    measured = True
     for name, value in figures.items():
+        if name in figures.bounds:
+            say(f"model: {figures.bounds[name]}")
         if np.isfinite(float(value)):
             report(name, float(value))
         else:
             say(f"model: {name} has no figure ({value}); see the case lines above")
-    return params
+            measured = False
+    return measured
 
 
 def model_fits(setting):
@@ -168,8 +174,7 @@ def main():
     try:
         setting = Setting()
         if arguments.model:
-            run_model(setting)
-            return 0
+            return 0 if run_model(setting) else 1
 
         if arguments.fll:
             table, banks = fit(setting)

@@ -254,6 +254,8 @@ async def holdover_event(bench, params, event, rng):
               if relocked else math.inf)
     outcome = {"holdover_ppm": error, "holdover_step_pct": step, "relocked": relocked, "phase_lock_us": relock * 1e6,
                "entered_mode": entered[0] if entered else LOCK, "locked_hz": locked_hz}
+    if math.isinf(relock):
+        outcome["lock_bound_us"] = (bench.now - relock_from) * 1e6
     if event.get("keep_trace"):
         outcome["trace"] = {"times": times, "frequencies": frequencies, "banks": bench.banks[start_index:],
                             "fines": bench.fines[start_index:], "modes": modes, "loss": loss}

@@ -219,6 +219,8 @@ def _acquire_figures(result, trim):
     if result["reference_s"] < math.inf:
         figures["phase_lock_us"] = measure.lock_time(times, result["modes"], result["locked"],
                                                      (COARSE, PULL_IN)) * 1e6
+        if math.isinf(figures["phase_lock_us"]):
+            figures["lock_bound_us"] = measure.lock_bound(times, result["modes"], (COARSE, PULL_IN)) * 1e6
     return figures
 
 
@@ -252,6 +254,8 @@ def _acquire_case(job, result):
         figures["banks"] = f"{min(result['banks'])}..{max(result['banks'])}"
         figures["phase_lock_us"] = (measure.lock_time(result["times"], modes, result["locked"], (PULL_IN,)) * 1e6
                                     if kept else math.inf)
+        if math.isinf(figures["phase_lock_us"]):
+            figures["lock_bound_us"] = measure.lock_bound(result["times"], modes, (PULL_IN,)) * 1e6
     elif job.get("loss_after_entry"):
         figures["loss_mode"] = MODE_NAMES.get(result["loss_mode"], "none")
         figures["entered_mode"] = MODE_NAMES.get(result["entered_mode"], "none")
@@ -361,6 +365,7 @@ def figures_from(params, results, folder, jobs=None):
     worst = {"holdover_ppm": (holdover_cases, "holdover_ppm"), "holdover_step_pct": (per_case, "holdover_step_pct"),
              "acquire_us": (per_case, "acquire_us")}
     worst.update({row: (cases_in, "phase_lock_us") for row, cases_in in lock_cases.items()})
+    bounds = {}
     for row, (cases_in, key) in worst.items():
         try:
             value, case = measure.worst(cases_in, key)
@@ -369,6 +374,21 @@ def figures_from(params, results, folder, jobs=None):
         except ValueError as error:
             lines.append(f"{row}: {error}")
             broken.add(row)
+            continue
+
+        # A lock row with a case that never locked takes the longest such case's length, a lower bound
+        if key == "phase_lock_us" and math.isinf(value):
+            unlocked = {name: figures for name, figures in cases_in.items() if math.isinf(figures.get(key, 0.0))}
+            try:
+                bound, case = measure.worst(unlocked, "lock_bound_us")
+            except ValueError as error:
+                lines.append(f"{row}: a case did not lock and {error}")
+                broken.add(row)
+                continue
+            result[row] = bound
+            bounds[row] = (f"{row} {_fmt(bound)} is a lower bound, because {case} did not lock in its "
+                           f"{_fmt(bound)} us ({len(unlocked)} of {len(cases_in)} cases did not lock)")
+            lines.append(bounds[row])
     if "drift_10c" in per_case:
         result["holdover_drift_ppm"] = per_case["drift_10c"]["holdover_ppm"]
 
@@ -387,13 +407,16 @@ def figures_from(params, results, folder, jobs=None):
 
     result["cases"] = [f"{name}: " + ", ".join(f"{key} {_fmt(value)}" for key, value in figures.items())
                        for name, figures in per_case.items()] + lines
+    result["bounds"] = {row: line for row, line in bounds.items() if row not in broken}
     return result
 
 
 class Figures(dict):
-    """The model's figures by row; the case lines and the simulators' CPU time ride along as attributes"""
+    """The model's figures by row; the case lines, the lower bounds and the simulators' CPU time ride along
+    as attributes"""
 
     cases: list
+    bounds: dict
     cpu_s: float
 
 
@@ -405,8 +428,9 @@ def evaluate(params: Parameters, folder: pathlib.Path) -> dict:
     results = simulate_all(params, folder, _sessions(params, count))
     values = figures_from(params, results, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = Figures((key, value) for key, value in values.items() if key != "cases")
+    figures = Figures((key, value) for key, value in values.items() if key not in ("cases", "bounds"))
     figures.cases = values["cases"]
+    figures.bounds = values["bounds"]
     figures.cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     (folder / "model_cases.txt").write_text("\n".join(figures.cases) + "\n")
     return figures

@@ -164,6 +164,16 @@ def lock_time(times, modes, locked, entry_modes):
     return math.inf
 
 
+# Time from the first entry to one mode, or from the first record without one, to the last record: the
+# least that a lock time not seen in the record can be
+def lock_bound(times, modes, entry_modes):
+    times = _sequence(times, "times")
+    if len(times) != len(modes):
+        raise ValueError("times and modes differ in length")
+    entered = [k for k, mode in enumerate(modes) if mode in entry_modes]
+    return float(times[-1] - times[entered[0] if entered else 0])
+
+
 # Worst of a figure over cases, with its case
 def worst(results, key, largest=True):
     values = [(result[key], name) for name, result in results.items() if key in result]
