@@ -157,3 +157,47 @@ def test_relock_feeds_its_own_row(tmp_path):
     figures = evaluate.figures_from(params, results, tmp_path, jobs)
     assert figures["phase_relock_us"] == 12.5
     assert math.isnan(figures["phase_lock_us"])
+
+
+def _acquire_result(locked_at, length_us=60.0):
+    times = [k * 1e-6 for k in range(int(length_us) + 1)]
+    modes = [1] * 35 + [3] * (len(times) - 35)
+    locked = [int(locked_at is not None and time >= locked_at) for time in times]
+    return {"times": times, "frequencies": [4.8e9] * len(times), "modes": modes, "locked": locked,
+            "reference_s": 35e-6, "banks": [36] * len(times)}
+
+
+@pytest.mark.parametrize("order", [("slow", "short"), ("short", "slow")])
+def test_unlocked_case_gives_its_row_a_lower_bound(tmp_path, order):
+    print("a lock row with an unlocked case takes the longest unlocked case's length, either way round")
+    evaluate = importlib.import_module("model.evaluate")
+    jobs = [{"kind": "acquire", "name": name, "reference_s": 35e-6} for name in ("locks",) + order]
+    params = type("Params", (), {"sources": {}, "phase_noise_dbc_hz": {}})()
+    results = {"locks": _acquire_result(40e-6), "slow": _acquire_result(None, 60.0),
+               "short": _acquire_result(None, 50.0)}
+    figures = evaluate.figures_from(params, results, tmp_path, jobs)
+    assert figures["off_trim_lock_us"] == pytest.approx(25.0)
+    assert "slow did not lock" in figures["bounds"]["off_trim_lock_us"]
+    assert "2 of 3 cases" in figures["bounds"]["off_trim_lock_us"]
+
+    # Every case locked: the worst time stands and no bound is given
+    results = {name: _acquire_result(at) for name, at in (("locks", 40e-6), ("slow", 44e-6), ("short", 39e-6))}
+    figures = evaluate.figures_from(params, results, tmp_path, jobs)
+    assert figures["off_trim_lock_us"] == pytest.approx(9.0)
+    assert figures["bounds"] == {}
+
+
+def test_unlocked_relock_gives_its_row_a_lower_bound(tmp_path):
+    evaluate = importlib.import_module("model.evaluate")
+    jobs = [{"kind": "holdover_chain", "name": "chain", "events": [{"name": "first"}, {"name": "second"}]}]
+    params = type("Params", (), {"sources": {}, "phase_noise_dbc_hz": {}})()
+    results = _chain_results([])
+    results["chain"]["events"]["second"].update(relocked=False, phase_lock_us=math.inf, lock_bound_us=150.0)
+    figures = evaluate.figures_from(params, results, tmp_path, jobs)
+    assert figures["phase_relock_us"] == 150.0
+    assert "second did not lock" in figures["bounds"]["phase_relock_us"]
+
+    # An unlocked case without its length leaves the row with no figure
+    del results["chain"]["events"]["second"]["lock_bound_us"]
+    figures = evaluate.figures_from(params, results, tmp_path, jobs)
+    assert math.isnan(figures["phase_relock_us"]) and "phase_relock_us" not in figures["bounds"]

@@ -150,6 +150,22 @@ def test_settle_and_lock_times():
         measure.lock_time(times, modes[:-1], locked, (3,))
 
 
+def test_lock_bound_runs_from_the_entry_to_the_end():
+    print("a lock not seen is at least the record from the first Pull-in to its end")
+    times = np.arange(100) * 1e-6
+    modes = [1] * 30 + [3] * 70
+    assert measure.lock_bound(times, modes, (3,)) == pytest.approx(69e-6)
+    assert measure.lock_bound(times, [1] * 100, (3,)) == pytest.approx(99e-6)
+    with pytest.raises(ValueError):
+        measure.lock_bound(times, modes[:-1], (3,))
+    with pytest.raises(ValueError):
+        measure.lock_bound(times[:1], modes[:1], (3,))
+    garbled = times.copy()
+    garbled[50] = np.nan
+    with pytest.raises(ValueError):
+        measure.lock_bound(garbled, modes, (3,))
+
+
 def test_worst_in_both_orders_and_bad_input():
     print("worst of cases either way round; a missing or NaN figure fails")
     assert measure.worst({"a": {"x": 1.0}, "b": {"x": 3.0}}, "x") == (3.0, "b")
