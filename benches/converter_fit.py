@@ -14,28 +14,29 @@ from waveforms import node_voltage, read_raw
 
 TDC_WIDTHS_S = (30e-12, 250e-12, -250e-12)
 
-# Boundary k is the width at which the signed word steps from k - 1 to k. The table holds the bins of
-# words -4 to +4, which Lock uses while it sits at zero (the lock detector's window is four codes).
-BOUNDARY_WORDS = range(-3, 6)
-NEAR_WORDS = range(-1, 3)
-FAR_BRACKET_S = 3e-12
+# Boundary k is the width at which the signed word steps from k - 1 to k. The table holds the zero bin and
+# the bins from it up to word +15, because Lock sits 10 codes above zero, the dither spans under one step
+# below that and the loop wanders a few codes.
+BOUNDARY_WORDS = range(0, 16)
+NEAR_WORDS = (0, 1, 9, 10, 11)
+FAR_BRACKET_S = 4e-12
 NEAR_BRACKET_S = 1e-12
 SIGN_BRACKET_S = 2e-12
 
-# Search plan. A conversion narrows one boundary, and in runs of this fit alone on the schematic each
-# took about 11 s of CPU at slow and 9 s at tt, so the search spends two or three on each boundary:
-# a coarse pass one step apart from the three-point fit, then two passes that split every bracket
-# wider than its aim into as many parts as reach the aim in the passes left (3 ps, and 1 ps for the
-# zero bin's edges and their neighbours'). With words -3 to +15 and three passes to 2 ps the search took
-# 924 s of CPU at slow and 717 s at tt, and with words -3 to +5 still 489 s at slow, more than the
-# model bench's share of the sign-off allows. The sign decision only names the sign of a zero count,
-# which the logic does not use, so it gets 2 ps.
-# A pass runs in up to two decks side by side, one for every eight conversions or part, because each
+# Search plan. A conversion narrows every boundary that it falls beside, and in runs of this fit alone on the
+# schematic each took about 11 s of CPU at slow and 9 s at tt. A coarse sweep at FAR_BRACKET_S places every
+# ordinary bin, and two passes then split only the brackets of the zero bin's edges, of Lock's bins and of
+# the sign to their aims. Words -3 to +5 with a sweep one step apart and two passes to 3 ps took 349 to
+# 648 s of CPU a corner in a loaded .ci/run. Words 0 to +15 took 519 s at tt (37 conversions), 661 s at
+# slow (47) and 482 s at fast (38) in signoff sim runs of the model bench beside other runs. The sign
+# decision only names the sign of a zero count, which the logic does not use, so it gets 2 ps.
+# A pass runs in up to two decks side by side, one for every sixteen conversions or part, because each
 # deck repeats its first width once unread: in a tt run on the schematic the first conversion from the
 # operating point read a code low.
+COARSE_SPACING_S = FAR_BRACKET_S
 REFINE_PASSES = 2
 DECKS = 2
-DECK_CONVERSIONS = 8
+DECK_CONVERSIONS = 16
 
 # Pairs of a pass come this long after the slowest done of the three-point deck. In a slow run on the
 # schematic a conversion near the sign decision's boundary took 0.12 ns more.
@@ -177,6 +178,19 @@ def widest_bracket(table):
     return widths[index], table["first_word"] + index
 
 
+def landing_error(found, asked):
+    """Mean of the widths read less those asked for, which must agree within READ_NOISE_S"""
+    if len(found) != len(asked) or not found:
+        raise MeasureError(f"{len(found)} conversions for {len(asked)} widths asked for")
+    errors = [item.width - width for item, width in zip(found, asked)]
+    if not all(math.isfinite(error) for error in errors):
+        raise MeasureError(f"a width landed at no finite distance from the one asked for: {errors}")
+    if max(errors) - min(errors) > READ_NOISE_S:
+        raise MeasureError("the widths landed " + ", ".join(f"{error * 1e12:+.2f}" for error in errors)
+                           + " ps from those asked for, not by one lead")
+    return float(np.mean(errors))
+
+
 def slowest_done(found):
     if not found:
         raise MeasureError("no conversions to time")
@@ -196,16 +210,21 @@ def aim(word):
     return NEAR_BRACKET_S if word in NEAR_WORDS else FAR_BRACKET_S
 
 
-def coarse_widths(step, offset, words=BOUNDARY_WORDS):
-    """Widths a step apart, from a step below the uniform guess of the lowest boundary to half a step above the highest"""
+def coarse_widths(step, offset, words=BOUNDARY_WORDS, spacing=COARSE_SPACING_S):
+    """Widths at most `spacing` apart, from a step below the uniform guess of the lowest boundary to a step
+    above the highest, since the zero bin is wider than the others"""
     low = (words[0] - 1.5) * step - offset
-    high = words[-1] * step - offset
-    return list(np.linspace(low, high, math.ceil((high - low) / step) + 1))
+    high = (words[-1] + 0.5) * step - offset
+    return list(np.linspace(low, high, math.ceil((high - low) / spacing) + 1))
 
 
 def next_widths(found, step, passes_left, words=BOUNDARY_WORDS):
     """Widths of the next pass: a step past an end not reached yet, and inside every bracket wider than its
-    aim as many evenly spaced widths as reach the aim in the passes left"""
+    aim by more than READ_NOISE_S as many evenly spaced widths as reach the aim in the passes left. The
+    widths land a few tenths of a picosecond from those asked for (up to 0.43 ps in the coarse sweep of a
+    tt run on the schematic), which alone must not split a bracket. A bracket that two words share holds
+    a word no conversion read, so it is split to NEAR_BRACKET_S: in a fast run on the schematic the 4 ps
+    sweep stepped over words +2, +4 and +6, whose bins are narrower."""
     if passes_left < 1:
         raise MeasureError("no pass is left")
     brackets = word_brackets([(item.width, item.word) for item in found], words)
@@ -218,10 +237,12 @@ def next_widths(found, step, passes_left, words=BOUNDARY_WORDS):
             widths.add(max(item.width for item in found) + step)
         else:
             aims[below, above] = min(aims.get((below, above), math.inf), aim(word))
+    shared = [bracket for bracket in aims if list(brackets.values()).count(bracket) > 1]
+    aims.update((bracket, NEAR_BRACKET_S) for bracket in shared)
     sign = sign_bracket(found)
     aims[sign] = min(aims.get(sign, math.inf), SIGN_BRACKET_S)
     for (below, above), target in aims.items():
-        if above - below > target:
+        if above - below > target + READ_NOISE_S:
             parts = max(2, math.ceil(((above - below) / target) ** (1 / passes_left) - 1e-9))
             widths.update(below + (above - below) * part / parts for part in range(1, parts))
     return sorted(widths)
@@ -231,7 +252,8 @@ def unmet(found, words=BOUNDARY_WORDS):
     """Boundaries (and the sign) whose brackets are still wider than their aims"""
     brackets = word_brackets([(item.width, item.word) for item in found], words)
     wide = [f"{word:+d}" for word, (below, above) in brackets.items()
-            if below is None or above is None or above - below > aim(word) + READ_NOISE_S]
+            if below is None or above is None or above - below > aim(word) + READ_NOISE_S
+            or list(brackets.values()).count((below, above)) > 1]
     below, above = sign_bracket(found)
     if above - below > SIGN_BRACKET_S + READ_NOISE_S:
         wide.append("sign")
@@ -257,19 +279,20 @@ def clock_to_output(vectors, vdd):
     return float(output[0] - clock[0])
 
 
-def deck_run(setting, name, widths, latency):
+def deck_run(setting, name, widths, latency, lead):
     """Conversions of the widths in one deck, after an unread repeat of the first"""
     slot = latency + READ_MARGIN_S + max(abs(width) for width in widths)
-    deck, file = fit_decks.converter(setting, name, [widths[0]] + list(widths), slot, slot)
+    deck, file = fit_decks.converter(setting, name, [widths[0]] + list(widths), slot, slot, lead)
     ngspice(setting, name, deck)
     return conversions(read_raw(setting.folder / file), len(widths) + 1, setting.vdd)[1:]
 
 
-def pass_run(setting, name, widths, latency):
+def pass_run(setting, name, widths, latency, lead):
     decks = min(DECKS, math.ceil(len(widths) / DECK_CONVERSIONS))
     chunks = [list(chunk) for chunk in np.array_split(sorted(widths), decks)]
     with ThreadPoolExecutor(decks) as pool:
-        jobs = [pool.submit(deck_run, setting, f"{name}_{index}", chunk, latency) for index, chunk in enumerate(chunks)]
+        jobs = [pool.submit(deck_run, setting, f"{name}_{index}", chunk, latency, lead)
+                for index, chunk in enumerate(chunks)]
         return [item for job in jobs for item in job.result()]
 
 
@@ -293,20 +316,28 @@ def boundary_search(run, step, offset):
     return found, counts
 
 
-def converter_run(setting):
+def converter_run(setting, lead):
+    """Step, offset, boundaries and timing of the converter; lead is the reference_dither cell's delay at
+    level 0, by which the reference source leads the widths asked for"""
     # three-point step and offset, the register flop and the slowest done
     widths = (TDC_WIDTHS_S[0],) + TDC_WIDTHS_S
-    deck, file = fit_decks.converter(setting, "fit_tdc", widths)
+    deck, file = fit_decks.converter(setting, "fit_tdc", widths, lead_s=lead)
     ngspice(setting, "fit_tdc", deck)
     vectors = read_raw(setting.folder / file)
     found = conversions(vectors, len(widths), setting.vdd)[1:]
     step, offset = tdc_fit(found)
     latency = slowest_done(found)
 
+    # Trim the lead by how far the three widths landed from those asked for. In a tt run on the schematic
+    # the cell's level-0 delay led the reference 9.7 ps too far, and the passes' widths, which split
+    # brackets of the widths read, then missed them.
+    lead -= landing_error(found, TDC_WIDTHS_S)
+
     # boundaries through zero and the bins of Lock
-    searched, counts = boundary_search(lambda name, widths: pass_run(setting, name, widths, latency), step, offset)
+    searched, counts = boundary_search(lambda name, widths: pass_run(setting, name, widths, latency, lead), step,
+                                       offset)
     table = boundary_table([(item.width, item.word) for item in searched])
     bracket = sign_bracket(searched)
-    return {"found": found, "step_s": step, "offset_s": offset, "steps": sign_steps(found),
+    return {"found": found, "step_s": step, "offset_s": offset, "steps": sign_steps(found), "lead_s": lead,
             "register_s": clock_to_output(vectors, setting.vdd), "latency_s": latency, "table": table,
             "sign_s": sign_boundary(bracket, table), "sign_bracket_s": bracket, "counts": counts}

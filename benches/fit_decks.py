@@ -89,11 +89,13 @@ def code_step(setting, name, bank, reference, schedule, stop_s, edge_s=50e-12):
 
 # Converter
 
-def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
-    """PFD and vernier TDC converting one edge pair per slot; width is t(clk_div) - t(ref)
+def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9, lead_s=0.0):
+    """PFD and vernier TDC converting one edge pair per slot; width is t(clk_div) - t(ref) at the PFD
 
-    Both edges come through 6 um of poly and a kit buffer, and every converter output carries the
-    logic's flop input and wire, as in the tdc bench. A conversion runs both lines to their end, about
+    Both edges come through 6 um of poly and a kit buffer, the reference then through the reference_dither
+    cell at level 0 into the PFD, and every converter output carries the logic's flop input and wire, as
+    in the tdc bench. The reference source leads by lead_s, the cell's own delay, so that the widths land
+    near those asked for. A conversion runs both lines to their end, about
     4.1 ns at slow, so the run stops conversion_s after the last pair. A copy of the divided clock's
     first edge, through its own poly and buffer so the detector's input is not loaded, clocks a kit
     flop of the code register into an output buffer.
@@ -102,7 +104,7 @@ def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
     reference, divided = ["0 0"], ["0 0"]
     for index, width in enumerate(widths):
         start = index * slot_s + 0.5e-9
-        for points, edge in ((reference, start + max(0.0, -width)), (divided, start + max(0.0, width))):
+        for points, edge in ((reference, start + max(0.0, -width) - lead_s), (divided, start + max(0.0, width))):
             points.append(f"{edge:.6e} 0 {edge + rise:.6e} {{vdd}} {start + slot_s / 2:.6e} {{vdd}} "
                           f"{start + slot_s / 2 + rise:.6e} 0")
     stop = (len(widths) - 1) * slot_s + 0.5e-9 + max(abs(width) for width in widths) + conversion_s
@@ -113,8 +115,9 @@ def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
         "Vdiv div_source 0 pwl(" + " ".join(divided) + ")",
         "Xref_series ref_source ref_series 0 rsil w=1u l=6u",
         "Xdiv_series div_source div_series 0 rsil w=1u l=6u",
-        "Xref_drive ref ref_series vdd 0 sg13g2_buf_1",
+        "Xref_drive ref_in ref_series vdd 0 sg13g2_buf_1",
         "Xdiv_drive div div_series vdd 0 sg13g2_buf_1",
+        "Xref_dither ref_in 0 0 ref vdd 0 reference_dither",
         "Xpfd ref div 0 up down vdd 0 pfd",
         "Xtdc up down " + " ".join(reversed(therm)) + " sign done vdd 0 vernier_tdc",
         *[f"Xload_{node} {node} 0 cparasitic c=3.5f" for node in therm + ["sign"]],
@@ -130,7 +133,8 @@ def converter(setting, name, widths, slot_s=5e-9, conversion_s=5e-9):
         ".control", "set num_threads=1", "set filetype=binary", f"tran 1p {stop:.6e} 0 10p",
         f"write {name}.raw", "rusage all", ".endc",
     ]
-    return "\n".join(lines) + "\n" + kit_cells(setting, ["sg13g2_buf_1", "sg13g2_dfrbp_1"]), f"{name}.raw"
+    cells = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbp_1"]
+    return "\n".join(lines) + "\n" + kit_cells(setting, cells), f"{name}.raw"
 
 
 # Bridge and modulator

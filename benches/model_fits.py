@@ -8,9 +8,12 @@ import numpy as np
 import bridge_fit
 import converter_fit
 import dco_fit
+import dither_fit
 import phase_noise
 import restart_fit
 from model.parameters import TARGET_HZ, Parameters
+from model.physics import lock_step_s
+from waveforms import read_raw
 
 def say(text):
     print(f"fits: {text}", file=sys.stderr, flush=True)
@@ -22,6 +25,13 @@ def report(name, value):
 
 
 # Corner fit
+
+def reference_lead(setting, dither_job):
+    """Delay of the reference_dither cell at level 0, ref_in to ref, from the dither fit's run"""
+    dither_job.result()
+    readings, _ = dither_fit.edge_readings(read_raw(setting.folder / "fit_dither.raw"), setting.vdd)
+    return float(np.mean([delay for level, delay in readings if level == 0]))
+
 
 def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     """Parameters of the loop model at the setting's corner, every figure from this corner's runs
@@ -37,11 +47,13 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     with ThreadPoolExecutor(2) as pool:
         # A failed run drops the runs still queued, so the fault shows without waiting for them
         try:
-            # start the coarse DCO run beside the converter run
+            # start the dither and coarse DCO runs, then the converter run, which leads its reference by the
+            # dither cell's delay
             say(f"fitting the blocks at {setting.corner}, {setting.temp:g} C")
+            dither_job = pool.submit(dither_fit.dither_run, setting)
             coarse_job = pool.submit(dco_fit.dco_run, setting, "fit_dco_coarse", [(bank, dco_fit.FINE_MID) for bank in dco_fit.COARSE_BANKS],
                                      2.202e-9, 0.8e-9)
-            converter_job = pool.submit(converter_fit.converter_run, setting)
+            converter_job = pool.submit(lambda: converter_fit.converter_run(setting, reference_lead(setting, dither_job)))
 
             # centre the DCO runs on the bank nearest the target
             coarse = {bank: hertz for (bank, _), hertz in coarse_job.result().items()}
@@ -73,6 +85,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
             warm_hz = temperature_job.result()[centre, dco_fit.FINE_MID]
             update_shifts = update_job.result()
             restarted = restart_job.result() if restart_job else None
+            dither_delays = tuple(float(delay) for delay in dither_job.result())
             start = start_job.result() if start_job else None
             converter = converter_job.result()
             bridge = bridge_job.result()
@@ -138,7 +151,8 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     last = first + len(boundaries) - 1
     if phase_noise_dbc_hz:
         sources["phase_noise_dbc_hz"] = phase_noise_dbc_hz.source
-    sources["tdc_step_s"] = f"fit_tdc: least squares over conversions of {widths} ps at the PFD inputs, as transistors"
+    sources["tdc_step_s"] = (f"fit_tdc: least squares over conversions of about {widths} ps at the PFD inputs, as "
+                             f"transistors, the reference through the dither cell at level 0")
     sources["tdc_offset_s"] = ("fit_tdc, as the step; word = round((t_div - t_ref + offset) / step), positive when "
                                "clk_div is late")
     sources["tdc_range_codes"] = "the converter's thermometer outputs in the netlist"
@@ -147,7 +161,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
                                    f"nominal; each boundary of words {first:+d} to {last:+d} the middle of the widths "
                                    f"read on either side, within {converter_fit.FAR_BRACKET_S * 1e12:g} ps "
                                    f"({converter_fit.NEAR_BRACKET_S * 1e12:g} ps for words "
-                                   f"{converter_fit.NEAR_WORDS[0]:+d} to {converter_fit.NEAR_WORDS[-1]:+d}); "
+                                   f"{', '.join(f'{word:+d}' for word in converter_fit.NEAR_WORDS)}); "
                                    "steps of tdc_step_s beyond")
     sources["tdc_sign_boundary_s"] = ("fit_tdc passes: middle of the widest width read negative and the narrowest "
                                       f"read positive, within {converter_fit.NEAR_BRACKET_S * 1e12:g} ps")
@@ -172,7 +186,10 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     report("tdc_widest_bracket_word", widest_word)
     report("tdc_conversions", sum(converter["counts"]))
     report("tdc_done_ns", converter["latency_s"] * 1e9)
+    report("tdc_reference_lead_ps", converter["lead_s"] * 1e12)
     report("tdc_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_tdc")))
+    report("tdc_search_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items()
+                                   if name.startswith("fit_tdc_pass")))
 
     # fit the bridge and modulator
     sources["bridge_rad_per_frac"] = ("fit_bridge: .ac from the bridge drivers' outputs to the bridge outputs, "
@@ -232,10 +249,20 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
         report("restart_first_error_low_ns", min(errors) * 1e9)
         report("restart_first_error_high_ns", max(errors) * 1e9)
 
+    # fit the reference dither
+    sources["dither_delays_s"] = (f"fit_dither: the reference_dither cell driven through 6 um of poly and a kit "
+                                  f"buffer into the PFD's ref input and its wire, levels in the order "
+                                  f"{' '.join(str(level) for level in dither_fit.FIT_ORDER)}; the delay from ref_in "
+                                  f"to ref at each level less level 0's")
+    for level, delay in enumerate(dither_delays):
+        if level:
+            report(f"dither_level{level}_ps", delay * 1e12)
+    report("dither_cpu_s", sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_dither")))
+
     # total the fits' CPU
     cpu = sum(seconds for name, (seconds, _) in setting.cpu.items() if name.startswith("fit_"))
     report("cpu_s", cpu)
-    return Parameters(
+    params = Parameters(
         corner=setting.corner, temp_c=setting.temp,
         bank_hz=table, fine_hz_per_code=dco_fit.fine_gains(table, centre, gain), curvature_hz=curvature,
         dco_tc_ppm_per_c=tc, code_update_s=register_s + update["delay_s"],
@@ -247,5 +274,11 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
         update_carry_step_s=update["disturbances_s"][0], bridge_tc_ppm_per_c=bridge_tc,
         dco_start_s=start["start_s"] if start else 0.0,
         restart_delay_s=restarted["fixed_s"] if restarted else 0.0,
-        clear_release_s=restarted["release_s"] if restarted else 0.0,
+        clear_release_s=restarted["release_s"] if restarted else 0.0, dither_delays_s=dither_delays,
         phase_noise_dbc_hz=dict(phase_noise_dbc_hz), sources=sources)
+    lock_step = lock_step_s(params)
+    report("tdc_lock_step_ps", lock_step * 1e12)
+    for level, delay in enumerate(dither_delays):
+        if level:
+            report(f"dither_residual{level}_ps", (delay - level * lock_step / 4) * 1e12)
+    return params

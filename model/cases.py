@@ -85,7 +85,8 @@ async def phase_step(dut, params, job):
     if "host_gains" not in job:
         settings = {key: settings[key] for key in ("start_locked", "stored_valid", "stored_setpoint", "stored_bank",
                                                    "stored_fine")}
-    settings.update({"calibrate": 0, "dither": 0})
+    # Hold the calibration off, as the transistor runs' wrapper does, so that it does not disturb the step
+    settings.update({"calibrate": 0})
     settings.update(job.get("registers", {}))
     bench = await begin(dut, params, job, settings)
     first = 1e-9 + job.get("initial_phase_s", 0.0)
@@ -253,6 +254,8 @@ async def holdover_event(bench, params, event, rng):
               if relocked else math.inf)
     outcome = {"holdover_ppm": error, "holdover_step_pct": step, "relocked": relocked, "phase_lock_us": relock * 1e6,
                "entered_mode": entered[0] if entered else LOCK, "locked_hz": locked_hz}
+    if math.isinf(relock):
+        outcome["lock_bound_us"] = (bench.now - relock_from) * 1e6
     if event.get("keep_trace"):
         outcome["trace"] = {"times": times, "frequencies": frequencies, "banks": bench.banks[start_index:],
                             "fines": bench.fines[start_index:], "modes": modes, "loss": loss}
