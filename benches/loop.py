@@ -74,7 +74,6 @@ def run_model(setting):
 
     say("model: fitting the blocks")
     params = model_fits.measure(setting)
-    dither_delays(setting, params)
     say("model: evaluating the loop")
     figures = model.evaluate(params, setting.folder)
     if not figures:
@@ -97,23 +96,12 @@ def run_model(setting):
     return measured
 
 
-def dither_delays(setting, params):
-    """The reference dither cell's four delays at this corner, where the block fits left them out"""
-    import dither_fit
-
-    if not getattr(params, "dither_delays_s", ()):
-        params.dither_delays_s = dither_fit.dither_run(setting)
-        say("dither delays (ps) " + " ".join(f"{delay * 1e12:.2f}" for delay in params.dither_delays_s))
-
-
 def model_fits(setting):
     import model_fits
 
     # skip the DCO's phase noise, start-up and divider restart, which only the model bench's cases need
     say("agreement: fitting the blocks")
-    params = model_fits.measure(setting, phase_noise_at_tt=False, start_up=False, restart=False)
-    dither_delays(setting, params)
-    return params
+    return model_fits.measure(setting, phase_noise_at_tt=False, start_up=False, restart=False)
 
 
 def agreement(params, setting, settling):

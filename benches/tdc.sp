@@ -3,12 +3,13 @@ Vernier TDC bins through zero
 * corner: the zero bin, where the sign latch and the lines' first stages meet, and the bins that
 * Lock uses around word +10. A long conversion of 700 ps runs both lines to the end, and its arrival
 * times at every stage predict the bins beyond.
-* Sweep: a first pass 6 ps apart from -40 to +140 ps, then a second pass that splits each bracket
+* Sweep: a first pass 6 ps apart from -40 to +170 ps, then a second pass that splits each bracket
 * holding one of those boundaries in halves, or in thirds where it holds an edge of the zero bin, so
 * that a boundary is placed within 1.5 ps, and within 1 ps at the zero bin. Under mismatch the kit
 * buffers and the detector alone moved the width at the detector's outputs by -3.5 to +7.8 ps from
 * the source's (schematic sweeps of samples 2, 5 and 8 at slow, run while this deck was written), and
-* a single sweep at that resolution over that spread takes about 72 conversions against 54 here.
+* a single sweep at that resolution over that spread takes about 82 conversions against 59 here.
+* The first pass reaches +170 ps because in sample 9 word +15 began beyond the 140 ps of a shorter one.
 * Writes tdc_conversions.txt (width at the detector's outputs, signed word) and tdc_taps.txt (stage,
 * start arrival, stop arrival); benches/tdc_post.py finds the boundaries and prints step_ps, the
 * widest bin, and zero_bin_ps.
@@ -26,7 +27,7 @@ Vdd vdd 0 {vdd}
 + w9=-4p w10=2p w11=8p w12=14p w13=20p w14=26p w15=32p w16=38p
 + w17=44p w18=50p w19=56p w20=62p w21=68p w22=74p w23=80p w24=86p
 + w25=92p w26=98p w27=104p w28=110p w29=116p w30=122p w31=128p w32=134p
-+ w33=140p
++ w33=140p w34=146p w35=152p w36=158p w37=164p w38=170p
 
 * reference and divided clock: a rising edge every 4.3 ns, both through 6 um of poly resistor and a
 * kit buffer, so the detector sees real edges. At slow, nominal, the lines and samplers were idle
@@ -68,7 +69,12 @@ Vref ref_source 0 pwl(
 + 127.6000n 0 127.6500n {vdd} 130.1000n {vdd} 130.1500n 0
 + 131.9000n 0 131.9500n {vdd} 134.4000n {vdd} 134.4500n 0
 + 136.2000n 0 136.2500n {vdd} 138.7000n {vdd} 138.7500n 0
-+ 140.5000n 0 140.5500n {vdd} 143.0000n {vdd} 143.0500n 0)
++ 140.5000n 0 140.5500n {vdd} 143.0000n {vdd} 143.0500n 0
++ 144.8000n 0 144.8500n {vdd} 147.3000n {vdd} 147.3500n 0
++ 149.1000n 0 149.1500n {vdd} 151.6000n {vdd} 151.6500n 0
++ 153.4000n 0 153.4500n {vdd} 155.9000n {vdd} 155.9500n 0
++ 157.7000n 0 157.7500n {vdd} 160.2000n {vdd} 160.2500n 0
++ 162.0000n 0 162.0500n {vdd} 164.5000n {vdd} 164.5500n 0)
 Vdiv div_source 0 pwl(
 + 0 0
 + {1.0000n+w1} 0 {1.0500n+w1} {vdd} 3.5000n {vdd} 3.5500n 0
@@ -103,7 +109,12 @@ Vdiv div_source 0 pwl(
 + {127.6000n+w30} 0 {127.6500n+w30} {vdd} 130.1000n {vdd} 130.1500n 0
 + {131.9000n+w31} 0 {131.9500n+w31} {vdd} 134.4000n {vdd} 134.4500n 0
 + {136.2000n+w32} 0 {136.2500n+w32} {vdd} 138.7000n {vdd} 138.7500n 0
-+ {140.5000n+w33} 0 {140.5500n+w33} {vdd} 143.0000n {vdd} 143.0500n 0)
++ {140.5000n+w33} 0 {140.5500n+w33} {vdd} 143.0000n {vdd} 143.0500n 0
++ {144.8000n+w34} 0 {144.8500n+w34} {vdd} 147.3000n {vdd} 147.3500n 0
++ {149.1000n+w35} 0 {149.1500n+w35} {vdd} 151.6000n {vdd} 151.6500n 0
++ {153.4000n+w36} 0 {153.4500n+w36} {vdd} 155.9000n {vdd} 155.9500n 0
++ {157.7000n+w37} 0 {157.7500n+w37} {vdd} 160.2000n {vdd} 160.2500n 0
++ {162.0000n+w38} 0 {162.0500n+w38} {vdd} 164.5000n {vdd} 164.5500n 0)
 Xref_series ref_source ref_series 0 rsil w=1u l=6u
 Xdiv_series div_source div_series 0 rsil w=1u l=6u
 Xref_drive ref ref_series vdd 0 sg13g2_buf_1
@@ -208,13 +219,13 @@ let c = 0
 * first pass. Each conversion gives the width at the detector's outputs and the signed count 100 ps
 * after done. done is looked for only within 4.5 ns of the conversion's first edge, so a conversion
 * without done fails the run rather than shifting every later reading by one conversion.
-tran 1p 145.1n 0 10p
-let coarse = vector(31) * 6e-12 - 40e-12
-let words = vector(31) * 0
+tran 1p 166.6n 0 10p
+let coarse = vector(36) * 6e-12 - 40e-12
+let words = vector(36) * 0
 let half = v(vdd)[0] / 2
 echo > tdc_conversions.txt
 let n = 3
-let last = 31 + 2
+let last = 36 + 2
 while n <= last
   meas tran w trig v(up) val=$&half rise=$&n targ v(down) val=$&half rise=$&n
   meas tran tu when v(up)=$&half rise=$&n
@@ -226,10 +237,12 @@ while n <= last
   let tdone = t + 4.5e-9
   meas tran tdone when v(done)=$&half rise=1 from=$&t to=$&tdone
   let t = tdone + 100e-12
+  * read the samplers at the first time point after t, by index, since a find scans the whole run
+  let index = floor(mean(time lt t) * length(time))
   let c = 0
   let k = 0
   while k < stages
-    meas tran q find v(therm$&k) at=$&t
+    let q = v(therm$&k)[index]
     if q > half
       let c = c + 1
     end
@@ -279,7 +292,7 @@ echo conversion_ns = $&t
 let plan = vector(24) * 0
 let count = 0
 let i = 0
-while i < 31 - 1
+while i < 36 - 1
   let low = words[i] + 1
   let high = words[i + 1]
   let split = 0
@@ -339,10 +352,12 @@ if count > 0
     let tdone = t + 4.5e-9
     meas tran tdone when v(done)=$&half rise=1 from=$&t to=$&tdone
     let t = tdone + 100e-12
+    * read the samplers at the first time point after t, by index, since a find scans the whole run
+    let index = floor(mean(time lt t) * length(time))
     let c = 0
     let k = 0
     while k < stages
-      meas tran q find v(therm$&k) at=$&t
+      let q = v(therm$&k)[index]
       if q > half
         let c = c + 1
       end
