@@ -82,8 +82,8 @@ def run_model(setting):
         say(f"model: {line}")
 
     # A lock row whose case never locked prints that case's length, a lower bound, so that the row fails on
-    # its figure and the others are still judged. A row that could not be measured prints no figure, and the
-    # bench fails.
+    # its figure. A row whose cases did not meet their conditions prints no figure, so signoff fails that row
+    # alone and still judges the others, as a planted fault needs.
     measured = True
     for name, value in figures.items():
         if name in figures.bounds:
@@ -188,7 +188,8 @@ def main():
     try:
         setting = Setting()
         if arguments.model:
-            return 0 if run_model(setting) else 1
+            run_model(setting)
+            return 0
 
         if arguments.fll:
             table, banks = fit(setting)

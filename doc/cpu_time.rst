@@ -3,14 +3,13 @@ CPU time
 
 The sign-off has a budget of 500 CPU-minutes for the whole of ``.ci/run``, faults included, with no
 single ngspice run over 55 CPU-minutes, and ``.ci/run`` must end within 60 minutes of wall time on
-8 cores. The table sets the plan's share of each bench beside the closing ``.ci/run`` of commit
-47b7f03 on a clean clone with an empty HOME, which passed (``SIGNOFF OPEN``) in 59.0 minutes of wall
-time and 396.6 CPU-minutes (``/usr/bin/time`` on ``bash .ci/run``). Nothing else ran on the machine,
-but signoff starts a command bench in one of its slots whatever the number of runs it starts, so the
-load stood near 20 for the first 20 minutes and 5 to 12 after that. Wall time on a clean clone is
-the measure, because CPU time rises with the load. The command benches' CPU below is the sum of the
-CPU that each ngspice run reports for itself; the cocotb sessions report only their wall time, and
-ngspice under the deck benches reports only its elapsed time, so those figures are upper bounds.
+8 cores (80 at most). The table sets the plan's share of each bench beside the closing ``.ci/run`` of
+commit 42e1138 on a clean clone with an empty HOME, which ended with ``SIGNOFF OPEN`` in
+@WALL@ minutes of wall time and @CPU@ CPU-minutes (``/usr/bin/time`` on ``bash .ci/run``), over the
+80 minutes (``ci_time`` on ``signoff/pending``). Nothing else ran on the machine. The command benches'
+CPU below is the sum of the CPU that each ngspice run reports for itself; the cocotb sessions report
+only their wall time, and ngspice under the deck benches reports only its elapsed time, so those
+figures are upper bounds.
 
 .. list-table::
    :header-rows: 1
@@ -20,48 +19,65 @@ ngspice under the deck benches reports only its elapsed time, so those figures a
      - Budget (CPU-min)
      - Closing ``.ci/run`` (CPU-min)
      - Wall time and notes
-   * - ``loop``: presets, reference path, settling and ten-cycle runs, agreement fits
+   * - ``loop``: presets, reference path, lock point, settling and ten-cycle runs, agreement fits
      - 280
-     - 182: 59.2 at tt, 55.9 at slow, 66.5 at fast
-     - 42, 40 and 44 minutes; it starts first and its fast corner ends last, 45 minutes in. Longest
-       runs: the settling run 1492, 1365 and 1582 s of CPU, the ten-cycle run 1120, 889 and 1441 s
+     - 225.5: 73.4 at tt, 70.3 at slow, 81.8 at fast
+     - 54, 52 and 57 minutes; it starts first and its fast corner ends last of the benches but the
+       divider, 57 minutes in. The agreement fits now run the converter's boundary search and the
+       dither fit, which the model bench runs too
    * - ``model``: block fits, then the cases in four cocotb sessions
      - 40
-     - ngspice 42.3 (14.4, 17.3 and 10.6), and cocotb sessions of 16.5, 13.8 and 19.5 minutes of wall
-       time
-     - 18, 20 and 17 minutes beside the loop and tdc benches; over its share (``model_cpu``)
-   * - ``tdc``: ten mismatch samples at slow
+     - ngspice 56.7 (19.8, 22.7 and 14.2; the converter's boundary search 627, 814 and 445 s of it)
+     - 28, 30 and 25 minutes beside the loop and tdc benches; over its share (``model_cpu``)
+   * - ``tdc``: ten mismatch samples at slow, conversions through zero in both signs
      - 70
-     - at most 85.6 (ngspice's elapsed time, 386 to 656 s a sample)
-     - 6 to 10 minutes a sample, all ten within the first 33 minutes
+     - at most 205.6 (ngspice's elapsed time, 826 to 1959 s a sample)
+     - 14 to 33 minutes a sample, two at the start and the rest as slots freed, the last ending 64
+       minutes in; about three times its share (``ci_time``)
+   * - ``reference_dither``: four levels at each corner
+     - none named
+     - at most 1.2 (24 to 26 s a corner)
+     - under a minute each
    * - ``dco``, ``divider``, ``pfd``, ``logic``, build and tests
      - 65
-     - not reported by their runs; the ``dco`` bench took 230 s of CPU at tt when run alone on this
-       landing
-     - ``dco`` 7 to 8 minutes, ``divider`` 9 to 11, ``pfd`` 3, ``logic`` under a minute; build and
-       tests about 1.5 minutes
+     - not reported by their runs
+     - ``dco`` 5 to 7 minutes, ``divider`` 8 to 10, ``pfd`` 3, ``logic`` 1; build and tests about
+       1.5 minutes
    * - faults: ``fine_msb_units`` (the ``model`` bench at every corner), ``pfd_clocks_crossed``
        (``pfd`` at fast), ``fll_sign`` (the smoke bench)
      - 45
-     - ngspice 43.0 for the model-row fault, and cocotb sessions of 12.4 minutes of wall time
-     - 13.3 minutes, from 45 to 59 minutes into the run
+     - @FAULTCPU@
+     - @FAULTWALL@
    * - Whole ``.ci/run``
      - 500
-     - 396.6
-     - 59.0 minutes
+     - @CPU@
+     - @WALL@ minutes
 
-Where the model bench's time goes
----------------------------------
+Where this landing's time went
+------------------------------
 
-Alone on the machine, the model bench of the landing before this one took 3.8 minutes of wall time
+The benches of the sign-off took 67 minutes against 45 in the closing ``.ci/run`` of commit 47b7f03,
+and the faults started only after them. The ``tdc`` bench's sweep through zero makes 36 conversions in
+its first pass and about 20 in its second against 20 before, and one sample alone at slow took 637 to
+706 s of CPU against 218 s (``signoff sim`` of two samples side by side on this landing); under the
+load of the sign-off a sample took 826 to 1959 s. Reading the samplers by index, in place of a
+``meas find`` for each of the 64 samplers of every conversion, saved about 9 %. The loop bench grew by
+about 43 CPU-minutes over its three corners, because its agreement fits now run the converter's
+boundary search of the model bench (words up to +15, 445 to 814 s a corner) and the dither fit. The
+cuts for the next landing are the tdc bench's first pass and the loop bench's agreement fits.
+
+Where the model bench's time went on the landing before
+-------------------------------------------------------
+
+Alone on the machine, the model bench of the landing before that one took 3.8 minutes of wall time
 and 9.5 CPU-minutes at tt (``signoff sim signoff/avert.toml model --corner tt``): the block fits
 191 s of CPU in about 2 minutes (the start-up run 85 s, the phase-noise runs 86 s, the converter
 37 s, the code update 19 s), then the cases in four Icarus sessions of 50 to 83 s each. The cases
 ran in a fifth of the time that the ``.ci/run`` of commit 4094dc1 gave them, so the machine's load,
 not the simulator, set the model bench's 15 to 18 minutes there, and the levers were left alone.
-The converter's boundary search and the restart fit of this landing add to the fits: the search took
-349 to 648 s of CPU a corner in the closing ``.ci/run`` and the restart and release runs about 90 s.
-With the other corners or other benches beside it, the model bench of this landing took 5 to 11
+The converter's boundary search and the restart fit of that landing added to the fits: the search took
+349 to 648 s of CPU a corner in the ``.ci/run`` of commit 47b7f03 and the restart and release runs about 90 s.
+With the other corners or other benches beside it, the model bench of that landing took 5 to 11
 minutes of wall time at one corner in ``signoff sim`` runs while it was built.
 
 The ``dco`` bench measures each code's period over six cycles in a 2.5 ns run, in place of ten

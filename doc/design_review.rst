@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). The first closed loop added F1 to F5, the revised plan G1 to G5, and the review of the model and corners M1 to M8. This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). The first closed loop added F1 to F5, the revised plan G1 to G5, and the review of the model and corners M1 to M8, and the review of its revision N1 to N5 (N4 is in the table; the others come with the parts that answer them). This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -168,15 +168,15 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The input-referred noise is estimated from .noise of the bridge and the first integrator in each chopper state, folded by the demodulation.
      - The ``model`` bench prints ``fit_modulator_noise_estimate_urad`` (468 µrad a bit at tt, an estimate) and uses it in the holdover cases.
    * - M1
-     - The loop locks in the converter's bin around zero, about 14 ps at tt against a 5.9 ps step, and the ``tdc`` bench sweeps positive widths only, so ``tdc_step`` never measured that bin.
+     - The loop locks in the converter's bin around zero, about 14 ps at tt against a 5.9 ps step, and the ``tdc`` bench swept positive widths only, so ``tdc_step`` never measured that bin.
      - ``tdc_step`` counted met without its widest bin
-     - Open: the ``tdc`` bench's sweep through zero in both signs, Lock moved about 10 codes off zero, and the sign path matched; ``tdc_zero_bin`` and ``tdc_offset_mismatch`` stand on ``signoff/pending``. The model's own converter fit (M8) now measures the zero bin at every corner, nominal.
-     - Not yet covered by the ``tdc`` bench. The model bench prints ``fit_tdc_zero_bin_ps`` at each corner.
+     - The ``tdc`` bench converts from −40 to +170 ps in a first pass 6 ps apart and splits every bracket that holds a boundary of words −2 to +15 in a second pass (2 ps at the zero bin's edges, 3 ps elsewhere), at every sample, and prints ``zero_bin_ps``; ``step_ps`` includes it. Lock sits at word +10 (``lock_offset``, see N4). The sign path's devices were enlarged in three recorded attempts (``doc/failures.md``), which did not bring the zero bin within the row.
+     - ``tdc_step`` at slow with ten samples in the ``.ci/run`` of commit 42e1138: 12.07 to 33.26 ps, seven samples over 15 ps, the zero bin 1.9 to 33.3 ps (schematic); on ``signoff/pending``. The model bench's ``fit_tdc_zero_bin_ps``: 20.3, 11.9 and 17.9 ps at tt, slow and fast, nominal.
    * - M2
-     - The dither moves the fine code, so it modulates the ADC's clock at 75 MHz; with it off, the limit cycle gives 1.69 ps.
+     - The dither moved the fine code, so it modulated the ADC's clock at 75 MHz; with it off, the limit cycle gave 1.69 ps.
      - breaks ``jitter``
-     - Open: a ``reference_dither`` cell at the converter's input, subtracted in codes; ``tdc_dither`` and ``jitter`` stand on ``signoff/pending``.
-     - Not yet covered; ``jitter`` at tt prints the estimate with the dither off.
+     - A ``reference_dither`` cell (the reference's kit buffer into the PFD with two MOS-capacitor loads switched by pass gates) delays the reference in four levels of about a quarter step each, after the prescaler's tap, from two pseudo-random bits of the logic (``dither_level``). The decoder adds each level back in quarter codes, the ``dither`` field resets to on, and the old dither on the fine code is removed.
+     - The ``reference_dither`` bench and the project's ``dither_spacing`` row at every corner: levels 1.50, 3.01 and 4.56 ps at tt, 1.96, 3.97 and 5.97 ps at slow, 1.17, 2.32 and 3.45 ps at fast (schematic, ``.ci/run`` of commit 42e1138). ``jitter`` at tt with the dither on, 1.118 ps, met; ``spur`` −71.9, −68.8 and −83.4 dBc (model, the same run). The smoke bench checks the level's pipeline against a converter model that a one-cycle slip fails.
    * - M3
      - The P limit and the bank step in codes assume the typical 5.9 ps converter step.
      - breaks ``holdover_step`` at slow and the logic bench's ±40 % cases
@@ -205,5 +205,10 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - M8
      - The model's quantizer was a uniform step, so its bin around zero was one step wide where the converter's is about 2.4 steps.
      - ``jitter`` and ``agreement`` rested on another converter
-     - The model bench's converter fit finds the boundaries of words −3 to +5 (the bins −4 to +4 that Lock uses at zero) and the sign decision by conversions of the transistor PFD and TDC at the corner, nominal, and the model's converter takes that table, with uniform steps beyond it.
-     - ``tests/test_quantizer.py`` on a known table; ``jitter`` at tt (3.98 ps, missed) and ``agreement`` at every corner (3.05, 3.55 and 4.96 %), in the ``.ci/run`` of commit 47b7f03.
+     - The model bench's converter fit finds the boundaries from the zero bin's negative edge to word +15 and the sign decision by conversions of the transistor PFD and TDC, the reference through the dither cell, at the corner, nominal: a 4 ps sweep refined to 1 ps at the zero bin's edges and Lock's bins. The model's converter takes that table, with uniform steps beyond it, and delays each reference edge by the fitted level that the logic drives.
+     - ``tests/test_quantizer.py`` on a known table; ``jitter`` at tt (1.118 ps, met) and ``agreement`` at every corner (11.99, 13.12 and 6.93 %, met), in the ``.ci/run`` of commit 42e1138.
+   * - N4
+     - A half-step dither against a 14 ps bin around zero gives the same code for both dither states over the bin's middle, so a limit cycle of a few hundred cycles stays in the jitter band.
+     - breaks ``jitter``
+     - Lock sits 10 codes from zero (``lock_offset``, reset value 10), an offset that the filter subtracts from every unsaturated word, so the loop lives in ordinary vernier bins; the reference dither spans three quarters of a step in four levels, each added back in quarter codes. A saturated word enters the filter as ±64 codes without the offset, so that Pull-in slews equally fast either way (``doc/failures.md``).
+     - ``jitter`` at tt with the model's converter taken from its own boundaries and the dither on: 1.118 ps, of which the locked pattern 1.083 ps, the converter's white quantization 0.262 ps and the dither's residual 0.007 ps (model bench of the ``.ci/run`` of commit 42e1138, an estimate). The ten-cycle runs aim their 100 ps step from the lock point.

@@ -33,8 +33,8 @@ def test_unlocked_row_prints_its_bound_and_passes_the_run(monkeypatch, capsys):
     assert bound in out.err
 
 
-def test_row_without_figure_fails_the_run(monkeypatch, capsys):
-    print("a row that could not be measured prints nothing and fails the run")
+def test_row_without_figure_prints_nothing(monkeypatch, capsys):
+    print("a row that could not be measured prints nothing and says so, and the other rows still print")
     measured, out = _run(monkeypatch, capsys, {"phase_lock_us": math.nan, "jitter_ps": 1.1}, {})
     assert not measured
     assert "phase_lock_us =" not in out.out and "jitter_ps = 1.1\n" in out.out

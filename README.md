@@ -3,11 +3,11 @@
 Avert is a 4.8 GHz sampling-clock PLL for a wideband ADC in IHP SG13G2. An npn13G2 LC DCO is phase-locked to a 150 MHz reference (N = 32) by an all-digital loop, and when the reference is lost a frequency-locked loop around an on-chip Wien bridge holds the DCO near the locked frequency, so the ADC keeps its clock.
 
 ```
- ref_in ─┬► PFD ──► vernier TDC ──► ┌────────────── logic (clk_div, 150 MHz) ──────────────┐
-         │   ▲                      │ TDC decoder ► PI filter ──────┐                        │
-         │   │ clk_div              │ bridge decimator ► FLL ───────┼► DCO code ─────────────┼► bank[5:0], fine[8:0]
-         │   │                      │ sequencer, lock detector, reference monitor            │
-         └► ÷16 prescaler ─────────►└────────────────────────────────────────────────────────┘
+ ref_in ─┬► dither ► PFD ► vernier TDC ► ┌────────────── logic (clk_div, 150 MHz) ──────────────┐
+         │   ▲       ▲                    │ TDC decoder ► PI filter ──────┐                        │
+         │   │       │ clk_div            │ bridge decimator ► FLL ───────┼► DCO code ─────────────┼► bank[5:0], fine[8:0]
+         │   └ dither_level[1:0] ◄────────│ sequencer, lock detector, reference monitor            │
+         └► ÷16 prescaler ───────────────►└────────────────────────────────────────────────────────┘
   TSPC ÷16 ◄─ CML→CMOS ◄─ CML ÷2 ◄── DCO core + coil ──► CML buffer ──► ADC clock load
     ▲ align, ref (reference-timed restart)
     └ clk_div ► logic ÷16 ► bridge drive 9.375 MHz ► Wien bridge ► phase-domain ΔΣ ► bit ► logic
@@ -22,14 +22,15 @@ Every figure below is from the schematic (no block is drawn yet) or from the loo
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
-| DCO range, lowest to highest frequency | 4.282 to 5.344 GHz; 4.074 to 5.106 GHz; 4.510 to 5.592 GHz | tt; slow; fast | schematic, `dco` bench of the `.ci/run` of commit 47b7f03 (period over six cycles a code) |
+| DCO range, lowest to highest frequency | 4.282 to 5.344 GHz; 4.074 to 5.106 GHz; 4.510 to 5.592 GHz | tt; slow; fast | schematic, `dco` bench of the `.ci/run` of commit 42e1138 (period over six cycles a code) |
 | DCO bank overlap; fine range | 282 %, 224 %, 346 %; 3.82, 3.24, 4.46 bank steps | tt, slow, fast | schematic, the same runs for the overlap; the fine range from `make bench NAME=dco` of an earlier landing (ten cycles a code) |
-| DCO fine step near 4.8 GHz | 119.5 kHz (bank 36), 114.7 kHz (bank 49), 121.2 kHz (bank 20) | tt, slow, fast | schematic, the same runs |
+| DCO fine step near 4.8 GHz | 119.5 kHz (bank 36), 114.7 kHz (bank 49), 121.2 kHz (bank 20) | tt, slow, fast | schematic, the `dco` bench's code table of the `.ci/run` of commit 47b7f03 (the circuit is unchanged since) |
 | DCO smallest stress margin, free-running at the lowest and highest code | 0.264 V, 0.363 V, 0.134 V (cascode Vce at the highest code) | tt, slow, fast | schematic, 10 ns free runs of the `dco` bench's fixture |
-| TDC widest bin under mismatch (`tdc_step`) | 10.0 to 11.01 ps over the 10 fixed-seed samples; the bin around zero is not swept yet | slow | schematic, `tdc` bench of the `.ci/run` of commit 47b7f03 (conversions 4.3 ns apart) |
-| TDC nominal widest bin; mean step | 6.6 ps, 5.88 ps; 8.11 ps, 7.92 ps | tt; slow | schematic, `make bench NAME=tdc` with `--samples 0`, tt on an earlier landing's deck (5 ns apart), slow on this landing's deck (4.3 ns apart; 8.10 ps on the earlier deck) |
-| TDC conversion, second edge to done, 700 ps width | 2.66 ns; 3.73 ns | tt; slow | schematic, the same runs |
+| TDC widest bin under mismatch (`tdc_step`), conversions through zero in both signs and through words −2 to +15 | 12.07 to 33.26 ps over the 10 fixed-seed samples, seven over 15 ps; the bin around zero 1.9 to 33.3 ps | slow | schematic, `tdc` bench of the `.ci/run` of commit 42e1138 |
+| TDC nominal step from the taps; mean of measured words +1 to +14; bin around zero | 5.87 ps, 6.06 ps, 20.2 ps | tt | schematic, the `tdc` deck at tt, nominal, on the converter of this landing |
+| TDC conversion, second edge to done, 700 ps width | 2.66 ns; 3.67 ns | tt; slow | schematic, tt on an earlier landing's converter, slow in sample 1 of the `tdc` bench of the `.ci/run` of commit 42e1138 |
 | Reference loss at the converter: done after the last edge; decoder word | 4.09 ns; −64, saturated | tt | schematic, `make bench NAME=reference_loss CORNER=tt` (PFD and TDC as transistors, the logic under d_cosim) |
+| Reference dither: delay of levels 1, 2 and 3 after level 0 (`dither_spacing`) | 1.50, 3.01, 4.56 ps; 1.96, 3.97, 5.97 ps; 1.17, 2.32, 3.45 ps | tt; slow; fast | schematic, `reference_dither` bench of the `.ci/run` of commit 42e1138 |
 | PFD reset pulse | 315.7 ps; 438.6 ps | fast; tt | schematic, `signoff sim signoff/avert.toml pfd` at fast and tt, with the clear input of the previous landing; fast again in the `.ci/run` of commit 4094dc1, the same figure |
 | PFD dead zone (`pfd_dead_zone`): widest offset, 2 to 500 ps of either sign, answered with the wrong sign or less than half its size; small-offset gain | 0 ps; 0.996 | fast | schematic, `signoff sim signoff/avert.toml pfd --corner fast` of commit 4094dc1, and its `.ci/run` |
 | PFD clear: open pulse cleared after clear rises; highest output while held | 382 ps, 0.5 mV; 503 ps, 0.4 mV | fast; tt | schematic, the same runs |
@@ -40,46 +41,47 @@ Every block's shortest bench also ran at the crossings of the specification's ra
 
 ### Loop model
 
-The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The converter in the model takes the boundaries that its own fit finds at the corner, and the divider restart takes the delay and the PFD's release that its own restart fit finds. The figures below are from the model bench of the `.ci/run` of commit 47b7f03 at each corner. Every case runs with the gain calibration on and the TDC dither off.
+The model bench (`make bench NAME=model CORNER=...`) fits the blocks at the corner with short decks and then runs the sampled loop with the RTL under cocotb. The converter in the model takes the boundaries that its own fit finds at the corner, and the divider restart takes the delay and the PFD's release that its own restart fit finds. The figures below are from the model bench of the `.ci/run` of commit 42e1138 at each corner. Every case runs with the gain calibration on, the reference dither on and Lock at word +10, the register block's reset values.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
-| Fitted TDC step; fine gain; DCO temperature coefficient | 5.89 ps, 118.9 kHz, −30.7 ppm/°C | tt | schematic block fits of the model bench |
-| Converter's bin around zero: first negative and positive boundary; sign decision | −6.54 and +7.23 ps (13.8 ps wide), −0.90 ps; −1.40 and +3.50 ps (4.9 ps), −0.32 ps; −5.73 and +6.08 ps (11.8 ps), −0.44 ps | tt; slow; fast | schematic, `fit_tdc` passes: conversions of the PFD and TDC as transistors, nominal, words −4 to +4 to 1 ps near zero and 3 ps beyond |
+| Fitted TDC step across the range; fine gain | 6.18 ps, 118.9 kHz | tt | schematic block fits of the model bench |
+| Converter's bin around zero: first negative and positive boundary; step of Lock's bins | −12.49 and +7.84 ps (20.3 ps wide), 6.23 ps; −9.12 and +2.77 ps (11.9 ps), 8.73 ps; −9.87 and +8.03 ps (17.9 ps), 4.55 ps | tt; slow; fast | schematic, `fit_tdc` passes: conversions of the PFD and TDC as transistors, the reference through the dither cell, nominal, words up to +15, 1 ps at the zero bin's edges and Lock's bins |
+| Reference dither levels 1, 2 and 3 | 1.50, 3.01, 4.56 ps; 1.96, 3.97, 5.97 ps; 1.17, 2.32, 3.45 ps | tt; slow; fast | schematic, `fit_dither` |
 | Divider restart: fixed delay from the reference edge to the first clk_div rise; PFD release after align falls | 5.547 ns, 528 ps; 5.709 ns, 766 ps; 5.342 ns, 397 ps | tt; slow; fast | schematic, `fit_restart` (four restarts across a 2.4 GHz period) and `fit_release` |
 | Fitted bridge slope; modulator gain; modulator noise a bit | −0.672 rad per unit frequency; −1.28 a rad; 468 µrad (estimate from .noise) | tt | schematic block fits of the model bench |
 | DCO start after enable, to 90 % of the settled swing | 100.4 ns; 166.5 ns; 62.3 ns | tt; slow; fast | schematic, the model bench's `fit_startup` and `fit_bias` runs (bandgap from its off state, the DCO core with its coil and loads, the tank seeded by the coil's thermal noise) |
-| Bandwidth; peaking after gain trim | 0.862 MHz, 0.92 dB; 0.935 MHz, 1.16 dB; 0.835 MHz, 1.16 dB | tt; slow; fast | model on the corner's fits |
-| Reference spur | −108.9 dBc; −90.2 dBc; −111.0 dBc | tt; slow; fast | model, from the code sequence and the tank's measured phase step of one code update |
-| Random jitter, 10 kHz to 50 MHz (estimate) | 3.98 ps: DCO 0.08, TDC 0.23, reference 0.05 (assumed −150 dBc/Hz source floor), limit cycle in the bin around zero 3.97 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity |
+| Bandwidth; peaking after gain trim | 1.026 MHz, 1.02 dB; 1.005 MHz, 1.09 dB; 1.139 MHz, 0.87 dB | tt; slow; fast | model on the corner's fits |
+| Reference spur | −71.9 dBc; −68.8 dBc; −83.4 dBc | tt; slow; fast | model, from the code sequence with the dither on (the fine code moves in about 40 % of locked cycles at tt) and the tank's measured phase step of one code update |
+| Random jitter, 10 kHz to 50 MHz (estimate) | 1.118 ps: DCO 0.071, TDC 0.262, dither residual 0.007, reference 0.060 (assumed −150 dBc/Hz source floor), locked pattern 1.083 ps | tt | model with the DCO's phase noise from .noise and the impulse sensitivity, the dither on |
 | DCO phase noise (estimate) | −100.0, −120.0, −140.0 dBc/Hz at 100 kHz, 1 MHz, 10 MHz | tt | schematic, .noise at 32 bias points and 20 charge kicks |
 | Acquisition, enable to within 0.5 % with the stored setpoint, worst case | 0.101 µs; 0.167 µs; 0.063 µs | tt; slow; fast | model, from the fitted DCO start |
-| Phase lock from qualification, stored setpoint, at the trim's temperature (`phase_lock`) | 15.90 µs; 15.86 µs; 13.89 µs | tt; slow; fast | model |
-| Relock after a holdover (`phase_relock`); new part (`new_part_lock`) | 27.30 µs, 17.22 µs; 14.27 µs, 21.09 µs; 18.42 µs, 20.06 µs | tt; slow; fast | model |
-| −40 to 125 °C ramp (`ramp_lock`); stored codes near an end 50 °C off, or the reference at enable (`off_trim_lock`) | 16.04 µs, 15.90 µs; 23.41 µs, 19.21 µs; 11.72 µs, 18.18 µs | tt; slow; fast | model |
-| Holdover, worst case | 6296 ppm; 4827 ppm; 5623 ppm (each a reference returning within 200 ppm) | tt; slow; fast | model |
-| Holdover period step, worst case | 0.760 % (late last edge); 0.540 %; 0.975 % | tt; slow; fast | model |
-| Holdover with a 10 °C drift (stretch) | 296 ppm; 633 ppm; 31 ppm | tt; slow; fast | model |
+| Phase lock from qualification, stored setpoint, at the trim's temperature (`phase_lock`) | 15.85 µs; 18.32 µs; 13.50 µs | tt; slow; fast | model |
+| Relock after a holdover (`phase_relock`); new part (`new_part_lock`) | 13.14 µs, 16.41 µs; 14.14 µs, 10.25 µs; 25.92 µs, 19.38 µs | tt; slow; fast | model |
+| −40 to 125 °C ramp (`ramp_lock`); stored codes near an end 50 °C off, or the reference at enable (`off_trim_lock`) | 15.25 µs, 15.18 µs; 15.82 µs, 18.23 µs; 11.47 µs, 17.34 µs | tt; slow; fast | model |
+| Holdover, worst case | 6321 ppm; 4945 ppm; 6704 ppm | tt; slow; fast | model |
+| Holdover period step, worst case | 0.730 %; 0.606 %; 0.975 % | tt; slow; fast | model |
+| Holdover with a 10 °C drift (stretch) | 251 ppm; 652 ppm; 47 ppm | tt; slow; fast | model |
 
 Every lock and relock time and the holdover rows are set by the divider restart. Each restarted clk_div rise comes 0.6 to 1.1 ns ahead of its reference edge, so the first word after every restart saturates and Pull-in pulls the phase the long way round (`doc/failures.md`). The rows stand on `signoff/pending` until the restart is mended in the divider and the sequencer.
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The plot is drawn by `model/noise.py` in the `model` bench of an earlier `.ci/run` at tt, before the gain calibration's rework. Its TDC curve is the white quantization of a 5.9 ps step (labelled "dithered" in this drawing); the converter runs without its dither, and the locked quantization pattern from the model's time-domain run carries the rest of the quantization.
+The plot is drawn by `model/noise.py` in the `model` bench of an earlier `.ci/run` at tt, before the gain calibration's rework and before the reference dither, with the loop locked in the bin around zero; it is not redrawn from this landing's run. Its TDC curve is the white quantization of a 5.9 ps step, and the locked quantization pattern from the model's time-domain run carries the rest of the quantization.
 
 ### Closed loop
 
-The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The settling run fires its clock 35 ps early so that the step at the PFD comes near 100 ps, and lasts 104 reference cycles. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock. Its reference source fires early by the reference path's delay, timed in a short run with the chip deck's loads, so that the detector sees a 100 ps step, which the run's own edges show. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows. The figures are from the `loop` bench of the `.ci/run` of commit 47b7f03.
+The settling run has the DCO and dividers behavioural (fitted to the `dco` bench's hook-up at that corner), the PFD and TDC as transistors and the logic under d_cosim. The settling run fires its clock 35 ps early so that the step at the PFD comes near 100 ps, and lasts 104 reference cycles. The ten-cycle run has every analog block as transistors with the logic under d_cosim, started in lock. Its reference source fires early by the reference path's and the dither cell's delays, timed in short runs with the chip deck's loads, so that the detector sees a 100 ps step from the lock point at word +10, which the run's own edges show. The whole transistor loop (`make loop-whole`) would take about 9.5 hours at tt on one thread (see `doc/cpu_time.rst`), so CI runs the settling run and the ten-cycle run in its place, as the specification allows. The figures are from the `loop` bench of the `.ci/run` of commit 42e1138.
 
 | Figure | Value | Corner | Source and run |
 |---|---|---|---|
 | Presets from the chip deck: bank, fine code, frequency, fine gain | 36, 291, 4.80004 GHz, 123.0 kHz a code; 49, 324, 4.80005 GHz, 119.2 kHz; 20, 311, 4.80006 GHz, 125.6 kHz | tt; slow; fast | schematic |
-| Settling run: first phase error; worst word over the last 64 cycles; `settling_locked` | 106.0 ps, 2 codes, 1; 119.5 ps, 3 codes, 1; 85.3 ps, 1 code, 1 | tt; slow; fast | schematic and behavioural DCO |
-| Ten-cycle transistor run: reference path delay; step at the detector; DCO cycles per reference cycle; first word; fine code move | 82.8 ps, 99.85 ps, 32 in each cycle, +19, +32 codes; 106.4 ps, 99.98 ps, 32, +16, +26 codes; 67.7 ps, 100.11 ps, 32, +23, +42 codes | tt; slow; fast | schematic |
+| Settling run: first phase error; worst word from the lock point over the last 64 cycles; `settling_locked` | 163.9 ps, 2 codes, 1; 202.2 ps, 3 codes, 1; 134.2 ps, 3 codes, 1 | tt; slow; fast | schematic and behavioural DCO |
+| Ten-cycle transistor run: reference path delay; dither cell's delay; lock point; step at the detector from it; DCO cycles per reference cycle; first word; fine code move | 82.5 ps, 67.2 ps, 61.5 ps, 99.88 ps, 32 in each cycle, +26, +26 codes; 105.9 ps, 96.2 ps, 78.7 ps, 100.00 ps, 32, +22, +20 codes; 67.5 ps, 48.5 ps, 47.7 ps, 100.17 ps, 32, +31, +36 codes | tt; slow; fast | schematic |
 | `locked` (settling and ten-cycle runs together) | 1; 1; 1 | tt; slow; fast | the same runs |
-| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.18 mW + 12.90 mW = 69.1 mW; 47.73 mW + 12.57 mW = 60.3 mW; 59.95 mW + 13.26 mW = 73.2 mW | tt; slow; fast | schematic; the logic's power is OpenSTA on the run's own port activity |
-| Stress: smallest margin of any device voltage to its card limit, 1721 devices | 0.098 V (TDC sampler 36, NMOS Vds 1.502 V); 0.185 V (TDC sampler 36, NMOS Vds 1.415 V); 0.022 V (TDC sampler 41, NMOS Vdb 1.578 V) | tt; slow; fast | schematic |
-| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 3.05 %; 3.55 %; 4.96 % | tt; slow; fast | model with the corner's converter boundaries, given the run's first phase error as its step, and schematic |
+| Power: supplies of the ten-cycle run plus the synthesised logic with the run's activity | 56.19 mW + 13.76 mW = 70.0 mW; 47.81 mW + 13.71 mW = 61.5 mW; 60.00 mW + 13.87 mW = 73.9 mW | tt; slow; fast | schematic; the logic's power is OpenSTA on the run's own port activity |
+| Stress: smallest margin of any device voltage to its card limit, 1736 devices | 0.089 V (TDC sampler 38, NMOS Vds 1.511 V); 0.178 V (TDC sampler 40, NMOS Vds 1.422 V); 0.018 V (TDC sampler 43, NMOS Vdb 1.582 V) | tt; slow; fast | schematic |
+| Agreement: model against the settling run's phase-step response, rms difference as a share of the step | 11.99 %; 13.12 %; 6.93 % | tt; slow; fast | model with the corner's converter boundaries and dither levels, given the run's first phase error as its step, and schematic |
 | Transistor FLL: error at start, last time outside 0.5 %, final error | −1.50 %, 62.1 µs, −450 ppm (mean of the last 10 µs) | tt | `make fll` of an earlier landing: bridge and modulator as transistors, DCO and dividers behavioural |
 
 The chip deck starts the bandgap's inner nodes at the levels of a 1 µs run of the bandgap alone at the same corner, because the operating point of the whole deck at fast and −40 °C leaves the bandgap off; see `doc/failures.md`.
@@ -92,12 +94,12 @@ The plot is from the settling run of the first closed loop at tt.
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Synthesised cells; area | 16,044 cells; 0.221 mm² | Yosys on the typical Liberty, `make -C logic synth` in the `.ci/run` of commit 47b7f03 |
-| Pre-layout slack with a 5 % derate: setup; hold | +0.570 ns (slow), +3.152 ns (fast); +0.277 ns (slow), +0.118 ns (fast) | OpenSTA, `make -C logic timing` |
-| Power | 12.61 mW | OpenSTA with the ten-cycle run's activity at tt (above) |
+| Synthesised cells; area | 16,358 cells; 0.226 mm² | Yosys on the typical Liberty, `make -C logic synth` on this landing's logic |
+| Pre-layout slack with a 5 % derate: setup; hold | +0.627 ns (slow), +2.695 ns (fast); +0.277 ns (slow), +0.118 ns (fast) | OpenSTA, `make -C logic timing` on this landing's logic |
+| Power | 13.76 mW | OpenSTA with the ten-cycle run's activity at tt (above) |
 | Reset test: unknown outputs after reset | 0 | Icarus, `make -C logic reset` |
-| Smoke bench | 85 passed | Icarus, `make -C logic test` |
-| Logic bench around the model: failures | 12 (P limit, bank step and fitted β in the ±40 % gain cases; see `signoff/pending`) | cocotb and Icarus, `logic` bench of the `.ci/run` of commit 47b7f03 |
+| Smoke bench | 97 passed | Icarus, `make -C logic test` |
+| Logic bench around the model: failures | 11 (P limit, bank step and fitted β in the ±40 % gain cases; see `signoff/pending`) | cocotb and Icarus, `logic` bench of the `.ci/run` of commit 42e1138 |
 
 ### Planted faults
 
@@ -147,7 +149,7 @@ Words 0x00 to 0x0A hold the configuration and read back what was written. Words 
 | 0x07 | `p_limit` | 7:0 | 24 | read/write | P limit in fine codes, 0.05 % of frequency, used until the calibration sets its own |
 | 0x08 | `bank_step_fine` | 8:0 | 168 | read/write | bank step in fine codes, used until the calibration sets its own |
 | 0x09 | `bank_half_step` | 15:0 | 46 | read/write | half a bank step in bridge reading units |
-| 0x0A | `lock_offset` | 5:0 | 10 | read/write | converter word at which the loop settles, two's complement codes, subtracted from every word |
+| 0x0A | `lock_offset` | 5:0 | 10 | read/write | converter word at which the loop settles, two's complement codes, subtracted from every unsaturated word |
 | 0x10 | `mode` | 2:0 | - | read | 0 Off, 1 Acquire, 2 Coarse, 3 Pull-in, 4 Lock, 5 Holdover |
 | 0x10 | `locked` | 3 | - | read | lock detector |
 | 0x10 | `cal_error` | 4 | - | read | measured gain outside 1446 to 23144, a quarter to four times the typical part's, written gains kept |
@@ -168,7 +170,7 @@ Words 0x00 to 0x0A hold the configuration and read back what was written. Words 
 
 In Lock, with `dither` set, the output `dither_level[1:0]` carries a new pseudo-random level on every falling edge of `clk_div`. The level selects the load of the reference buffer ahead of the PFD, and level k delays the reference by about k quarters of a converter step, which lowers the word. The decoder adds k quarter codes back to the word of the comparison made at the next rising edge, so the filter and the lock detector work on a word with two fractional bits. A saturated word, or one forced by a PFD pulse still open at mid-cycle, gets no correction. Outside Lock, or with `dither` clear, the level is 0.
 
-The filter subtracts `lock_offset` from every word in every mode, in the proportional and the integral path, so the loop settles with the converter word at `lock_offset` rather than at zero. A positive offset puts `clk_div` later than the reference. The lock detector, the phase offset held after a restart from Holdover and its bleed all see the word less `lock_offset` and plus the dither level. Saturation and the range checks use the raw word.
+The filter subtracts `lock_offset` from every unsaturated word in every mode, in the proportional and the integral path, so the loop settles with the converter word at `lock_offset` rather than at zero. A positive offset puts `clk_div` later than the reference. A saturated or forced word enters both paths as plus or minus 64 codes less only the phase offset, because it gives only the sign of an error beyond the converter's range. Pull-in then slews equally fast either way. The lock detector, the phase offset held after a restart from Holdover and its bleed all see the word less `lock_offset` and plus the dither level. Saturation and the range checks use the raw word.
 
 ### Gains and learning
 

@@ -88,6 +88,16 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **No operating point at zero supply.** The samplers hold their decisions on dynamic nodes, so in the chip deck, where the logic's neighbours power up from their own ramp, the operating point failed with the converter on that ramp. The converter now runs from vdd from the start.
 
+**The bin around zero was never converted.** The bench swept positive widths from 1 ps, so neither edge of the bin where the sign latch and the lines' first stages meet entered `step_ps`, and most bins were predicted from the taps. The bench now converts from −40 to +170 ps in a first pass 6 ps apart and splits each bracket that holds a boundary of words −2 to +15 in a second pass, to 2 ps at the zero bin's edges and 3 ps elsewhere. At slow under mismatch the widest bin reads 12.1 to 33.3 ps over the ten samples, and the zero bin 1.9 to 33.3 ps (`tdc` bench of the `.ci/run` of commit 42e1138, attempt 2 below). A first pass to +140 ps left one sample without a figure on the converter's branch, because its word +15 began beyond it.
+
+**Zero bin under mismatch, attempt 1.** The sign path's delay chains, the steering AOIs, the start and stop NOR3s and the trim inverter were enlarged two to three times, the trim set to the old nominal offset. Sweeps through zero at slow 2 ps apart, on mismatch samples 2, 5 and 8: at least 15 ps, about 2 ps and about 17 ps, against about 19 ps, 2 ps and over 18 ps before. Sample 8 also read +1 at −0.3 ps, because the larger latch decided late and both edges were launched together.
+
+**Zero bin under mismatch, attempt 2.** As attempt 1, with the input inverters and the latch back to their size so the detector's edges stay fast, and the trim's channel at 0.33 µm. Samples 2 and 8 at slow: at least 16.7 ps and 17.6 ps, with no missing code. In sample 8 the up path to the steering is 9.2 ps slower than the down path against 1.1 ps nominal, the start drivers add 2.2 ps, and sampler 0 is within about 1 ps of nominal. This front end is the one kept. At tt, nominal, its zero bin is about 20 ps against about 14 ps before, which the loop no longer locks in.
+
+**Zero bin under mismatch, attempt 3.** Chains of 3/4.8 µm after a 1.5/2.4 µm first stage and the trim's channel at 0.315 µm made it worse: samples 2 and 8 read at least 20.6 and 22.6 ps. The sign path ahead of the steering is about 490 ps long at slow, and its up and down halves differ by up to 8 ps under mismatch whatever the device size. The row needs a shorter sign path or lines made one-sided with the reference delayed by half the range, and `tdc_step` stands on `signoff/pending`.
+
+**A sampler's stack node kicked above the rail.** At fast the rising-edge sampler's node n2 reaches Vds 1.573 V, and the falling-edge sampler's x node 1.552 V, against the card's 1.6 V (a five-conversion deck, nominal). A keeper on x broke the falling-edge samplers (±300 ps read 27 to 32 codes against 63), the clocked device moved next to y kicked y to 1.637 V, and a 1.6 µm XMP2 brought x to 1.504 V but moved the samplers' set-up time so far that the zero bin at slow read 0 from −13.6 to +16 ps. All three were dropped. The fallback NAND's stack node (1.546 V, now 1.458 V with a gate capacitor) and the sign clock NOR's (1.560 V, now 1.527 V with a narrower outer PMOS) were mended. The samplers stay 0.027 V inside the limit at fast, under the 0.1 V that the plan asks, and stand on `signoff/pending`.
+
 ## Closed-loop bench
 
 **The ten-cycle check read a word that is always zero.** The first words after reset are zero while the logic's capture pipeline fills, so the check of the correction's sign on the first word would have failed a correct run. The check now takes every word after the pipeline has filled, and requires each to show the late clock and the fine code to rise.
@@ -112,6 +122,10 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **Setup failed at slow after the new paths.** The decimator taps, the negated P rows, the offset multiply, the integral path and the FLL gain select gave −0.24 to −0.52 ns of slack at slow with the 5 % derate. They are now registered, and the integral step lands one cycle later, at n+6; the P path stays at n+3.
 
+**The register file never reset under d_cosim.** The transistor runs give `sclk` no edge and start with `resetb` low, so Verilator never ran the register file's asynchronous reset, and every field that the wrapper does not preset read 0, the Holdover FLL gain among them. The wrapper's build now passes `--x-initial-edge`, so the reset values hold in the transistor runs.
+
+**A saturated word carried the lock offset.** With Lock moved to word +10, the filter first subtracted the offset from every word, so a saturated word reached both paths as +54 codes one way and −74 the other. Pull-in after a saturated restart then slewed 0.369 fine codes a cycle one way and 0.506 the other, sat 684 cycles in negative saturation against 273, and its integral rang without settling: with the hand parameters 2 of the 11 `phase_lock` cases locked (model runs of single cases). A saturated word gives only the sign of an error beyond the range, so it now enters both paths as ±64 codes without the offset, and all eleven lock in 12.4 to 15.2 µs from Pull-in, as before the offset (12.5 to 15.5 µs).
+
 ## Loop model
 
 **The PFD keeps a pulse open through the divider restart.** When ``align`` rises while the reference lags clk_div by more than half a cycle, the detector still holds ``down`` as the divider stops. The restarting reference edge closes that pulse, and the first restarted clk_div edge opens a new one that only the next reference edge closes, so every word reads saturated and early. In the model about half of the reference phases at Pull-in and of the relocks after a holdover never locked. The PFD now takes ``align`` as a clear input: an a21oi gate in place of the reset NAND holds both flops reset while ``align`` is high, which covers the whole hold and restart. The pfd bench's clear run shows the open pulse falling 382 ps (fast) to 503 ps (tt) after the clear rises and neither output above 0.5 mV while it is held, and the reset pulse stays at 316 ps at fast. In the model every Pull-in phase now locks at every corner, and at tt every relock after a holdover too, the slowest case in 7.41 µs (model bench of the `.ci/run` of this landing, after the restart fix below).
@@ -128,7 +142,7 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **Pull-in never pulled in a large frequency error.** With the stored setpoint trimmed at −40 °C and the part at +10 °C at fast, the bridge's +49 ppm/°C drift put the Acquire FLL 2460 ppm off, and the reference qualified 2606 ppm off. In Pull-in the phase crossed the converter's range in about 35 words, in which the integral path saw a nearly symmetric phase ramp. The first saturated word then froze the filter, and after 63 saturated words Pull-in restarted from the same code, so the integral code settled near 311 against about 225 for lock, and the case never locked. After a restart for a reference out of range, the sequencer now leaves the freeze unarmed, so saturated words drive the filter towards the reference frequency. On the fits of the previous `.ci/run` the case now locks in 9.3 µs at fast, and the −40 to 125 °C ramp at slow relocks in 12.0 µs against 63.1 µs (model, hand runs).
 
-**The TDC dither modulates the output by ±450 ppm.** The dither shifts the clock by half a TDC step every other cycle through the fine code, about ±17 codes at 75 MHz. The model's cases ran with it on, so every Lock cycle inside a holdover window swung by about ±450 ppm and the holdover figures carried it. The dither resets to off and the jitter estimate runs without it, so the model's cases now run with it off too; its own sidebands, about ±1.5 ps of phase at 75 MHz by hand estimate, are not judged yet.
+**The TDC dither modulates the output by ±450 ppm.** The dither shifts the clock by half a TDC step every other cycle through the fine code, about ±17 codes at 75 MHz. The model's cases ran with it on, so every Lock cycle inside a holdover window swung by about ±450 ppm and the holdover figures carried it. The dither resets to off and the jitter estimate runs without it, so the model's cases now run with it off too; its own sidebands, about ±1.5 ps of phase at 75 MHz by hand estimate, are not judged yet. The dither now moves the reference into the PFD instead (a `reference_dither` cell in four levels), so the DCO never sees it, and the old one is removed.
 
 **A bank re-centring in Lock moves the output.** Because the bank step in codes comes from the calibration, a re-centring from bank 35 to 36 moved the fine code by 79 codes for a 137-code step, about +1470 ppm, and a loss soon after it starts the holdover that far off.
 
@@ -146,7 +160,7 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 
 **The converter fit took more CPU than the model bench's share.** The boundary search of words −3 to +15, refined in three passes to 2 ps (1 ps for the zero bin's edges), took 963 s of CPU at slow and 717 s at tt, and the model bench at tt rose from 9.5 to 21.7 CPU-minutes; the loop bench's agreement fits and the model-row fault run the same search. The table now holds words −3 to +5, the bins that Lock uses while it sits at zero, and the outer boundaries are refined to 3 ps in two passes. Run alone at each corner beside the other two, the search took 404 s of CPU at tt, 552 s at slow and 314 s at fast. When Lock moves off zero the table must grow with it.
 
-**The true converter doubles the jitter estimate.** With the model's converter taken from the fitted boundaries, the jitter estimate at tt rose from 1.709 ps to 3.90 ps, nearly all of it the limit cycle in the 13.7 ps bin around zero where the loop locks (model bench at tt on the converter fit's branch). This is the finding that Lock must sit in ordinary vernier bins with a dither at the converter's input; it is not fixed yet and `jitter` stands on `signoff/pending`.
+**The true converter doubles the jitter estimate.** With the model's converter taken from the fitted boundaries, the jitter estimate at tt rose from 1.709 ps to 3.90 ps, nearly all of it the limit cycle in the 13.7 ps bin around zero where the loop locks (model bench at tt on the converter fit's branch). This is the finding that Lock must sit in ordinary vernier bins with a dither at the converter's input. Lock now sits at word +10 with the reference dither on, and the estimate at tt is 1.118 ps, 1.083 ps of it the locked pattern (model bench of the `.ci/run` of commit 42e1138).
 
 ## Closed loop at fast
 

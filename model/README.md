@@ -14,7 +14,7 @@ errors = phase_step(params, folder)      # phase error per reference cycle after
 
 The corner's parameters come from `benches/model_fits.py`, which runs the block decks in ngspice (one module a block: `dco_fit`, `converter_fit`, `dither_fit`, `restart_fit`, `bridge_fit` and `phase_noise`) and hands the model a plain `Parameters`. Nothing in `model/` drives ngspice or imports from `benches/`.
 
-`evaluate` shares the cases out between four Icarus sessions, longest first, and runs them side by side (`AVERT_MODEL_SESSIONS` sets fewer on a shared machine). Its result maps each row to its figure; `figures.cases` holds one line a case and `figures.cpu_s` the simulators' CPU time, and the lines are also written to `model_cases.txt` in the folder. A row whose cases could not run, or ran without the trim they assume (no learned setpoint, no finished gain calibration), is returned as NaN, and the case lines say why. A lock row with a case that never locked is returned as the longest such case's length from its first Pull-in, which is a lower bound, and `figures.bounds` holds a line for that row. The model bench prints these figures like any other and writes the bound's line to stderr, so the row fails on its figure while every other row is still judged. The bench fails only when a row has no figure.
+`evaluate` shares the cases out between four Icarus sessions, longest first, and runs them side by side (`AVERT_MODEL_SESSIONS` sets fewer on a shared machine). Its result maps each row to its figure; `figures.cases` holds one line a case and `figures.cpu_s` the simulators' CPU time, and the lines are also written to `model_cases.txt` in the folder. A row whose cases could not run, or ran without the trim they assume (no learned setpoint, no finished gain calibration), is returned as NaN, and the case lines say why. A lock row with a case that never locked is returned as the longest such case's length from its first Pull-in, which is a lower bound, and `figures.bounds` holds a line for that row. The model bench prints these figures like any other and writes the bound's line to stderr, so the row fails on its figure while every other row is still judged. A row returned as NaN is left out of the bench's output with a line on stderr, so signoff fails that row alone and still judges the others.
 
 `phase_step` starts in Lock on the preset codes with calibration off and the register block's reset gains, dither and lock offset, as the transistor runs' wrapper sets them. Pass `registers={"gain_p_mant": 26, ...}` with the field names of `model/registers.py` to match the settings of a transistor run.
 
