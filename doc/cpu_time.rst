@@ -4,9 +4,9 @@ CPU time
 The sign-off has a budget of 500 CPU-minutes for the whole of ``.ci/run``, faults included, with no
 single ngspice run over 55 CPU-minutes, and ``.ci/run`` must end within 60 minutes of wall time on
 8 cores (80 at most). The table sets the plan's share of each bench beside the closing ``.ci/run`` of
-commit 42e1138 on a clean clone with an empty HOME, which ended with ``SIGNOFF OPEN`` in
-@WALL@ minutes of wall time and @CPU@ CPU-minutes (``/usr/bin/time`` on ``bash .ci/run``), over the
-80 minutes (``ci_time`` on ``signoff/pending``). Nothing else ran on the machine. The command benches'
+commit 42e1138 on a clean clone with an empty HOME, which ended with ``SIGNOFF FAIL`` (a planted fault not caught, see ``doc/failures.md``) in
+90.1 minutes of wall time and 581.0 CPU-minutes (``/usr/bin/time`` on ``bash .ci/run``), over both the
+80 minutes and the 500 CPU-minutes (``ci_time`` on ``signoff/pending``). Nothing else ran on the machine. The command benches'
 CPU below is the sum of the CPU that each ngspice run reports for itself; the cocotb sessions report
 only their wall time, and ngspice under the deck benches reports only its elapsed time, so those
 figures are upper bounds.
@@ -46,12 +46,12 @@ figures are upper bounds.
    * - faults: ``fine_msb_units`` (the ``model`` bench at every corner), ``pfd_clocks_crossed``
        (``pfd`` at fast), ``fll_sign`` (the smoke bench)
      - 45
-     - @FAULTCPU@
-     - @FAULTWALL@
+     - ngspice 54.6 for the model-row fault (1179, 1283 and 812 s), and its cocotb sessions
+     - 22.2 minutes, from 67 to 89 minutes into the run
    * - Whole ``.ci/run``
      - 500
-     - @CPU@
-     - @WALL@ minutes
+     - 581.0
+     - 90.1 minutes
 
 Where this landing's time went
 ------------------------------

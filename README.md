@@ -107,9 +107,9 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Slip | Caught by | Figure on a patched copy |
 |---|---|---|---|
-| `fll_sign` | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails (FLL bank and fine-step checks), `.ci/run` of commit 47b7f03 |
-| `pfd_clocks_crossed` | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps at fast (`.ci/run` of commit 47b7f03); small-offset gain −0.996 (pfd bench at fast on a patched copy, earlier landing) |
-| `fine_msb_units` | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | 1.337 MHz at tt and 1.660 MHz at fast against at most 1.25 MHz, met at slow with 0.981 MHz (model bench, `.ci/run` of commit 47b7f03) |
+| `fll_sign` | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails (FLL bank and fine-step checks), `.ci/run` of commit 42e1138 |
+| `pfd_clocks_crossed` | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps at fast (`.ci/run` of commit 42e1138); small-offset gain −0.996 (pfd bench at fast on a patched copy, earlier landing) |
+| `fine_msb_units` | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | 0.851, 0.764 and 0.505 MHz at tt, slow and fast against 0.75 to 1.25 MHz (model bench of the patched copy in the `.ci/run` of commit 42e1138, where the fault was not caught because the bench exited with 1 at tt and fast; see `doc/failures.md`); on the commit that mends the exit status the patched copy's model bench gave 0.851 MHz at tt and 0.505 MHz at fast (`signoff sim` at each, no `.ci/run`), so the row misses at fast |
 
 ## Registers
 
@@ -190,7 +190,7 @@ make check    # measurement tests, the logic's smoke bench, then sign-off of eve
 make fll      # transistor FLL of the bridge and modulator at tt (about 30 minutes, outside CI)
 ```
 
-On 8 cores `make check` took 59 minutes in the `.ci/run` of commit 47b7f03, of which the sign-off's benches took 45 and its planted faults 13, `make loop` runs the `loop` bench at tt alone, which took 42 minutes there beside the other benches; `make loop` itself was not timed on this landing (see `doc/cpu_time.rst`). `.ci/run` runs `make packages`, `make all` and `make check`.
+On 8 cores the `.ci/run` of commit 42e1138 took 90.1 minutes, of which the sign-off's benches took 67 and its planted faults 22, over the 80 minutes that a landing allows (see `doc/cpu_time.rst`). `make loop` runs the `loop` bench at tt alone, which took 54 minutes there beside the other benches; `make loop` itself was not timed. `.ci/run` runs `make packages`, `make all` and `make check`.
 
 | Tool | Used for |
 |---|---|

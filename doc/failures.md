@@ -189,3 +189,5 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **One slip in the PFD's reset path keeps the reset pulse long.** The reset pulse is at least the flops' reset-to-output delay. With the reset buffer left out the pulse is 301.5 ps at fast, and with the divider's input in place of `down` at the reset gate it is 132.3 ps, both above the 100 ps that the `pfd_reset` row asks (pfd bench at fast on patched copies), so neither serves as a planted fault. Swapping the widths of the TSPC divider's clock driver stops the division at slow, and the `divider` bench's measures then fail, which voids the run rather than missing a row.
 
 **A crossed PFD voided its own bench.** With the two flops' clocks crossed (`tests/faults/pfd_clocks_crossed.patch`, the up flop on the divided clock and the down flop on the reference) the detector answers every offset with the opposite sign: up minus down is −0.996 of the offset, and the bench reads a dead zone of 500 ps, the widest offset of its sweep (pfd bench at fast on a patched copy). The first run of that copy lost every figure instead, because the bench's clear run measured the fall of an up pulse that a crossed detector never opens, and a failed measure that later lines use voids the run. The clear run's two measures are now allowed to find nothing (`may_fail`), and the figures built on them are then left out with a line that says so. The plan asks the PFD for no dead zone; the `pfd_dead_zone` row now holds the bench's figure to 0 ps at fast, and the fault is entered against it.
+
+**A row without a figure voided the faulty part's bandwidth.** To print a lock row that never locked, the model bench was made to exit with 1 whenever any row had no figure. On the `fine_msb_units` copy the holdover chains fail to relock at tt and fast, so their rows have no figure, the bench exited with 1 there, and signoff took no value from it at all: the fault was not caught in the `.ci/run` of commit 42e1138, although the copy's bandwidth read 0.851, 0.764 and 0.505 MHz at tt, slow and fast. A row without a figure is now left to signoff alone, which fails that row and still judges the rest, and the bench exits with 1 only when a simulation fails.
