@@ -191,3 +191,9 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **A crossed PFD voided its own bench.** With the two flops' clocks crossed (`tests/faults/pfd_clocks_crossed.patch`, the up flop on the divided clock and the down flop on the reference) the detector answers every offset with the opposite sign: up minus down is −0.996 of the offset, and the bench reads a dead zone of 500 ps, the widest offset of its sweep (pfd bench at fast on a patched copy). The first run of that copy lost every figure instead, because the bench's clear run measured the fall of an up pulse that a crossed detector never opens, and a failed measure that later lines use voids the run. The clear run's two measures are now allowed to find nothing (`may_fail`), and the figures built on them are then left out with a line that says so. The plan asks the PFD for no dead zone; the `pfd_dead_zone` row now holds the bench's figure to 0 ps at fast, and the fault is entered against it.
 
 **A row without a figure voided the faulty part's bandwidth.** To print a lock row that never locked, the model bench was made to exit with 1 whenever any row had no figure. On the `fine_msb_units` copy the holdover chains fail to relock at tt and fast, so their rows have no figure, the bench exited with 1 there, and signoff took no value from it at all: the fault was not caught in the `.ci/run` of commit 42e1138, although the copy's bandwidth read 0.851, 0.764 and 0.505 MHz at tt, slow and fast. A row without a figure is now left to signoff alone, which fails that row and still judges the rest, and the bench exits with 1 only when a simulation fails.
+
+## Sign-off time
+
+**A longer step for the converter moved its bins.** To bring the `tdc` bench nearer its share of the CPU budget, its runs were tried with a 20 ps maximum step in place of 10 ps (`signoff sim signoff/avert.toml tdc --corner slow --samples 2`, default seed, both steps side by side on commit 3a9fd20). A sample took 359 and 374 s of elapsed time against 584 and 616 s, but the figures moved by 1 to 2 ps: `step_ps` from 14.88 and 13.41 ps to 13.60 and 12.58 ps, and `zero_bin_ps` from 1.94 and 9.82 ps to 4.22 and 11.88 ps. The arbiters' decisions depend on the step at that resolution, so the bench keeps 10 ps and stays over its share (`ci_time` on `signoff/pending`). That the figures move at all with the step also says that 10 ps is not shown to be converged; a run at 5 ps has not been made.
+
+**The model's cases in Verilator gave another trimmed loop.** The plan names a faster simulator path for the model's cases. Run in Verilator 5.046 under cocotb, with the wrapper's bit counter in one process, a session of two cases at slow took 66 s against 115 s in Icarus. Every holdover and relock case of the model bench at slow gave the same figures in both, and three acquisitions locked up to 1.8 µs later or 0.6 µs sooner. The trimmed loop did not: from the same fits, `bandwidth_mhz` read 0.935 MHz in Verilator against 1.003 MHz in Icarus at slow (model bench at slow, both on the converter fit's four decks), and at fast the `bandwidth_step` case alone, on the fits of one model bench run at fast, gave 0.763 MHz against 1.118 MHz, with α 0.0272 against 0.0361 and β 0.96e-4 against 1.79e-4 (case run by hand in each simulator). The two simulators fire cocotb's value-change callbacks at different points of a time step, so a free-running stretch of the bench (`model/bench.py`) credits a new code to a cycle one earlier or later, and the loops part from the first free run on. That this moves the trimmed gains by a quarter to a half says that the gain calibration's result is decided by where a few words fall, as the logic bench's fitted β is (`gain_trim` and `logic_bench` on `signoff/pending`). Verilator was not adopted, because at fast it leaves `bandwidth` 2 % above its 0.75 MHz minimum; the cases stay in Icarus. The credit of a code change to its cycle should not depend on the simulator either, and is not fixed yet.
