@@ -30,16 +30,13 @@ SIGN_BRACKET_S = 2e-12
 # 648 s of CPU a corner in a loaded .ci/run. Words 0 to +15 took 519 s at tt (37 conversions), 661 s at
 # slow (47) and 482 s at fast (38) in signoff sim runs of the model bench beside other runs. The sign
 # decision only names the sign of a zero count, which the logic does not use, so it gets 2 ps.
-# A pass runs in up to four decks side by side, one for every six conversions or part. Each deck repeats
-# its first width once unread, because in a tt run on the schematic the first conversion from the operating
-# point read a code low, so a deck costs about one conversion more. The search is the longest chain of the
-# model bench's fits: alone at slow its passes of 36, 7 and 5 conversions in two, one and one decks took
-# 360, 158 and 118 s of wall time, 13.5 minutes of fits in all (signoff sim of the model bench at slow on
-# commit 3a9fd20), and the model-row fault runs that bench again at every corner once the others are done.
+# A pass runs in up to two decks side by side, one for every sixteen conversions or part, because each
+# deck repeats its first width once unread: in a tt run on the schematic the first conversion from the
+# operating point read a code low.
 COARSE_SPACING_S = FAR_BRACKET_S
 REFINE_PASSES = 2
-DECKS = 4
-DECK_CONVERSIONS = 6
+DECKS = 2
+DECK_CONVERSIONS = 16
 
 # Pairs of a pass come this long after the slowest done of the three-point deck. In a slow run on the
 # schematic a conversion near the sign decision's boundary took 0.12 ns more.

@@ -44,9 +44,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
     # Step the temperature inward from the corner, so the second run stays within -40 to 125 C
     temperature_step = dco_fit.TEMPERATURE_STEP_C if setting.temp + dco_fit.TEMPERATURE_STEP_C <= 125 else -dco_fit.TEMPERATURE_STEP_C
     temperature = setting.temp + temperature_step
-    # Three workers: the converter's search, whose passes run in decks of their own, holds one for most of
-    # the fits, and alone at slow the other runs took about 610 s of CPU one after another
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         # A failed run drops the runs still queued, so the fault shows without waiting for them
         try:
             # start the dither and coarse DCO runs, then the converter run, which leads its reference by the
@@ -64,7 +62,7 @@ def measure(setting, phase_noise_at_tt=True, start_up=True, restart=True):
             say(f"coarse banks {', '.join(f'{bank}: {hertz / 1e9:.4f} GHz' for bank, hertz in coarse.items())}; "
                 f"centre bank {centre}")
 
-            # The start-up run, the longest, takes the first free worker; the other runs queue on the others
+            # The start-up run, the longest, takes the first free worker; the other runs queue on the second
             start_job = pool.submit(dco_fit.start_run, setting, centre) if start_up else None
             bridge_job = pool.submit(bridge_fit.bridge_run, setting, "fit_bridge")
             modulator_job = pool.submit(bridge_fit.modulator_run, setting)
