@@ -3,10 +3,107 @@ CPU time
 
 The sign-off has a budget of 500 CPU-minutes for the whole of ``.ci/run``, faults included, with no
 single ngspice run over 55 CPU-minutes, and ``.ci/run`` must end within 60 minutes of wall time on
-8 cores (80 at most). The table sets the plan's share of each bench beside the closing ``.ci/run`` of
+8 cores (80 at most). ``ci_time`` on ``signoff/pending`` holds what is over.
+
+The .ci/run of commit b88c212
+-----------------------------
+
+The ``.ci/run`` of commit b88c212, whose code is that of commit 3a9fd20, was run on a clean clone with
+an empty HOME on this machine's 8 cores, with nothing else running, and sampled every 30 s with
+``ps`` outside the project (the CPU below is each process's own). It was stopped at 96
+minutes, before the faults, because it could no longer end within the 80 minutes, and
+because its model benches at tt and slow and its first two ``tdc`` samples had already been stopped at
+the 45 minutes that their benches then allowed, so those rows had no figure (``doc/failures.md``,
+"Sign-off time"). It gives no verdict; its times are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 34 30
+
+   * - Bench
+     - Budget (CPU-min)
+     - CPU (CPU-min, ngspice and Icarus)
+     - Wall time
+   * - ``loop`` at tt, slow and fast
+     - 280
+     - 101.5, 96.5 and 114.2 (last samples before each ended)
+     - from 2 minutes; ended 82.8, 78.3 and 86.4 minutes in
+   * - ``model`` at tt, slow and fast
+     - 40
+     - fits 31.2, 35.3 and 23.4, then the cases (fast ended; tt and slow stopped in their cases)
+     - from 3 minutes; fast ended at 47 minutes, tt and slow stopped at 48 minutes
+   * - ``tdc``, samples 1 and 2
+     - 70 (ten samples)
+     - 17.5 and 17.7 when stopped
+     - from 2 minutes, stopped at 47 minutes
+   * - ``tdc``, samples 3 to 7
+     - (within the 70 above)
+     - 18.9 to 20.3
+     - from 47 minutes, ended 73 to 74 minutes in
+   * - ``tdc``, samples 8 to 10
+     - (within the 70 above)
+     - 20.8 to 21.3 when stopped
+     - from 73 to 74 minutes, still running at 96 minutes
+   * - ``dco`` at tt, slow and fast; ``logic``; ``divider`` at three corners; ``pfd``; ``reference_dither``
+     - 65 (with build and tests)
+     - ``dco`` 10.2, 12.4 and 10.2; ``logic`` 1.4; ``divider`` 8.9 to 10.8 when stopped; ``pfd`` 5.6; ``reference_dither`` under 0.1
+     - ``dco`` from 74 to 79 minutes, ended 85 to 90 minutes in; ``logic`` 83 to 85; ``divider`` from 85 to 87, still running; ``pfd`` 88 to 94; ``reference_dither`` 95
+   * - faults
+     - 45
+     - not reached
+     - not reached
+
+For the first 45 minutes the load average was 17.6 to 22.9 on 8 cores, so each run had about 38 % of
+a core, and from 47 minutes about 10 to 12.
+
+Attempts at the wall time in this landing
+-----------------------------------------
+
+The landing of commit 3a9fd20 passed its CI in 4845 s (80.8 minutes, the issues record; its bench
+times were not kept), just over the 80 minutes. Three cuts were tried, each recorded with its
+figures in ``doc/failures.md`` (section "Sign-off time"), and none is in this landing:
+
+- The ``tdc`` bench at a 20 ps maximum step: a sample took 359 and 374 s against 584 and 616 s, but
+  the bins moved by 1 to 2 ps, so the step stays at 10 ps.
+- The model's cases in Verilator: a session took 66 s against 115 s in Icarus, but from the same
+  fits the trimmed loop's bandwidth read 0.763 MHz against 1.118 MHz at fast, because the two
+  simulators credit a code change to a cycle one apart and the gain calibration's result is decided
+  by where a few words fall (``gain_trim``). The cases stay in Icarus.
+- The model's fits on three workers and the converter's passes in up to four decks: alone at slow
+  the model bench took 11.7 minutes against 16.2, but in the ``.ci/run`` of commit fb22e33 the
+  extra threads, in the model bench and in the loop bench's agreement fits, put up to 40 threads on
+  the 8 cores, and the three model benches and the first two ``tdc`` samples ran past their
+  45-minute limits. The change was taken back (commit b88c212).
+
+Where the wall time goes
+------------------------
+
+signoff starts eight runs at once, in the order of the rows, and another as each ends: first the loop
+bench at three corners, the model bench at three and two ``tdc`` samples. The loop and model benches
+each run several ngspice and Icarus processes of their own, so about 20 processes share the 8 cores
+from the start. The loop bench's settling and ten-cycle runs are the longest chain, and with about a
+third of a core each they end later than they would with a whole one; the single-threaded ``tdc``
+samples wait for free slots, and three of them, with the block benches, start only after 70 minutes.
+The planted faults run after every bench, and the model-row fault repeats the model bench at every
+corner with the cores otherwise idle (22 minutes in the ``.ci/run`` of commit 42e1138).
+
+The wall time is therefore set by how the runs share the cores as much as by their CPU in all. The
+levers left, none tried yet: fewer processes beside the loop bench's chain in the first 45 minutes,
+so that its runs and the first samples have whole cores; the order in which the runs take their
+slots; and the CPU itself, where the ``tdc`` bench (ten samples of about 17 to 20 CPU-minutes each
+under this load, against the plan's 70 for all ten), the model bench with its repeat in the fault
+(about 30 to 40 CPU-minutes a corner, against 40 for all three) and the loop bench's agreement fits
+(the converter's search again at every corner) are over their shares. A run that the machine's load
+stretches past its bench's limit gives no figure, so the model and ``tdc`` benches now allow
+75 minutes a run.
+
+The .ci/run of commit 42e1138
+-----------------------------
+
+The table sets the plan's share of each bench beside the closing ``.ci/run`` of
 commit 42e1138 on a clean clone with an empty HOME, which ended with ``SIGNOFF FAIL`` (a planted fault not caught, see ``doc/failures.md``) in
 90.1 minutes of wall time and 581.0 CPU-minutes (``/usr/bin/time`` on ``bash .ci/run``), over both the
-80 minutes and the 500 CPU-minutes (``ci_time`` on ``signoff/pending``). Nothing else ran on the machine. The command benches'
+80 minutes and the 500 CPU-minutes. Nothing else ran on the machine. The command benches'
 CPU below is the sum of the CPU that each ngspice run reports for itself; the cocotb sessions report
 only their wall time, and ngspice under the deck benches reports only its elapsed time, so those
 figures are upper bounds.
@@ -53,8 +150,8 @@ figures are upper bounds.
      - 581.0
      - 90.1 minutes
 
-Where this landing's time went
-------------------------------
+Where the time of commit 42e1138 went
+-------------------------------------
 
 The benches of the sign-off took 67 minutes against 45 in the closing ``.ci/run`` of commit 47b7f03,
 and the faults started only after them. The ``tdc`` bench's sweep through zero makes 36 conversions in

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). The first closed loop added F1 to F5, the revised plan G1 to G5, and the review of the model and corners M1 to M8, and the review of its revision N1 to N5 (N4 is in the table; the others come with the parts that answer them). This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added six cases (R1 to R6 below). The first closed loop added F1 to F5, the revised plan G1 to G5, and the review of the model and corners M1 to M8, and the review of its revision N1 to N5 (N4 and N5 are in the table; the others come with the parts that answer them). This table keeps each finding with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding marked open names the part that will cover it; that part is not built yet and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - breaks ``jitter``
      - Lock sits 10 codes from zero (``lock_offset``, reset value 10), an offset that the filter subtracts from every unsaturated word, so the loop lives in ordinary vernier bins; the reference dither spans three quarters of a step in four levels, each added back in quarter codes. A saturated word enters the filter as ±64 codes without the offset, so that Pull-in slews equally fast either way (``doc/failures.md``).
      - ``jitter`` at tt with the model's converter taken from its own boundaries and the dither on: 1.118 ps, of which the locked pattern 1.083 ps, the converter's white quantization 0.262 ps and the dither's residual 0.007 ps (model bench of the ``.ci/run`` of commit 42e1138, an estimate). The ten-cycle runs aim their 100 ps step from the lock point.
+   * - N5
+     - The CPU budget named no cut, while the revision added conversions through zero, a converter fit, a restart fit and a dither bench.
+     - CI past 80 minutes
+     - Open. The plan names the cuts bench by bench. Tried in this landing and not kept (``doc/failures.md``, "Sign-off time"): a 20 ps step in the ``tdc`` bench (the bins moved by 1 to 2 ps), the model's cases in Verilator (the trimmed loop's bandwidth moved from 1.118 to 0.763 MHz at fast) and more threads for the model's fits (the sign-off's runs passed their time limits). ``ci_time`` stands on ``signoff/pending``.
+     - The wall time and CPU of ``.ci/run`` on a clean clone, bench by bench in ``doc/cpu_time.rst``: the landing of commit 3a9fd20 passed its CI in 80.8 minutes; the ``.ci/run`` of commit b88c212, with the same code, was stopped at 96 minutes on this machine, before the faults, with the model benches at tt and slow and two ``tdc`` samples past their 45-minute limits (now 75).

@@ -190,7 +190,7 @@ make check    # measurement tests, the logic's smoke bench, then sign-off of eve
 make fll      # transistor FLL of the bridge and modulator at tt (about 30 minutes, outside CI)
 ```
 
-On 8 cores the `.ci/run` of commit 42e1138 took 90.1 minutes, of which the sign-off's benches took 67 and its planted faults 22, over the 80 minutes that a landing allows (see `doc/cpu_time.rst`). `make loop` runs the `loop` bench at tt alone, which took 54 minutes there beside the other benches; `make loop` itself was not timed. `.ci/run` runs `make packages`, `make all` and `make check`.
+On 8 cores the landing of commit 3a9fd20 passed its CI in 80.8 minutes, and the `.ci/run` of commit 42e1138 took 90.1 minutes, of which the sign-off's benches took 67 and its planted faults 22, both over the 80 minutes that a landing allows. A `.ci/run` of commit b88c212, with the same code as 3a9fd20, was stopped at 96 minutes on this machine, after its model benches at tt and slow and two converter samples had passed their 45-minute limits, now 75 (see `doc/cpu_time.rst`). `make loop` runs the `loop` bench at tt alone, which took 54 minutes there beside the other benches; `make loop` itself was not timed. `.ci/run` runs `make packages`, `make all` and `make check`.
 
 | Tool | Used for |
 |---|---|

@@ -197,3 +197,7 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **A longer step for the converter moved its bins.** To bring the `tdc` bench nearer its share of the CPU budget, its runs were tried with a 20 ps maximum step in place of 10 ps (`signoff sim signoff/avert.toml tdc --corner slow --samples 2`, default seed, both steps side by side on commit 3a9fd20). A sample took 359 and 374 s of elapsed time against 584 and 616 s, but the figures moved by 1 to 2 ps: `step_ps` from 14.88 and 13.41 ps to 13.60 and 12.58 ps, and `zero_bin_ps` from 1.94 and 9.82 ps to 4.22 and 11.88 ps. The arbiters' decisions depend on the step at that resolution, so the bench keeps 10 ps and stays over its share (`ci_time` on `signoff/pending`). That the figures move at all with the step also says that 10 ps is not shown to be converged; a run at 5 ps has not been made.
 
 **The model's cases in Verilator gave another trimmed loop.** The plan names a faster simulator path for the model's cases. Run in Verilator 5.046 under cocotb, with the wrapper's bit counter in one process, a session of two cases at slow took 66 s against 115 s in Icarus. Every holdover and relock case of the model bench at slow gave the same figures in both, and three acquisitions locked up to 1.8 µs later or 0.6 µs sooner. The trimmed loop did not: from the same fits, `bandwidth_mhz` read 0.935 MHz in Verilator against 1.003 MHz in Icarus at slow (model bench at slow, both on the converter fit's four decks), and at fast the `bandwidth_step` case alone, on the fits of one model bench run at fast, gave 0.763 MHz against 1.118 MHz, with α 0.0272 against 0.0361 and β 0.96e-4 against 1.79e-4 (case run by hand in each simulator). The two simulators fire cocotb's value-change callbacks at different points of a time step, so a free-running stretch of the bench (`model/bench.py`) credits a new code to a cycle one earlier or later, and the loops part from the first free run on. That this moves the trimmed gains by a quarter to a half says that the gain calibration's result is decided by where a few words fall, as the logic bench's fitted β is (`gain_trim` and `logic_bench` on `signoff/pending`). Verilator was not adopted, because at fast it leaves `bandwidth` 2 % above its 0.75 MHz minimum; the cases stay in Icarus. The credit of a code change to its cycle should not depend on the simulator either, and is not fixed yet.
+
+**More threads for the model's fits starved the sign-off.** Alone at slow, the model bench of commit 3a9fd20 took 16.2 minutes of wall time, 13.5 of them block fits whose longest chain is the converter's search (a pass of 36 conversions in two decks took 360 s, then 158 and 118 s). With the fits on three workers and each pass in up to four decks, one for every six conversions, the bench took 11.7 minutes alone at slow and 14.1 at fast (`signoff sim` of the model bench on commit fb22e33), with the converter's boundaries within 0.06 ps of the two-deck run and `bandwidth` 1.003 MHz at slow and 1.118 MHz at fast. The aim was the model-row fault, which runs the model bench at every corner after the other benches, with cores to spare. In the `.ci/run` of that commit the loop bench's agreement fits, which share the code, and the model bench at three corners ran up to 40 threads on 8 cores beside the first two converter samples (load average 22 to 28 for the first 45 minutes). Each settling run had 27 minutes of CPU after 61 minutes, and the three model benches and the first two `tdc` samples ran past the 45 minutes that their benches allow, so the run was stopped 71 minutes in, before any fault ran. The change was taken back: in the sign-off the benches share the cores, and a bench that takes more of them slows the others as much as itself.
+
+**The model and converter runs passed their time limits.** The `.ci/run` of commit b88c212, whose code is that of commit 3a9fd20, which had passed its landing's CI in 80.8 minutes, ran with a load average of 20 to 23 on this machine's 8 cores for its first 45 minutes, so each run had about 38 % of a core. The model bench at fast ended 44 minutes after it started, and the model benches at tt and slow and the first two `tdc` samples were stopped at the 45 minutes that their benches allowed, with 31 and 35 CPU-minutes of the model benches and 17 of each sample done. A run that is stopped gives no figure, and the rows it feeds then fail. Both benches now allow 75 minutes a run, which changes no figure; the loop bench already allowed 100.
