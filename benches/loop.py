@@ -38,7 +38,9 @@ def report(name, value, unit=""):
 
 def cpu_times(setting):
     for name, (cpu, points) in setting.cpu.items():
-        if points:
+        if name in setting.reused:
+            say(f"CPU {name}: none, the stored run of {setting.reused[name]} was reused")
+        elif points:
             say(f"CPU {name}: {cpu:.1f} s for {points} points, {cpu / points * 1e3:.3f} ms per point")
 
 
@@ -74,6 +76,7 @@ def run_model(setting):
 
     say("model: fitting the blocks")
     params = model_fits.measure(setting)
+    cpu_times(setting)
     say("model: evaluating the loop")
     figures = model.evaluate(params, setting.folder)
     if not figures:

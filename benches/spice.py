@@ -9,7 +9,11 @@ import time
 
 import numpy as np
 
+import run_cache
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+# Finished runs kept with the build, so that a run of the same deck on the same cells is not simulated again
+RUNS = run_cache.Store(ROOT / "build/runs")
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -41,6 +45,8 @@ class Setting:
         self.ports = read_ports(ROOT / "logic/cosim_ports.txt")
         self.cells = self.netlist.read_text()
         self.cpu = {}
+        # runs taken from the store: {name: folder of the run that simulated it}
+        self.reused = {}
 
 
 def read_ports(path):
@@ -73,12 +79,36 @@ def kit_cells(setting, names):
 # Simulation
 
 def ngspice(setting, name, body):
-    """Run one deck in the bench folder; returns the log text"""
+    """Run one deck in the bench folder, or take the stored run of the same deck and cells; returns the log text"""
+    folder = setting.folder
+    deck = folder / f"{name}.sp"
+    text = (f"* {name} at {setting.corner}\n.include \"{setting.header}\"\n.include \"{setting.netlist}\"\n"
+            f".include \"{ROOT / 'benches/integration.spice'}\"\n{body}\n.end\n")
+    deck.write_text(text)
+    try:
+        key, files = run_cache.run_key(text, folder, setting.netlist, ROOT)
+    except run_cache.CacheError as why:
+        say(f"{name}: not kept for reuse, {why}")
+        return simulate(setting, name)
+    with RUNS.hold(key):
+        found = RUNS.fetch(key, folder, name, files)
+        if found is not None:
+            log, origin = found
+            points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", log)
+            setting.cpu[name] = (0.0, int(points[1]) if points else None)
+            setting.reused[name] = origin
+            say(f"{name}: reused the stored run of the same deck and cells from {origin} (key {key[:12]})")
+            return log
+        log = simulate(setting, name)
+        RUNS.keep(key, folder, name, files, str(folder))
+        return log
+
+
+def simulate(setting, name):
+    """Simulate the deck name.sp in the bench folder"""
     folder = setting.folder
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(f"* {name} at {setting.corner}\n.include \"{setting.header}\"\n.include \"{setting.netlist}\"\n"
-                    f".include \"{ROOT / 'benches/integration.spice'}\"\n{body}\n.end\n")
     started = time.monotonic()
     say(f"running {name}")
     with open(log, "w") as stream:

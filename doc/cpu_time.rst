@@ -5,6 +5,43 @@ The sign-off has a budget of 500 CPU-minutes for the whole of ``.ci/run``, fault
 single ngspice run over 55 CPU-minutes, and ``.ci/run`` must end within 60 minutes of wall time on
 8 cores (80 at most). ``ci_time`` on ``signoff/pending`` holds what is over.
 
+Stored runs
+-----------
+
+A finished ngspice run of a bench's own code is kept in ``build/runs`` (``benches/run_cache.py``) under a key
+over all that it reads: the deck with every included file's text in place of the include, the
+subcircuits of the cells netlist that the deck instantiates and every subcircuit under them, the
+netlist's own top-level lines, ngspice's start-up file and ngspice's version. A run whose key is kept
+takes the stored log and the files that its deck writes in place of a simulation, and its bench's log
+names the run that made them. Decks that co-simulate the logic or read other files are never kept.
+Two sets of runs come out twice in a sign-off:
+
+- The loop bench's agreement fits are the model bench's fits at the same corner, without the start-up,
+  restart and phase-noise runs. Their largest part is the converter's boundary search; in the ``.ci/run``
+  of commit b88c212 they took about 920 s of CPU at fast, 15 CPU-minutes, beside the model bench's own.
+- The model-row fault runs the model bench again at every corner in a copy of the project and its build
+  with ``dco_core`` patched. Only the runs that instantiate ``dco_core`` simulate again there: the DCO's
+  tuning, temperature and start-up runs and the code update. The converter, dither, bridge, modulator,
+  noise, restart and release runs are taken from the store. At fast the model bench's fits took 1176 s of
+  CPU, of which the runs that instantiate ``dco_core`` took 225 s (``signoff sim signoff/avert.toml model
+  --corner fast`` on this landing, alone on the machine).
+
+The same ``signoff sim`` run once more, with the store of the first, took every fit from the store and
+went straight to the cases. The CPU and wall time that the store saves in a whole ``.ci/run`` are
+recorded below once one has run.
+
+Converter samples alone
+-----------------------
+
+One ``tdc`` sample's first pass, 38 conversion slots in 166.6 ns, took 599 and 609 s of ngspice's
+analysis time with the deck of the ``.ci/run`` of commit b88c212 (sample 3 at slow), run by hand with
+two to seven ngspice runs on the machine; its second pass took 488 s in that ``.ci/run``, so a sample
+takes about 18 CPU-minutes whether the machine is loaded or not, and ten of them about 180, against the
+plan's 70. ``.save`` of only the nodes that the deck reads took 599 s against 609 s. Truncated to 50 ns,
+the same deck at a 5 ps maximum step placed each stage's predicted bin within 0.35 ps of the 10 ps runs,
+and runs at 20 ps with ``trtol=1`` or ``trtol=3`` within 0.76 and 2.04 ps, for 9 and 40 % less analysis
+time (212 s at 10 ps, 193 s and 128 s; 322 s at 5 ps). The step stays at 10 ps.
+
 The .ci/run of commit b88c212
 -----------------------------
 

@@ -19,7 +19,7 @@ def _run(monkeypatch, capsys, values, bounds):
     figures.bounds = bounds
     monkeypatch.setitem(sys.modules, "model_fits", types.SimpleNamespace(measure=lambda setting: "fits"))
     monkeypatch.setattr(model, "evaluate", lambda params, folder: figures)
-    measured = loop.run_model(types.SimpleNamespace(folder=pathlib.Path("unused")))
+    measured = loop.run_model(types.SimpleNamespace(folder=pathlib.Path("unused"), cpu={}, reused={}))
     return measured, capsys.readouterr()
 
 

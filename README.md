@@ -192,6 +192,8 @@ make fll      # transistor FLL of the bridge and modulator at tt (about 30 minut
 
 On 8 cores the landing of commit 3a9fd20 passed its CI in 80.8 minutes, and the `.ci/run` of commit 42e1138 took 90.1 minutes, of which the sign-off's benches took 67 and its planted faults 22, both over the 80 minutes that a landing allows. A `.ci/run` of commit b88c212, with the same code as 3a9fd20, was stopped at 96 minutes on this machine, after its model benches at tt and slow and two converter samples had passed their 45-minute limits, now 75 (see `doc/cpu_time.rst`). `make loop` runs the `loop` bench at tt alone, which took 54 minutes there beside the other benches; `make loop` itself was not timed. `.ci/run` runs `make packages`, `make all` and `make check`.
 
+Finished ngspice runs of the benches' own decks are kept in `build/runs` under a key over all that they read (the deck and its includes, the cells that it instantiates and ngspice's version), and a run of the same deck on the same cells takes the stored log and files in place of a simulation: the loop bench's agreement fits take the model bench's, and the model-row fault's copy simulates again only the runs that hold the patched cell (`doc/cpu_time.rst`, "Stored runs"). `make clean` removes them.
+
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off; `signoff run signoff/avert.toml` judges every row of the specification |
