@@ -76,8 +76,10 @@ class LoopBench:
             self.handles[name].value = value
             self.written[name] = value
 
+    # The simulator's bits straight to an unsigned integer, as int(handle.value) gives, without building a
+    # Logic or LogicArray on each of the several reads a cycle; an x or z bit still fails the int()
     def read(self, name):
-        return int(self.handles[name].value)
+        return int(self.handles[name]._handle.get_signal_val_binstr(), 2)
 
     async def wait_until(self, time):
         target = max(int(round(time * FEMTO)), self.now_fs + 1)
