@@ -149,8 +149,14 @@ def test_time_out_rises_on_the_output_grid(params):
 
 
 class Handle:
+    """A port as the bench sees it: a value to write, and the simulator's bits behind it to read"""
+
     def __init__(self, value=0):
         self.value = value
+        self._handle = self
+
+    def get_signal_val_binstr(self):
+        return format(int(self.value), "b")
 
 
 class AlignLogic:
