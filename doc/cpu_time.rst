@@ -5,6 +5,73 @@ The sign-off has a budget of 500 CPU-minutes for the whole of ``.ci/run``, fault
 single ngspice run over 55 CPU-minutes, and ``.ci/run`` must end within 60 minutes of wall time on
 8 cores (80 at most). ``ci_time`` on ``signoff/pending`` holds what is over.
 
+The .ci/run of commit d1f10b7
+-----------------------------
+
+The ``.ci/run`` of commit d1f10b7 (the store of finished runs, below, and the model bench's faster
+reads) on a clean clone with an empty HOME, on this machine's 8 cores with nothing else running, ended
+with ``SIGNOFF OPEN`` and exit status 0, the three planted faults caught, in 109.9 minutes of wall time
+and 753.9 CPU-minutes (``/usr/bin/time`` on ``bash .ci/run``): under the 120 minutes after which a landing
+is refused, over the 80 minutes and the 500 CPU-minutes of the plan. The sign-off's benches took 5564 s
+(92.7 minutes) and its faults 919 s (15.3 minutes); the build and tests before them about 2 minutes.
+The loop and model benches' ngspice CPU is each run's own, from the bench's log; the rest was sampled
+every 60 s with ``ps`` outside the project, so a run's last minute is missing from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 34 30
+
+   * - Bench
+     - Budget (CPU-min)
+     - CPU (CPU-min)
+     - Wall time
+   * - ``loop`` at tt, slow and fast
+     - 280
+     - 97.3, 85.4 and 106.2: settling runs 2616, 2460 and 2868 s, ten-cycle runs 1913, 1515 and 2276 s,
+       free-running runs 300 and 302, 243 and 244, and 373 and 385 s, and the agreement fits that the model bench had
+       not made first
+     - from 2 minutes; the settling runs from 6 to 7 minutes, ending 76, 74 and 80 minutes in, and the
+       ten-cycle runs from 18, 16 and 21 minutes, ending 68, 59 and 76 minutes in
+   * - ``model`` at tt, slow and fast
+     - 40
+     - fits 27.1, 32.0 and 22.0 (those that the loop bench had not made first), cases 51.1 in all
+       (12 Icarus sessions)
+     - from 2 minutes, ended 42, 45 and 37 minutes in
+   * - ``tdc``, ten samples at slow
+     - 70
+     - 199.1 in all, 18.5 to 22.1 a sample
+     - samples 1 and 2 from 2 to 37 minutes, 3 to 7 from 38 to 47 until 68 to 72, 8 to 10 from 68 to
+       72 until 90
+   * - ``dco``, ``logic``, ``divider``, ``pfd``, ``reference_dither``
+     - 65 (with build and tests)
+     - ``dco`` 25.7, ``divider`` 37.5, ``pfd`` 3.0, ``logic`` 0.3, ``reference_dither`` 0.1
+     - ``dco`` from 73 to 84 minutes, ``divider`` from 78 to 94, ``pfd`` 83 to 86
+   * - faults: ``fine_msb_units`` (the model bench at every corner, tt and slow side by side, then
+       fast), ``pfd_clocks_crossed``, ``fll_sign``
+     - 45
+     - about 37 (sampled)
+     - 919 s, from 95 to 109 minutes; the patched model bench read 0.851, 0.764 and 0.505 MHz, so
+       ``bandwidth`` failed at fast
+   * - Whole ``.ci/run``
+     - 500
+     - 753.9
+     - 109.9 minutes
+
+What 80 minutes needs
+---------------------
+
+With every core busy the CPU alone sets the wall time: 753.9 CPU-minutes on 8 cores are 94 minutes
+before any wait. The run kept the cores busy until about 80 minutes in; after that the last converter
+samples, the divider bench at slow and fast and the faults ran with cores idle. Half of the CPU is the
+converter's: its ten samples (199 CPU-minutes), the three settling runs, whose points are the
+converter's (see "The settling run" below; 132 CPU-minutes), and the model's boundary search at each
+corner (about 40). A conversion costs about 430 time points at slow whatever its slot, because the
+lines run their whole length every conversion (``conversion_ns`` 3.6 ns at slow), and of the maximum
+steps tried only 10 ps kept every predicted bin within 0.35 ps of a 5 ps run ("Converter samples alone"). The cuts left are therefore in the converter's
+design (lines that stop once the word is read) or in the number of conversions that the benches ask
+for, and, for the model's cases (51 CPU-minutes, and again in the fault), in the cycles that the bench
+steps event by event while the reference is present; none is made in this landing.
+
 Stored runs
 -----------
 
@@ -26,9 +93,13 @@ Two sets of runs come out twice in a sign-off:
   CPU, of which the runs that instantiate ``dco_core`` took 225 s (``signoff sim signoff/avert.toml model
   --corner fast`` on this landing, alone on the machine).
 
-The same ``signoff sim`` run once more, with the store of the first, took every fit from the store and
-went straight to the cases. The CPU and wall time that the store saves in a whole ``.ci/run`` are
-recorded below once one has run.
+The same ``signoff sim`` run once more, with the store of the first, took every fit from the store,
+went straight to the cases and printed the same figures to the last digit. In the ``.ci/run`` of commit
+d1f10b7 (below) the loop and model benches at a corner each took the runs that the other had made
+first (the loop bench's log names 11, 6 and 12 reused runs at tt, slow and fast), and gave the same
+figures as the ``.ci/run`` of commit 42e1138, whose code had no store. The model-row fault's copy took
+22 runs from the store at tt and simulated only the ``dco_core`` runs, the start-up run the longest
+(148 s at tt).
 
 Converter samples alone
 -----------------------

@@ -215,5 +215,5 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - N5
      - The CPU budget named no cut, while the revision added conversions through zero, a converter fit, a restart fit and a dither bench.
      - CI past 80 minutes
-     - Open. The plan names the cuts bench by bench. Tried in this landing and not kept (``doc/failures.md``, "Sign-off time"): a 20 ps step in the ``tdc`` bench (the bins moved by 1 to 2 ps), the model's cases in Verilator (the trimmed loop's bandwidth moved from 1.118 to 0.763 MHz at fast) and more threads for the model's fits (the sign-off's runs passed their time limits). ``ci_time`` stands on ``signoff/pending``.
-     - The wall time and CPU of ``.ci/run`` on a clean clone, bench by bench in ``doc/cpu_time.rst``: the landing of commit 3a9fd20 passed its CI in 80.8 minutes; the ``.ci/run`` of commit b88c212, with the same code, was stopped at 96 minutes on this machine, before the faults, with the model benches at tt and slow and two ``tdc`` samples past their 45-minute limits (now 75).
+     - Open. The plan names the cuts bench by bench. Kept: finished ngspice runs are stored under a key over all that they read (``benches/run_cache.py``), so the loop bench's agreement fits and the model-row fault's copy take the model bench's runs in place of simulating them again. Tried and not kept (``doc/failures.md``, "Sign-off time"): a 20 ps step in the ``tdc`` bench (the bins moved by 1 to 2 ps), the model's cases in Verilator (the trimmed loop's bandwidth moved from 1.118 to 0.763 MHz at fast) and more threads for the model's fits (the sign-off's runs passed their time limits). Half of the CPU is the converter's conversions, about 430 time points each at slow; ``ci_time`` stands on ``signoff/pending``.
+     - The wall time and CPU of ``.ci/run`` on a clean clone, bench by bench in ``doc/cpu_time.rst``: the ``.ci/run`` of commit d1f10b7 took 109.9 minutes and 753.9 CPU-minutes with the three faults caught, under the 120 minutes after which a landing is refused and over the 80; ``tests/test_run_cache.py`` holds the store's key to the cells in use, the includes, the deck and the root.

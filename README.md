@@ -107,9 +107,9 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Slip | Caught by | Figure on a patched copy |
 |---|---|---|---|
-| `fll_sign` | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails (FLL bank and fine-step checks), `.ci/run` of commit 42e1138 |
-| `pfd_clocks_crossed` | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps at fast (`.ci/run` of commit 42e1138); small-offset gain −0.996 (pfd bench at fast on a patched copy, earlier landing) |
-| `fine_msb_units` | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | 0.851, 0.764 and 0.505 MHz at tt, slow and fast against 0.75 to 1.25 MHz (model bench of the patched copy in the `.ci/run` of commit 42e1138, where the fault was not caught because the bench exited with 1 at tt and fast; see `doc/failures.md`); on the commit that mends the exit status the patched copy's model bench gave 0.851 MHz at tt and 0.505 MHz at fast (`signoff sim` at each, no `.ci/run`), so the row misses at fast |
+| `fll_sign` | the FLL's error sign flipped in its default branch (logic) | the smoke bench, `make -C logic test` | the smoke bench fails 3 of 97 checks (FLL bank and fine-step checks), `.ci/run` of commit d1f10b7 |
+| `pfd_clocks_crossed` | the up flop clocked by the divided clock and the down flop by the reference (PFD) | row `pfd_dead_zone` | 500 ps at fast (`.ci/run` of commit d1f10b7); small-offset gain −0.996 (pfd bench at fast on a patched copy, earlier landing) |
+| `fine_msb_units` | fine bit 8's varactors drawn with 512 units a side, the count of both sides, in place of 256 (DCO core) | row `bandwidth` (model) | 0.851, 0.764 and 0.505 MHz at tt, slow and fast against 0.75 to 1.25 MHz, so the row misses at fast (model bench of the patched copy in the `.ci/run` of commit d1f10b7, the fault caught; in the `.ci/run` of commit 42e1138 the same figures came out but the bench exited with 1 at tt and fast, so the fault was not caught, see `doc/failures.md`) |
 
 ## Registers
 
@@ -190,7 +190,7 @@ make check    # measurement tests, the logic's smoke bench, then sign-off of eve
 make fll      # transistor FLL of the bridge and modulator at tt (about 30 minutes, outside CI)
 ```
 
-On 8 cores the landing of commit 3a9fd20 passed its CI in 80.8 minutes, and the `.ci/run` of commit 42e1138 took 90.1 minutes, of which the sign-off's benches took 67 and its planted faults 22, both over the 80 minutes that a landing allows. A `.ci/run` of commit b88c212, with the same code as 3a9fd20, was stopped at 96 minutes on this machine, after its model benches at tt and slow and two converter samples had passed their 45-minute limits, now 75 (see `doc/cpu_time.rst`). `make loop` runs the `loop` bench at tt alone, which took 54 minutes there beside the other benches; `make loop` itself was not timed. `.ci/run` runs `make packages`, `make all` and `make check`.
+On this machine's 8 cores the `.ci/run` of commit d1f10b7 on a clean clone ended with `SIGNOFF OPEN`, the three planted faults caught, in 109.9 minutes and 753.9 CPU-minutes: under the 120 minutes after which a landing is refused, over the 80 minutes and the 500 CPU-minutes of the plan (`ci_time` on `signoff/pending`). Its benches took 92.7 minutes and its faults 15.3; half of the CPU is the converter's (see `doc/cpu_time.rst`). The landing of commit 3a9fd20 passed its CI in 80.8 minutes. `make loop` runs the `loop` bench at tt alone; in the `.ci/run` of commit d1f10b7, beside the other benches, its settling run ended 76 minutes in. `make loop` itself was not timed. `.ci/run` runs `make packages`, `make all` and `make check`.
 
 Finished ngspice runs of the benches' own decks are kept in `build/runs` under a key over all that they read (the deck and its includes, the cells that it instantiates and ngspice's version), and a run of the same deck on the same cells takes the stored log and files in place of a simulation: the loop bench's agreement fits take the model bench's, and the model-row fault's copy simulates again only the runs that hold the patched cell (`doc/cpu_time.rst`, "Stored runs"). `make clean` removes them.
 

@@ -201,3 +201,5 @@ Eight failures were met and fixed while sizing these blocks: the modulator's flo
 **More threads for the model's fits starved the sign-off.** Alone at slow, the model bench of commit 3a9fd20 took 16.2 minutes of wall time, 13.5 of them block fits whose longest chain is the converter's search (a pass of 36 conversions in two decks took 360 s, then 158 and 118 s). With the fits on three workers and each pass in up to four decks, one for every six conversions, the bench took 11.7 minutes alone at slow and 14.1 at fast (`signoff sim` of the model bench on commit fb22e33), with the converter's boundaries within 0.06 ps of the two-deck run and `bandwidth` 1.003 MHz at slow and 1.118 MHz at fast. The aim was the model-row fault, which runs the model bench at every corner after the other benches, with cores to spare. In the `.ci/run` of that commit the loop bench's agreement fits, which share the code, and the model bench at three corners ran up to 40 threads on 8 cores beside the first two converter samples (load average 22 to 28 for the first 45 minutes). Each settling run had 27 minutes of CPU after 61 minutes, and the three model benches and the first two `tdc` samples ran past the 45 minutes that their benches allow, so the run was stopped 71 minutes in, before any fault ran. The change was taken back: in the sign-off the benches share the cores, and a bench that takes more of them slows the others as much as itself.
 
 **The model and converter runs passed their time limits.** The `.ci/run` of commit b88c212, whose code is that of commit 3a9fd20, which had passed its landing's CI in 80.8 minutes, ran with a load average of 20 to 23 on this machine's 8 cores for its first 45 minutes, so each run had about 38 % of a core. The model bench at fast ended 44 minutes after it started, and the model benches at tt and slow and the first two `tdc` samples were stopped at the 45 minutes that their benches allowed, with 31 and 35 CPU-minutes of the model benches and 17 of each sample done. A run that is stopped gives no figure, and the rows it feeds then fail. Both benches now allow 75 minutes a run, which changes no figure; the loop bench already allowed 100.
+
+**Sharing the fits left the sign-off at 110 minutes.** The loop bench's agreement fits repeated the model bench's fits at each corner, and the model-row fault repeated them all in its copy. Finished ngspice runs are now stored under a key over all that they read (`benches/run_cache.py`), and a run of the same deck on the same cells takes the stored log and files. In the `.ci/run` of commit d1f10b7 every fit was made once a corner, the fault's copy simulated only the runs that hold `dco_core`, the figures were those of the `.ci/run` of commit 42e1138 to the last digit, and all three faults were caught, but the run took 109.9 minutes and 753.9 CPU-minutes. The cause is the converter: its ten samples, the settling runs and the boundary searches are half of the CPU, a conversion costs about 430 time points at slow whatever its slot, and a sample about 18 CPU-minutes alone (`doc/cpu_time.rst`). The fix, a converter that costs fewer points a conversion or benches that ask for fewer conversions, is not made; `ci_time` stays on `signoff/pending`.
