@@ -19,8 +19,8 @@ LIMITS = {
 }
 
 
-def _logical_lines(text):
-    """Lines with continuations joined and comments removed, in lower case"""
+def logical_lines(text):
+    """Lines with continuations joined, comment lines and end-of-line comments dropped"""
     lines = []
     for raw in text.split("\n"):
         line = re.sub(r"\s\$\s.*$|;.*$", "", raw).rstrip()
@@ -30,7 +30,12 @@ def _logical_lines(text):
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line.strip())
-    return [line.lower() for line in lines]
+    return lines
+
+
+def _logical_lines(text):
+    """Logical lines in lower case"""
+    return [line.lower() for line in logical_lines(text)]
 
 
 def _words(line):

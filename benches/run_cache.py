@@ -20,6 +20,8 @@ import shutil
 import subprocess
 import tempfile
 
+from devices import logical_lines
+
 FORMAT = "avert-run-cache 1"
 
 # Deck text that reads files outside the includes
@@ -32,20 +34,6 @@ class CacheError(Exception):
     """A deck that the cache cannot key"""
 
 
-def _logical_lines(text):
-    """Lines with continuations joined, comment lines and end-of-line comments dropped"""
-    lines = []
-    for raw in text.split("\n"):
-        line = re.sub(r"\s\$\s.*$|;.*$", "", raw).rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def _include_target(line):
     match = re.match(r"(?i)^\s*\.include\s+(\"[^\"]*\"|'[^']*'|\S+)\s*$", line)
     return match[1].strip("\"'") if match else None
@@ -54,7 +42,7 @@ def _include_target(line):
 def subcircuit_blocks(text):
     """({name: definition text}, top-level logical lines) of a netlist; names in lower case"""
     blocks, top, inside, current = {}, [], None, []
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -108,7 +96,7 @@ def expand(text, folder, netlist, root, seen=()):
     """The deck's logical lines with each include replaced by its file's lines; the cells netlist's include
     is marked and returned apart, so that only the cells in use enter the key"""
     lines, cells = [], None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         target = _include_target(line)
         if target is None:
             lines.append(line.replace(str(root), "$ROOT"))
