@@ -38,7 +38,7 @@ def _logical_lines(text):
     return [line.lower() for line in logical_lines(text)]
 
 
-def _words(line):
+def split_words(line):
     line = re.sub(r"\s*=\s*", "=", line)
     return re.findall(r"(?:'[^']*'|\"[^\"]*\"|\{[^}]*\}|\S)+", line)
 
@@ -47,7 +47,7 @@ def read_subcircuits(text):
     """{name: (ports, [(instance, nodes, subcircuit)])} for every .subckt in the text"""
     found, inside = {}, None
     for line in _logical_lines(text):
-        words = _words(line)
+        words = split_words(line)
         if words[0] == ".subckt":
             if inside is not None:
                 raise MeasureError(f"nested .subckt {words[1]} inside {inside}")

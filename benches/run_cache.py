@@ -20,7 +20,7 @@ import shutil
 import subprocess
 import tempfile
 
-from devices import logical_lines
+from devices import logical_lines, split_words
 
 FORMAT = "avert-run-cache 1"
 
@@ -68,7 +68,7 @@ def instantiated(lines):
     """Subcircuit names of the X lines among logical lines"""
     names = set()
     for line in lines:
-        words = re.findall(r"(?:\{[^}]*\}|\S)+", re.sub(r"\s*=\s*", "=", line))
+        words = split_words(line)
         if words and words[0].lower().startswith("x"):
             plain = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
             if plain:
