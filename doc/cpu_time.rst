@@ -64,8 +64,8 @@ With every core busy the CPU alone sets the wall time: 753.9 CPU-minutes on 8 co
 before any wait. The run kept the cores busy until about 80 minutes in; after that the last converter
 samples, the divider bench at slow and fast and the faults ran with cores idle. Half of the CPU is the
 converter's: its ten samples (199 CPU-minutes), the three settling runs, whose points are the
-converter's (see "The settling run" below; 132 CPU-minutes), and the model's boundary search at each
-corner (about 40). A conversion costs about 430 time points at slow whatever its slot, because the
+converter's (see "The settling run" below; 132 CPU-minutes), and the model's boundary searches (about 40 over
+the three corners). A conversion costs about 430 time points at slow whatever its slot, because the
 lines run their whole length every conversion (``conversion_ns`` 3.6 ns at slow), and of the maximum
 steps tried only 10 ps kept every predicted bin within 0.35 ps of a 5 ps run ("Converter samples alone"). The cuts left are therefore in the converter's
 design (lines that stop once the word is read) or in the number of conversions that the benches ask
@@ -88,13 +88,14 @@ Two sets of runs come out twice in a sign-off:
   of commit b88c212 they took about 920 s of CPU at fast, 15 CPU-minutes, beside the model bench's own.
 - The model-row fault runs the model bench again at every corner in a copy of the project and its build
   with ``dco_core`` patched. Only the runs that instantiate ``dco_core`` simulate again there: the DCO's
-  tuning, temperature and start-up runs and the code update. The converter, dither, bridge, modulator,
+  tuning, temperature and start-up runs, the code update and, at tt, the phase-noise runs. The converter, dither, bridge, modulator,
   noise, restart and release runs are taken from the store. At fast the model bench's fits took 1176 s of
   CPU, of which the runs that instantiate ``dco_core`` took 225 s (``signoff sim signoff/avert.toml model
   --corner fast`` on this landing, alone on the machine).
 
 The same ``signoff sim`` run once more, with the store of the first, took every fit from the store,
-went straight to the cases and printed the same figures to the last digit. In the ``.ci/run`` of commit
+went straight to the cases and printed the same figures to the last digit; so did a third, on the
+last commit of this landing, whose two refactors of the store left its keys unchanged. In the ``.ci/run`` of commit
 d1f10b7 (below) the loop and model benches at a corner each took the runs that the other had made
 first (the loop bench's log names 11, 6 and 12 reused runs at tt, slow and fast), and gave the same
 figures as the ``.ci/run`` of commit 42e1138, whose code had no store. The model-row fault's copy took
