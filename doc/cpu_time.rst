@@ -67,8 +67,12 @@ converter's: its ten samples (199 CPU-minutes), the three settling runs, whose p
 converter's (see "The settling run" below; 132 CPU-minutes), and the model's boundary searches (about 40 over
 the three corners). A conversion costs about 430 time points at slow whatever its slot, because the
 lines run their whole length every conversion (``conversion_ns`` 3.6 ns at slow), and of the maximum
-steps tried only 10 ps kept every predicted bin within 0.35 ps of a 5 ps run ("Converter samples alone"). The cuts left are therefore in the converter's
-design (lines that stop once the word is read) or in the number of conversions that the benches ask
+steps tried only 10 ps kept every predicted bin within 0.35 ps of a 5 ps run ("Converter samples alone"). In the first deck of the model bench's boundary search at fast (12 conversions of
+``signoff sim signoff/avert.toml model --corner fast``, read from its raw file afterwards), the last sampler that
+fired did so 0.36 ns after the later edge on average and done rose at 2.01 ns; of 282 points a conversion,
+36 came before the last sampler fired, 171 from then until done and 67 after done. The cuts left are
+therefore in the converter's design (lines that stop once the word is read, which would leave about a
+third of the points) or in the number of conversions that the benches ask
 for, and, for the model's cases (51 CPU-minutes, and again in the fault), in the cycles that the bench
 steps event by event while the reference is present; none is made in this landing.
 
