@@ -71,8 +71,8 @@ steps tried only 10 ps kept every predicted bin within 0.35 ps of a 5 ps run ("C
 ``signoff sim signoff/avert.toml model --corner fast``, read from its raw file afterwards), the last sampler that
 fired did so 0.36 ns after the later edge on average and done rose at 2.01 ns; of 282 points a conversion,
 36 came before the last sampler fired, 171 from then until done and 67 after done. The cuts left are
-therefore in the converter's design (lines that stop once the word is read, which would leave about a
-third of the points) or in the number of conversions that the benches ask
+therefore in the converter's design (lines that stop once the word is read, which by this count would leave
+under half of the points) or in the number of conversions that the benches ask
 for, and, for the model's cases (51 CPU-minutes, and again in the fault), in the cycles that the bench
 steps event by event while the reference is present; none is made in this landing.
 
