@@ -94,14 +94,19 @@ def ngspice(setting, name, body):
         found = RUNS.fetch(key, folder, name, files)
         if found is not None:
             log, origin = found
-            points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", log)
-            setting.cpu[name] = (0.0, int(points[1]) if points else None)
+            setting.cpu[name] = (0.0, time_points(log))
             setting.reused[name] = origin
             say(f"{name}: reused the stored run of the same deck and cells from {origin} (key {key[:12]})")
             return log
         log = simulate(setting, name)
         RUNS.keep(key, folder, name, files, str(folder))
         return log
+
+
+def time_points(log):
+    """Transient time points that an ngspice log reports, or None"""
+    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", log)
+    return int(points[1]) if points else None
 
 
 def simulate(setting, name):
@@ -118,8 +123,7 @@ def simulate(setting, name):
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    points = re.search(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
-    setting.cpu[name] = (cpu, int(points[1]) if points else None)
+    setting.cpu[name] = (cpu, time_points(text))
     say(f"{name} took {cpu:.0f} s of CPU ({time.monotonic() - started:.0f} s)")
     problems = [line for line in text.split("\n") if re.match(
         r"\s*(Error|ERROR|Fatal)|.*(Timestep too small|simulation\(s\) aborted|no such vector|cannot open|Unable to open)", line)]
